@@ -1,0 +1,236 @@
+"""Decks shared by the command benches: core periods, the trim search and the whole converter."""
+
+import csv
+import os
+from pathlib import Path
+
+from cuyver import measure, spice, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "cuyver.sp"
+CONTROLLER = ROOT / "build" / "ctrl" / "cuyver_ctrl.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
+    "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+VREF = 1.65
+IREF = 10e-6
+SEARCH_CODES = (16, 48)
+TARGET_PS = 20.0
+REFINEMENTS = 3
+CYCLES = 24
+LONGEST_PERIOD_NS = 3.4
+
+
+def trim_bits(code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"trim code out of range: {code}")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def bias_sources(vdd="vsup", ripple=None):
+    """Supply behind 1 ohm, vref behind 1 kohm, iref from vdd with 1 Mohm beside it."""
+    if ripple:
+        amplitude, frequency, delay = ripple
+        supply = f"vsrc vsrc 0 sin({{{vdd}}} {amplitude} {frequency} {delay})"
+    else:
+        supply = f"vsrc vsrc 0 {{{vdd}}}"
+    return "\n".join([
+        supply,
+        "rsup vsrc vdd 1",
+        f"vref vrefs 0 {VREF}",
+        "rref vrefs vref 1k",
+        f"iref vdd iref {IREF}",
+        "riref vdd iref 1meg",
+    ])
+
+
+def trim_sources(code, vdd="vsup"):
+    lines = []
+    for bit, level in enumerate(trim_bits(code)):
+        value = f"{{{vdd}}}" if level else "0"
+        lines.append(f"vtrim{bit} trims{bit} 0 {value}")
+        lines.append(f"rtrim{bit} trims{bit} trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_NS):
+    """Core alone, both rings started through 1 kohm, periods over `cycles` rising edges."""
+    stop = 5 + (cycles + 6) * longest_ns
+    lines = [f".param vsup={vdd}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [
+        bias_sources(),
+        trim_sources(code),
+        "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "clk_slow clk_fast hit vloc vdd 0 cuyver_core",
+        "ven ens 0 pwl(0 0 5n 0 5.1n {vsup})",
+        "rens ens en_slow 1k",
+        "renf ens en_fast 1k",
+        "vclr clr 0 0",
+        "cload_slow clk_slow 0 10f",
+        "cload_fast clk_fast 0 10f",
+        ".control",
+        "set num_threads=1",
+        "save v(clk_slow) v(clk_fast)",
+        f"tran 50p {stop:.1f}n",
+        f"meas tran s_first when v(clk_slow)={vdd / 2:.4f} rise=4",
+        f"meas tran s_last when v(clk_slow)={vdd / 2:.4f} rise={4 + cycles}",
+        f"meas tran f_first when v(clk_fast)={vdd / 2:.4f} rise=4",
+        f"meas tran f_last when v(clk_fast)={vdd / 2:.4f} rise={4 + cycles}",
+        f"let tslow_ns = (s_last - s_first) / {cycles} * 1e9",
+        f"let tfast_ns = (f_last - f_first) / {cycles} * 1e9",
+        "print tslow_ns tfast_ns",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure_periods(env, folder, code, vdd=None, temp=None, name=None,
+                    longest_ns=LONGEST_PERIOD_NS):
+    """Return (tslow_ns, tfast_ns) of the core at one trim code."""
+    vdd = env.vdd if vdd is None else vdd
+    name = name or f"periods_{code}"
+    _, figures = spice.run(folder, f"cuyver core periods at trim code {code}", str(env.header),
+                           str(env.netlist), periods_body(code, vdd, temp, longest_ns=longest_ns),
+                           expect=("tslow_ns", "tfast_ns"), name=name)
+    return figures["tslow_ns"], figures["tfast_ns"]
+
+
+def write_periods_csv(path, rows):
+    """rows: (code, tslow_ns, tfast_ns); writes the cuyver.trim table of measured periods."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(trim.HEADER)
+        for code, tslow, tfast in rows:
+            writer.writerow(["period_fast_ns", code, "", f"{tfast:.6f}"])
+            writer.writerow(["period_slow_ns", code, "", f"{tslow:.6f}"])
+
+
+def trim_search(env, folder):
+    """Measure two codes, let cuyver.trim choose, and measure until the choice is measured.
+
+    Returns a dict with code, tslow_ns, tfast_ns and lsb_ps at the chosen code.
+    """
+    folder = Path(folder)
+    measured = {code: measure_periods(env, folder, code) for code in SEARCH_CODES}
+    table = folder / "search.csv"
+
+    # the period is not exactly 1/I, so each pass refits on the two codes nearest the target
+    for _ in range(REFINEMENTS):
+        nearest = sorted(measured, key=lambda c: abs((measured[c][0] - measured[c][1]) * 1e3
+                                                     - TARGET_PS))[:2]
+        write_periods_csv(table, [(c, *measured[c]) for c in sorted(nearest)])
+        code = int(trim.trim(table)["trim_code"])
+        if code in measured:
+            break
+        measured[code] = measure_periods(env, folder, code)
+
+    write_periods_csv(table, [(c, *measured[c]) for c in sorted(measured)])
+    code = min(measured, key=lambda c: (abs((measured[c][0] - measured[c][1]) * 1e3 - TARGET_PS), c))
+    tslow, tfast = measured[code]
+    return {"code": code, "tslow_ns": tslow, "tfast_ns": tfast, "lsb_ps": (tslow - tfast) * 1e3}
+
+
+def converter_includes(env):
+    for path in (TOP, CONTROLLER, KIT_CELLS):
+        if not path.is_file():
+            raise spice.SpiceError(f"missing {path}; run make ctrl first" if path == CONTROLLER
+                                   else f"missing {path}")
+    return [f".include {Path(env.header).resolve()}", f".include {KIT_CELLS}"]
+
+
+def pulse_pwl(edges, vdd="vsup", rise_ps=100):
+    """PWL text for pulses given as (start_ns, width_ns) pairs, 100 ps edges."""
+    rise = rise_ps / 1e3
+    points = ["0 0"]
+    for start, width in sorted(edges):
+        points += [f"{start:.4f}n 0", f"{start + rise:.4f}n {{{vdd}}}",
+                   f"{start + width:.4f}n {{{vdd}}}", f"{start + width + rise:.4f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+OUTPUTS = [f"code{bit}" for bit in range(17)] + ["valid", "overflow"]
+
+
+def clock_pwl(rises, vdd="vsup", rise_ps=100):
+    """PWL text for a clock with the given rising edges (ns), each high for half its period."""
+    rise = rise_ps / 1e3
+    points = ["0 0"]
+    for index, edge in enumerate(rises):
+        period = rises[index + 1] - edge if index + 1 < len(rises) else rises[index] - rises[index - 1]
+        points += [f"{edge:.4f}n 0", f"{edge + rise:.4f}n {{{vdd}}}",
+                   f"{edge + period / 2:.4f}n {{{vdd}}}", f"{edge + period / 2 + rise:.4f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, ripple=None,
+                   extra_save=(), refclk_ns=20.0, reset_ns=45.0, refclk_rises=None):
+    """The whole converter with its controller as kit cells.
+
+    starts and stops are (time_ns, width_ns) pulses. The bus, valid and overflow go to out.txt.
+    """
+    outputs = OUTPUTS
+    lines = [
+        f".param vsup={vdd}",
+        bias_sources(ripple=ripple),
+        trim_sources(code),
+        "xdut start stop refclk rst_n test_mode ring_sel trim0 trim1 trim2 trim3 trim4 trim5 vref iref "
+        + " ".join(outputs) + " vdd 0 cuyver",
+        f"vstart starts 0 {pulse_pwl(starts)}" if starts else "vstart starts 0 0",
+        "rstart starts start 1k",
+        f"vstop stops 0 {pulse_pwl(stops)}" if stops else "vstop stops 0 0",
+        "rstop stops stop 1k",
+        f"vrefclk refclks 0 {clock_pwl(refclk_rises)}" if refclk_rises else
+        f"vrefclk refclks 0 pulse(0 {{vsup}} {refclk_ns / 2:.3f}n 100p 100p "
+        f"{refclk_ns / 2 - 0.1:.3f}n {refclk_ns:.3f}n)",
+        "rrefclk refclks refclk 1k",
+        f"vrst rsts 0 pwl(0 0 {reset_ns:.3f}n 0 {reset_ns + 0.1:.3f}n {{vsup}})",
+        "rrst rsts rst_n 1k",
+        f"vmode modes 0 {'{vsup}' if test_mode else '0'}",
+        "rmode modes test_mode 1k",
+        f"vsel sels 0 {'{vsup}' if ring_sel else '0'}",
+        "rsel sels ring_sel 1k",
+    ]
+    lines += [f"cout{index} {name} 0 5f" for index, name in enumerate(outputs)]
+    saves = " ".join(f"v({name})" for name in outputs + list(extra_save))
+    # klu halves the cpu time of these runs; a print step above 50 ps was seen to change codes
+    lines += [
+        ".option klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saves}",
+        f"tran 50p {stop_ns:.1f}n",
+        f"wrdata out.txt {saves}",
+        "echo converter_done = 1",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_converter(env, folder, name, body, extra_save=()):
+    """Run a whole-converter deck; return the columns of its out.txt by name, v(node)."""
+    folder = Path(folder)
+    includes = converter_includes(env)
+    spice.run(folder, f"cuyver whole converter, {name}", includes,
+              str(env.netlist), f".include {TOP}\n.include {CONTROLLER}\n" + body,
+              expect=("converter_done",), name=name)
+    output = folder / "out.txt"
+    target = folder / f"{name}.txt"
+    os.replace(output, target)
+    names = [f"v({node})" for node in OUTPUTS + list(extra_save)]
+    return measure.read_wrdata(target, names=names, single_scale=True)
+
+
+def codes(columns, vdd):
+    """Return [(time_s, code, overflow)] at each valid pulse."""
+    time = columns["time"]
+    bits = [columns[f"v(code{bit})"] for bit in range(17)]
+    valid = columns["v(valid)"]
+    result = []
+    for when, code in measure.code_at_valid(time, bits, valid, vdd):
+        flag = measure.value_at(time, columns["v(overflow)"], when) > vdd / 2
+        result.append((when, code, int(flag)))
+    return result

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work in three passes (ordinary operation; limits, errors and
+mode changes; budgets), and a second review added three cases on test mode and the receivers.
+Each finding below gives the failing case, its severity, the fix and the test or run that
+covers it. "Open" means the covering run exists but the figure is not met yet, and the row
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The detector reads the slow tap's level, so an interval longer than the tap's high time
+       reads "leads" at the first edge and converts to 0.
+     - serious
+     - The controller arms on the first "lags" reading and stops at the first "leads" after it.
+       A stop-path offset makes a zero interval read "lags". The range becomes Tslow less the
+       offset.
+     - ``range`` bench at every corner: 0.95 and 1.05 ns convert, 1.4 ns and STOP alone read
+       overflow (project rows ``range_*``). The model sweep to 1.5 ns is not built yet.
+   * - R2
+     - The detector latch keeps the last "leads" decision, so every conversion after the first
+       stops at code 0.
+     - serious
+     - clr clears the detector and its dummy to "leads", which cannot arm. A stopped slow ring
+       also reads "leads", because its taps rest with tap high. The reading passes one clk_fast
+       flop before the controller acts.
+     - ``conversion`` bench converts 0.9, 0.2 and 0.5 ns 500 ns apart in one run and judges every
+       code; ``tests/test_ctrl.py`` holds hit high between conversions.
+   * - R3
+     - A level-set receiver cannot clear while its pin is still high, so a 300 ns pulse either
+       keeps the rings running or sets them again at release.
+     - serious
+     - The receivers are edge-set flip-flops with data tied high, cleared by clr. A pin still
+       high at release is ignored until its next rising edge.
+     - ``power`` deck: one conversion on 1 ns and one on 300 ns pulses give exactly two valid
+       pulses (project row ``valid_per_start``); ``blk_receiver`` bench.
+   * - R4
+     - A 17-bit synchronous counter misses a 1.6 ns clock at the slow Liberty corner.
+     - serious
+     - Ripple counter: only the kit clock gate and bit 0 run at the ring rate, and the count is
+       read after the closing event has crossed two refclk flops.
+     - Flow bench (setup slack at 1.6 ns, slow and fast Liberty): not built yet, pending.
+   * - R5
+     - Trim step and range leave no margin over the ring period spread.
+     - serious
+     - Period budget 1.9 to 2.3 ns and a DAC unit near 0.11% of the ring current.
+     - ``trim`` bench prints every adjacent step at every corner. Open: the first-cut ring
+       spreads 1.38 to 2.75 ns over the corners, so step and range cannot both be met.
+   * - R6
+     - Whole-converter runs exceed the CPU budget.
+     - serious (CI)
+     - Ripple counter and a small controller, tester split by ring_sel, runs end when their
+       figure is known.
+     - CPU times of one conversion, one tester point and the whole CI run are recorded in
+       ``doc/notes.rst``.
+   * - R7
+     - The code carries a fixed offset of several LSB.
+     - serious
+     - code_error_lsb is taken on differences from the 0.2 ns code, the controller subtracts
+       its pipeline latency of 3, and the tied START and STOP code is printed.
+     - ``conversion`` prints each code and code minus interval over LSB; ``range`` prints the
+       zero-interval code and judges STOP alone as overflow.
+   * - R8
+     - A late detector decision could change hit inside the setup window of the counter and
+       split it.
+     - moderate
+     - The reading passes one clk_fast flop before it gates the clock; the ripple counter
+       changes only through its clock gate.
+     - Slow-corner run at a code edge: not built yet, pending.
+   * - R9
+     - Regular PMOS have no headroom on vloc at the slow, cold corner.
+     - moderate
+     - Every vloc device is low-Vt with its n-well on vloc, and the follower sits in an isolated
+       p-well tied to vloc. vref is 1.65 V.
+     - ``supply`` bench: vloc with the rings running at every corner (project row
+       ``vloc_running``).
+   * - R10
+     - Test mode would stop the ring it counts, through done or the no-stop timeout.
+     - moderate
+     - done and the timeout are inactive in test mode; clr comes only from the mode sequence.
+     - ``tester`` bench for both rings; ten-window cases for each ring in ``tests/test_ctrl.py``.
+   * - R11
+     - The LSB changes about 10% over temperature.
+     - moderate (stretch)
+     - Budget of T within 4% over temperature where it costs nothing.
+     - ``lsb`` bench prints temp_change_pct at every corner (stretch row, gates nothing).
+   * - T1
+     - The tester counts each ring alone, while a conversion runs both, so the vloc step of a
+       ring start lands in the trimmed LSB.
+     - serious
+     - In test mode the tester starts both rings and ring_sel picks only the one counted. The
+       trim and lsb benches measure periods with both rings running.
+     - ``tester`` bench starts both rings; ``trim`` and ``lsb`` run both rings.
+   * - T2
+     - test_mode and ring_sel were taken only while clr was high, so test mode could not be
+       entered from idle or left.
+     - serious
+     - Both pins are synchronised continuously. A change asserts clr, the new value is taken
+       once both rings have stopped, and clr is released.
+     - ``tester`` bench enters test mode after reset with the pin already high;
+       ``tests/test_ctrl.py`` switches ring_sel and leaves test mode.
+   * - T3
+     - A pulse-into-latch receiver starts a ring late when clr releases during the pulse.
+     - serious
+     - No pulse option: the receiver is a flip-flop with data tied high, so an edge before
+       the release is ignored.
+     - ``blk_receiver`` bench; a sweep of START across the release is not built yet, pending.

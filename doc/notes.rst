@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first circuit, with its cause and the fix.
+Figures come from ngspice runs of the schematic at the corner named; "open" marks a failure
+that still stands and has its row in ``signoff/pending``.
+
+Ring
+----
+
+Seven-stage ring too slow
+   Seven starved stages with lvt inverters ran at 4 to 6 ns. The lvt pfet needs L of at least
+   0.35 um, and its gate dominates each node, so the unstarved delay alone was about 1.8 ns.
+   Fix: three stages (the NAND and two inverters).
+
+pmos bias diode out of headroom
+   A DAC sinking current out of a pmos diode on vloc drove the diode gate below ground at
+   4 uA. Fix: the DAC sources current from vdd into each ring's nmos diode, and the ring
+   mirrors it into its own pmos diode.
+
+Untrimmed mismatch of 9 to 19 percent
+   Mismatch samples gave an LSB of -370 ps. The per-ring mirrors (down to 1 um2) ran in weak
+   inversion, and the minimum inverters (lvt nfet threshold near 0.6 V at every length) set the
+   falling edges instead of the starving devices. Fix: bias and starving devices at L of 4 to
+   8 um in strong inversion, inverter nfets 2.5 um wide. Open: the period difference of the two
+   rings still has a sigma of about 1.3 percent (28 ps) in five samples, against the plan's
+   15 ps; trim covers about two sigma.
+
+Taps read "lags" while stopped
+   With taps from s1 a stopped slow ring rested with tap low, which reads "lags", and the
+   detector clock rested high, so the detector evaluated as soon as clr released. A STOP with
+   no START could then arm. Fix: taps and detector clock from s2, which rests high.
+
+Duty-cycle loss at the tap buffer
+   The first tap inverter had a high trip point (weak lvt nfet), so the partial early swings of
+   the ring gave pulses of 0.2 to 0.5 ns that the detector clock buffer swallowed for 4 ns.
+   Fix: a sense inverter with nfet and pfet of equal width.
+
+Stop-path offset
+   Two inverters after the tap gave 400 ps; the detector itself samples well after its clock
+   crosses, which put the effective offset at 280 ps, 14 LSB. Fix: the clock is one inverter
+   from s2. The offset then moved from 1 LSB to 6.6 LSB as the sense inverter went from 0.84
+   to 1.26 um; 1 um gives 66 ps, 3.6 LSB (skew bench, typical, no mismatch).
+
+First half-period short
+   A started ring's first half-period is about 0.35 ns at typical, because the starving nodes
+   hold charge while stopped. The detector needs about 0.26 ns to resolve at typical, so the
+   first reading can turn while the slow taps swing back. The readings after it are sound, and
+   the controller only arms on a "lags" reading, so conversions are unaffected. The skew bench
+   judges the second reading and takes one measured LSB off it. Open for the multi-phase
+   detector work: a precharge of the starving nodes to their running level.
+
+Period spread over corners
+   At a fixed reference current the fast ring runs at 1.4 ns (fast_hot), 1.85 ns (typical) and
+   2.9 ns (slow_cold), a ratio of two against the plan's 1.21. The lvt nfet threshold near
+   0.6 V on a 1.05 V supply makes the unstarved part of each edge strongly process and
+   temperature dependent. The follower (now 80 um) and vref of 1.65 V were raised to keep the
+   slow corner under 3 ns, which puts vloc at 1.09 V (typical) and 1.12 V (fast_hot), above the
+   plan's 1.08 V. Open: trim step and range cannot both be met over this spread.
+
+Dummy sink
+   The first dummy drew 13 uA against 57 uA of running ring and detector current, a 66 mV vloc
+   step. Sized at typical it leaves under 2 mV, but the ring current follows its frequency and
+   the dummy follows the bias current, so the step is +18 mV at slow_cold and -18 mV at
+   fast_hot (supply bench). Open: a dummy that tracks frequency.
+
+Trim DAC
+--------
+
+Non-monotonic weights
+   Units of 0.5 to 16 um in one binary series fell in different model bins, so each unit
+   carried an extra 40 to 70 nA and code 31 gave more current than code 32. Fix: every weight
+   is built from identical 2 um by 4 um units.
+
+Unit device outside the model
+   An nfet of L=28 um found no model bin. Fix: two L=14 um devices in series.
+
+Supply
+------
+
+Follower body effect
+   With the body at vss the follower gave vloc of 0.87 V at typical. Fix: the follower sits in
+   an isolated p-well tied to vloc, which the layout must give a deep n-well.
+
+Detector
+--------
+
+Decision at slow_cold
+   The detector and its level-up take 1.22 ns at slow_cold with vloc at 0.92 V (block bench),
+   against 0.5 T. With vloc now near 1.05 V at slow_cold there is margin to the 1.45 ns half
+   period, but the block bench still runs at 0.92 V. Open.
+
+Simulation
+----------
+
+Whole-converter CPU time
+   The controller is 64 flip-flops and about 3,000 MOSFETs, twice the plan's estimate, and one
+   300 ns conversion took 540 s of CPU time. KLU halves that (295 s, same code). A 200 ps print
+   step cut it to 130 s but changed the code from 32 to overflow, so the benches keep 50 ps.
+
+Thresholds in control blocks
+   ``{vsup/2}`` inside ``.control`` is not a parameter expression there and failed every
+   measure. Fix: the benches write the threshold as a number.

@@ -1,0 +1,39 @@
+* vernier core: local supply, trim, two rings, detector and its dummy
+.include cuyver_supply.sp
+.include cuyver_trim.sp
+.include cuyver_ring.sp
+.include cuyver_saff.sp
+.include cuyver_levelup.sp
+
+.subckt cuyver_core en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc vdd vss
+
+* local supply
+xsup vref ibleed vloc vdd vss cuyver_supply
+
+* bias and trim
+* the fast dac is tied to code 43, eleven steps above mid code, which sets the nominal lsb
+xtrim iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vdd vss vdd vss vdd islow ifast ibleed vdd vss cuyver_trim
+
+* rings, one subcircuit twice
+xslow en_slow islow stap stapb sdtap clk_slow vloc vdd vss cuyver_ring
+xfast en_fast ifast ftap ftapb fdtap clk_fast vloc vdd vss cuyver_ring
+
+* detector, clocked by the fast ring, reading the slow taps
+* tapb against tap, because the clock rises as tap falls
+xdet fdtap stapb stap clr hit vloc vdd vss cuyver_saff
+
+* mirrored dummy, so the slow ring carries the same clock load and the fast ring the same taps
+xdum sdtap ftapb ftap clr hitd vloc vdd vss cuyver_saff
+
+* estimated wire loads
+cw1 stap vss 4f
+cw2 stapb vss 4f
+cw3 ftap vss 4f
+cw4 ftapb vss 4f
+cw5 fdtap vss 4f
+cw6 sdtap vss 4f
+cw7 hit vss 5f
+cw8 hitd vss 5f
+cw9 islow vss 5f
+cw10 ifast vss 5f
+.ends cuyver_core

@@ -1,0 +1,184 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cuyver import measure  # noqa: E402
+
+PERIOD = 2.1e-9
+STEP = 10e-12
+
+
+def sine(cycles=30, period=PERIOD, offset=0.5, amplitude=0.5):
+    count = int(cycles * period / STEP)
+    t = [index * STEP for index in range(count + 1)]
+    v = [offset + amplitude * math.sin(2 * math.pi * time / period) for time in t]
+    return t, v
+
+
+def square(cycles=30, period=PERIOD, high=1.0, duty=0.5):
+    count = int(cycles * period / STEP)
+    t = [index * STEP for index in range(count + 1)]
+    v = [high if (time % period) < duty * period else 0.0 for time in t]
+    return t, v
+
+
+def write_columns(path, rows, header=None):
+    lines = [header] if header else []
+    lines += [" ".join(f"{value:.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# wrdata
+
+def test_wrdata_pairs(tmp_path):
+    rows = [(0.0, 0.0, 0.0, 1.8), (1e-12, 0.1, 1e-12, 1.7), (2e-12, 0.2, 2e-12, 1.6)]
+    data = measure.read_wrdata(write_columns(tmp_path / "w.txt", rows), names=["a", "b"])
+    assert data["time"] == [0.0, 1e-12, 2e-12]
+    assert data["a"] == [0.0, 0.1, 0.2]
+    assert data["b"] == [1.8, 1.7, 1.6]
+
+
+def test_wrdata_single_scale(tmp_path):
+    rows = [(0.0, 0.0, 1.8, 0.9), (1e-12, 0.1, 1.7, 0.9), (2e-12, 0.2, 1.6, 0.9)]
+    path = write_columns(tmp_path / "w.txt", rows, header=" time v(a) v(b) v(c)")
+    data = measure.read_wrdata(path)
+    assert sorted(data) == ["time", "v1", "v2", "v3"]
+    assert data["v2"] == [1.8, 1.7, 1.6]
+
+
+def test_wrdata_layout_can_be_forced(tmp_path):
+    rows = [(0.0, 0.0, 0.0, 1.8), (1e-12, 0.1, 1e-12, 1.7)]
+    path = write_columns(tmp_path / "w.txt", rows)
+    data = measure.read_wrdata(path, single_scale=True)
+    assert data["v2"] == [0.0, 1e-12]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no data"),
+    ("0 1\n1e-12 x\n", r"w\.txt:2: not a number"),
+    ("0 1 0 2\n1e-12 1 1e-12\n", r"w\.txt:2: 3 columns, expected 4"),
+    ("0\n1e-12\n", "needs a time column"),
+])
+def test_wrdata_bad_input_fails(tmp_path, text, message):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(path)
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# crossings and period
+
+def test_crossings_interpolate():
+    t = [0.0, 1.0, 2.0, 3.0]
+    v = [0.0, 1.0, 0.0, 1.0]
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_crossings_reject_unknown_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_sine_period():
+    t, v = sine()
+    assert measure.period(t, v, 0.5) == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_square_period_is_not_half():
+    # rises and falls together would give half the period
+    t, v = square(duty=0.3)
+    assert measure.period(t, v, 0.5) == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_rise_and_fall_differ():
+    t, v = square(cycles=3, duty=0.3)
+    rises = measure.crossings(t, v, 0.5, "rise")
+    falls = [time for time in measure.crossings(t, v, 0.5, "fall") if time > rises[0]]
+    assert falls[0] - rises[0] == pytest.approx(0.3 * PERIOD, abs=2 * STEP)
+
+
+def test_period_needs_enough_cycles():
+    t, v = sine(cycles=15)
+    with pytest.raises(measure.MeasureError, match="need 20"):
+        measure.period(t, v, 0.5)
+    assert measure.period(t, v, 0.5, cycles_min=10) == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_period_of_flat_signal_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.period([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], 0.5)
+
+
+# bus at valid
+
+def test_code_at_valid():
+    vdd = 1.8
+    t = [index * 1e-9 for index in range(40)]
+
+    def wave(high_spans):
+        return [vdd if any(start <= index < stop for start, stop in high_spans) else 0.0
+                for index in range(40)]
+
+    valid = wave([(5, 10), (20, 25), (35, 40)])
+    bit0 = wave([(0, 15)])
+    bit1 = wave([(18, 30)])
+    bit2 = wave([(0, 15), (18, 30)])
+    readings = measure.code_at_valid(t, [bit0, bit1, bit2], valid, vdd)
+    assert [code for _, code in readings] == [5, 6]
+    assert readings[0][0] == pytest.approx(7e-9, abs=1e-9)
+
+
+# worst values
+
+@pytest.mark.parametrize("values", [[19.0, 22.5, 20.5], [22.5, 20.5, 19.0]])
+def test_worst_picks_largest_magnitude(values):
+    assert measure.worst(values, 20.0) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("values", [[17.0, 21.0], [21.0, 17.0]])
+def test_worst_keeps_the_sign(values):
+    assert measure.worst(values, 20.0) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("values", [[18.0, 21.0], [21.0, 18.0]])
+def test_worst_change_pct(values):
+    assert measure.worst_change_pct(values, 20.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("values", [[3.0, -1.0, 2.0], [2.0, 3.0, -1.0]])
+def test_spread(values):
+    assert measure.spread(values) == pytest.approx(4.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, math.nan])
+
+
+# code error
+
+def test_code_error_lsb():
+    assert measure.code_error_lsb(10, 25, 45, 20.0) == pytest.approx(0.0)
+    assert measure.code_error_lsb(10, 26, 45, 20.0) == pytest.approx(1.0)
+    assert measure.code_error_lsb(10, 25, 43, 20.0) == pytest.approx(2.0)
+    # codes in the wrong order read as a large error
+    assert measure.code_error_lsb(10, 45, 25, 20.0) == pytest.approx(20.0)
+
+
+def test_code_error_needs_positive_lsb():
+    with pytest.raises(measure.MeasureError):
+        measure.code_error_lsb(10, 25, 45, 0.0)

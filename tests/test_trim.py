@@ -1,0 +1,163 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from cuyver import trim  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "cuyver.trim", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def parse(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# counts from a known ring pair
+
+def test_one_code_known_answer():
+    figures = trim.trim(CASES / "trim_one_code.csv")
+    assert figures["tfast_ns"] == pytest.approx(2.100, abs=1e-4)
+    assert figures["tslow_ns"] == pytest.approx(2.130, abs=1e-4)
+    assert figures["lsb_ps"] == pytest.approx(30.0, abs=0.1)
+    # 1/T rises by UNIT_FRACTION (0.08%) a code from 2.130 ns at code 32
+    assert figures["trim_code"] == 38
+    assert figures["lsb_at_code_ps"] == pytest.approx(19.82, abs=0.05)
+    assert figures["step_ps"] == pytest.approx(1.79, abs=0.02)
+    assert figures["zero_code"] == 4
+
+
+def test_row_order_does_not_matter():
+    forward = trim.trim(CASES / "trim_one_code.csv")
+    reverse = trim.trim(CASES / "trim_one_code_reversed.csv")
+    assert forward == reverse
+
+
+def test_swapped_rings_give_another_code():
+    figures = trim.trim(CASES / "trim_swapped.csv")
+    assert figures["trim_code"] == 3
+    assert figures["tfast_ns"] == pytest.approx(2.130, abs=1e-4)
+    assert figures["lsb_ps"] < 0
+
+
+def test_two_codes_use_the_fitted_slope():
+    # the rows follow a 0.2% unit, far from the nominal slope
+    figures = trim.trim(CASES / "trim_two_code.csv")
+    assert figures["trim_code"] == 34
+    assert figures["lsb_at_code_ps"] == pytest.approx(21.51, abs=0.05)
+    assert figures["tslow_ns"] == pytest.approx(2.0801, abs=1e-4)
+    assert "zero_code" not in figures
+
+
+def test_target_moves_the_code():
+    low = trim.trim(CASES / "trim_one_code.csv", target_ps=18.0)
+    assert low["trim_code"] == 39
+
+
+# functions used by the benches
+
+def test_periods_from_counts():
+    rows = trim.read_table(CASES / "trim_one_code.csv")
+    table = trim.periods(rows)
+    assert table.fast_ns == pytest.approx([100000 / 47619] * 2)
+    assert table.slow_ns == {32: pytest.approx([100000 / 46948])}
+    assert table.zero_code == 4
+
+
+def test_fit_slow_one_code_follows_unit():
+    fit = trim.fit_slow({32: [2.13]})
+    assert fit.from_slope
+    assert fit.period_ns(32) == pytest.approx(2.13)
+    assert fit.period_ns(33) == pytest.approx(2.13 / (1 + trim.UNIT_FRACTION))
+    assert fit.period_ns(0) > fit.period_ns(63)
+
+
+def test_fit_slow_one_code_away_from_mid():
+    fit = trim.fit_slow({20: [2.2]})
+    assert fit.period_ns(20) == pytest.approx(2.2)
+    expected = 2.2 * (1 + trim.UNIT_FRACTION * (20 - 32)) / (1 + trim.UNIT_FRACTION * (50 - 32))
+    assert fit.period_ns(50) == pytest.approx(expected)
+
+
+def test_fit_slow_recovers_line():
+    slow = {code: [1.0 / (0.45 + 0.0009 * code)] for code in (0, 21, 63)}
+    fit = trim.fit_slow(slow)
+    assert not fit.from_slope
+    assert fit.a == pytest.approx(0.45)
+    assert fit.b == pytest.approx(0.0009)
+
+
+def test_choose_code_clamps():
+    fit = trim.fit_slow({32: [2.4]})
+    code, clamped = trim.choose_code(fit, 2.1, 20.0)
+    assert (code, clamped) == (63, True)
+    code, clamped = trim.choose_code(fit, fit.period_ns(0) - 0.015, 20.0)
+    assert (code, clamped) == (0, True)
+
+
+def test_choose_code_fails_when_slow_is_faster():
+    with pytest.raises(trim.TrimError, match="Tslow is not above Tfast"):
+        trim.choose_code(trim.fit_slow({32: [1.9]}), 2.1)
+
+
+# bad input
+
+@pytest.mark.parametrize("name, message", [
+    ("trim_missing.csv", r"trim_missing\.csv: no such file"),
+    ("trim_empty.csv", r"trim_empty\.csv: file is empty"),
+    ("trim_garbled.csv", r"trim_garbled\.csv:3: value is not a number"),
+    ("trim_bad_header.csv", r"trim_bad_header\.csv:1: header must be"),
+    ("trim_zero_count.csv", r"trim_zero_count\.csv:2: count is zero"),
+    ("trim_no_fast.csv", r"trim_no_fast\.csv: no fast-ring row"),
+    ("trim_no_slow.csv", r"trim_no_slow\.csv: no slow-ring row"),
+    ("trim_slow_below_fast.csv", r"trim_slow_below_fast\.csv: Tslow is not above Tfast"),
+])
+def test_bad_input_fails(name, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.trim(CASES / name)
+
+    result = run_cli(CASES / name)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert re.search(message, lines[0])
+
+
+def test_slow_row_without_code_fails(tmp_path):
+    path = tmp_path / "counts.csv"
+    path.write_text("kind,trim,window_ns,value\ncount_fast,,100,47\ncount_slow,,100,46\n")
+    with pytest.raises(trim.TrimError, match=r"counts\.csv:3: a slow-ring row needs its trim code"):
+        trim.read_table(path)
+
+
+# command line
+
+def test_cli_prints_figures():
+    result = run_cli(CASES / "trim_one_code.csv", "--target-ps", "20")
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert list(figures) == ["tslow_ns", "tfast_ns", "lsb_ps", "trim_code",
+                             "lsb_at_code_ps", "step_ps", "zero_code"]
+    assert figures["trim_code"] == 38
+    assert figures["tfast_ns"] == pytest.approx(2.1, abs=1e-4)
+
+
+def test_cli_warns_when_clamped():
+    result = run_cli(CASES / "trim_clamped.csv")
+    assert result.returncode == 0
+    assert "clamped to code 63" in result.stderr
+    assert parse(result.stdout)["trim_code"] == 63

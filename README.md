@@ -1,0 +1,56 @@
+# cuyver
+
+Cuyver is a single-channel Vernier ring-oscillator time-to-digital converter for SKY130. It
+digitises a START-to-STOP interval of 0 to 1 ns with a trimmed LSB of 20 ps, from the 1.8 V
+logic supply of a gaseous-detector readout chip, from -20 to 85 C. A START edge launches a slow
+ring and a STOP edge a fast ring. Each fast cycle gains one LSB (Tslow - Tfast) on the slow ring,
+a sense-amplifier flip-flop clocked by the fast ring reads the slow ring's phase, and the
+controller counts fast cycles until the fast edge overtakes the slow one. The two rings are one
+subcircuit used twice, biased through identical 6-bit current DACs (the fast one tied to code
+43) and fed from one lvt source follower, so the LSB is a difference of two matched periods.
+
+```
+START -> receiver --en_slow--> +------------------------ cuyver_core ------------------------+
+STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF               |
+             ^ clr             | fast ring <-- trim DAC (code 43)                           |
+             |                 | detector (slow taps, fast clock) and mirrored dummy, clr   |
+             |                 | level-ups (vloc to vdd): clk_slow, clk_fast, hit           |
+             |                 | local supply: VREF -> poly R, MIM C -> lvt follower -> vloc|
+             |                 +------------------------------------------------------------+
+             +---- cuyver_ctrl (sky130_fd_sc_hd): ripple counter on clk_fast until hit;
+                   test mode counts one ring over a refclk window
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the chip machines (see
+`signoff help`). It runs every bench at every corner and holds each figure to the rows of
+`signoff/cuyver.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While a
+row is open it stands in `signoff/pending` with its best figure, and the run ends SIGNOFF OPEN.
+
+On a fresh machine of this kind (ngspice, Yosys, Icarus and sky130A under `$PDK_ROOT`):
+
+    python3 -m pip install pytest
+    make typ      # whole converter at typical: trim search, codes for 0.9, 0.2 and 0.5 ns
+    make test     # the project's tests (pytest), after building the controller netlist
+
+`make corners` runs the whole sign-off, `make tester` the test-mode counts followed by
+`python -m cuyver.trim`. `make layout`, `make lvs` and `make datasheet` stop with the pending
+item that they wait for.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| spice/ | one block a file: receiver, supply, trim, ring, saff, levelup, core, top level |
+| rtl/ | the controller in SystemVerilog and its make fragment |
+| flow/ | the Yosys script and the generator of the controller's kit-cell netlist |
+| benches/ | plain ngspice decks: supply, power, block benches |
+| cuyver/ | trim, measurements, the ngspice runner and the command benches |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, design notes |
+| tests/ | pytest, test cases and the planted fault |
