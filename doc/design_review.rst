@@ -112,4 +112,6 @@ stands in ``signoff/pending``.
      - serious
      - No pulse option: the receiver is a flip-flop with data tied high, so an edge before
        the release is ignored.
-     - ``blk_receiver`` bench; a sweep of START across the release is not built yet, pending.
+     - ``release`` deck at every corner: START edges from 300 ps before to 300 ps after the
+       release; 100 ps before is ignored and 100 ps after starts the ring (project rows
+       ``release_*``); ``blk_receiver`` bench.

@@ -72,6 +72,14 @@ Non-monotonic weights
    carried an extra 40 to 70 nA and code 31 gave more current than code 32. Fix: every weight
    is built from identical 2 um by 4 um units.
 
+LSB followed the supply
+   The first DAC mirrored iref through regular pfets, whose threshold is near 1 V. The base
+   diode needed 1.56 V of source-gate voltage at 10 uA, so its nmos ran in triode at 1.71 V and
+   the ring currents rose 34% from 1.71 to 1.98 V. The LSB changed 69% over the supply range
+   and 31% over temperature (lsb bench, typical). Fix: lvt pfets for the diodes, the bases and
+   the units. The currents now move 3.5% over the supply range, most of it from the 1 Mohm
+   beside iref, and the LSB 1.5%; over temperature it moves 7% (lsb bench, typical).
+
 Unit device outside the model
    An nfet of L=28 um found no model bin. Fix: two L=14 um devices in series.
 

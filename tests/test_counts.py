@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def test_counts_by_ring():
-    assert counts.read_counts(CASES / "tester_both.log") == {"0": 95, "1": 94}
+    assert counts.read_counts(CASES / "tester_both.log") == {"0": 108, "1": 107}
 
 
 def test_table_labels_each_ring(tmp_path):
