@@ -1,4 +1,5 @@
 cuyver_levelup delay from vloc-level inputs to a 10 fF load
+.include spice/cuyver_levelup.sp
 
 * local supply at the low end for the slow corner and the high end for the fast one
 .param vloc = {vdd < 1.75 ? 0.92 : (vdd > 1.9 ? 1.08 : 1.0)}

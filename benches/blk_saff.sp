@@ -1,4 +1,6 @@
 cuyver_saff decision time from the clock edge to hit, input differences of 10, 50 and 200 mV, and clear
+.include spice/cuyver_saff.sp
+.include spice/cuyver_levelup.sp
 
 * local supply at the low end for the slow corner and the high end for the fast one
 .param vloc = {vdd < 1.75 ? 0.92 : (vdd > 1.9 ? 1.08 : 1.0)}

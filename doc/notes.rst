@@ -106,6 +106,14 @@ Whole-converter CPU time
    300 ns conversion took 540 s of CPU time. KLU halves that (295 s, same code). A 200 ps print
    step cut it to 130 s but changed the code from 32 to overflow, so the benches keep 50 ps.
 
+CPU time of the benches
+   Measured on the schematic at typical, one ngspice thread a run, with other runs beside it:
+   the conversion bench (trim search and three conversions 500 ns apart) took 22.7 CPU
+   minutes, so one conversion with its 500 ns of waiting costs about 7; the ripple bench 20.6;
+   one tester point (one ring, 200 ns window) 10.5; the skew bench about 1.1 a sample; one trim
+   code about 9 s. The controller's kit cells are most of the cost. The CPU time of a whole CI
+   run is printed at the end of ``.ci/run``.
+
 Thresholds in control blocks
    ``{vsup/2}`` inside ``.control`` is not a parameter expression there and failed every
    measure. Fix: the benches write the threshold as a number.
