@@ -10,7 +10,7 @@ from cuyver import core, measure, spice
 
 CASES = (("0p95", 0.95), ("1p05", 1.05), ("1p4", 1.4), ("stop_only", None), ("zero", 0.0))
 FIRST_START_NS = 120.0
-SPACING_NS = 300.0
+SPACING_NS = 400.0
 PULSE_NS = 1.0
 
 

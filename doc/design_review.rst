@@ -24,7 +24,8 @@ stands in ``signoff/pending``.
        A stop-path offset makes a zero interval read "lags". The range becomes Tslow less the
        offset.
      - ``range`` bench at every corner: 0.95 and 1.05 ns convert, 1.4 ns and STOP alone read
-       overflow (project rows ``range_*``). The model sweep to 1.5 ns is not built yet.
+       overflow (project rows ``range_*``). Open: the offset is negative at fast_hot, so a zero
+       interval never arms there. The model sweep to 1.5 ns is not built yet.
    * - R2
      - The detector latch keeps the last "leads" decision, so every conversion after the first
        stops at code 0.

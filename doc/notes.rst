@@ -93,6 +93,23 @@ Follower body effect
 Detector
 --------
 
+Detector stuck at "lags" at slow_cold
+   Every conversion at slow_cold and fast_hot overflows, even at 0.2 ns (conversion bench,
+   sign-off run). At slow_cold the fast ring's clock is low only 0.9 ns of its 2.7 ns period,
+   and the 1 um precharge devices leave the node that won the last decision at 0.78 V against
+   1.1 V on the other, so the latch keeps deciding "lags". Attempt: precharge devices of 2 um
+   on the outputs and 0.7 um inside, with a 2.52 um clock inverter. slow_cold then converted
+   (code_error_lsb 1.11) and fast_hot gave 3.7 LSB, but at typical 0.5 ns overflowed
+   (code_error_lsb 34), so the attempt was taken back. Open: a detector that precharges fully in
+   a third of a period without loading its clock, and a ring whose duty cycle stays near half.
+
+Stop-path offset over corners
+   The detector samples a corner-dependent time after its clock crosses. With the attempted
+   sizes above the offset was about 7 LSB at typical and 11 LSB at slow_cold, and negative at
+   fast_hot, where a zero interval reads "leads" from the start and never arms (skew deck at
+   each corner, no mismatch). With the committed sizes it is 3.6 LSB at typical. Open: a
+   detector whose aperture tracks the ring delays, or a clock path that matches the data path.
+
 Decision at slow_cold
    The detector and its level-up take 1.22 ns at slow_cold with vloc at 0.92 V (block bench),
    against 0.5 T. With vloc now near 1.05 V at slow_cold there is margin to the 1.45 ns half

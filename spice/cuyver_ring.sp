@@ -76,8 +76,8 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 .subckt cuyver_ring_clock in out vloc vss
 * drives the detector clock, about 16 fF with its wire, trip point near half the ring swing
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends cuyver_ring_clock
 
 .subckt cuyver_ring_drv in out vloc vss

@@ -21,12 +21,13 @@ xp3 lag lead vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 
 xp4 lead lag vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge
-* sized for a 0.8 ns low phase at slow_cold: the ring clock is low only a third of its period
-* there, and a short precharge leaves the last winner low, so the latch keeps its old decision
-xp5 lag clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp6 lead clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp7 dp clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xp8 dn clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* outputs at 1.0 um, because 0.42 um left them short of vloc after a 1.15 ns low phase at 0.92 V
+* still too weak at slow_cold, where the ring clock is low only 0.9 ns: the last winner stays
+* low and the latch keeps its decision
+xp5 lag clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp6 lead clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp7 dp clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp8 dn clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp15 lag clrb vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp16 lead clrb vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

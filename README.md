@@ -23,7 +23,31 @@ STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF   
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice runs of the schematic (no layout is drawn yet), with
+the controller simulated as sky130_fd_sc_hd transistors, in the whole sign-off run
+(`signoff run signoff/cuyver.toml`) of the circuit as committed here. The CI log of each
+landing prints the figures of that commit's own run.
+
+| Row | Limit | typical | slow_cold | fast_hot | Met |
+|---|---|---|---|---|---|
+| LSB after trim, ps | 18 to 22 | 19.5 | 19.1 | 20.4 | yes, schematic |
+| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 18.9 to 20.6 | | | yes, schematic |
+| LSB change 1.71 to 1.98 V, % | 5 | 1.5 | 3.4 | 6.6 | no |
+| LSB change -20 to 85 C, % (stretch row) | 10 | 7.0 | 15.4 | 7.2 | no |
+| trim step, ps | 3 | 2.79 | 3.17 | 3.39 | no |
+| trim range, ps | 60 | 47 | 53 | 47 | no |
+| fast-ring period, ns | 3 | 1.86 | 2.69 | 1.45 | yes |
+| test-mode count error, counts | 1 | 0.46 | 0.89 | 0.19 | yes |
+| skew sigma, 20 samples, ps | 10 | 24.6 | | | no |
+| supply power at 2 MS/s, mW | 0.5 | 0.434 | | | yes |
+| conversion error, LSB | 1.5 | 1.16 | 36.6 (all overflow) | 34.4 (all overflow) | typical only |
+| ripple code change, LSB | 1 | 0 | 0 (both overflow) | 0 (both overflow) | typical only |
+| INL, DNL, model agreement | 1, 0.5, 1 LSB | | | | not built |
+
+The conversion figure is code_error_lsb: the codes at 0.5 and 0.9 ns less the code at 0.2 ns,
+against the interval over the LSB measured at the trimmed code in the same bench. Open rows and
+their reasons are listed in `signoff/pending`; design failures met so far are in
+`doc/notes.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Sign-off
 
