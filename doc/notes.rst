@@ -51,8 +51,9 @@ First half-period short
    detector work: a precharge of the starving nodes to their running level.
 
 Period spread over corners
-   At a fixed reference current the fast ring runs at 1.4 ns (fast_hot), 1.85 ns (typical) and
-   2.9 ns (slow_cold), a ratio of two against the plan's 1.21. The lvt nfet threshold near
+   At a fixed reference current the fast ring runs at 1.45 ns (fast_hot), 1.86 ns (typical) and
+   2.69 ns (slow_cold) in the trim bench of the sign-off run, a ratio of 1.86 against the plan's
+   1.21. The lvt nfet threshold near
    0.6 V on a 1.05 V supply makes the unstarved part of each edge strongly process and
    temperature dependent. The follower (now 80 um) and vref of 1.65 V were raised to keep the
    slow corner under 3 ns, which puts vloc at 1.09 V (typical) and 1.12 V (fast_hot), above the
@@ -112,8 +113,8 @@ Stop-path offset over corners
 
 Decision at slow_cold
    The detector and its level-up take 1.22 ns at slow_cold with vloc at 0.92 V (block bench),
-   against 0.5 T. With vloc now near 1.05 V at slow_cold there is margin to the 1.45 ns half
-   period, but the block bench still runs at 0.92 V. Open.
+   against 0.5 T. The half period at slow_cold is 1.35 ns (trim bench), and vloc there runs
+   near 1.06 V; the block bench was not run at that vloc, so the margin is not shown. Open.
 
 Simulation
 ----------
