@@ -41,6 +41,10 @@ def main():
         spice.print_figure(f"overflow_{label}", overflow)
         spice.print_figure(f"offset_{label}_lsb", code - interval * 1e3 / lsb)
         found[interval] = code
+    overflowed = [f"{interval} ns" for interval, (_, _, overflow) in zip(INTERVALS_NS, per_start)
+                  if overflow]
+    if overflowed:
+        raise spice.SpiceError(f"overflow where a code is expected: {', '.join(overflowed)}")
 
     error = measure.code_error_lsb(found[0.2], found[0.5], found[0.9], lsb)
     spice.print_figure("code_error_lsb", error)

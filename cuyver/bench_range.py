@@ -2,6 +2,8 @@
 
 0.95 and 1.05 ns must convert, 1.4 ns must overflow (past code 63), a STOP with no START must
 overflow, and START tied to STOP gives the zero-interval code, the converter's offset.
+A case that must convert and reads overflow stops the bench with an error, so the overflow
+cases are only ever reported beside a converting 0.95 ns.
 """
 
 import sys
@@ -9,6 +11,7 @@ import sys
 from cuyver import core, measure, spice
 
 CASES = (("0p95", 0.95), ("1p05", 1.05), ("1p4", 1.4), ("stop_only", None), ("zero", 0.0))
+MUST_CONVERT = ("0p95", "1p05", "zero")
 FIRST_START_NS = 120.0
 SPACING_NS = 400.0
 PULSE_NS = 1.0
@@ -30,6 +33,7 @@ def main():
     body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd)
     readings = core.codes(core.run_converter(env, env.dir, "range", body), env.vdd)
 
+    failed = []
     for index, (label, _) in enumerate(CASES):
         begin = (FIRST_START_NS + index * SPACING_NS) * 1e-9
         end = begin + SPACING_NS * 1e-9
@@ -40,6 +44,10 @@ def main():
         _, code, overflow = inside[0]
         spice.print_figure(f"code_{label}", code)
         spice.print_figure(f"overflow_{label}", overflow)
+        if overflow and label in MUST_CONVERT:
+            failed.append(label)
+    if failed:
+        raise spice.SpiceError(f"overflow where a code is expected: {', '.join(failed)}")
     return 0
 
 

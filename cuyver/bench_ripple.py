@@ -40,6 +40,9 @@ def main():
     for label, (_, code, overflow) in zip(labels, readings):
         spice.print_figure(f"code_{label}", code)
         spice.print_figure(f"overflow_{label}", overflow)
+    overflowed = [label for label, (_, _, overflow) in zip(labels, readings) if overflow]
+    if overflowed:
+        raise spice.SpiceError(f"0.9 ns reads overflow: {', '.join(overflowed)}")
     quiet = readings[0][1]
     change = abs(measure.worst([code for _, code, _ in readings[1:]], quiet))
     spice.print_figure("code_change_lsb", change)
