@@ -4,7 +4,7 @@ PYTHON := python3
 
 include rtl/ctrl.mk
 
-.PHONY: all typ corners tester test layout lvs datasheet clean
+.PHONY: all typ corners tester test crossings layout lvs datasheet clean
 
 all: ctrl
 
@@ -24,6 +24,23 @@ tester: ctrl
 
 test: ctrl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# each block's shortest bench at the crossings of the specification's ranges, outside ci;
+# the corners of one bench run in turn, because they share its run folder, so use make -j
+CROSSING_BENCHES := supply ring blk_saff blk_levelup blk_receiver release
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_supply tt_high_passives tt_low_passives
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+	@grep -H "^row \|^exit " $^
+
+build/crossings/%.log: ctrl
+	@mkdir -p build/crossings
+	@rm -f $@
+	for corner in $(CROSSING_CORNERS); do \
+		echo "=== $* $$corner" >> $@; \
+		$(SIGNOFF) sim benches/crossings.toml $* --corner $$corner >> $@ 2>&1; \
+		echo "exit $$? at $$corner" >> $@; \
+	done
 
 layout lvs:
 	@echo "$@: the core is not drawn yet (signoff/pending: layout)"; exit 1
