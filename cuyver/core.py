@@ -8,7 +8,8 @@ from cuyver import measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "cuyver.sp"
-CONTROLLER = ROOT / "build" / "ctrl" / "cuyver_ctrl.spice"
+CONTROLLER = ROOT / "build" / "ctrl" / "cuyver_ctrl_cosim.spice"
+CONTROLLER_LOGIC = ROOT / "build" / "ctrl" / "cuyver_ctrl_cosim.vvp"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
     "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
@@ -133,10 +134,10 @@ def trim_search(env, folder):
 
 
 def converter_includes(env):
-    for path in (TOP, CONTROLLER, KIT_CELLS):
+    for path in (TOP, CONTROLLER, CONTROLLER_LOGIC, KIT_CELLS):
         if not path.is_file():
-            raise spice.SpiceError(f"missing {path}; run make ctrl first" if path == CONTROLLER
-                                   else f"missing {path}")
+            raise spice.SpiceError(f"missing {path}; run make ctrl first"
+                                   if path in (CONTROLLER, CONTROLLER_LOGIC) else f"missing {path}")
     return [f".include {Path(env.header).resolve()}", f".include {KIT_CELLS}"]
 
 
@@ -166,7 +167,7 @@ def clock_pwl(rises, vdd="vsup", rise_ps=100):
 
 def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, ripple=None,
                    extra_save=(), refclk_ns=20.0, reset_ns=45.0, refclk_rises=None):
-    """The whole converter with its controller as kit cells.
+    """The whole converter, its controller in Icarus behind kit-cell loads and clr buffer.
 
     starts and stops are (time_ns, width_ns) pulses. The bus, valid and overflow go to out.txt.
     """

@@ -10,7 +10,9 @@ from pathlib import Path
 INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
-FAILURE = re.compile(r"Error|error:|[Ff]atal|FATAL|Timestep too small")
+# the d_cosim lines mean that Icarus and ngspice lost step with each other
+FAILURE = re.compile(r"Error|error:|[Ff]atal|FATAL|Timestep too small|time is behind vtime|"
+                     r"impossible delay|event is in the past")
 FAILED_MEASURE = (
     re.compile(r"Error: measure\s+(\S+)", re.IGNORECASE),
     re.compile(r"^\s*meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed", re.IGNORECASE),

@@ -67,6 +67,8 @@ def test_good_log_passes():
     "Timestep too small",
     "Fatal error in the matrix",
     "stderr error: no such vector v(out)",
+    "Instance: a.xdut.xctrl.alogic   Message: XSPICE time is behind vtime:",
+    "Error: time reversal (1.24556e-07->1.245417681e-07) in Icarus Shim VPI!",
 ])
 def test_error_lines_fail(line):
     with pytest.raises(spice.SpiceError, match="ngspice: "):

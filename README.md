@@ -23,10 +23,16 @@ STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF   
 
 ## Results
 
-Every figure below comes from ngspice runs of the schematic (no layout is drawn yet), with
-the controller simulated as sky130_fd_sc_hd transistors, in the whole sign-off run
-(`signoff run signoff/cuyver.toml`) of the circuit as committed here. The CI log of each
-landing prints the figures of that commit's own run.
+Every figure below comes from ngspice runs of the schematic (no layout is drawn yet), in the
+whole sign-off run (`signoff run signoff/cuyver.toml`) of the first circuit, made while the
+whole-converter benches still simulated the controller as sky130_fd_sc_hd transistors. The CI
+log of each landing prints the figures of that commit's own run.
+
+The whole-converter benches (conversion, ripple, range, tester) now run the controller's
+synthesised netlist in Icarus through ngspice's d_cosim, with the kit's Verilog cell models.
+The analog blocks still see kit cells as transistors: copies of the cells that clk_fast,
+clk_slow and hit drive in the netlist load those nets, and clr comes through a kit buffer.
+The power deck keeps the whole controller as transistors, so that its power is real.
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
@@ -72,7 +78,7 @@ item that they wait for.
 |---|---|
 | spice/ | one block a file: receiver, supply, trim, ring, saff, levelup, core, top level |
 | rtl/ | the controller in SystemVerilog and its make fragment |
-| flow/ | the Yosys script and the generator of the controller's kit-cell netlist |
+| flow/ | the Yosys script, the generator of the controller's kit-cell netlist and that of its d_cosim subcircuit |
 | benches/ | plain ngspice decks: supply, power, block benches |
 | cuyver/ | trim, measurements, the ngspice runner and the command benches |
 | signoff/ | the configuration, the locked limits and the pending list |
