@@ -10,7 +10,13 @@ SPACING_NS = 500.0
 PULSE_NS = 1.0
 
 
-def main():
+def main(argv):
+    # --controller transistors runs the kit-cell netlist instead of Icarus (benches/both_ways.toml)
+    controller = "icarus"
+    if argv[:1] == ["--controller"] and len(argv) == 2:
+        controller = argv[1]
+    elif argv:
+        raise spice.SpiceError(f"unknown arguments: {' '.join(argv)}")
     env = spice.bench_env()
     trimmed = core.trim_search(env, env.dir)
     lsb = trimmed["lsb_ps"]
@@ -21,7 +27,7 @@ def main():
     stops = [(start + interval, PULSE_NS) for (start, _), interval in zip(starts, INTERVALS_NS)]
     stop_ns = starts[-1][0] + 300.0
     body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd)
-    columns = core.run_converter(env, env.dir, "conversion", body)
+    columns = core.run_converter(env, env.dir, "conversion", body, controller=controller)
     readings = core.codes(columns, env.vdd)
 
     # one valid per start, each after its own start
@@ -49,7 +55,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"conversion bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "cuyver.sp"
 CONTROLLER = ROOT / "build" / "ctrl" / "cuyver_ctrl_cosim.spice"
 CONTROLLER_LOGIC = ROOT / "build" / "ctrl" / "cuyver_ctrl_cosim.vvp"
+# the controller as kit-cell transistors: the power deck, and the both-ways check of the codes
+CONTROLLER_TRANSISTORS = ROOT / "build" / "ctrl" / "cuyver_ctrl.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
     "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
@@ -20,6 +22,10 @@ TARGET_PS = 20.0
 REFINEMENTS = 3
 CYCLES = 24
 LONGEST_PERIOD_NS = 3.4
+
+# xspice drops trtol from 7 to 1 when d_cosim is present. Every other bench, and the controller
+# as transistors, run at 7, and at 1 the 0.2 ns code moved by one, so it is set back.
+CONVERTER_INIT = spice.INIT + ("set xtrtol=7",)
 
 
 def trim_bits(code):
@@ -133,11 +139,12 @@ def trim_search(env, folder):
     return {"code": code, "tslow_ns": tslow, "tfast_ns": tfast, "lsb_ps": (tslow - tfast) * 1e3}
 
 
-def converter_includes(env):
-    for path in (TOP, CONTROLLER, CONTROLLER_LOGIC, KIT_CELLS):
+def converter_includes(env, controller="icarus"):
+    needed = (CONTROLLER, CONTROLLER_LOGIC) if controller == "icarus" else (CONTROLLER_TRANSISTORS,)
+    for path in (TOP, KIT_CELLS) + needed:
         if not path.is_file():
             raise spice.SpiceError(f"missing {path}; run make ctrl first"
-                                   if path in (CONTROLLER, CONTROLLER_LOGIC) else f"missing {path}")
+                                   if path in needed else f"missing {path}")
     return [f".include {Path(env.header).resolve()}", f".include {KIT_CELLS}"]
 
 
@@ -211,13 +218,19 @@ def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, r
     return "\n".join(lines) + "\n"
 
 
-def run_converter(env, folder, name, body, extra_save=()):
-    """Run a whole-converter deck; return the columns of its out.txt by name, v(node)."""
+def run_converter(env, folder, name, body, extra_save=(), controller="icarus"):
+    """Run a whole-converter deck; return the columns of its out.txt by name, v(node).
+
+    controller is "icarus" (the synthesised netlist through d_cosim) or "transistors".
+    """
+    if controller not in ("icarus", "transistors"):
+        raise spice.SpiceError(f"unknown controller: {controller}")
     folder = Path(folder)
-    includes = converter_includes(env)
+    includes = converter_includes(env, controller)
+    netlist = CONTROLLER if controller == "icarus" else CONTROLLER_TRANSISTORS
     spice.run(folder, f"cuyver whole converter, {name}", includes,
-              str(env.netlist), f".include {TOP}\n.include {CONTROLLER}\n" + body,
-              expect=("converter_done",), name=name)
+              str(env.netlist), f".include {TOP}\n.include {netlist}\n" + body,
+              expect=("converter_done",), name=name, init=CONVERTER_INIT)
     output = folder / "out.txt"
     target = folder / f"{name}.txt"
     os.replace(output, target)

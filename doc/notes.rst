@@ -135,3 +135,40 @@ CPU time of the benches
 Thresholds in control blocks
    ``{vsup/2}`` inside ``.control`` is not a parameter expression there and failed every
    measure. Fix: the benches write the threshold as a number.
+
+Controller in Icarus
+--------------------
+
+The conversion, ripple, range and tester benches run the controller's Yosys netlist in Icarus
+through d_cosim, with the kit's functional Verilog models. In those models only flip-flops and
+latches carry a delay (UNIT_DELAY), so it is set to 0.3 ns, the clock-to-output delay of
+dfrtp_1 and dfrtn_1 at light load in the tt Liberty (0.28 to 0.37 ns). A unit of 1 ns would put
+half a ring period into every flop of the ring clock domain. The power deck keeps the controller
+as transistors.
+
+d_cosim output delay
+   A pass-through module under d_cosim gave 1.04 ns from input to output whatever its
+   timescale, because d_cosim delays every output by its ``delay`` parameter, 1 ns unless set.
+   With 1 ps the ripple bench (typical, schematic) failed on two "time reversal" errors of 21
+   and 3 ps, both as clr rose at the end of a conversion: ngspice accepted a step that ended
+   before the time Icarus had already reached. A pass-through with no delay of its own also
+   lost four edges of one output after four inputs switched at once. Fix: 50 ps. The ripple
+   deck then ran without a reversal and gave the same codes, and the zero-delay pass-through
+   kept every edge. The runner now fails any run whose log shows d_cosim out of step.
+
+Controller outputs unknown
+   Every controller output went to x 50 ns after the first START (conversion deck at typical,
+   schematic, trim code 32). The clock gate's latch has no reset and the ring clocks rest high,
+   so the kit model kept the latch at x from time zero. The counter's first bit went x when the
+   clear released, and done followed at the first fast edge. Fix: the generated Verilog top
+   holds the gate's clock low for the first 5 ns of reset, which loads the latch as silicon
+   powers up to a level. The Icarus test of that top fails without it.
+
+Codes moved with the time-step tolerance
+   XSPICE lowers trtol from 7 to 1 when a d_cosim instance is present. With it the 0.2 ns
+   conversion alone read 17 against 16 with the transistor controller, because the first fast
+   edge came 13 ps later and the first slow edge 11 ps earlier. With ``set xtrtol=7`` the edges
+   agreed with the transistor run within 1 ps and the code was 16. The whole-converter benches
+   therefore set xtrtol=7, as every other bench runs at 7. Open: the tolerance alone moves the
+   rings' edges by about two thirds of an LSB, so a code near a decision can move by one with
+   any change to the time steps.

@@ -157,3 +157,10 @@ def test_netlist_in_icarus_converts_without_unknowns(tmp_path):
                          timeout=120).stdout
     assert "DONE unknown=0 valids=1 " in log, log[-2000:]
     assert re.search(r"RESULT code=\d+ overflow=0", log), log[-2000:]
+
+
+def test_converter_runs_at_default_trtol():
+    sys.path.insert(0, str(ROOT))
+    from cuyver import core
+
+    assert "set xtrtol=7" in core.CONVERTER_INIT
