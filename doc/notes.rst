@@ -172,3 +172,25 @@ Codes moved with the time-step tolerance
    therefore set xtrtol=7, as every other bench runs at 7. Open: the tolerance alone moves the
    rings' edges by about two thirds of an LSB, so a code near a decision can move by one with
    any change to the time steps.
+
+Both controllers on one conversion
+   The conversion deck at typical (schematic, trim code 32, LSB 19.53 ps) was run with the
+   controller in Icarus and as kit-cell transistors (``signoff sim signoff/cuyver.toml conversion
+   --corner typical`` and ``signoff sim benches/both_ways.toml conversion_transistors --corner
+   typical``).
+
+   ==================  ===============  ================  ==========  ========
+   Controller          0.9, 0.2, 0.5 ns  code_error_lsb   user CPU    peak RSS
+   ==================  ===============  ================  ==========  ========
+   Icarus (d_cosim)    52, 16, 31        0.36             133 s       279 MB
+   kit-cell MOSFETs    52, 15, 31        1.16             1543 s      2.0 GB
+   ==================  ===============  ================  ==========  ========
+
+   The 0.2 ns code differs by one. The same decks with the ring clocks, taps, hit and enables
+   saved show the fast and slow detector clocks within 1 ps of each other in both runs, so the
+   analog part converts alike. In the 0.5 and 0.9 ns conversions hit rises 440 to 500 ps before
+   the fast clock edge that samples it. In the 0.2 ns conversion the deciding edge pair was only
+   about 5 ps past the detector's trip point, the latch regenerated slowly, and hit rose 0.5 ps
+   after that clock edge with the Icarus controller and 48 ps before it with the transistor one,
+   so the two counters stopped one edge apart. The cause is the detector's decision time for a
+   small difference, which is the detector_decision row. Open until that row is met.
