@@ -11,12 +11,19 @@ PULSE_NS = 1.0
 
 
 def main(argv):
-    # --controller transistors runs the kit-cell netlist instead of Icarus (benches/both_ways.toml)
+    # --controller transistors runs the kit-cell netlist instead of Icarus, and --step-ps 25
+    # halves the time step (benches/both_ways.toml)
     controller = "icarus"
-    if argv[:1] == ["--controller"] and len(argv) == 2:
-        controller = argv[1]
-    elif argv:
-        raise spice.SpiceError(f"unknown arguments: {' '.join(argv)}")
+    step_ps = 50.0
+    options = list(argv)
+    while options:
+        if options[0] == "--controller" and len(options) >= 2:
+            controller = options[1]
+        elif options[0] == "--step-ps" and len(options) >= 2:
+            step_ps = float(options[1])
+        else:
+            raise spice.SpiceError(f"unknown arguments: {' '.join(argv)}")
+        options = options[2:]
     env = spice.bench_env()
     trimmed = core.trim_search(env, env.dir)
     lsb = trimmed["lsb_ps"]
@@ -26,7 +33,7 @@ def main(argv):
     starts = [(FIRST_START_NS + index * SPACING_NS, PULSE_NS) for index in range(len(INTERVALS_NS))]
     stops = [(start + interval, PULSE_NS) for (start, _), interval in zip(starts, INTERVALS_NS)]
     stop_ns = starts[-1][0] + 300.0
-    body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd)
+    body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd, step_ps=step_ps)
     columns = core.run_converter(env, env.dir, "conversion", body, controller=controller)
     readings = core.codes(columns, env.vdd)
 

@@ -173,7 +173,7 @@ def clock_pwl(rises, vdd="vsup", rise_ps=100):
 
 
 def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, ripple=None,
-                   extra_save=(), refclk_ns=20.0, reset_ns=45.0, refclk_rises=None):
+                   extra_save=(), refclk_ns=20.0, reset_ns=45.0, refclk_rises=None, step_ps=50):
     """The whole converter, its controller in Icarus behind kit-cell loads and clr buffer.
 
     starts and stops are (time_ns, width_ns) pulses. The bus, valid and overflow go to out.txt.
@@ -210,7 +210,7 @@ def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, r
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {saves}",
-        f"tran 50p {stop_ns:.1f}n",
+        f"tran {step_ps:g}p {stop_ns:.1f}n",
         f"wrdata out.txt {saves}",
         "echo converter_done = 1",
         ".endc",
