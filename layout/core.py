@@ -1,0 +1,592 @@
+"""Draw cuyver_core from its netlist with klayout.db shapes.
+
+usage: python layout/core.py [NETLIST SUBCKT GDS]
+"""
+
+import math
+import re
+import sys
+from fnmatch import fnmatch
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "spice" / "cuyver_core.sp"
+TOP = "cuyver_core"
+GDS = ROOT / "build" / "gds" / "cuyver_core.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "met4label": (71, 5), "met4pin": (71, 16), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44),
+}
+
+# wiring pitches
+TRACK_WIDTH = 0.38
+TRACK_PITCH = 0.7
+STRAP_WIDTH = 0.3
+ROW_WIDTH = 150.0
+
+# device rules
+FINGER_MAX = 4.0
+CONTACT_ROW = 0.5
+PAD = 0.45
+PAD_TO_DIFF = 0.4
+ELEMENT_GAP = 0.6
+ISLAND_GAP = 3.0
+TAP_EVERY = 12.0
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+# netlist
+
+def read_lines(path, seen=None):
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if words[0].lower() == ".include":
+            lines += read_lines(path.parent / words[1].strip("'\""), seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckts(path):
+    subckts, current = {}, None
+    for line in read_lines(path):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = {"ports": words[2:], "elements": []}
+            subckts[words[1]] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            current["elements"].append((words[0], nodes[:-1], nodes[-1], params))
+    return subckts
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+\d.e]+)([a-z]*)", text)
+    value = float(match.group(1))
+    return value * scale.get(match.group(2)[:1], 1.0) if match.group(2) else value
+
+
+def flatten(subckts, name, path="", nets=None):
+    """Return the kit devices under subckt name as dicts with a dotted path."""
+    cell = subckts[name]
+    nets = {port: port for port in cell["ports"]} if nets is None else nets
+    devices = []
+    for element, nodes, model, params in cell["elements"]:
+        mapped = [nets.get(node, f"{path}{node}") for node in nodes]
+        if model in subckts:
+            inner = dict(zip(subckts[model]["ports"], mapped))
+            devices += flatten(subckts, model, f"{path}{element}.", inner)
+            continue
+        model = model.replace("sky130_fd_pr__", "")
+        device = {"name": f"{path}{element}", "model": model, "nets": mapped}
+        device.update({key: number(value) for key, value in params.items() if key in ("w", "l")})
+        devices.append(device)
+    return devices
+
+
+# drawing
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(
+            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, name, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(nm(x), nm(y))))
+
+
+def contact_stack(canvas, x, y):
+    """mcon, met1 pad and via at one point of li; the met2 strap starts here."""
+    canvas.square("mcon", x, y, 0.17)
+    canvas.square("met1", x, y, 0.32)
+    canvas.square("via", x, y, 0.15)
+
+
+class Element:
+    """One placed thing in a row: its width, height, terminals and drawing."""
+
+    def __init__(self, kind, well, width, height, draw, name):
+        self.kind, self.well, self.width, self.height = kind, well, width, height
+        self.draw, self.name = draw, name
+
+
+def mosfet_fingers(width, finger_max):
+    count = max(1, math.ceil(width / finger_max - 1e-9))
+    while abs(round(width * 200 / count) - width * 200 / count) > 1e-6:
+        count += 1
+    return count, width / count
+
+
+def mosfet(device, finger_max=FINGER_MAX):
+    drain, gate, source, body = device["nets"]
+    count, finger = mosfet_fingers(device["w"], finger_max)
+    columns = [source if index % 2 == 0 else drain for index in range(count + 1)]
+    return strip(device["model"], finger, device["l"], gate, columns, body, device["name"])
+
+
+def strip(model, finger, length, gate, columns, body, name):
+    """Gates side by side on one diffusion, joined by a poly bar; columns holds the net of
+    each source or drain row."""
+    channel = "n" if model.startswith("nfet") else "p"
+    lvt = model.endswith("_lvt")
+    count = len(columns) - 1
+    diff_width = count * length + (count + 1) * CONTACT_ROW
+    width = PAD + PAD_TO_DIFF + diff_width
+    height = finger + 0.7
+
+    def draw(canvas, x0, y0):
+        terminals = []
+        left = x0 + PAD + PAD_TO_DIFF
+        canvas.box("diff", left, y0, left + diff_width, y0 + finger)
+        implant = "nsdm" if channel == "n" else "psdm"
+        canvas.box(implant, left - 0.125, y0 - 0.125, left + diff_width + 0.125, y0 + finger + 0.125)
+        if lvt:
+            canvas.box("lvtn", left - 0.18, y0 - 0.18, left + diff_width + 0.18, y0 + finger + 0.18)
+
+        # gates and their bar
+        bar = y0 + finger + 0.25
+        for index in range(count):
+            gx = left + CONTACT_ROW + index * (length + CONTACT_ROW)
+            canvas.box("poly", gx, y0 - 0.13, gx + length, bar)
+        canvas.box("poly", x0, bar, left + diff_width - CONTACT_ROW, bar + PAD)
+        gate_x, gate_y = snap(x0 + PAD / 2), snap(bar + PAD / 2)
+        canvas.square("licon", gate_x, gate_y, 0.17)
+        canvas.square("npc", gate_x, gate_y, 0.37)
+        canvas.square("li", gate_x, gate_y, 0.33)
+        contact_stack(canvas, gate_x, gate_y)
+        terminals.append((gate_x, gate_y, gate, "met2"))
+
+        # source and drain rows, alternating
+        licons = max(1, int((finger - 0.08 - 0.17) / 0.34) + 1)
+        span = (licons - 1) * 0.34 + 0.17
+        first = snap(y0 + (finger - span) / 2 + 0.085)
+        middle = snap(y0 + finger / 2)
+        for index in range(count + 1):
+            cx = snap(left + CONTACT_ROW / 2 + index * (length + CONTACT_ROW))
+            for row in range(licons):
+                canvas.square("licon", cx, first + row * 0.34, 0.17)
+            bottom = min(first - 0.085 - 0.08, middle - 0.2)
+            top = max(first + span - 0.085 + 0.08, middle + 0.2)
+            canvas.box("li", cx - 0.115, bottom, cx + 0.115, top)
+            contact_stack(canvas, cx, middle)
+            terminals.append((cx, middle, columns[index], "met2"))
+        return terminals
+
+    return Element(channel, body, width, height, draw, name)
+
+
+def tap(channel_of_island, net):
+    """A substrate tie (p) or well tie (n) with its own strap."""
+    implant = "psdm" if channel_of_island == "n" else "nsdm"
+
+    def draw(canvas, x0, y0):
+        cx, cy = snap(x0 + 0.25), snap(y0 + 0.3)
+        canvas.box("tap", x0, y0, x0 + 0.5, y0 + 0.6)
+        canvas.box(implant, x0 - 0.125, y0 - 0.125, x0 + 0.625, y0 + 0.725)
+        canvas.square("licon", cx, cy, 0.17)
+        canvas.box("li", cx - 0.115, cy - 0.225, cx + 0.115, cy + 0.225)
+        contact_stack(canvas, cx, cy)
+        return [(cx, cy, net, "met2")]
+
+    return Element("tap", net, 0.5, 0.6, draw, f"tap {net}")
+
+
+def resistor(device):
+    plus, minus = device["nets"][:2]
+    body = device["l"]
+    length = body + 4.2
+
+    def draw(canvas, x0, y0):
+        y = y0 + 0.5
+        canvas.box("poly", x0, y, x0 + length, y + 0.35)
+        canvas.box("polyres", x0 + 2.1, y, x0 + 2.1 + body, y + 0.35)
+        canvas.box("psdm", x0 - 0.11, y - 0.11, x0 + length + 0.11, y + 0.46)
+        canvas.box("npc", x0 - 0.095, y - 0.095, x0 + length + 0.095, y + 0.445)
+        canvas.box("rpm", x0 - 0.2, y - 0.46, x0 + length + 0.2, y + 0.81)
+        terminals = []
+        for start, net in ((x0, plus), (x0 + length - 2.1, minus)):
+            canvas.box("licon", start + 0.05, y + 0.08, start + 2.05, y + 0.27)
+            canvas.box("li", start, y, start + 2.1, y + 0.35)
+            cx, cy = snap(start + 1.05), snap(y + 0.175)
+            contact_stack(canvas, cx, cy)
+            terminals.append((cx, cy, net, "met2"))
+        return terminals
+
+    return Element("res", None, length, 1.5, draw, device["name"])
+
+
+def mim(device):
+    top, bottom = device["nets"][:2]
+    w, l = device["w"], device["l"]
+
+    def draw(canvas, x0, y0):
+        left, base = x0 + 1.5, y0 + 1.0
+        canvas.box("met3", x0, y0 + 0.5, left + w + 0.5, base + l + 0.5)
+        canvas.box("capm", left, base, left + w, base + l)
+        canvas.box("met4", left, base, left + w, base + l)
+        columns, rows = int((w - 0.68) / 2.0) + 1, int((l - 0.68) / 2.0) + 1
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(left + (w - (columns - 1) * 2.0) / 2 + column * 2.0)
+                y = snap(base + (l - (rows - 1) * 2.0) / 2 + row * 2.0)
+                canvas.square("via3", x, y, 0.2)
+
+        # bottom plate up through via3 beside the top plate
+        bx, by = snap(left - 0.9), snap(base + l - 0.3)
+        canvas.square("via3", bx, by, 0.2)
+        return [(snap(left + w / 2), base + l - 0.2, top, "met4"), (bx, by, bottom, "met4")]
+
+    return Element("mim", None, w + 2.0, l + 1.6, draw, device["name"])
+
+
+def follower(device):
+    """An nfet in an isolated p-well: deep n-well, n-well ring on vdd, p-well tie on its body."""
+    drain, _, _, body = device["nets"]
+    # wider fingers keep the isolated well short
+    fet = mosfet(device, finger_max=8.0)
+    margin, ring_in, ring_out, inset = 4.6, 1.03, 0.4, 1.2
+    inner = ring_in + inset
+    deep_width = 2 * inner + 0.5 + ELEMENT_GAP + fet.width
+    deep_height = 2 * inner + fet.height + 0.13
+
+    def draw(canvas, x0, y0):
+        dx, dy = x0 + margin, y0 + margin
+        canvas.box("dnwell", dx, dy, dx + deep_width, dy + deep_height)
+        outer = (dx - ring_out, dy - ring_out, dx + deep_width + ring_out, dy + deep_height + ring_out)
+        hole = (dx + ring_in, dy + ring_in, dx + deep_width - ring_in, dy + deep_height - ring_in)
+        canvas.box("nwell", outer[0], outer[1], outer[2], hole[1])
+        canvas.box("nwell", outer[0], hole[3], outer[2], outer[3])
+        canvas.box("nwell", outer[0], hole[1], hole[0], hole[3])
+        canvas.box("nwell", hole[2], hole[1], outer[2], hole[3])
+
+        # ring tie, top left of the ring
+        tx, ty = dx + 0.3, dy + deep_height - 0.75
+        canvas.box("tap", tx, ty, tx + 0.5, ty + 0.6)
+        canvas.box("nsdm", tx - 0.125, ty - 0.125, tx + 0.625, ty + 0.725)
+        cx, cy = snap(tx + 0.25), snap(ty + 0.3)
+        canvas.square("licon", cx, cy, 0.17)
+        canvas.box("li", cx - 0.115, cy - 0.225, cx + 0.115, cy + 0.225)
+        contact_stack(canvas, cx, cy)
+        terminals = [(cx, cy, drain, "met2")]
+
+        well_tie = tap("n", body)
+        terminals += well_tie.draw(canvas, dx + inner, dy + inner + 0.13)
+        terminals += fet.draw(canvas, dx + inner + 0.5 + ELEMENT_GAP, dy + inner + 0.13)
+        return terminals
+
+    width = deep_width + 2 * margin
+    return Element("iso", body, width, deep_height + 2 * margin, draw, device["name"])
+
+
+def chains(devices):
+    """Single-finger devices in a row that share model, size, gate and body run on one
+    diffusion, each turned so that it shares a source or drain row with the one before."""
+    elements, run = [], None
+    for device in devices:
+        model = device["model"]
+        simple = model.startswith(("nfet", "pfet")) and device["w"] <= FINGER_MAX \
+            and not (model.startswith("nfet") and device["nets"][3] != "vss")
+        if not simple:
+            if run:
+                elements.append(run)
+                run = None
+            elements.append(element(device))
+            continue
+        drain, gate, source, body = device["nets"]
+        key = (model, device["w"], device["l"], gate, body)
+        if run and run["key"] == key and len(run["names"]) == 1 and run["columns"][-1] not in (drain, source):
+            run["columns"].reverse()
+        if run and run["key"] == key and run["columns"][-1] in (drain, source) \
+                and len(run["columns"]) * (device["l"] + CONTACT_ROW) < ROW_WIDTH / 2:
+            run["columns"].append(source if run["columns"][-1] == drain else drain)
+            run["names"].append(device["name"])
+            continue
+        if run:
+            elements.append(run)
+        run = {"key": key, "columns": [source, drain], "names": [device["name"]]}
+    if run:
+        elements.append(run)
+
+    result = []
+    for item in elements:
+        if isinstance(item, dict):
+            model, w, l, gate, body = item["key"]
+            result.append(strip(model, w, l, gate, item["columns"], body, item["names"][0]))
+        else:
+            result.append(item)
+    return result
+
+
+def element(device):
+    model = device["model"]
+    if model.startswith(("nfet", "pfet")):
+        if model.startswith("nfet") and device["nets"][3] != "vss":
+            return follower(device)
+        return mosfet(device)
+    if model.startswith("res_high_po"):
+        return resistor(device)
+    if model.startswith("cap_mim"):
+        return mim(device)
+    raise ValueError(f"no drawing for {model} ({device['name']})")
+
+
+# placement
+
+def pairs(slow, fast, names, mirror=False):
+    """Names of the two copies, one after the other; mirror alternates the order (ABBA)."""
+    order = []
+    for index, name in enumerate(names):
+        first, second = f"{slow}.{name}", f"{fast}.{name}"
+        order += [second, first] if mirror and index % 2 else [first, second]
+    return order
+
+
+def floorplan():
+    """Rows from the bottom up, as device names in order; any device left over goes last."""
+    dac_units = []
+    for bit in range(5, -1, -1):
+        for unit in range(2 ** bit):
+            dac_units += [f"xtrim.xsdac.xu{bit}_{unit}", f"xtrim.xfdac.xu{bit}_{unit}"]
+    dac_logic = []
+    for bit in range(6):
+        dac_logic += pairs("xtrim.xsdac", "xtrim.xfdac", [f"xs{bit}", f"xi{bit}.xp"])
+    dac_nfets = pairs("xtrim.xsdac", "xtrim.xfdac", [f"xi{bit}.xn" for bit in range(6)])
+    mirrors = ["xtrim.xpb", "xtrim.xpu", "xtrim.xsb", "xtrim.xfb"]
+    references = ["xtrim.xnr", "xtrim.xnb", "xtrim.xnu", "xtrim.xnu2", "xtrim.xnl"]
+
+    # starving devices and bias diodes of both rings in one common-centroid array
+    starving_p = pairs("xslow", "xfast", ["xpd", "xs0ps", "xs1.xps", "xs2.xps"], mirror=True)
+    starving_n = pairs("xslow", "xfast", ["xnd", "xnm", "xs0ns", "xs1.xns", "xs2.xns", "xdk"],
+                       mirror=True)
+
+    # inverters stage by stage
+    stages_p = pairs("xslow", "xfast", ["xs0pa", "xs0pb", "xs1.xpi", "xs2.xpi", "xbt1.xp",
+                                        "xbt2.xp", "xbt3.xp", "xbd.xp"])
+    stages_n = pairs("xslow", "xfast", ["xs0na", "xs0nb", "xs1.xni", "xs2.xni", "xbt1.xn",
+                                        "xbt2.xn", "xbt3.xn", "xbd.xn", "xds"])
+    ring_vdd = pairs("xslow", "xfast", ["xdi", "xlu.xp1", "xlu.xp2", "xlu.xp3", "xlu.xp4",
+                                        "xlu.xp5"])
+    ring_vss = pairs("xslow", "xfast", ["xdn", "xlu.xn1", "xlu.xn2", "xlu.xn5"])
+
+    # detector and its dummy mirrored about the row centre
+    detector_p = ["xp20", "xp3", "xp4", "xp5", "xp6", "xp7", "xp8", "xp15", "xp16", "xp10",
+                  "xp11", "xp12", "xp13"]
+    detector_n = ["xn20", "xn0", "xn9", "xn1", "xn2", "xn3", "xn4", "xn10", "xn11", "xn12",
+                  "xn13", "xn14", "xup.xn1", "xup.xn2", "xup.xn5"]
+    detector_vdd = ["xup.xp1", "xup.xp2", "xup.xp3", "xup.xp4", "xup.xp5"]
+
+    def mirrored(names):
+        return [f"xdet.{name}" for name in names] + [f"xdum.{name}" for name in reversed(names)]
+
+    return [
+        dac_units, dac_logic + mirrors, dac_nfets + references,
+        starving_n, starving_p, stages_n, stages_p, ring_vss + ring_vdd,
+        mirrored(detector_n), mirrored(detector_p), mirrored(detector_vdd),
+        ["xsup.xrg"], ["xsup.xmf", "xsup.xcg*", "xsup.xcl*"],
+    ]
+
+
+def place_rows(devices):
+    remaining = {device["name"]: device for device in devices}
+    rows = []
+    for names in floorplan():
+        row = []
+        for pattern in names:
+            for name in [name for name in remaining if fnmatch(name, pattern)]:
+                row.append(remaining.pop(name))
+        if row:
+            rows.append(row)
+    if remaining:
+        print(f"placed last, not in the floorplan: {' '.join(sorted(remaining))}")
+        rows.append(sorted(remaining.values(), key=lambda device: device["model"]))
+    return rows
+
+
+def islands(elements):
+    """Split a row into runs that share a well, with taps at the start and every TAP_EVERY."""
+    runs, current, key = [], [], None
+    for item in elements:
+        item_key = (item.kind if item.kind in ("res", "mim", "iso") else item.kind, item.well)
+        if item.kind == "mim":
+            item_key = ("mim", None)
+        if item_key != key and current:
+            runs.append((key, current))
+            current = []
+        key = item_key
+        current.append(item)
+    if current:
+        runs.append((key, current))
+    return runs
+
+
+def wrap(elements):
+    """Cut a row into rows no wider than ROW_WIDTH."""
+    rows, current, width = [], [], 0.0
+    for item in elements:
+        if current and width + item.width > ROW_WIDTH:
+            rows.append(current)
+            current, width = [], 0.0
+        current.append(item)
+        width += item.width + ELEMENT_GAP + (1.2 if item.kind in ("n", "p") else 0.0)
+    if current:
+        rows.append(current)
+    return rows
+
+
+def draw_row(canvas, elements, y0):
+    """Draw one row of elements from x=0 at y0; return terminals and the top of its band."""
+    terminals, x, top = [], 0.0, y0
+    for (kind, well), run in islands(elements):
+        start = x
+        since_tap = None
+        for item in run:
+            if kind in ("n", "p") and (since_tap is None or x - since_tap > TAP_EVERY):
+                tie_net = "vss" if kind == "n" else well
+                tie = tap(kind, tie_net)
+                terminals += tie.draw(canvas, x, y0)
+                since_tap = x
+                x += tie.width + ELEMENT_GAP + 0.2
+            terminals += item.draw(canvas, x, y0)
+            top = max(top, y0 + item.height)
+            x += item.width + ELEMENT_GAP
+        if kind == "p":
+            height = max(item.height for item in run) - 0.7
+            canvas.box("nwell", start - 0.4, y0 - 0.4, x - ELEMENT_GAP + 0.4, y0 + max(height, 0.6) + 0.4)
+        x += ISLAND_GAP - ELEMENT_GAP
+    return terminals, top, x
+
+
+def pack(intervals):
+    """Left-edge packing: nets whose spans do not overlap share a track."""
+    ends, track_of = [], {}
+    for net, (low, high) in sorted(intervals.items(), key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if end + 0.4 <= low:
+                ends[index] = high
+                track_of[net] = index
+                break
+        else:
+            track_of[net] = len(ends)
+            ends.append(high)
+    return track_of, len(ends)
+
+
+def draw(netlist, top_name, gds):
+    subckts = read_subckts(netlist)
+    devices = flatten(subckts, top_name)
+    ports = subckts[top_name]["ports"]
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(top_name)
+    canvas = Canvas(layout, cell)
+
+    # first pass: each row drawn at zero for its terminals and height
+    scratch = Canvas(layout, layout.create_cell("scratch"))
+    rows = []
+    for devices_of_row in place_rows(devices):
+        for elements in wrap(chains(devices_of_row)):
+            terminals, band_top, _ = draw_row(scratch, elements, 0.0)
+            rows.append({"elements": elements, "terminals": terminals, "band": band_top})
+    layout.delete_cell(scratch.cell.cell_index())
+
+    # nets that span rows, and ports, join through one met4 column each at the right
+    count = {}
+    for row in rows:
+        for net in {terminal[2] for terminal in row["terminals"]}:
+            count[net] = count.get(net, 0) + 1
+    right_edge = snap(max(max(t[0] for t in row["terminals"]) for row in rows) + 2.0)
+    spanning = sorted((net for net in count if count[net] > 1 or net in ports),
+                      key=lambda net: (net not in ports, net))
+    column = {net: snap(right_edge + index * TRACK_PITCH) for index, net in enumerate(spanning)}
+
+    # second pass: rows from the bottom up, each with its channel of tracks above
+    y = 1.0
+    for row in rows:
+        spans = {}
+        for x, _, net, _ in row["terminals"]:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        spans = {net: (low - 0.35, max(high + 0.35, low + 1.65, column.get(net, 0) + 0.35))
+                 for net, (low, high) in spans.items()}
+        track_of, tracks = pack(spans)
+        terminals, _, _ = draw_row(canvas, row["elements"], y)
+        has_mim = any(item.kind == "mim" for item in row["elements"])
+        first = snap(y + row["band"] + (1.6 if has_mim else 0.5))
+        height = {net: first + index * TRACK_PITCH for net, index in track_of.items()}
+
+        for x, start, net, layer in terminals:
+            track = height[net]
+            if layer == "met4":
+                canvas.box("met4", x - 0.2, start, x + 0.2, track + 0.2)
+                canvas.square("via3", x, track, 0.2)
+            else:
+                canvas.box("met2", x - STRAP_WIDTH / 2, start - 0.16, x + STRAP_WIDTH / 2, track + 0.2)
+                canvas.square("via2", x, track, 0.2)
+        for net, (low, high) in spans.items():
+            canvas.box("met3", low, height[net] - TRACK_WIDTH / 2, high, height[net] + TRACK_WIDTH / 2)
+            if net in column:
+                canvas.square("via3", column[net], height[net], 0.2)
+        row["height"] = height
+        print(f"row y={y:.1f} band={row['band']:.1f} tracks={tracks} nets={len(spans)} "
+              f"width={max(t[0] for t in terminals):.1f} first={row['elements'][0].name}")
+        y = first + (tracks - 1) * TRACK_PITCH + 1.3
+
+    for net, x in column.items():
+        heights = [row["height"][net] for row in rows if net in row["height"]]
+        low, high = min(heights) - 0.3, max(max(heights) + 0.3, min(heights) + 2.0)
+        canvas.box("met4", x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, high)
+        if net in ports:
+            canvas.box("met4pin", x - TRACK_WIDTH / 2, high - 1.0, x + TRACK_WIDTH / 2, high)
+            canvas.text("met4label", net, x, high - 0.5)
+
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    box = cell.dbbox()
+    print(f"{top_name}: {len(devices)} devices, {len(rows)} rows, {len(column)} columns, "
+          f"{box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    if arguments:
+        draw(arguments[0], arguments[1], arguments[2])
+    else:
+        draw(NETLIST, TOP, GDS)
