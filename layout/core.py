@@ -21,14 +21,16 @@ LAYERS = {
     "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "met4label": (71, 5), "met4pin": (71, 16), "capm": (89, 44), "nsdm": (93, 44),
+    "met3label": (70, 5), "met3pin": (70, 16), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44),
 }
 
-# wiring pitches
-TRACK_WIDTH = 0.38
-TRACK_PITCH = 0.7
-STRAP_WIDTH = 0.3
+# wiring: met1 straps, met2 tracks, met3 columns
+STRAP_WIDTH = 0.26
+TRACK_WIDTH = 0.28
+TRACK_PITCH = 0.45
+COLUMN_WIDTH = 0.34
+COLUMN_PITCH = 0.7
 ROW_WIDTH = 150.0
 
 # device rules
@@ -133,10 +135,8 @@ class Canvas:
 
 
 def contact_stack(canvas, x, y):
-    """mcon, met1 pad and via at one point of li; the met2 strap starts here."""
+    """The mcon at one point of li where a met1 strap starts."""
     canvas.square("mcon", x, y, 0.17)
-    canvas.square("met1", x, y, 0.32)
-    canvas.square("via", x, y, 0.15)
 
 
 class Element:
@@ -191,7 +191,7 @@ def strip(model, finger, length, gate, columns, body, name):
         canvas.square("npc", gate_x, gate_y, 0.37)
         canvas.square("li", gate_x, gate_y, 0.33)
         contact_stack(canvas, gate_x, gate_y)
-        terminals.append((gate_x, gate_y, gate, "met2"))
+        terminals.append((gate_x, gate_y, gate))
 
         # source and drain rows, alternating
         licons = max(1, int((finger - 0.08 - 0.17) / 0.34) + 1)
@@ -206,7 +206,7 @@ def strip(model, finger, length, gate, columns, body, name):
             top = max(first + span - 0.085 + 0.08, middle + 0.2)
             canvas.box("li", cx - 0.115, bottom, cx + 0.115, top)
             contact_stack(canvas, cx, middle)
-            terminals.append((cx, middle, columns[index], "met2"))
+            terminals.append((cx, middle, columns[index]))
         return terminals
 
     return Element(channel, body, width, height, draw, name)
@@ -223,7 +223,7 @@ def tap(channel_of_island, net):
         canvas.square("licon", cx, cy, 0.17)
         canvas.box("li", cx - 0.115, cy - 0.225, cx + 0.115, cy + 0.225)
         contact_stack(canvas, cx, cy)
-        return [(cx, cy, net, "met2")]
+        return [(cx, cy, net)]
 
     return Element("tap", net, 0.5, 0.6, draw, f"tap {net}")
 
@@ -246,34 +246,53 @@ def resistor(device):
             canvas.box("li", start, y, start + 2.1, y + 0.35)
             cx, cy = snap(start + 1.05), snap(y + 0.175)
             contact_stack(canvas, cx, cy)
-            terminals.append((cx, cy, net, "met2"))
+            terminals.append((cx, cy, net))
         return terminals
 
     return Element("res", None, length, 1.5, draw, device["name"])
 
 
-def mim(device):
-    top, bottom = device["nets"][:2]
-    w, l = device["w"], device["l"]
+def mim_array(canvas, caps, x0, y0, per_row, column):
+    """MIM caps over the rows, on one met3 bottom plate that reaches the column of its net to
+    the left. Top plates of one net are joined in met4, which runs left to its column."""
+    bottom = caps[0]["nets"][1]
+    pitch_x = max(cap["w"] for cap in caps) + 2.0
+    pitch_y = max(cap["l"] for cap in caps) + 4.0
+    rows = [caps[index:index + per_row] for index in range(0, len(caps), per_row)]
+    width = per_row * pitch_x
+    height = len(rows) * pitch_y
+    canvas.box("met3", x0, y0, x0 + width, y0 + height - 2.0)
 
-    def draw(canvas, x0, y0):
-        left, base = x0 + 1.5, y0 + 1.0
-        canvas.box("met3", x0, y0 + 0.5, left + w + 0.5, base + l + 0.5)
-        canvas.box("capm", left, base, left + w, base + l)
-        canvas.box("met4", left, base, left + w, base + l)
-        columns, rows = int((w - 0.68) / 2.0) + 1, int((l - 0.68) / 2.0) + 1
-        for column in range(columns):
-            for row in range(rows):
-                x = snap(left + (w - (columns - 1) * 2.0) / 2 + column * 2.0)
-                y = snap(base + (l - (rows - 1) * 2.0) / 2 + row * 2.0)
-                canvas.square("via3", x, y, 0.2)
+    joins = {}
+    for row_index, row in enumerate(rows):
+        base = y0 + 1.0 + row_index * pitch_y
+        for index, cap in enumerate(row):
+            left = x0 + 1.0 + index * pitch_x
+            w, l, top = cap["w"], cap["l"], cap["nets"][0]
+            canvas.box("capm", left, base, left + w, base + l)
+            canvas.box("met4", left, base, left + w, base + l)
+            across, count = int((w - 0.68) / 2.0) + 1, int((l - 0.68) / 2.0) + 1
+            for step in range(across):
+                for row_of_vias in range(count):
+                    x = snap(left + (w - (across - 1) * 2.0) / 2 + step * 2.0)
+                    y = snap(base + (l - (count - 1) * 2.0) / 2 + row_of_vias * 2.0)
+                    canvas.square("via3", x, y, 0.2)
+            joins.setdefault(top, []).append((left, base, left + w, base + l, row_index))
 
-        # bottom plate up through via3 beside the top plate
-        bx, by = snap(left - 0.9), snap(base + l - 0.3)
-        canvas.square("via3", bx, by, 0.2)
-        return [(snap(left + w / 2), base + l - 0.2, top, "met4"), (bx, by, bottom, "met4")]
-
-    return Element("mim", None, w + 2.0, l + 1.6, draw, device["name"])
+    # join each net's top plates in met4: along each row, then up the left edge of the array
+    lanes = {}
+    for lane, (net, plates) in enumerate(sorted(joins.items())):
+        lane_y = []
+        for row_index in sorted({plate[4] for plate in plates}):
+            in_row = [plate for plate in plates if plate[4] == row_index]
+            y = snap(in_row[0][3] + 0.8 + lane * 1.0)
+            for plate in in_row:
+                cx = snap((plate[0] + plate[2]) / 2)
+                canvas.box("met4", cx - 0.5, plate[3] - 0.5, cx + 0.5, y + 0.3)
+            canvas.box("met4", column[net] - 0.3, y - 0.3, in_row[-1][2], y + 0.3)
+            lane_y.append(y)
+        lanes[net] = lane_y
+    return bottom, lanes, width, height
 
 
 def follower(device):
@@ -304,7 +323,7 @@ def follower(device):
         canvas.square("licon", cx, cy, 0.17)
         canvas.box("li", cx - 0.115, cy - 0.225, cx + 0.115, cy + 0.225)
         contact_stack(canvas, cx, cy)
-        terminals = [(cx, cy, drain, "met2")]
+        terminals = [(cx, cy, drain)]
 
         well_tie = tap("n", body)
         terminals += well_tie.draw(canvas, dx + inner, dy + inner + 0.13)
@@ -334,7 +353,7 @@ def chains(devices):
         if run and run["key"] == key and len(run["names"]) == 1 and run["columns"][-1] not in (drain, source):
             run["columns"].reverse()
         if run and run["key"] == key and run["columns"][-1] in (drain, source) \
-                and len(run["columns"]) * (device["l"] + CONTACT_ROW) < ROW_WIDTH / 2:
+                and len(run["columns"]) * (device["l"] + CONTACT_ROW) < ROW_WIDTH - 5.0:
             run["columns"].append(source if run["columns"][-1] == drain else drain)
             run["names"].append(device["name"])
             continue
@@ -380,46 +399,43 @@ def pairs(slow, fast, names, mirror=False):
 
 def floorplan():
     """Rows from the bottom up, as device names in order; any device left over goes last."""
-    dac_units = []
+    # both dacs' units of each weight alternate in ABBA order along shared diffusions
+    units = []
     for bit in range(5, -1, -1):
-        for unit in range(2 ** bit):
-            dac_units += [f"xtrim.xsdac.xu{bit}_{unit}", f"xtrim.xfdac.xu{bit}_{unit}"]
-    dac_logic = []
-    for bit in range(6):
-        dac_logic += pairs("xtrim.xsdac", "xtrim.xfdac", [f"xs{bit}", f"xi{bit}.xp"])
-    dac_nfets = pairs("xtrim.xsdac", "xtrim.xfdac", [f"xi{bit}.xn" for bit in range(6)])
-    mirrors = ["xtrim.xpb", "xtrim.xpu", "xtrim.xsb", "xtrim.xfb"]
-    references = ["xtrim.xnr", "xtrim.xnb", "xtrim.xnu", "xtrim.xnu2", "xtrim.xnl"]
+        units += pairs("xtrim.xsdac", "xtrim.xfdac", [f"xu{bit}_{unit}" for unit in range(2 ** bit)],
+                       mirror=True)
+    switches = pairs("xtrim.xsdac", "xtrim.xfdac",
+                     [name for bit in range(6) for name in (f"xs{bit}", f"xi{bit}.xp")])
+    switches += pairs("xtrim.xsdac", "xtrim.xfdac", [f"xi{bit}.xn" for bit in range(6)])
+    mirrors = ["xtrim.xpb", "xtrim.xsb", "xtrim.xfb", "xtrim.xpu",
+               "xtrim.xnb", "xtrim.xnr", "xtrim.xnl", "xtrim.xnu", "xtrim.xnu2"]
 
     # starving devices and bias diodes of both rings in one common-centroid array
+    starving_n = pairs("xslow", "xfast", ["xnd", "xnm", "xs0ns", "xs1.xns", "xs2.xns"], mirror=True)
     starving_p = pairs("xslow", "xfast", ["xpd", "xs0ps", "xs1.xps", "xs2.xps"], mirror=True)
-    starving_n = pairs("xslow", "xfast", ["xnd", "xnm", "xs0ns", "xs1.xns", "xs2.xns", "xdk"],
-                       mirror=True)
+    sinks = pairs("xslow", "xfast", ["xdk", "xds"])
 
-    # inverters stage by stage
-    stages_p = pairs("xslow", "xfast", ["xs0pa", "xs0pb", "xs1.xpi", "xs2.xpi", "xbt1.xp",
-                                        "xbt2.xp", "xbt3.xp", "xbd.xp"])
-    stages_n = pairs("xslow", "xfast", ["xs0na", "xs0nb", "xs1.xni", "xs2.xni", "xbt1.xn",
-                                        "xbt2.xn", "xbt3.xn", "xbd.xn", "xds"])
-    ring_vdd = pairs("xslow", "xfast", ["xdi", "xlu.xp1", "xlu.xp2", "xlu.xp3", "xlu.xp4",
-                                        "xlu.xp5"])
-    ring_vss = pairs("xslow", "xfast", ["xdn", "xlu.xn1", "xlu.xn2", "xlu.xn5"])
+    # inverters stage by stage, then the level-ups and the sink switches on vdd
+    stages = pairs("xslow", "xfast", ["xs0na", "xs0nb", "xs1.xni", "xs2.xni", "xbt1.xn",
+                                      "xbt2.xn", "xbt3.xn", "xbd.xn"])
+    stages += pairs("xslow", "xfast", ["xs0pa", "xs0pb", "xs1.xpi", "xs2.xpi", "xbt1.xp",
+                                       "xbt2.xp", "xbt3.xp", "xbd.xp"])
+    levelups = pairs("xslow", "xfast", ["xdn", "xlu.xn1", "xlu.xn2", "xlu.xn5"])
+    levelups += pairs("xslow", "xfast", ["xdi", "xlu.xp1", "xlu.xp3", "xlu.xp2", "xlu.xp4",
+                                         "xlu.xp5"])
 
-    # detector and its dummy mirrored about the row centre
-    detector_p = ["xp20", "xp3", "xp4", "xp5", "xp6", "xp7", "xp8", "xp15", "xp16", "xp10",
-                  "xp11", "xp12", "xp13"]
-    detector_n = ["xn20", "xn0", "xn9", "xn1", "xn2", "xn3", "xn4", "xn10", "xn11", "xn12",
-                  "xn13", "xn14", "xup.xn1", "xup.xn2", "xup.xn5"]
-    detector_vdd = ["xup.xp1", "xup.xp2", "xup.xp3", "xup.xp4", "xup.xp5"]
-
-    def mirrored(names):
-        return [f"xdet.{name}" for name in names] + [f"xdum.{name}" for name in reversed(names)]
+    # detector in one row, its dummy in the next, mirrored
+    detector = ["xup.xp1", "xup.xp3", "xup.xp2", "xup.xp4", "xup.xp5",
+                "xp20", "xp7", "xp5", "xp15", "xp3", "xp10", "xp11", "xp13", "xp12", "xp4",
+                "xp16", "xp6", "xp8",
+                "xn20", "xn14", "xn1", "xn3", "xn10", "xn11", "xn0", "xn9", "xn13", "xn12",
+                "xn4", "xn2", "xup.xn1", "xup.xn2", "xup.xn5"]
 
     return [
-        dac_units, dac_logic + mirrors, dac_nfets + references,
-        starving_n, starving_p, stages_n, stages_p, ring_vss + ring_vdd,
-        mirrored(detector_n), mirrored(detector_p), mirrored(detector_vdd),
-        ["xsup.xrg"], ["xsup.xmf", "xsup.xcg*", "xsup.xcl*"],
+        units, switches, mirrors,
+        starving_n, starving_p, sinks, stages, levelups,
+        [f"xdet.{name}" for name in detector], [f"xdum.{name}" for name in reversed(detector)],
+        ["xsup.xrg", "xsup.xmf"],
     ]
 
 
@@ -512,6 +528,8 @@ def draw(netlist, top_name, gds):
     subckts = read_subckts(netlist)
     devices = flatten(subckts, top_name)
     ports = subckts[top_name]["ports"]
+    caps = [device for device in devices if device["model"].startswith("cap_mim")]
+    devices = [device for device in devices if device not in caps]
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -527,60 +545,82 @@ def draw(netlist, top_name, gds):
             rows.append({"elements": elements, "terminals": terminals, "band": band_top})
     layout.delete_cell(scratch.cell.cell_index())
 
-    # nets that span rows, and ports, join through one met4 column each at the right
-    count = {}
+    # a net in more than one row, a port, or a net of the caps gets a met3 column,
+    # on the side nearer its terminals; the caps' bottom plate reaches its column on the left
+    count, where = {}, {}
     for row in rows:
+        for x, _, net in row["terminals"]:
+            where.setdefault(net, []).append(x)
         for net in {terminal[2] for terminal in row["terminals"]}:
             count[net] = count.get(net, 0) + 1
-    right_edge = snap(max(max(t[0] for t in row["terminals"]) for row in rows) + 2.0)
-    spanning = sorted((net for net in count if count[net] > 1 or net in ports),
-                      key=lambda net: (net not in ports, net))
-    column = {net: snap(right_edge + index * TRACK_PITCH) for index, net in enumerate(spanning)}
+    cap_nets = {net for cap in caps for net in cap["nets"][:2]}
+    plate = caps[0]["nets"][1] if caps else None
+    right_edge = snap(max(max(t[0] for t in row["terminals"]) for row in rows) + 1.5)
+    spanning = [net for net in where if count[net] > 1 or net in ports or net in cap_nets]
+    left = sorted((net for net in spanning if net in cap_nets and net != plate
+                   or net not in cap_nets and sum(where[net]) / len(where[net]) < right_edge / 2),
+                  key=lambda net: (net in ports, net))
+    right = sorted((net for net in spanning if net not in left and net != plate),
+                   key=lambda net: (net not in ports, net))
+    column = {net: snap(-1.5 - index * COLUMN_PITCH) for index, net in enumerate(reversed(left))}
+    if plate:
+        # the next column keeps 1.2 um from the caps' bottom plate
+        column = {net: x - 1.2 for net, x in column.items()}
+        column[plate] = -1.5
+    column.update({net: snap(right_edge + index * COLUMN_PITCH) for index, net in enumerate(right)})
 
     # second pass: rows from the bottom up, each with its channel of tracks above
     y = 1.0
     for row in rows:
         spans = {}
-        for x, _, net, _ in row["terminals"]:
+        for x, _, net in row["terminals"]:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        spans = {net: (low - 0.35, max(high + 0.35, low + 1.65, column.get(net, 0) + 0.35))
-                 for net, (low, high) in spans.items()}
+        for net, (low, high) in spans.items():
+            low, high = low - 0.35, max(high + 0.35, low + 1.65)
+            if net in column:
+                low, high = min(low, column[net] - 0.3), max(high, column[net] + 0.3)
+            spans[net] = (low, high)
         track_of, tracks = pack(spans)
         terminals, _, _ = draw_row(canvas, row["elements"], y)
-        has_mim = any(item.kind == "mim" for item in row["elements"])
-        first = snap(y + row["band"] + (1.6 if has_mim else 0.5))
+        first = snap(y + row["band"] + 0.5)
         height = {net: first + index * TRACK_PITCH for net, index in track_of.items()}
 
-        for x, start, net, layer in terminals:
+        for x, start, net in terminals:
             track = height[net]
-            if layer == "met4":
-                canvas.box("met4", x - 0.2, start, x + 0.2, track + 0.2)
-                canvas.square("via3", x, track, 0.2)
-            else:
-                canvas.box("met2", x - STRAP_WIDTH / 2, start - 0.16, x + STRAP_WIDTH / 2, track + 0.2)
-                canvas.square("via2", x, track, 0.2)
+            canvas.box("met1", x - STRAP_WIDTH / 2, start - 0.145, x + STRAP_WIDTH / 2, track + 0.16)
+            canvas.square("via", x, track, 0.15)
         for net, (low, high) in spans.items():
-            canvas.box("met3", low, height[net] - TRACK_WIDTH / 2, high, height[net] + TRACK_WIDTH / 2)
+            canvas.box("met2", low, height[net] - TRACK_WIDTH / 2, high, height[net] + TRACK_WIDTH / 2)
             if net in column:
-                canvas.square("via3", column[net], height[net], 0.2)
+                canvas.square("via2", column[net], height[net], 0.2)
         row["height"] = height
         print(f"row y={y:.1f} band={row['band']:.1f} tracks={tracks} nets={len(spans)} "
               f"width={max(t[0] for t in terminals):.1f} first={row['elements'][0].name}")
         y = first + (tracks - 1) * TRACK_PITCH + 1.3
 
+    # caps over the top rows
+    lanes = {}
+    if caps:
+        per_row = 5
+        array_height = math.ceil(len(caps) / per_row) * (max(cap["l"] for cap in caps) + 4.0)
+        _, lanes, _, _ = mim_array(canvas, caps, column[plate] - COLUMN_WIDTH / 2,
+                                   snap(y - array_height - 1.0), per_row, column)
+
     for net, x in column.items():
-        heights = [row["height"][net] for row in rows if net in row["height"]]
+        heights = [row["height"][net] for row in rows if net in row["height"]] + lanes.get(net, [])
         low, high = min(heights) - 0.3, max(max(heights) + 0.3, min(heights) + 2.0)
-        canvas.box("met4", x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, high)
+        canvas.box("met3", x - COLUMN_WIDTH / 2, low, x + COLUMN_WIDTH / 2, high)
+        for lane in lanes.get(net, []):
+            canvas.square("via3", x, lane, 0.2)
         if net in ports:
-            canvas.box("met4pin", x - TRACK_WIDTH / 2, high - 1.0, x + TRACK_WIDTH / 2, high)
-            canvas.text("met4label", net, x, high - 0.5)
+            canvas.box("met3pin", x - COLUMN_WIDTH / 2, high - 1.0, x + COLUMN_WIDTH / 2, high)
+            canvas.text("met3label", net, x, high - 0.5)
 
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
     box = cell.dbbox()
-    print(f"{top_name}: {len(devices)} devices, {len(rows)} rows, {len(column)} columns, "
+    print(f"{top_name}: {len(devices) + len(caps)} devices, {len(rows)} rows, {len(column)} columns, "
           f"{box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
 
 
