@@ -40,7 +40,8 @@ PAD = 0.45
 PAD_TO_DIFF = 0.4
 ELEMENT_GAP = 0.6
 ISLAND_GAP = 3.0
-TAP_EVERY = 12.0
+TAP_EVERY = 10.0
+STRIP_MAX = 12.0
 
 
 def snap(value):
@@ -155,10 +156,16 @@ def mosfet_fingers(width, finger_max):
 
 
 def mosfet(device, finger_max=FINGER_MAX):
+    """One strip, or several side by side where one would run past the reach of its taps."""
     drain, gate, source, body = device["nets"]
     count, finger = mosfet_fingers(device["w"], finger_max)
-    columns = [source if index % 2 == 0 else drain for index in range(count + 1)]
-    return strip(device["model"], finger, device["l"], gate, columns, body, device["name"])
+    per_strip = max(1, int(STRIP_MAX / (device["l"] + CONTACT_ROW)))
+    strips = []
+    for first in range(0, count, per_strip):
+        fingers = min(per_strip, count - first)
+        columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+        strips.append(strip(device["model"], finger, device["l"], gate, columns, body, device["name"]))
+    return strips
 
 
 def strip(model, finger, length, gate, columns, body, name):
@@ -299,7 +306,7 @@ def follower(device):
     """An nfet in an isolated p-well: deep n-well, n-well ring on vdd, p-well tie on its body."""
     drain, _, _, body = device["nets"]
     # wider fingers keep the isolated well short
-    fet = mosfet(device, finger_max=8.0)
+    fet, = mosfet(device, finger_max=8.0)
     margin, ring_in, ring_out, inset = 4.6, 1.03, 0.4, 1.2
     inner = ring_in + inset
     deep_width = 2 * inner + 0.5 + ELEMENT_GAP + fet.width
@@ -346,14 +353,14 @@ def chains(devices):
             if run:
                 elements.append(run)
                 run = None
-            elements.append(element(device))
+            elements += element(device)
             continue
         drain, gate, source, body = device["nets"]
         key = (model, device["w"], device["l"], gate, body)
         if run and run["key"] == key and len(run["names"]) == 1 and run["columns"][-1] not in (drain, source):
             run["columns"].reverse()
         if run and run["key"] == key and run["columns"][-1] in (drain, source) \
-                and len(run["columns"]) * (device["l"] + CONTACT_ROW) < ROW_WIDTH - 5.0:
+                and len(run["columns"]) * (device["l"] + CONTACT_ROW) < STRIP_MAX:
             run["columns"].append(source if run["columns"][-1] == drain else drain)
             run["names"].append(device["name"])
             continue
@@ -377,12 +384,10 @@ def element(device):
     model = device["model"]
     if model.startswith(("nfet", "pfet")):
         if model.startswith("nfet") and device["nets"][3] != "vss":
-            return follower(device)
+            return [follower(device)]
         return mosfet(device)
     if model.startswith("res_high_po"):
-        return resistor(device)
-    if model.startswith("cap_mim"):
-        return mim(device)
+        return [resistor(device)]
     raise ValueError(f"no drawing for {model} ({device['name']})")
 
 
@@ -492,19 +497,21 @@ def draw_row(canvas, elements, y0):
     for (kind, well), run in islands(elements):
         start = x
         since_tap = None
-        for item in run:
-            if kind in ("n", "p") and (since_tap is None or x - since_tap > TAP_EVERY):
-                tie_net = "vss" if kind == "n" else well
-                tie = tap(kind, tie_net)
+        for item in run + [None]:
+            if kind in ("n", "p") and (since_tap is None or item is None
+                                       or x + item.width - since_tap > TAP_EVERY):
+                tie = tap(kind, "vss" if kind == "n" else well)
                 terminals += tie.draw(canvas, x, y0)
                 since_tap = x
                 x += tie.width + ELEMENT_GAP + 0.2
+            if item is None:
+                break
             terminals += item.draw(canvas, x, y0)
             top = max(top, y0 + item.height)
             x += item.width + ELEMENT_GAP
         if kind == "p":
             height = max(item.height for item in run) - 0.7
-            canvas.box("nwell", start - 0.4, y0 - 0.4, x - ELEMENT_GAP + 0.4, y0 + max(height, 0.6) + 0.4)
+            canvas.box("nwell", start - 0.4, y0 - 0.4, x - ELEMENT_GAP - 0.2 + 0.4, y0 + max(height, 0.6) + 0.4)
         x += ISLAND_GAP - ELEMENT_GAP
     return terminals, top, x
 
