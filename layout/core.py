@@ -286,19 +286,20 @@ def mim_array(canvas, caps, x0, y0, per_row, column):
                     canvas.square("via3", x, y, 0.2)
             joins.setdefault(top, []).append((left, base, left + w, base + l, row_index))
 
-    # join each net's top plates in met4: along each row, then up the left edge of the array
+    # join each net's top plates in met4 along each row of caps and run left to the net's column;
+    # the net that ends first along the row takes the lowest lane, so no stub crosses a lane
     lanes = {}
-    for lane, (net, plates) in enumerate(sorted(joins.items())):
-        lane_y = []
-        for row_index in sorted({plate[4] for plate in plates}):
-            in_row = [plate for plate in plates if plate[4] == row_index]
-            y = snap(in_row[0][3] + 0.8 + lane * 1.0)
-            for plate in in_row:
+    for row_index in range(len(rows)):
+        in_row = {net: [plate for plate in plates if plate[4] == row_index] for net, plates in joins.items()}
+        order = sorted((net for net in in_row if in_row[net]), key=lambda net: in_row[net][-1][2])
+        for lane, net in enumerate(order):
+            plates = in_row[net]
+            y = snap(plates[0][3] + 0.8 + lane * 1.0)
+            for plate in plates:
                 cx = snap((plate[0] + plate[2]) / 2)
                 canvas.box("met4", cx - 0.5, plate[3] - 0.5, cx + 0.5, y + 0.3)
-            canvas.box("met4", column[net] - 0.3, y - 0.3, in_row[-1][2], y + 0.3)
-            lane_y.append(y)
-        lanes[net] = lane_y
+            canvas.box("met4", column[net] - 0.3, y - 0.3, plates[-1][2], y + 0.3)
+            lanes.setdefault(net, []).append(y)
     return bottom, lanes, width, height
 
 
