@@ -1,6 +1,7 @@
 SIGNOFF := signoff
 CONFIG := signoff/cuyver.toml
 PYTHON := python3
+PYTHON_EXE ?= python3
 
 include rtl/ctrl.mk
 
@@ -42,8 +43,15 @@ build/crossings/%.log: ctrl
 		echo "exit $$? at $$corner" >> $@; \
 	done
 
-layout lvs:
-	@echo "$@: the core is not drawn yet (signoff/pending: layout)"; exit 1
+# the core drawn from its netlist, then the sign-off DRC and LVS of it
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+lvs: layout
+	$(SIGNOFF) run signoff/core.toml --only drc,lvs
+
+doc/cuyver_core_layout.png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/cuyver_core.gds $@
 
 datasheet:
 	@echo "datasheet: not written yet (signoff/pending: datasheet)"; exit 1
