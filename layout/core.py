@@ -493,7 +493,11 @@ def wrap(elements):
 
 
 def draw_row(canvas, elements, y0):
-    """Draw one row of elements from x=0 at y0; return terminals and the top of its band."""
+    """Draw one row of elements from x=0 at y0; return terminals, the top of its band and its
+    right end."""
+    wells = {item.well for item in elements if item.kind == "p"}
+    if all(item.kind in ("n", "p") for item in elements) and len(wells) <= 1:
+        return draw_banded_row(canvas, elements, y0, wells.pop() if wells else None)
     terminals, x, top = [], 0.0, y0
     for (kind, well), run in islands(elements):
         start = x
@@ -515,6 +519,33 @@ def draw_row(canvas, elements, y0):
             canvas.box("nwell", start - 0.4, y0 - 0.4, x - ELEMENT_GAP - 0.2 + 0.4, y0 + max(height, 0.6) + 0.4)
         x += ISLAND_GAP - ELEMENT_GAP
     return terminals, top, x
+
+
+def draw_banded_row(canvas, elements, y0, well):
+    """nfets in a lower band and pfets in an n-well band above it, side by side in x, so that
+    an inverter's two devices can sit next to each other without a well gap between them."""
+    has_n = any(item.kind == "n" for item in elements)
+    n_height = max([item.height for item in elements if item.kind == "n"], default=0.0)
+    p_base = snap(y0 + n_height + 1.0) if has_n else y0
+    p_diff = max([item.height - 0.7 for item in elements if item.kind == "p"], default=0.0)
+    terminals, x, since_tap = [], 0.0, None
+    for item in elements + [None]:
+        if since_tap is None or item is None or x + item.width - since_tap > TAP_EVERY:
+            if has_n:
+                terminals += tap("n", "vss").draw(canvas, x, y0)
+            if well:
+                terminals += tap("p", well).draw(canvas, x + (0.6 if has_n else 0.0), p_base)
+            since_tap = x
+            x += (1.1 if has_n and well else 0.5) + ELEMENT_GAP + 0.2
+        if item is None:
+            break
+        terminals += item.draw(canvas, x, y0 if item.kind == "n" else p_base)
+        x += item.width + ELEMENT_GAP
+    right = x - ELEMENT_GAP - 0.2
+    if well:
+        canvas.box("nwell", -0.4, p_base - 0.4, right + 0.4, p_base + max(p_diff, 0.6) + 0.4)
+    top = p_base + p_diff + 0.7 if well else y0 + n_height
+    return terminals, top, right
 
 
 def pack(intervals):
