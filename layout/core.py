@@ -410,38 +410,42 @@ def floorplan():
     for bit in range(5, -1, -1):
         units += pairs("xtrim.xsdac", "xtrim.xfdac", [f"xu{bit}_{unit}" for unit in range(2 ** bit)],
                        mirror=True)
-    switches = pairs("xtrim.xsdac", "xtrim.xfdac",
-                     [name for bit in range(6) for name in (f"xs{bit}", f"xi{bit}.xp")])
-    switches += pairs("xtrim.xsdac", "xtrim.xfdac", [f"xi{bit}.xn" for bit in range(6)])
-    mirrors = ["xtrim.xpb", "xtrim.xsb", "xtrim.xfb", "xtrim.xpu",
-               "xtrim.xnb", "xtrim.xnr", "xtrim.xnl", "xtrim.xnu", "xtrim.xnu2"]
+    switch = [name for bit in range(6) for name in (f"xi{bit}.xn", f"xi{bit}.xp", f"xs{bit}")]
+    switches = [f"xtrim.xsdac.{name}" for name in switch]
+    switches += [f"xtrim.xfdac.{name}" for name in reversed(switch)]
+    mirrors = [f"xtrim.{name}" for name in ("xsb", "xpb", "xpu", "xfb")]
+    references = [f"xtrim.{name}" for name in ("xnu", "xnr", "xnb", "xnl", "xnu2")]
 
     # starving devices and bias diodes of both rings in one common-centroid array
     starving_n = pairs("xslow", "xfast", ["xnd", "xnm", "xs0ns", "xs1.xns", "xs2.xns"], mirror=True)
     starving_p = pairs("xslow", "xfast", ["xpd", "xs0ps", "xs1.xps", "xs2.xps"], mirror=True)
-    sinks = pairs("xslow", "xfast", ["xdk", "xds"])
 
-    # inverters stage by stage, then the level-ups and the sink switches on vdd
-    stages = pairs("xslow", "xfast", ["xs0na", "xs0nb", "xs1.xni", "xs2.xni", "xbt1.xn",
-                                      "xbt2.xn", "xbt3.xn", "xbd.xn"])
-    stages += pairs("xslow", "xfast", ["xs0pa", "xs0pb", "xs1.xpi", "xs2.xpi", "xbt1.xp",
-                                       "xbt2.xp", "xbt3.xp", "xbd.xp"])
-    levelups = pairs("xslow", "xfast", ["xdn", "xlu.xn1", "xlu.xn2", "xlu.xn5"])
-    levelups += pairs("xslow", "xfast", ["xdi", "xlu.xp1", "xlu.xp3", "xlu.xp2", "xlu.xp4",
-                                         "xlu.xp5"])
+    # each ring's inverters in one tight group, because every fF on s0 to s2 adds about
+    # 0.1 ns to the period; the fast ring's group mirrors the slow ring's
+    stages = ["xs1.xni", "xs1.xpi", "xs0pa", "xs0nb", "xs0na", "xs0pb", "xs2.xpi", "xs2.xni",
+              "xbd.xn", "xbd.xp", "xbt1.xn", "xbt1.xp", "xbt2.xn", "xbt2.xp", "xbt3.xn", "xbt3.xp"]
+    sinks = ["xds", "xdk"]
+    levelup = ["xn1", "xp3", "xp1", "xn2", "xp4", "xp2", "xn5", "xp5"]
+    ring_vdd = ["xdn", "xdi"] + [f"xlu.{name}" for name in levelup]
 
-    # detector in one row, its dummy in the next, mirrored
-    detector = ["xup.xp1", "xup.xp3", "xup.xp2", "xup.xp4", "xup.xp5",
-                "xp20", "xp7", "xp5", "xp15", "xp3", "xp10", "xp11", "xp13", "xp12", "xp4",
-                "xp16", "xp6", "xp8",
-                "xn20", "xn14", "xn1", "xn3", "xn10", "xn11", "xn0", "xn9", "xn13", "xn12",
-                "xn4", "xn2", "xup.xn1", "xup.xn2", "xup.xn5"]
+    # the dummy detector mirrors the detector in the row above
+    detector = ["xn20", "xp20", "xn14", "xp10", "xp11", "xn10", "xn11", "xp7", "xp5", "xp15",
+                "xp3", "xn3", "xn1", "xn0", "xn9", "xn2", "xn4", "xp4", "xp16", "xp6", "xp8",
+                "xn13", "xn12", "xp13", "xp12"]
+
+    def mirrored(slow, fast, names):
+        return [f"{slow}.{name}" for name in names] + [f"{fast}.{name}" for name in reversed(names)]
+
+    vdd_row = [f"xslow.{name}" for name in ring_vdd] + [f"xdet.xup.{name}" for name in levelup]
+    vdd_row += [f"xdum.xup.{name}" for name in reversed(levelup)]
+    vdd_row += [f"xfast.{name}" for name in reversed(ring_vdd)]
 
     return [
         units, switches, mirrors,
-        starving_n, starving_p, sinks, stages, levelups,
+        starving_n, starving_p, mirrored("xslow", "xfast", sinks),
+        mirrored("xslow", "xfast", stages), vdd_row,
         [f"xdet.{name}" for name in detector], [f"xdum.{name}" for name in reversed(detector)],
-        ["xsup.xrg", "xsup.xmf"],
+        references + ["xsup.xrg", "xsup.xmf"],
     ]
 
 
@@ -492,13 +496,13 @@ def wrap(elements):
     return rows
 
 
-def draw_row(canvas, elements, y0):
+def draw_row(canvas, elements, y0, x0=0.0):
     """Draw one row of elements from x=0 at y0; return terminals, the top of its band and its
     right end."""
     wells = {item.well for item in elements if item.kind == "p"}
     if all(item.kind in ("n", "p") for item in elements) and len(wells) <= 1:
-        return draw_banded_row(canvas, elements, y0, wells.pop() if wells else None)
-    terminals, x, top = [], 0.0, y0
+        return draw_banded_row(canvas, elements, y0, wells.pop() if wells else None, x0)
+    terminals, x, top = [], x0, y0
     for (kind, well), run in islands(elements):
         start = x
         since_tap = None
@@ -518,17 +522,17 @@ def draw_row(canvas, elements, y0):
             height = max(item.height for item in run) - 0.7
             canvas.box("nwell", start - 0.4, y0 - 0.4, x - ELEMENT_GAP - 0.2 + 0.4, y0 + max(height, 0.6) + 0.4)
         x += ISLAND_GAP - ELEMENT_GAP
-    return terminals, top, x
+    return terminals, top, x - ISLAND_GAP
 
 
-def draw_banded_row(canvas, elements, y0, well):
+def draw_banded_row(canvas, elements, y0, well, x0=0.0):
     """nfets in a lower band and pfets in an n-well band above it, side by side in x, so that
     an inverter's two devices can sit next to each other without a well gap between them."""
     has_n = any(item.kind == "n" for item in elements)
     n_height = max([item.height for item in elements if item.kind == "n"], default=0.0)
     p_base = snap(y0 + n_height + 1.0) if has_n else y0
     p_diff = max([item.height - 0.7 for item in elements if item.kind == "p"], default=0.0)
-    terminals, x, since_tap = [], 0.0, None
+    terminals, x, since_tap = [], x0, None
     for item in elements + [None]:
         if since_tap is None or item is None or x + item.width - since_tap > TAP_EVERY:
             if has_n:
@@ -543,15 +547,42 @@ def draw_banded_row(canvas, elements, y0, well):
         x += item.width + ELEMENT_GAP
     right = x - ELEMENT_GAP - 0.2
     if well:
-        canvas.box("nwell", -0.4, p_base - 0.4, right + 0.4, p_base + max(p_diff, 0.6) + 0.4)
+        canvas.box("nwell", x0 - 0.4, p_base - 0.4, right + 0.4, p_base + max(p_diff, 0.6) + 0.4)
     top = p_base + p_diff + 0.7 if well else y0 + n_height
     return terminals, top, right
 
 
+STAGE_NODES = (".s0", ".s1", ".s2", ".a")
+SLOW = ("xslow.", "xtrim.xsdac.", "xdet.")
+FAST = ("xfast.", "xtrim.xfdac.", "xdum.")
+TWINS = {"stap": "ftap", "stapb": "ftapb", "sdtap": "fdtap", "islow": "ifast", "hit": "hitd",
+         "clk_slow": "clk_fast", "en_slow": "en_fast"}
+
+
+def ring_side(net):
+    if net.startswith(SLOW) or net in TWINS:
+        return "left"
+    if net.startswith(FAST) or net in TWINS.values():
+        return "right"
+    return None
+
+
+def pair_key(net):
+    for slow, fast in zip(SLOW, FAST):
+        if net.startswith((slow, fast)):
+            return net.replace(fast, slow)
+    for slow, fast in TWINS.items():
+        if net in (slow, fast):
+            return slow
+    return None
+
+
 def pack(intervals):
-    """Left-edge packing: nets whose spans do not overlap share a track."""
+    """Left-edge packing: nets whose spans do not overlap share a track. The rings' stage
+    outputs go first, onto the tracks nearest the devices, for the shortest straps."""
     ends, track_of = [], {}
-    for net, (low, high) in sorted(intervals.items(), key=lambda item: item[1]):
+    order = sorted(intervals.items(), key=lambda item: (not item[0].endswith(STAGE_NODES), item[1]))
+    for net, (low, high) in order:
         for index, end in enumerate(ends):
             if end + 0.4 <= low:
                 ends[index] = high
@@ -580,39 +611,47 @@ def draw(netlist, top_name, gds):
     rows = []
     for devices_of_row in place_rows(devices):
         for elements in wrap(chains(devices_of_row)):
-            terminals, band_top, _ = draw_row(scratch, elements, 0.0)
-            rows.append({"elements": elements, "terminals": terminals, "band": band_top})
+            terminals, band_top, right = draw_row(scratch, elements, 0.0)
+            rows.append({"elements": elements, "terminals": terminals, "band": band_top,
+                         "right": right})
     layout.delete_cell(scratch.cell.cell_index())
 
-    # a net in more than one row, a port, or a net of the caps gets a met3 column,
-    # on the side nearer its terminals; the caps' bottom plate reaches its column on the left
+    # a net in more than one row, a port, or a net of the caps gets a met3 column: the slow
+    # ring's nets on the left and the fast ring's on the right at the same rank, so that
+    # mirrored rows give both rings the same wire; the caps' bottom plate reaches the first
+    # column on the left, and the supply opposite it takes the first on the right
     count, where = {}, {}
     for row in rows:
         for x, _, net in row["terminals"]:
             where.setdefault(net, []).append(x)
         for net in {terminal[2] for terminal in row["terminals"]}:
             count[net] = count.get(net, 0) + 1
+    width = max(row["right"] for row in rows)
+    for row in rows:
+        row["offset"] = snap((width - row["right"]) / 2)
     cap_nets = {net for cap in caps for net in cap["nets"][:2]}
-    plate = caps[0]["nets"][1] if caps else None
-    right_edge = snap(max(max(t[0] for t in row["terminals"]) for row in rows) + 1.5)
+    plate = caps[0]["nets"][1] if caps else "vss"
     spanning = [net for net in where if count[net] > 1 or net in ports or net in cap_nets]
-    left = sorted((net for net in spanning if net in cap_nets and net != plate
-                   or net not in cap_nets and sum(where[net]) / len(where[net]) < right_edge / 2),
-                  key=lambda net: (net in ports, net))
-    right = sorted((net for net in spanning if net not in left and net != plate),
-                   key=lambda net: (net not in ports, net))
-    column = {net: snap(-1.5 - index * COLUMN_PITCH) for index, net in enumerate(reversed(left))}
-    if plate:
-        # the next column keeps 1.2 um from the caps' bottom plate
-        column = {net: x - 1.2 for net, x in column.items()}
-        column[plate] = -1.5
-    column.update({net: snap(right_edge + index * COLUMN_PITCH) for index, net in enumerate(right)})
+    left, right = [], []
+    for net in spanning:
+        side = ring_side(net)
+        if side is None:
+            side = "left" if net in cap_nets or sum(where[net]) / len(where[net]) < width / 2 else "right"
+        (left if side == "left" else right).append(net)
+    left.sort(key=lambda net: (net != plate, pair_key(net) is None, pair_key(net) or net))
+    right.sort(key=lambda net: (net != "vdd", pair_key(net) is None, pair_key(net) or net))
+    column = {}
+    for rank, net in enumerate(left):
+        column[net] = snap(-1.5 - rank * COLUMN_PITCH - (1.2 if rank else 0.0))
+    for rank, net in enumerate(right):
+        column[net] = snap(width + 1.5 + rank * COLUMN_PITCH + (1.2 if rank else 0.0))
 
     # second pass: rows from the bottom up, each with its channel of tracks above
     y = 1.0
     for row in rows:
         spans = {}
         for x, _, net in row["terminals"]:
+            x += row["offset"]
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         for net, (low, high) in spans.items():
@@ -621,7 +660,7 @@ def draw(netlist, top_name, gds):
                 low, high = min(low, column[net] - 0.3), max(high, column[net] + 0.3)
             spans[net] = (low, high)
         track_of, tracks = pack(spans)
-        terminals, _, _ = draw_row(canvas, row["elements"], y)
+        terminals, _, _ = draw_row(canvas, row["elements"], y, row["offset"])
         first = snap(y + row["band"] + 0.5)
         height = {net: first + index * TRACK_PITCH for net, index in track_of.items()}
 
