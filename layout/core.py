@@ -35,6 +35,8 @@ ROW_WIDTH = 150.0
 
 # device rules
 FINGER_MAX = 4.0
+# short switching devices get narrow fingers, for a low band and short straps on their nodes
+SHORT_FINGER_MAX = 2.0
 CONTACT_ROW = 0.5
 PAD = 0.45
 PAD_TO_DIFF = 0.4
@@ -155,9 +157,11 @@ def mosfet_fingers(width, finger_max):
     return count, width / count
 
 
-def mosfet(device, finger_max=FINGER_MAX):
+def mosfet(device, finger_max=None):
     """One strip, or several side by side where one would run past the reach of its taps."""
     drain, gate, source, body = device["nets"]
+    if finger_max is None:
+        finger_max = FINGER_MAX if device["l"] >= 0.5 else SHORT_FINGER_MAX
     count, finger = mosfet_fingers(device["w"], finger_max)
     per_strip = max(1, int(STRIP_MAX / (device["l"] + CONTACT_ROW)))
     strips = []
@@ -348,7 +352,7 @@ def chains(devices):
     elements, run = [], None
     for device in devices:
         model = device["model"]
-        simple = model.startswith(("nfet", "pfet")) and device["w"] <= FINGER_MAX \
+        simple = model.startswith(("nfet", "pfet")) and device["w"] <= min(FINGER_MAX, SHORT_FINGER_MAX) \
             and not (model.startswith("nfet") and device["nets"][3] != "vss")
         if not simple:
             if run:
