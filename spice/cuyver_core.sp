@@ -25,4 +25,15 @@ xdet fdtap stapb stap clr hit vloc vdd vss cuyver_saff
 * mirrored dummy, so the slow ring carries the same clock load and the fast ring the same taps
 xdum sdtap ftapb ftap clr hitd vloc vdd vss cuyver_saff
 
+* estimated wire loads
+cw1 stap vss 4f
+cw2 stapb vss 4f
+cw3 ftap vss 4f
+cw4 ftapb vss 4f
+cw5 fdtap vss 4f
+cw6 sdtap vss 4f
+cw7 hit vss 5f
+cw8 hitd vss 5f
+cw9 islow vss 5f
+cw10 ifast vss 5f
 .ends cuyver_core
