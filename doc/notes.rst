@@ -194,3 +194,86 @@ Both controllers on one conversion
    after that clock edge with the Icarus controller and 48 ps before it with the transistor one,
    so the two counters stopped one edge apart. The cause is the detector's decision time for a
    small difference, which is the detector_decision row. Open until that row is met.
+
+Layout
+------
+
+.. figure:: cuyver_core_layout.png
+
+   cuyver_core as drawn by ``make layout`` and pictured by ``layout/plot.py`` (drawn layout,
+   implants and markers hidden), 196 by 170 um.
+
+``layout/core.py`` reads cuyver_core and the blocks it includes, flattens them and draws every
+device with klayout.db shapes. Devices stand in rows, nfets in a lower band and pfets in an
+n-well band above, each terminal rising on its own met1 strap to its net's met2 track in the
+channel above the row. Nets whose spans do not overlap share a track. A net in more than one
+row, a port or a net of the caps gets a met3 column, the slow ring's nets on the left and the
+fast ring's at the same rank on the right. The ten MIM caps lie over the top rows on one vss
+bottom plate, their top plates joined in met4. The starving devices and bias diodes of both
+rings form ABBA rows, the DAC units of both DACs alternate ABBA along shared diffusions, each
+ring's inverters sit in one tight group with the fast group mirroring the slow one, and the
+dummy detector mirrors the detector in the row above. The follower is in a deep n-well with an
+n-well ring on vdd and a p-well tie on vloc.
+
+The drawn core is checked by ``signoff run signoff/core.toml`` and simulated there on its
+capacitance extraction. The benches of ``signoff/cuyver.toml`` still simulate the schematic.
+
+Height of one track a net
+   The first routing gave each net its own met3 track at 0.7 um pitch in every row and put
+   the caps in rows of their own, which drew the core 206 by 411 um against 200 by 200 um.
+   Fix: met1 straps, met2 tracks at 0.45 um shared by nets that do not overlap, met3 columns
+   at both sides, the caps over the rows, and the DAC units on shared diffusions.
+
+Latch-up distance
+   Magic found 104 p-diffusions and 5 n-diffusions more than 15 um from a tap, along the
+   chained DAC units and in the 21 um dummy sinks. Fix: strips end at 12 um, a tap goes before
+   any strip that would reach past 10 um from the last one, and each run of devices ends on a
+   tap.
+
+Cap lanes crossing
+   LVS found the follower gate merged with vloc: the met4 lane of vloc ran over the stubs that
+   join the gate filter's top plates to their lane. Fix: along each row of caps the net whose
+   plates end first takes the lane nearest the plates.
+
+Ideal wire loads
+   LVS refuses the schematic while it holds the estimated wire loads (cw1 to cw10 of the core,
+   cw1 to cw4 of the ring), since no layout can draw an ideal capacitor. With them taken out
+   of a copy of the netlists the drawn core matches. Open: the loads leave the netlists once
+   the benches simulate the extracted core.
+
+Rings slowed by their wiring
+   The first banded layout put all nfets of both rings' inverters before all pfets, so each
+   stage node ran about 50 um along the channel beside the other ring's nodes. The extraction
+   gave the stage nodes 20 to 36 fF, 7.5 fF from the slow s0 to the fast s2 and 8 fF between
+   clk_slow and clk_fast, and both periods rose from about 1.85 ns to over 3.8 ns. On the
+   schematic, 20, 20 and 30 fF on the slow ring's s0, s1 and s2 gave 5.94 ns against 1.87 ns,
+   while 50 fF on each of its starved source nodes gave 1.82 ns, so only the stage outputs
+   matter. Fix: each ring's inverters in one group with the stage outputs on the nearest
+   tracks, and the two rings' column nets on opposite sides. Open: the stage nodes still
+   carry 8 to 13 fF and the rings run near 3.9 ns (table below), so the rings must be sized
+   for that load.
+
+   Extracted core (``signoff extract signoff/core.toml cuyver_core``) against the schematic,
+   typical, trim code 16, periods over 12 cycles of a plain deck, and the supply bench
+   (``signoff sim signoff/core.toml supply --corner typical``):
+
+   =======================  ==========  =========
+   Figure                   schematic   extracted
+   =======================  ==========  =========
+   Tslow, ns                1.874       3.919
+   Tfast, ns                1.823       3.815
+   Wire on s0, s1, s2, fF   none        8 to 13
+   Wire on tap, tapb, fF    2 (cw)      59 to 65
+   vloc running, V          1.091       1.079
+   vloc step, mV            4.5         -9.1
+   =======================  ==========  =========
+
+   On the extracted core the supply row reads 1.052 V at slow_cold and 1.097 V at fast_hot,
+   where the step is +12.4 and -42.7 mV. The lsb bench stops on the extracted core
+   (``signoff sim`` with a configuration that gives cuyver_core its layout): its period
+   window of 107 ns holds no 28 cycles at 3.9 ns.
+
+CPU time of the extraction
+   Magic's extraction of the core takes 2.6 s of CPU time and writes 1,251 capacitors. A
+   160 ns run of both rings took 11.5 s of CPU time on the extracted core against 10.6 s on
+   the schematic, and the supply bench 10.9 s against 7.9 s with the extraction in it.
