@@ -242,7 +242,7 @@ Ideal wire loads
    the benches simulate the extracted core.
 
 Rings slowed by their wiring
-   The first banded layout put all nfets of both rings' inverters before all pfets, so each
+   The first layout put all nfets of both rings' inverters in one run and all pfets in the next, so each
    stage node ran about 50 um along the channel beside the other ring's nodes. The extraction
    gave the stage nodes 20 to 36 fF, 7.5 fF from the slow s0 to the fast s2 and 8 fF between
    clk_slow and clk_fast, and both periods rose from about 1.85 ns to over 3.8 ns. On the
