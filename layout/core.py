@@ -126,6 +126,10 @@ class Canvas:
         self.cell = cell
         self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
+    @staticmethod
+    def null():
+        return Null()
+
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.index[layer]).insert(
             db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
@@ -135,6 +139,27 @@ class Canvas:
 
     def text(self, layer, name, x, y):
         self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(nm(x), nm(y))))
+
+
+class Null:
+    def box(self, *arguments):
+        pass
+
+    def square(self, *arguments):
+        pass
+
+
+class Mirror:
+    """A canvas seen in a mirror at x = axis."""
+
+    def __init__(self, canvas, axis):
+        self.canvas, self.axis = canvas, axis
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.canvas.box(layer, 2 * self.axis - x1, y1, 2 * self.axis - x2, y2)
+
+    def square(self, layer, x, y, size):
+        self.canvas.square(layer, 2 * self.axis - x, y, size)
 
 
 def contact_stack(canvas, x, y):
@@ -415,8 +440,7 @@ def floorplan():
         units += pairs("xtrim.xsdac", "xtrim.xfdac", [f"xu{bit}_{unit}" for unit in range(2 ** bit)],
                        mirror=True)
     switch = [name for bit in range(6) for name in (f"xi{bit}.xn", f"xi{bit}.xp", f"xs{bit}")]
-    switches = [f"xtrim.xsdac.{name}" for name in switch]
-    switches += [f"xtrim.xfdac.{name}" for name in reversed(switch)]
+    switches = ([f"xtrim.xsdac.{name}" for name in switch], [f"xtrim.xfdac.{name}" for name in switch])
     mirrors = [f"xtrim.{name}" for name in ("xsb", "xpb", "xpu", "xfb")]
     references = [f"xtrim.{name}" for name in ("xnu", "xnr", "xnb", "xnl", "xnu2")]
 
@@ -425,48 +449,90 @@ def floorplan():
     starving_p = pairs("xslow", "xfast", ["xpd", "xs0ps", "xs1.xps", "xs2.xps"], mirror=True)
 
     # each ring's inverters in one tight group, because every fF on s0 to s2 adds about
-    # 0.1 ns to the period; the fast ring's group mirrors the slow ring's
+    # 0.1 ns to the period; the fast ring's half of a row is the mirror image of the slow one's
     stages = ["xs1.xni", "xs1.xpi", "xs0pa", "xs0nb", "xs0na", "xs0pb", "xs2.xpi", "xs2.xni",
               "xbd.xn", "xbd.xp", "xbt1.xn", "xbt1.xp", "xbt2.xn", "xbt2.xp", "xbt3.xn", "xbt3.xp"]
     sinks = ["xds", "xdk"]
     levelup = ["xn1", "xp3", "xp1", "xn2", "xp4", "xp2", "xn5", "xp5"]
     ring_vdd = ["xdn", "xdi"] + [f"xlu.{name}" for name in levelup]
 
-    # the dummy detector mirrors the detector in the row above
+    # the dummy detector is the mirror image of the detector, in the row above
     detector = ["xn20", "xp20", "xn14", "xp10", "xp11", "xn10", "xn11", "xp7", "xp5", "xp15",
                 "xp3", "xn3", "xn1", "xn0", "xn9", "xn2", "xn4", "xp4", "xp16", "xp6", "xp8",
                 "xn13", "xn12", "xp13", "xp12"]
 
     def mirrored(slow, fast, names):
-        return [f"{slow}.{name}" for name in names] + [f"{fast}.{name}" for name in reversed(names)]
+        return [f"{slow}.{name}" for name in names], [f"{fast}.{name}" for name in names]
 
-    vdd_row = [f"xslow.{name}" for name in ring_vdd] + [f"xdet.xup.{name}" for name in levelup]
-    vdd_row += [f"xdum.xup.{name}" for name in reversed(levelup)]
-    vdd_row += [f"xfast.{name}" for name in reversed(ring_vdd)]
+    vdd_row = ([f"xslow.{name}" for name in ring_vdd] + [f"xdet.xup.{name}" for name in levelup],
+               [f"xfast.{name}" for name in ring_vdd] + [f"xdum.xup.{name}" for name in levelup])
+
+    def halves(slow, fast):
+        return {"halves": (slow, fast)}
 
     return [
-        units, switches, mirrors,
-        starving_n, starving_p, mirrored("xslow", "xfast", sinks),
-        mirrored("xslow", "xfast", stages), vdd_row,
-        [f"xdet.{name}" for name in detector], [f"xdum.{name}" for name in reversed(detector)],
+        units, halves(*switches), mirrors,
+        starving_n, starving_p, halves(*mirrored("xslow", "xfast", sinks)),
+        halves(*mirrored("xslow", "xfast", stages)), halves(*vdd_row),
+        [f"xdet.{name}" for name in detector], {"mirror": [f"xdum.{name}" for name in detector]},
         references + ["xsup.xrg", "xsup.xmf"],
     ]
 
 
 def place_rows(devices):
+    """Row plans from the floorplan: plain, two mirrored halves, or a mirror image."""
     remaining = {device["name"]: device for device in devices}
-    rows = []
-    for names in floorplan():
-        row = []
+
+    def take(names):
+        found = []
         for pattern in names:
             for name in [name for name in remaining if fnmatch(name, pattern)]:
-                row.append(remaining.pop(name))
-        if row:
-            rows.append(row)
+                found.append(remaining.pop(name))
+        return found
+
+    plans = []
+    for entry in floorplan():
+        if isinstance(entry, dict) and "halves" in entry:
+            slow, fast = (take(names) for names in entry["halves"])
+            if slow or fast:
+                plans.append(("halves", slow, fast))
+        elif isinstance(entry, dict):
+            plans.append(("mirror", take(entry["mirror"]), None))
+        else:
+            plans.append(("plain", take(entry), None))
     if remaining:
         print(f"placed last, not in the floorplan: {' '.join(sorted(remaining))}")
-        rows.append(sorted(remaining.values(), key=lambda device: device["model"]))
-    return rows
+        plans.append(("plain", sorted(remaining.values(), key=lambda device: device["model"]), None))
+    return [plan for plan in plans if plan[1]]
+
+
+def row_drawers(plan):
+    """Functions that draw each row of a plan at (y, x0) and return its terminals."""
+    kind, first, second = plan
+    if kind == "plain":
+        return [lambda canvas, y, x0, elements=elements: draw_row(canvas, elements, y, x0)
+                for elements in wrap(chains(first))]
+
+    if kind == "mirror":
+        elements = chains(first)
+
+        def draw_mirror(canvas, y, x0):
+            _, _, right = draw_row(Canvas.null(), elements, y, 0.0)
+            axis = x0 + right / 2
+            terminals, top, _ = draw_row(Mirror(canvas, axis), elements, y, x0)
+            return [(2 * axis - x, ty, net) for x, ty, net in terminals], top, x0 + right
+        return [draw_mirror]
+
+    left, right_half = chains(first), chains(second)
+
+    def draw_halves(canvas, y, x0):
+        _, _, right = draw_row(Canvas.null(), left, y, 0.0)
+        axis = x0 + right + 0.6
+        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=axis)
+        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=axis)
+        terminals += [(2 * axis - x, ty, net) for x, ty, net in mirrored]
+        return terminals, top, 2 * axis - x0
+    return [draw_halves]
 
 
 def islands(elements):
@@ -500,12 +566,14 @@ def wrap(elements):
     return rows
 
 
-def draw_row(canvas, elements, y0, x0=0.0):
+def draw_row(canvas, elements, y0, x0=0.0, well_to=None):
     """Draw one row of elements from x=0 at y0; return terminals, the top of its band and its
     right end."""
     wells = {item.well for item in elements if item.kind == "p"}
     if all(item.kind in ("n", "p") for item in elements) and len(wells) <= 1:
-        return draw_banded_row(canvas, elements, y0, wells.pop() if wells else None, x0)
+        return draw_banded_row(canvas, elements, y0, wells.pop() if wells else None, x0, well_to)
+    if well_to is not None:
+        raise ValueError("mirrored halves need banded rows")
     terminals, x, top = [], x0, y0
     for (kind, well), run in islands(elements):
         start = x
@@ -529,7 +597,7 @@ def draw_row(canvas, elements, y0, x0=0.0):
     return terminals, top, x - ISLAND_GAP
 
 
-def draw_banded_row(canvas, elements, y0, well, x0=0.0):
+def draw_banded_row(canvas, elements, y0, well, x0=0.0, well_to=None):
     """nfets in a lower band and pfets in an n-well band above it, side by side in x, so that
     an inverter's two devices can sit next to each other without a well gap between them."""
     has_n = any(item.kind == "n" for item in elements)
@@ -551,7 +619,8 @@ def draw_banded_row(canvas, elements, y0, well, x0=0.0):
         x += item.width + ELEMENT_GAP
     right = x - ELEMENT_GAP - 0.2
     if well:
-        canvas.box("nwell", x0 - 0.4, p_base - 0.4, right + 0.4, p_base + max(p_diff, 0.6) + 0.4)
+        canvas.box("nwell", x0 - 0.4, p_base - 0.4, max(right + 0.4, well_to or 0.0),
+                   p_base + max(p_diff, 0.6) + 0.4)
     top = p_base + p_diff + 0.7 if well else y0 + n_height
     return terminals, top, right
 
@@ -582,20 +651,35 @@ def pair_key(net):
 
 
 def pack(intervals):
-    """Left-edge packing: nets whose spans do not overlap share a track. The rings' stage
-    outputs go first, onto the tracks nearest the devices, for the shortest straps."""
-    ends, track_of = [], {}
-    order = sorted(intervals.items(), key=lambda item: (not item[0].endswith(STAGE_NODES), item[1]))
-    for net, (low, high) in order:
-        for index, end in enumerate(ends):
-            if end + 0.4 <= low:
-                ends[index] = high
-                track_of[net] = index
+    """Left-edge packing: nets whose spans do not overlap share a track. A slow net and its
+    fast twin take one track together, so that mirrored halves get mirrored wiring; the
+    rings' stage outputs go first, onto the tracks nearest the devices."""
+    groups, seen = [], set()
+    for net in intervals:
+        if net in seen:
+            continue
+        twins = [other for other in intervals if other != net and pair_key(net) is not None
+                 and pair_key(other) == pair_key(net)]
+        group = [net] + twins[:1]
+        spans = [intervals[name] for name in group]
+        if len(group) == 2 and not (spans[0][1] + 0.4 <= spans[1][0] or spans[1][1] + 0.4 <= spans[0][0]):
+            group = [net]
+        seen.update(group)
+        groups.append(group)
+    groups.sort(key=lambda group: (not group[0].endswith(STAGE_NODES),
+                                   min(intervals[name][0] for name in group)))
+
+    tracks, track_of = [], {}
+    for group in groups:
+        for index, used in enumerate(tracks + [[]]):
+            if all(intervals[name][1] + 0.4 <= low or high + 0.4 <= intervals[name][0]
+                   for name in group for low, high in used):
+                if index == len(tracks):
+                    tracks.append([])
+                tracks[index] += [intervals[name] for name in group]
+                track_of.update({name: index for name in group})
                 break
-        else:
-            track_of[net] = len(ends)
-            ends.append(high)
-    return track_of, len(ends)
+    return track_of, len(tracks)
 
 
 def draw(netlist, top_name, gds):
@@ -611,14 +695,12 @@ def draw(netlist, top_name, gds):
     canvas = Canvas(layout, cell)
 
     # first pass: each row drawn at zero for its terminals and height
-    scratch = Canvas(layout, layout.create_cell("scratch"))
     rows = []
-    for devices_of_row in place_rows(devices):
-        for elements in wrap(chains(devices_of_row)):
-            terminals, band_top, right = draw_row(scratch, elements, 0.0)
-            rows.append({"elements": elements, "terminals": terminals, "band": band_top,
-                         "right": right})
-    layout.delete_cell(scratch.cell.cell_index())
+    for plan in place_rows(devices):
+        for drawer in row_drawers(plan):
+            terminals, band_top, right = drawer(Canvas.null(), 0.0, 0.0)
+            rows.append({"draw": drawer, "terminals": terminals, "band": band_top, "right": right,
+                         "mirror": plan[0] == "mirror"})
 
     # a net in more than one row, a port, or a net of the caps gets a met3 column: the slow
     # ring's nets on the left and the fast ring's on the right at the same rank, so that
@@ -663,8 +745,12 @@ def draw(netlist, top_name, gds):
             if net in column:
                 low, high = min(low, column[net] - 0.3), max(high, column[net] + 0.3)
             spans[net] = (low, high)
-        track_of, tracks = pack(spans)
-        terminals, _, _ = draw_row(canvas, row["elements"], y, row["offset"])
+        if row["mirror"]:
+            # pack the mirror image of the spans, which gives the mirror of the row it copies
+            track_of, tracks = pack({net: (-high, -low) for net, (low, high) in spans.items()})
+        else:
+            track_of, tracks = pack(spans)
+        terminals, _, _ = row["draw"](canvas, y, row["offset"])
         first = snap(y + row["band"] + 0.5)
         height = {net: first + index * TRACK_PITCH for net, index in track_of.items()}
 
@@ -678,7 +764,7 @@ def draw(netlist, top_name, gds):
                 canvas.square("via2", column[net], height[net], 0.2)
         row["height"] = height
         print(f"row y={y:.1f} band={row['band']:.1f} tracks={tracks} nets={len(spans)} "
-              f"width={max(t[0] for t in terminals):.1f} first={row['elements'][0].name}")
+              f"width={row['right']:.1f}")
         y = first + (tracks - 1) * TRACK_PITCH + 1.3
 
     # caps over the top rows
@@ -686,8 +772,12 @@ def draw(netlist, top_name, gds):
     if caps:
         per_row = 5
         array_height = math.ceil(len(caps) / per_row) * (max(cap["l"] for cap in caps) + 4.0)
-        _, lanes, _, _ = mim_array(canvas, caps, column[plate] - COLUMN_WIDTH / 2,
-                                   snap(y - array_height - 1.0), per_row, column)
+        # centred over the rows, so that both rings' wires see the same bottom plate above them;
+        # a met3 strip joins the plate to its column
+        array_width = per_row * (max(cap["w"] for cap in caps) + 2.0)
+        x0, y0 = snap((width - array_width) / 2), snap(y - array_height - 1.0)
+        canvas.box("met3", column[plate] - COLUMN_WIDTH / 2, y0, x0 + 1.0, y0 + 2.0)
+        _, lanes, _, _ = mim_array(canvas, caps, x0, y0, per_row, column)
 
     for net, x in column.items():
         heights = [row["height"][net] for row in rows if net in row["height"]] + lanes.get(net, [])
