@@ -208,11 +208,13 @@ device with klayout.db shapes. Devices stand in rows, nfets in a lower band and 
 n-well band above, each terminal rising on its own met1 strap to its net's met2 track in the
 channel above the row. Nets whose spans do not overlap share a track. A net in more than one
 row, a port or a net of the caps gets a met3 column, the slow ring's nets on the left and the
-fast ring's at the same rank on the right. The ten MIM caps lie over the top rows on one vss
-bottom plate, their top plates joined in met4. The starving devices and bias diodes of both
-rings form ABBA rows, the DAC units of both DACs alternate ABBA along shared diffusions, each
-ring's inverters sit in one tight group with the fast group mirroring the slow one, and the
-dummy detector mirrors the detector in the row above. The follower is in a deep n-well with an
+fast ring's at the same rank on the right. The ten MIM caps lie over the top rows, centred, on
+one vss bottom plate, their top plates joined in met4. The starving devices and bias diodes of
+both rings form ABBA rows, and the DAC units of both DACs alternate ABBA along shared
+diffusions. Each ring's inverters sit in one tight group. Where a row holds both rings, both
+DACs or both level-up pairs, the fast half is the mirror image of the slow half, and the dummy
+detector is the mirror image of the detector in the row below it. A slow net and its fast twin
+share a track, so the two rings get the same wire. The follower is in a deep n-well with an
 n-well ring on vdd and a p-well tie on vloc.
 
 The drawn core is checked by ``signoff run signoff/core.toml`` and simulated there on its
@@ -257,23 +259,34 @@ Rings slowed by their wiring
    typical, trim code 16, periods over 12 cycles of a plain deck, and the supply bench
    (``signoff sim signoff/core.toml supply --corner typical``):
 
-   =======================  ==========  =========
-   Figure                   schematic   extracted
-   =======================  ==========  =========
-   Tslow, ns                1.874       3.919
-   Tfast, ns                1.823       3.815
-   Wire on s0, s1, s2, fF   none        8 to 13
-   Wire on tap, tapb, fF    2 (cw)      59 to 65
-   vloc running, V          1.091       1.079
-   vloc step, mV            4.5         -9.1
-   =======================  ==========  =========
+   ========================  ==========  =========
+   Figure                    schematic   extracted
+   ========================  ==========  =========
+   Tslow, ns                 1.874       3.889
+   Tfast, ns                 1.823       3.860
+   Tslow minus Tfast, ps     51          29
+   Wire on s0, s1, s2, fF    none        8.0, 9.5, 13.3
+   Wire on taps, fF          2 to 3      49 to 64
+   vloc running, V           1.091       1.079
+   vloc step, mV             4.5         -9.0
+   ========================  ==========  =========
 
-   On the extracted core the supply row reads 1.052 V at slow_cold and 1.097 V at fast_hot,
-   where the step is +12.4 and -42.7 mV. The lsb bench stops on the extracted core
+   On the extracted core the supply row reads 1.052 V at slow_cold and 1.102 V at fast_hot,
+   where the step is +12.2 and -37.9 mV. The lsb bench stops on the extracted core
    (``signoff sim`` with a configuration that gives cuyver_core its layout): its period
    window of 107 ns holds no 28 cycles at 3.9 ns.
 
+Wiring unequal between the rings
+   With each ring's inverters grouped but the fast group only reversed, not mirrored, the
+   stage nodes differed by up to 1.6 fF between the rings and the taps by up to 6 fF, and
+   Tslow minus Tfast at trim code 16 was 104 ps against 51 ps on the schematic. The track
+   packing and the cap plate, which then covered the slow side only, were not symmetric either.
+   Fix: the fast half of a shared row is drawn as the mirror image of the slow half, the dummy
+   detector as the mirror image of the detector, twin nets share a track, and the cap plate is
+   centred. The stage nodes now match to 0.1 fF and the taps to 2 to 5 fF.
+
 CPU time of the extraction
-   Magic's extraction of the core takes 2.6 s of CPU time and writes 1,251 capacitors. A
-   160 ns run of both rings took 11.5 s of CPU time on the extracted core against 10.6 s on
-   the schematic, and the supply bench 10.9 s against 7.9 s with the extraction in it.
+   Magic's extraction of the core takes 2.6 s of CPU time and writes about 1,250 capacitors.
+   A 160 ns run of both rings took 11.5 s of CPU time on the extracted core against 10.6 s on
+   the schematic. The supply bench took 10.4 s on the extracted core with the extraction in it
+   (``signoff sim signoff/core.toml supply``) against 7.9 s on the schematic.
