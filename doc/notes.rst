@@ -283,7 +283,7 @@ Wiring unequal between the rings
    packing and the cap plate, which then covered the slow side only, were not symmetric either.
    Fix: the fast half of a shared row is drawn as the mirror image of the slow half, the dummy
    detector as the mirror image of the detector, twin nets share a track, and the cap plate is
-   centred. The stage nodes now match to 0.1 fF and the taps to 2 to 5 fF.
+   centred. The stage nodes now match to 0.1 fF and the taps to 1.3 to 2.3 fF.
 
 CPU time of the extraction
    Magic's extraction of the core takes 2.6 s of CPU time and writes about 1,250 capacitors.

@@ -248,9 +248,10 @@ def strip(model, finger, length, gate, columns, body, name):
     return Element(channel, body, width, height, draw, name)
 
 
-def tap(channel_of_island, net):
-    """A substrate tie (p) or well tie (n) with its own strap."""
-    implant = "psdm" if channel_of_island == "n" else "nsdm"
+def tap(channel, net):
+    """The tie beside devices of the given channel: a substrate tie by nfets, a well tie by
+    pfets."""
+    implant = "psdm" if channel == "n" else "nsdm"
 
     def draw(canvas, x0, y0):
         cx, cy = snap(x0 + 0.25), snap(y0 + 0.3)
@@ -289,9 +290,8 @@ def resistor(device):
 
 
 def mim_array(canvas, caps, x0, y0, per_row, column):
-    """MIM caps over the rows, on one met3 bottom plate that reaches the column of its net to
-    the left. Top plates of one net are joined in met4, which runs left to its column."""
-    bottom = caps[0]["nets"][1]
+    """MIM caps over the rows on one met3 bottom plate. Top plates of one net are joined in
+    met4, which runs left to the net's column; return the heights of those lanes."""
     pitch_x = max(cap["w"] for cap in caps) + 2.0
     pitch_y = max(cap["l"] for cap in caps) + 4.0
     rows = [caps[index:index + per_row] for index in range(0, len(caps), per_row)]
@@ -329,7 +329,7 @@ def mim_array(canvas, caps, x0, y0, per_row, column):
                 canvas.box("met4", cx - 0.5, plate[3] - 0.5, cx + 0.5, y + 0.3)
             canvas.box("met4", column[net] - 0.3, y - 0.3, plates[-1][2], y + 0.3)
             lanes.setdefault(net, []).append(y)
-    return bottom, lanes, width, height
+    return lanes
 
 
 def follower(device):
@@ -352,7 +352,7 @@ def follower(device):
         canvas.box("nwell", outer[0], hole[1], hole[0], hole[3])
         canvas.box("nwell", hole[2], hole[1], outer[2], hole[3])
 
-        # ring tie, top left of the ring
+        # ring tie on the drain's supply, top left of the ring
         tx, ty = dx + 0.3, dy + deep_height - 0.75
         canvas.box("tap", tx, ty, tx + 0.5, ty + 0.6)
         canvas.box("nsdm", tx - 0.125, ty - 0.125, tx + 0.625, ty + 0.725)
@@ -536,12 +536,10 @@ def row_drawers(plan):
 
 
 def islands(elements):
-    """Split a row into runs that share a well, with taps at the start and every TAP_EVERY."""
+    """Split a row into runs of one kind and one well."""
     runs, current, key = [], [], None
     for item in elements:
-        item_key = (item.kind if item.kind in ("res", "mim", "iso") else item.kind, item.well)
-        if item.kind == "mim":
-            item_key = ("mim", None)
+        item_key = (item.kind, item.well)
         if item_key != key and current:
             runs.append((key, current))
             current = []
@@ -567,7 +565,7 @@ def wrap(elements):
 
 
 def draw_row(canvas, elements, y0, x0=0.0, well_to=None):
-    """Draw one row of elements from x=0 at y0; return terminals, the top of its band and its
+    """Draw one row of elements from (x0, y0); return terminals, the top of its band and its
     right end."""
     wells = {item.well for item in elements if item.kind == "p"}
     if all(item.kind in ("n", "p") for item in elements) and len(wells) <= 1:
@@ -763,8 +761,6 @@ def draw(netlist, top_name, gds):
             if net in column:
                 canvas.square("via2", column[net], height[net], 0.2)
         row["height"] = height
-        print(f"row y={y:.1f} band={row['band']:.1f} tracks={tracks} nets={len(spans)} "
-              f"width={row['right']:.1f}")
         y = first + (tracks - 1) * TRACK_PITCH + 1.3
 
     # caps over the top rows
@@ -777,7 +773,7 @@ def draw(netlist, top_name, gds):
         array_width = per_row * (max(cap["w"] for cap in caps) + 2.0)
         x0, y0 = snap((width - array_width) / 2), snap(y - array_height - 1.0)
         canvas.box("met3", column[plate] - COLUMN_WIDTH / 2, y0, x0 + 1.0, y0 + 2.0)
-        _, lanes, _, _ = mim_array(canvas, caps, x0, y0, per_row, column)
+        lanes = mim_array(canvas, caps, x0, y0, per_row, column)
 
     for net, x in column.items():
         heights = [row["height"][net] for row in rows if net in row["height"]] + lanes.get(net, [])
