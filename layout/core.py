@@ -474,7 +474,8 @@ def floorplan():
         units, halves(*switches), mirrors,
         starving_n, starving_p, halves(*mirrored("xslow", "xfast", sinks)),
         halves(*mirrored("xslow", "xfast", stages)), halves(*vdd_row),
-        [f"xdet.{name}" for name in detector], {"mirror": [f"xdum.{name}" for name in detector]},
+        [f"xdet.{name}" for name in detector + ["*"]],
+        {"mirror": [f"xdum.{name}" for name in detector + ["*"]]},
         references + ["xsup.xrg", "xsup.xmf"],
     ]
 
