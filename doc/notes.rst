@@ -201,7 +201,7 @@ Layout
 .. figure:: cuyver_core_layout.png
 
    cuyver_core as drawn by ``make layout`` and pictured by ``layout/plot.py`` (drawn layout,
-   implants and markers hidden), 196 by 170 um.
+   implants and markers hidden), 198 by 168 um.
 
 ``layout/core.py`` reads cuyver_core and the blocks it includes, flattens them and draws every
 device with klayout.db shapes. Devices stand in rows, nfets in a lower band and pfets in an
@@ -215,7 +215,8 @@ diffusions. Each ring's inverters sit in one tight group. Where a row holds both
 DACs or both level-up pairs, the fast half is the mirror image of the slow half, and the dummy
 detector is the mirror image of the detector in the row below it. A slow net and its fast twin
 share a track, so the two rings get the same wire. The follower is in a deep n-well with an
-n-well ring on vdd and a p-well tie on vloc.
+n-well ring on vdd and a p-well tie on vloc. Every port is labelled at the top of its met3
+column.
 
 The drawn core is checked by ``signoff run signoff/core.toml`` and simulated there on its
 capacitance extraction. The benches of ``signoff/cuyver.toml`` still simulate the schematic.
@@ -244,8 +245,9 @@ Ideal wire loads
    the benches simulate the extracted core.
 
 Rings slowed by their wiring
-   The first layout put all nfets of both rings' inverters in one run and all pfets in the next, so each
-   stage node ran about 50 um along the channel beside the other ring's nodes. The extraction
+   The first layout put all nfets of both rings' inverters in one run and all pfets in the
+   next, so each stage node ran about 50 um along the channel beside the other ring's nodes.
+   The extraction
    gave the stage nodes 20 to 36 fF, 7.5 fF from the slow s0 to the fast s2 and 8 fF between
    clk_slow and clk_fast, and both periods rose from about 1.85 ns to over 3.8 ns. On the
    schematic, 20, 20 and 30 fF on the slow ring's s0, s1 and s2 gave 5.94 ns against 1.87 ns,
@@ -272,7 +274,9 @@ Rings slowed by their wiring
    ========================  ==========  =========
 
    On the extracted core the supply row reads 1.052 V at slow_cold and 1.102 V at fast_hot,
-   where the step is +12.2 and -37.9 mV. The lsb bench stops on the extracted core
+   where the step is +12.2 and -37.9 mV. The period difference falls although both periods
+   double, so the bias current sets a smaller share of the period than on the schematic. The
+   lsb bench stops on the extracted core
    (``signoff sim`` with a configuration that gives cuyver_core its layout): its period
    window of 107 ns holds no 28 cycles at 3.9 ns.
 
