@@ -1,10 +1,15 @@
 """Detector bench: the detector alone, clocked by the fast ring's own clock on the running vloc.
 
-The core runs first with both rings at mid trim code, and gives the fast ring's detector clock
-(its period, phases and one cycle of its shape), the running vloc and the slow taps' common
-level. A lone detector is then clocked by that cycle, repeated, with static inputs around the
-common level, and its precharge and decision times are taken relative to the measured phases.
-The offset is bisected on the decision that follows a "leads" and one that follows a "lags".
+The core runs first with both rings at mid trim code. It gives one cycle of the fast ring's
+detector clock, the running vloc, and the slow taps' edges around their crossing. A lone
+detector is then clocked by that cycle, repeated, while its inputs follow the measured tap edges,
+placed so that the difference at each clock edge (vloc/2) is 10, 50 or 200 mV of either sign.
+Precharge and decision are taken against the measured phases of the clock.
+
+The offset is found with static inputs at the taps' crossing level, in mismatch samples only.
+A decision near the offset can stay unresolved for a whole cycle, and the latch then keeps its
+last state, so the flip point is bisected once after a "lags" and once after a "leads" decision.
+The offset is the middle of the two, and half their distance is printed as the dead band.
 """
 
 import sys
@@ -13,12 +18,12 @@ from cuyver import core, measure, spice
 
 MID_CODE = 32
 START_NS = 5.0
-CORE_CYCLES = 16
+CORE_CYCLES = 10
 SETTLE_CYCLES = 6
 LONGEST_PERIOD_NS = 3.4
 
-# inp - inn in mV for each detector cycle; every decision flips hit, and each small one follows
-# a large one of the other sign, which is the hardest case for the precharge
+# inp - inn in mV at each clock edge; every decision flips hit, and each small one follows a
+# large one of the other sign, the hardest case for the precharge
 SEQUENCE_MV = (-200, 200, -10, 50, -200, 10, -50, 200, -50)
 LEAD_CYCLES = 2
 CLEAR_NS = 2.0
@@ -28,10 +33,11 @@ OFFSET_RESOLUTION_MV = 0.25
 PRECHARGE_LEVEL = 0.95
 SHAPE_TOLERANCE_V = 2e-3
 
-# the taps' drivers are small inverters; the resistance stands in for them so that the
-# latch's kickback reaches its inputs as in the core
+# the tap drivers are small inverters; the resistance stands in for them so that the latch's
+# kickback reaches its inputs as in the core
 TAP_RESISTANCE = "2k"
 HIT_LOAD = "15f"
+NODES = ("lag", "lead", "dp", "dn")
 
 
 class DetectorError(spice.SpiceError):
@@ -67,9 +73,9 @@ def core_body(vdd, stop_ns):
 
 
 def clock_timing(t, clock, level, skip):
-    """Return rising and falling crossings after `skip` rising edges, the period and high time.
+    """Return the rising crossings after `skip` of them, the mean period and high time.
 
-    Only whole cycles count: the falls are those inside a rise-to-rise interval.
+    Only whole cycles count, and each must hold exactly one falling crossing.
     """
     rises = measure.crossings(t, clock, level, "rise")[skip:]
     if len(rises) < 3:
@@ -97,26 +103,35 @@ def simplify(t, v, tolerance):
         worst_index, worst_error = None, tolerance
         for index in range(first + 1, last):
             fraction = (t[index] - t[first]) / (t[last] - t[first])
-            line = v[first] + fraction * (v[last] - v[first])
-            if abs(v[index] - line) > worst_error:
-                worst_index, worst_error = index, abs(v[index] - line)
+            error = abs(v[index] - v[first] - fraction * (v[last] - v[first]))
+            if error > worst_error:
+                worst_index, worst_error = index, error
         if worst_index is not None:
             keep.add(worst_index)
             stack += [(first, worst_index), (worst_index, last)]
     return [(t[index], v[index]) for index in sorted(keep)]
 
 
-def one_cycle(t, clock, start, period):
-    """Return the clock from start to start + period as (time from start, value), closed so
-    that the last value equals the first and the cycle repeats without a step."""
-    times, values = [0.0], [measure.value_at(t, clock, start)]
-    for time, value in zip(t, clock):
-        if start < time < start + period:
+def window(t, v, start, stop):
+    """Return v from start to stop as (times from start, values), ends interpolated."""
+    times, values = [0.0], [measure.value_at(t, v, start)]
+    for time, value in zip(t, v):
+        if start < time < stop:
             times.append(time - start)
             values.append(value)
-    times.append(period)
-    values.append(values[0])
+    times.append(stop - start)
+    values.append(measure.value_at(t, v, stop))
     return times, values
+
+
+def first_crossing(points, level, edge):
+    """Return the first time at which the polyline crosses level."""
+    times = [time for time, _ in points]
+    values = [value for _, value in points]
+    found = measure.crossings(times, values, level, edge)
+    if not found:
+        raise DetectorError(f"the polyline never crosses {level:g} ({edge})")
+    return found[0]
 
 
 def clock_pwl(cycle, period, begin, count):
@@ -125,34 +140,58 @@ def clock_pwl(cycle, period, begin, count):
     for index in range(count):
         offset = begin + index * period
         points += [(offset + time, value) for time, value in cycle[(1 if index else 0):]]
-    text = " ".join(f"{time * 1e9:.5f}n {value:.5f}" for time, value in points)
-    return f"pwl({text})"
+    return pwl(points)
 
 
-def step_pwl(levels, changes, ramp=50e-12):
-    """PWL text for a level that steps to levels[k] at changes[k] (levels[0] from time zero)."""
-    points = [(0.0, levels[0])]
+def pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {value:.5f}" for time, value in points) + ")"
+
+
+def static_inputs(levels, changes, common, ramp=50e-12):
+    """Input PWLs that step to each difference (mV, inp - inn) at the given times."""
+    inp, inn = [(0.0, common + levels[0] / 2e3)], [(0.0, common - levels[0] / 2e3)]
     for level, change in zip(levels[1:], changes):
-        points += [(change - ramp / 2, points[-1][1]), (change + ramp / 2, level)]
-    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {value:.6f}" for time, value in points) + ")"
+        inp += [(change - ramp / 2, inp[-1][1]), (change + ramp / 2, common + level / 2e3)]
+        inn += [(change - ramp / 2, inn[-1][1]), (change + ramp / 2, common - level / 2e3)]
+    return pwl(inp), pwl(inn)
 
 
-def detector_body(shape, differences_mv, vdd, saves):
-    """Lone detector on the measured clock; the inputs step to each new difference at the
-    clock fall before the edge that reads it. Returns the deck body and its stop time."""
-    period, high = shape["period"], shape["high"]
-    begin = CLEAR_NS * 1e-9 + period
-    count = LEAD_CYCLES + len(differences_mv) + 1
-    fall_offset = shape["rise_offset"] + high
+def edge_delay(edge, difference_mv):
+    """Return how long after the taps cross their difference (inp - inn) reaches the given one."""
+    times = [time for time, _ in edge["difference"]]
+    values = [value for _, value in edge["difference"]]
+    level = difference_mv / 1e3
+    found = [time for time in measure.crossings(times, values, level,
+                                                "rise" if level > 0 else "fall")
+             if time >= 0]
+    if not found:
+        raise DetectorError(f"the tap edge never reaches {difference_mv} mV")
+    return found[0]
 
-    changes = [begin + (LEAD_CYCLES + index - 1) * period + fall_offset
-               for index in range(1, len(differences_mv))]
-    inp = step_pwl([shape["common"] + d / 2e3 for d in differences_mv], changes)
-    inn = step_pwl([shape["common"] - d / 2e3 for d in differences_mv], changes)
-    stop = begin + count * period
+
+def tap_inputs(shape, differences_mv, edges):
+    """Input PWLs made of measured tap edges, each placed so that the difference at the clock
+    edge at `edges[k]` is differences_mv[k]."""
+    first = shape["taps"]["up" if differences_mv[0] < 0 else "down"]
+    inp = [(0.0, first["inp"][0][1])]
+    inn = [(0.0, first["inn"][0][1])]
+    for difference, edge_time in zip(differences_mv[1:], edges[1:]):
+        edge = shape["taps"]["up" if difference > 0 else "down"]
+        crossing = edge_time - edge_delay(edge, difference)
+        inp += [(crossing + time, value) for time, value in edge["inp"]]
+        inn += [(crossing + time, value) for time, value in edge["inn"]]
+    for points in (inp, inn):
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise DetectorError("tap edges overlap; the clock period is shorter than two edges")
+    return pwl(inp), pwl(inn)
+
+
+def detector_body(shape, inputs, count, vdd, saves):
+    inp, inn = inputs
+    stop = detector_begin(shape) + count * shape["period"]
     lines = [
         f".param vsup={vdd}",
-        f"vclk clk 0 {clock_pwl(shape['cycle'], period, begin, count)}",
+        f"vclk clk 0 {clock_pwl(shape['cycle'], shape['period'], detector_begin(shape), count)}",
         f"vloc vloc 0 {shape['vloc']:.5f}",
         "vdd vdd 0 {vsup}",
         f"vinp inps 0 {inp}",
@@ -177,19 +216,37 @@ def detector_body(shape, differences_mv, vdd, saves):
     return "\n".join(lines) + "\n"
 
 
-def run_detector(env, shape, differences_mv, name, nodes=()):
-    """Run the lone detector; return its waveforms and the clock rises of each difference."""
+def detector_begin(shape):
+    return CLEAR_NS * 1e-9 + shape["period"]
+
+
+def clock_edges(shape, count):
+    """Rising and falling crossings of vloc/2 of the repeated clock, cycle by cycle."""
+    begin, period = detector_begin(shape), shape["period"]
+    rises = [begin + index * period + shape["rise_offset"] for index in range(count)]
+    falls = [begin + index * period + shape["fall_offset"] for index in range(count)]
+    return rises, falls
+
+
+def run_detector(env, shape, differences_mv, name, static, nodes=()):
+    """Run the lone detector; return its waveforms and the clock edges of each difference."""
+    count = LEAD_CYCLES + len(differences_mv) + 1
+    rises, falls = clock_edges(shape, count)
+    rises, falls = rises[LEAD_CYCLES:], falls[LEAD_CYCLES:]
+    if static:
+        changes = [fall for fall in falls[:len(differences_mv) - 1]]
+        inputs = static_inputs(differences_mv, changes, shape["common"])
+    else:
+        inputs = tap_inputs(shape, differences_mv, rises)
+
     saves = ["v(clk)", "v(hit)"] + [f"v(xdut.{node})" for node in nodes]
-    body = detector_body(shape, differences_mv, env.vdd, saves)
+    body = detector_body(shape, inputs, count, env.vdd, saves)
     spice.run(env.dir, f"cuyver detector on the fast ring clock, {name}", str(env.header),
               str(env.netlist), body, expect=("detector_done",), name=name)
     target = env.dir / f"{name}.txt"
     (env.dir / "detector.txt").replace(target)
     columns = measure.read_wrdata(target, names=saves, single_scale=True)
-    rises = measure.crossings(columns["time"], columns["v(clk)"], shape["vloc"] / 2, "rise")
-    if len(rises) != LEAD_CYCLES + len(differences_mv) + 1:
-        raise DetectorError(f"{name}: {len(rises)} clock rises in the detector run")
-    return columns, rises[LEAD_CYCLES:]
+    return columns, rises, falls
 
 
 def decision_times(t, hit, rises, differences_mv, vdd):
@@ -208,22 +265,22 @@ def decision_times(t, hit, rises, differences_mv, vdd):
     return times
 
 
-def precharge_times(t, clock, nodes, rises, vloc):
-    """Return, for each cycle, the time from the clock's fall to the moment every node is back
-    within 5% of vloc, zero if they already are; a node still low at the next rise gives the
-    whole low phase."""
+def precharge_times(t, nodes, rises, falls, vloc):
+    """Return, for each cycle, the time from the clock's fall to the first moment at which every
+    node is within 5% of vloc (zero if they already are), or the whole low phase if that moment
+    does not come before the next rise."""
     threshold = PRECHARGE_LEVEL * vloc
-    falls = measure.crossings(t, clock, vloc / 2, "fall")
     times = []
-    for rise, following in zip(rises, rises[1:]):
-        fall = next((time for time in falls if rise < time < following), None)
-        if fall is None:
-            raise DetectorError(f"no clock fall between rises at {rise:g} and {following:g}")
-        last_low = fall
-        for index, time in enumerate(t):
-            if fall <= time <= following and any(node[index] < threshold for node in nodes):
-                last_low = time
-        times.append(last_low - fall)
+    for fall, following in zip(falls, rises[1:]):
+        done = following
+        if all(measure.value_at(t, node, fall) >= threshold for node in nodes):
+            done = fall
+        else:
+            for index, time in enumerate(t):
+                if fall < time < following and all(node[index] >= threshold for node in nodes):
+                    done = time
+                    break
+        times.append(done - fall)
     return times
 
 
@@ -234,7 +291,7 @@ def bisect_offsets(env, shape):
 
     def reads_lags(after_lags, after_leads, step):
         sequence = (-200, 200, after_lags, -200, after_leads)
-        columns, rises = run_detector(env, shape, sequence, f"offset_{step:02d}")
+        columns, rises, _ = run_detector(env, shape, sequence, f"offset_{step:02d}", static=True)
         time, hit = columns["time"], columns["v(hit)"]
         return [measure.value_at(time, hit, rises[index + 1]) < env.vdd / 2 for index in (2, 4)]
 
@@ -252,39 +309,6 @@ def bisect_offsets(env, shape):
     return [(a + b) / 2 for a, b in zip(low, high)]
 
 
-def core_shape(env):
-    """Run the core and return the fast ring's clock and the levels the detector sees."""
-    stop = START_NS + (CORE_CYCLES + SETTLE_CYCLES + 2) * LONGEST_PERIOD_NS
-    spice.run(env.dir, "cuyver core with both rings running", str(env.header), str(env.netlist),
-              core_body(env.vdd, stop), expect=("core_done",), name="core")
-    names = ["v(xcore.fdtap)", "v(vloc)", "v(xcore.stap)", "v(xcore.stapb)"]
-    columns = measure.read_wrdata(env.dir / "core.txt", names=names, single_scale=True)
-    t, clock, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc)"]
-
-    late = [index for index, time in enumerate(t) if time > START_NS * 1e-9 + 10e-9]
-    level = sum(vloc[index] for index in late) / len(late)
-    timing = clock_timing(t, clock, level / 2, SETTLE_CYCLES)
-    first, last = timing["rises"][0], timing["rises"][-1]
-    running = average(t, vloc, first, last)
-    timing = clock_timing(t, clock, running / 2, SETTLE_CYCLES)
-
-    rises = timing["rises"]
-    start = rises[-2] - timing["low"] / 2
-    times, values = one_cycle(t, clock, start, timing["period"])
-    cycle = simplify(times, values, SHAPE_TOLERANCE_V)
-
-    difference = [a - b for a, b in zip(columns["v(xcore.stap)"], columns["v(xcore.stapb)"])]
-    tap = columns["v(xcore.stap)"]
-    crossings = [time for edge in ("rise", "fall")
-                 for time in measure.crossings(t, difference, 0.0, edge) if time > rises[0]]
-    if len(crossings) < 4:
-        raise DetectorError(f"the slow taps cross {len(crossings)} times after settling")
-    common = sum(measure.value_at(t, tap, time) for time in crossings) / len(crossings)
-
-    return {"period": timing["period"], "high": timing["high"], "low": timing["low"],
-            "rise_offset": timing["low"] / 2, "cycle": cycle, "vloc": running, "common": common}
-
-
 def average(t, v, start, stop):
     """Return the time average of v from start to stop (trapezoids on the samples)."""
     if not start < stop:
@@ -297,40 +321,113 @@ def average(t, v, start, stop):
     return total / (stop - start)
 
 
-def main():
-    env = spice.bench_env()
-    shape = core_shape(env)
-    period, short = shape["period"], min(shape["high"], shape["low"])
-    spice.print_figure("vloc_running_v", shape["vloc"])
-    spice.print_figure("tap_common_v", shape["common"])
-    spice.print_figure("clock_period_ns", period * 1e9)
-    spice.print_figure("clock_high_fraction", shape["high"] / period)
-    spice.print_figure("clock_short_phase_ns", short * 1e9)
+def tap_edges(t, tap, tapb, after):
+    """Return each direction of the slow taps' edge as seen by the detector (inp = tapb, inn =
+    tap), from half way back to the previous crossing to half way on to the next."""
+    difference = [b - a for a, b in zip(tap, tapb)]
+    crossings = sorted((time, edge) for edge in ("rise", "fall")
+                       for time in measure.crossings(t, difference, 0.0, edge) if time > after)
+    if len(crossings) < 4:
+        raise DetectorError(f"the slow taps cross {len(crossings)} times after settling")
+    edges = {}
+    for (before, _), (time, edge), (following, _) in zip(crossings, crossings[1:], crossings[2:]):
+        start, stop = (before + time) / 2, (time + following) / 2
+        inp = window(t, tapb, start, stop)
+        inn = window(t, tap, start, stop)
+        shift = time - start
+        edges["up" if edge == "rise" else "down"] = {
+            "inp": [(x - shift, y) for x, y in simplify(*inp, SHAPE_TOLERANCE_V)],
+            "inn": [(x - shift, y) for x, y in simplify(*inn, SHAPE_TOLERANCE_V)],
+            "difference": [(x - shift, b - a) for x, a, b in zip(inp[0], inn[1], inp[1])],
+        }
+    if len(edges) != 2:
+        raise DetectorError("the slow taps do not cross both ways")
+    return edges, crossings
 
-    nodes = ("lag", "lead", "dp", "dn")
-    columns, rises = run_detector(env, shape, SEQUENCE_MV, "decisions", nodes)
+
+def shape_from_core(path):
+    """Return the detector clock cycle, its phases, the running vloc and the tap edges."""
+    names = ["v(xcore.fdtap)", "v(vloc)", "v(xcore.stap)", "v(xcore.stapb)"]
+    columns = measure.read_wrdata(path, names=names, single_scale=True)
+    t, clock, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc)"]
+
+    # a first level finds the settled cycles, and vloc averaged over them sets the second
+    late = [index for index, time in enumerate(t) if time > (START_NS + 10) * 1e-9]
+    if not late:
+        raise DetectorError(f"{path}: the core run ends before the rings settle")
+    level = sum(vloc[index] for index in late) / len(late)
+    timing = clock_timing(t, clock, level / 2, SETTLE_CYCLES)
+    running = average(t, vloc, timing["rises"][0], timing["rises"][-1])
+    timing = clock_timing(t, clock, running / 2, SETTLE_CYCLES)
+
+    rises, period = timing["rises"], timing["period"]
+    start = rises[-2] - timing["low"] / 2
+    times, values = window(t, clock, start, start + period)
+    values[-1] = values[0]
+    cycle = simplify(times, values, SHAPE_TOLERANCE_V)
+    rise_offset = first_crossing(cycle, running / 2, "rise")
+    fall_offset = first_crossing(cycle, running / 2, "fall")
+
+    taps, crossings = tap_edges(t, columns["v(xcore.stap)"], columns["v(xcore.stapb)"], rises[0])
+    common = sum(measure.value_at(t, columns["v(xcore.stap)"], time)
+                 for time, _ in crossings) / len(crossings)
+
+    return {"period": period, "high": timing["high"], "low": timing["low"], "cycle": cycle,
+            "rise_offset": rise_offset, "fall_offset": fall_offset, "vloc": running,
+            "common": common, "taps": taps}
+
+
+def core_shape(env):
+    stop = START_NS + (CORE_CYCLES + SETTLE_CYCLES + 2) * LONGEST_PERIOD_NS
+    spice.run(env.dir, "cuyver core with both rings running", str(env.header), str(env.netlist),
+              core_body(env.vdd, stop), expect=("core_done",), name="core")
+    return shape_from_core(env.dir / "core.txt")
+
+
+def judge_detector(env, shape):
+    """Run the decision sequence; return the figures of precharge and decision."""
+    period, short = shape["period"], min(shape["high"], shape["low"])
+    columns, rises, falls = run_detector(env, shape, SEQUENCE_MV, "decisions", static=False,
+                                         nodes=NODES)
     t = columns["time"]
     decisions = decision_times(t, columns["v(hit)"], rises, SEQUENCE_MV, env.vdd)[1:]
-    wrong = sum(time is None for time in decisions)
+    figures = {"wrong_decisions": sum(time is None for time in decisions)}
+
     # a decision not reached within the cycle counts as the whole period
     decisions = [period if time is None else time for time in decisions]
     for size in sorted({abs(d) for d in SEQUENCE_MV[1:]}):
         worst = max(time for time, d in zip(decisions, SEQUENCE_MV[1:]) if abs(d) == size)
-        spice.print_figure(f"decision_{size}mv_ns", worst * 1e9)
-    spice.print_figure("wrong_decisions", wrong)
-    spice.print_figure("decision_ns", max(decisions) * 1e9)
-    spice.print_figure("decision_fraction", max(decisions) / (period / 2))
+        figures[f"decision_{size}mv_ns"] = worst * 1e9
+    figures["decision_ns"] = max(decisions) * 1e9
+    figures["decision_fraction"] = max(decisions) / (period / 2)
 
-    precharge = max(precharge_times(t, columns["v(clk)"],
-                                    [columns[f"v(xdut.{node})"] for node in nodes],
-                                    rises, shape["vloc"]))
-    spice.print_figure("precharge_ns", precharge * 1e9)
-    spice.print_figure("precharge_fraction", precharge / (short / 2))
+    precharge = max(precharge_times(t, [columns[f"v(xdut.{node})"] for node in NODES],
+                                    rises, falls, shape["vloc"]))
+    figures["precharge_ns"] = precharge * 1e9
+    figures["precharge_fraction"] = precharge / (short / 2)
+    return figures
 
-    after_lags, after_leads = bisect_offsets(env, shape)
-    spice.print_figure("offset_after_lags_mv", after_lags)
-    spice.print_figure("offset_after_leads_mv", after_leads)
-    spice.print_figure("offset_mv", measure.worst([after_lags, after_leads]))
+
+def main():
+    env = spice.bench_env()
+    shape = core_shape(env)
+    period = shape["period"]
+    spice.print_figure("vloc_running_v", shape["vloc"])
+    spice.print_figure("tap_common_v", shape["common"])
+    spice.print_figure("clock_period_ns", period * 1e9)
+    spice.print_figure("clock_high_fraction", shape["high"] / period)
+    spice.print_figure("clock_short_phase_ns", min(shape["high"], shape["low"]) * 1e9)
+
+    for name, value in judge_detector(env, shape).items():
+        spice.print_figure(name, value)
+
+    # the offset needs mismatch, and the corners would only repeat the bisection
+    if env.seed is not None:
+        after_lags, after_leads = bisect_offsets(env, shape)
+        spice.print_figure("offset_after_lags_mv", after_lags)
+        spice.print_figure("offset_after_leads_mv", after_leads)
+        spice.print_figure("dead_band_mv", (after_leads - after_lags) / 2)
+        spice.print_figure("offset_mv", (after_lags + after_leads) / 2)
     return 0
 
 
