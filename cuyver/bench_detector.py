@@ -1,15 +1,14 @@
 """Detector bench: the detector alone, clocked by the fast ring's own clock on the running vloc.
 
 The core runs first with both rings at mid trim code. It gives one cycle of the fast ring's
-detector clock, the running vloc, and the slow taps' edges around their crossing. A lone
-detector is then clocked by that cycle, repeated, while its inputs follow the measured tap edges,
-placed so that the difference at each clock edge (vloc/2) is 10, 50 or 200 mV of either sign.
+detector clock, the running vloc, and one edge of the slow taps around their crossing. A lone
+detector is then clocked by that cycle, repeated, while its inputs follow the measured tap edge,
+placed so that the difference at each clock rise (vloc/2) is 10, 50 or 200 mV of either sign.
 Precharge and decision are taken against the measured phases of the clock.
 
-The offset is found with static inputs at the taps' crossing level, in mismatch samples only.
-A decision near the offset can stay unresolved for a whole cycle, and the latch then keeps its
-last state, so the flip point is bisected once after a "lags" and once after a "leads" decision.
-The offset is the middle of the two, and half their distance is printed as the dead band.
+For the offset, the time by which the tap crossing must lead the clock rise for the reading to
+turn is bisected for a rising and for a falling difference. Half their difference, times the
+taps' slope at the crossing, is the input offset, and their mean is the aperture.
 """
 
 import sys
@@ -28,10 +27,14 @@ SEQUENCE_MV = (-200, 200, -10, 50, -200, 10, -50, 200, -50)
 LEAD_CYCLES = 2
 CLEAR_NS = 2.0
 
-OFFSET_BOUND_MV = 100.0
-OFFSET_RESOLUTION_MV = 0.25
+# the crossing is searched from 0.5 ns after to 0.3 ns before the clock's rise
+LEAD_LOW_S = -0.5e-9
+LEAD_HIGH_S = 0.3e-9
+LEAD_RESOLUTION_S = 0.05e-12
+SLOPE_SPAN_S = 5e-12
 PRECHARGE_LEVEL = 0.95
 SHAPE_TOLERANCE_V = 2e-3
+EDGE_SPAN_S = 0.6e-9
 
 # the tap drivers are small inverters; the resistance stands in for them so that the latch's
 # kickback reaches its inputs as in the core
@@ -147,39 +150,36 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time * 1e9:.5f}n {value:.5f}" for time, value in points) + ")"
 
 
-def static_inputs(levels, changes, common, ramp=50e-12):
-    """Input PWLs that step to each difference (mV, inp - inn) at the given times."""
-    inp, inn = [(0.0, common + levels[0] / 2e3)], [(0.0, common - levels[0] / 2e3)]
-    for level, change in zip(levels[1:], changes):
-        inp += [(change - ramp / 2, inp[-1][1]), (change + ramp / 2, common + level / 2e3)]
-        inn += [(change - ramp / 2, inn[-1][1]), (change + ramp / 2, common - level / 2e3)]
-    return pwl(inp), pwl(inn)
-
-
 def edge_delay(edge, difference_mv):
-    """Return how long after the taps cross their difference (inp - inn) reaches the given one."""
+    """Return how long after the taps cross their difference reaches |difference_mv|."""
     times = [time for time, _ in edge["difference"]]
     values = [value for _, value in edge["difference"]]
-    level = difference_mv / 1e3
-    found = [time for time in measure.crossings(times, values, level,
-                                                "rise" if level > 0 else "fall")
+    found = [time for time in measure.crossings(times, values, abs(difference_mv) / 1e3, "rise")
              if time >= 0]
     if not found:
-        raise DetectorError(f"the tap edge never reaches {difference_mv} mV")
+        raise DetectorError(f"the tap edge never reaches {abs(difference_mv)} mV")
     return found[0]
 
 
-def tap_inputs(shape, differences_mv, edges):
-    """Input PWLs made of measured tap edges, each placed so that the difference at the clock
-    edge at `edges[k]` is differences_mv[k]."""
-    first = shape["taps"]["up" if differences_mv[0] < 0 else "down"]
-    inp = [(0.0, first["inp"][0][1])]
-    inn = [(0.0, first["inn"][0][1])]
-    for difference, edge_time in zip(differences_mv[1:], edges[1:]):
-        edge = shape["taps"]["up" if difference > 0 else "down"]
-        crossing = edge_time - edge_delay(edge, difference)
-        inp += [(crossing + time, value) for time, value in edge["inp"]]
-        inn += [(crossing + time, value) for time, value in edge["inn"]]
+def tap_inputs(shape, cycles, rises):
+    """Input PWLs made of the measured tap edge, mirrored for a falling difference.
+
+    cycles holds (sign, lead) for each clock rise: the sign of inp - inn that the rise should
+    read, and how long before the rise the taps cross when the sign changes.
+    """
+    edge = shape["edge"]
+
+    def oriented(sign):
+        return (edge["inp"], edge["inn"]) if sign > 0 else (edge["inn"], edge["inp"])
+
+    rising, falling = oriented(-cycles[0][0])
+    inp, inn = [(0.0, rising[0][1])], [(0.0, falling[0][1])]
+    for (previous, _), (sign, lead), rise in zip(cycles, cycles[1:], rises[1:]):
+        if sign == previous:
+            continue
+        first, second = oriented(sign)
+        inp += [(rise - lead + time, value) for time, value in first]
+        inn += [(rise - lead + time, value) for time, value in second]
     for points in (inp, inn):
         if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
             raise DetectorError("tap edges overlap; the clock period is shorter than two edges")
@@ -228,16 +228,12 @@ def clock_edges(shape, count):
     return rises, falls
 
 
-def run_detector(env, shape, differences_mv, name, static, nodes=()):
-    """Run the lone detector; return its waveforms and the clock edges of each difference."""
-    count = LEAD_CYCLES + len(differences_mv) + 1
+def run_detector(env, shape, cycles, name, nodes=()):
+    """Run the lone detector; return its waveforms and the clock edges of each cycle."""
+    count = LEAD_CYCLES + len(cycles) + 1
     rises, falls = clock_edges(shape, count)
     rises, falls = rises[LEAD_CYCLES:], falls[LEAD_CYCLES:]
-    if static:
-        changes = [fall for fall in falls[:len(differences_mv) - 1]]
-        inputs = static_inputs(differences_mv, changes, shape["common"])
-    else:
-        inputs = tap_inputs(shape, differences_mv, rises)
+    inputs = tap_inputs(shape, cycles, rises)
 
     saves = ["v(clk)", "v(hit)"] + [f"v(xdut.{node})" for node in nodes]
     body = detector_body(shape, inputs, count, env.vdd, saves)
@@ -284,29 +280,39 @@ def precharge_times(t, nodes, rises, falls, vloc):
     return times
 
 
-def bisect_offsets(env, shape):
-    """Return the flip points in mV of a decision after "lags" and of one after "leads"."""
-    low = [-OFFSET_BOUND_MV, -OFFSET_BOUND_MV]
-    high = [OFFSET_BOUND_MV, OFFSET_BOUND_MV]
+def bisect_flips(env, shape):
+    """Return how long before the clock rise the taps must cross for the rise to read the new
+    sign, for a rising and for a falling difference."""
+    low, high = [LEAD_LOW_S, LEAD_LOW_S], [LEAD_HIGH_S, LEAD_HIGH_S]
 
-    def reads_lags(after_lags, after_leads, step):
-        sequence = (-200, 200, after_lags, -200, after_leads)
-        columns, rises, _ = run_detector(env, shape, sequence, f"offset_{step:02d}", static=True)
+    def reads_new_sign(rising_lead, falling_lead, step):
+        cycles = [(-1, 0.0), (1, rising_lead), (1, 0.0), (-1, falling_lead), (-1, 0.0)]
+        columns, rises, _ = run_detector(env, shape, cycles, f"flip_{step:02d}")
         time, hit = columns["time"], columns["v(hit)"]
-        return [measure.value_at(time, hit, rises[index + 1]) < env.vdd / 2 for index in (2, 4)]
+        lags = [measure.value_at(time, hit, rises[index + 1]) < env.vdd / 2 for index in (1, 3)]
+        return [lags[0], not lags[1]]
 
-    if any(reads_lags(*low, 0)) or not all(reads_lags(*high, 1)):
-        raise DetectorError(f"a decision does not flip within {OFFSET_BOUND_MV} mV")
+    if any(reads_new_sign(*low, 0)) or not all(reads_new_sign(*high, 1)):
+        raise DetectorError("a reading does not flip between the tap crossing "
+                            f"{-LEAD_LOW_S * 1e9:g} ns after and {LEAD_HIGH_S * 1e9:g} ns before the clock")
     step = 2
-    while high[0] - low[0] > OFFSET_RESOLUTION_MV:
+    while high[0] - low[0] > LEAD_RESOLUTION_S:
         middle = [(a + b) / 2 for a, b in zip(low, high)]
-        for index, lags in enumerate(reads_lags(*middle, step)):
-            if lags:
+        for index, flipped in enumerate(reads_new_sign(*middle, step)):
+            if flipped:
                 high[index] = middle[index]
             else:
                 low[index] = middle[index]
         step += 1
     return [(a + b) / 2 for a, b in zip(low, high)]
+
+
+def crossing_slope(edge):
+    """Return the slope of inp - inn where the taps cross, in V/s."""
+    times = [time for time, _ in edge["difference"]]
+    values = [value for _, value in edge["difference"]]
+    return (measure.value_at(times, values, SLOPE_SPAN_S) -
+            measure.value_at(times, values, -SLOPE_SPAN_S)) / (2 * SLOPE_SPAN_S)
 
 
 def average(t, v, start, stop):
@@ -321,28 +327,38 @@ def average(t, v, start, stop):
     return total / (stop - start)
 
 
-def tap_edges(t, tap, tapb, after):
-    """Return each direction of the slow taps' edge as seen by the detector (inp = tapb, inn =
-    tap), from half way back to the previous crossing to half way on to the next."""
+def tap_edge(t, tap, tapb, after):
+    """Return the slow taps' edge as the detector sees it (inp = tapb, inn = tap), oriented so
+    that inp - inn rises through zero, with the level at which the taps cross.
+
+    Of the two directions the one that swings further is kept and mirrored for the other sign.
+    At slow_cold the tap is low for only about 0.45 ns, and the edge into that phase crosses
+    near 0.97 V and swings less than 200 mV below its crossing.
+    """
     difference = [b - a for a, b in zip(tap, tapb)]
-    crossings = sorted((time, edge) for edge in ("rise", "fall")
+    crossings = sorted(time for edge in ("rise", "fall")
                        for time in measure.crossings(t, difference, 0.0, edge) if time > after)
     if len(crossings) < 4:
         raise DetectorError(f"the slow taps cross {len(crossings)} times after settling")
-    edges = {}
-    for (before, _), (time, edge), (following, _) in zip(crossings, crossings[1:], crossings[2:]):
-        start, stop = (before + time) / 2, (time + following) / 2
+    best = None
+    for before, time, following in zip(crossings, crossings[1:], crossings[2:]):
+        start = max((before + time) / 2, time - EDGE_SPAN_S)
+        stop = min((time + following) / 2, time + EDGE_SPAN_S)
         inp = window(t, tapb, start, stop)
         inn = window(t, tap, start, stop)
-        shift = time - start
-        edges["up" if edge == "rise" else "down"] = {
-            "inp": [(x - shift, y) for x, y in simplify(*inp, SHAPE_TOLERANCE_V)],
-            "inn": [(x - shift, y) for x, y in simplify(*inn, SHAPE_TOLERANCE_V)],
-            "difference": [(x - shift, b - a) for x, a, b in zip(inp[0], inn[1], inp[1])],
-        }
-    if len(edges) != 2:
-        raise DetectorError("the slow taps do not cross both ways")
-    return edges, crossings
+        swing = min(abs(inp[1][0] - inn[1][0]), abs(inp[1][-1] - inn[1][-1]))
+        if best is None or swing > best[0]:
+            best = (swing, time, start, inp, inn)
+    swing, time, start, inp, inn = best
+    if inp[1][-1] < inn[1][-1]:
+        inp, inn = inn, inp
+    shift = time - start
+    return {
+        "inp": [(x - shift, y) for x, y in simplify(*inp, SHAPE_TOLERANCE_V)],
+        "inn": [(x - shift, y) for x, y in simplify(*inn, SHAPE_TOLERANCE_V)],
+        "difference": [(x - shift, b - a) for x, a, b in zip(inp[0], inn[1], inp[1])],
+        "level": measure.value_at(t, tap, time),
+    }
 
 
 def shape_from_core(path):
@@ -368,13 +384,11 @@ def shape_from_core(path):
     rise_offset = first_crossing(cycle, running / 2, "rise")
     fall_offset = first_crossing(cycle, running / 2, "fall")
 
-    taps, crossings = tap_edges(t, columns["v(xcore.stap)"], columns["v(xcore.stapb)"], rises[0])
-    common = sum(measure.value_at(t, columns["v(xcore.stap)"], time)
-                 for time, _ in crossings) / len(crossings)
+    edge = tap_edge(t, columns["v(xcore.stap)"], columns["v(xcore.stapb)"], rises[0])
 
     return {"period": period, "high": timing["high"], "low": timing["low"], "cycle": cycle,
             "rise_offset": rise_offset, "fall_offset": fall_offset, "vloc": running,
-            "common": common, "taps": taps}
+            "common": edge["level"], "edge": edge}
 
 
 def core_shape(env):
@@ -387,8 +401,8 @@ def core_shape(env):
 def judge_detector(env, shape):
     """Run the decision sequence; return the figures of precharge and decision."""
     period, short = shape["period"], min(shape["high"], shape["low"])
-    columns, rises, falls = run_detector(env, shape, SEQUENCE_MV, "decisions", static=False,
-                                         nodes=NODES)
+    cycles = [(1 if d > 0 else -1, edge_delay(shape["edge"], d)) for d in SEQUENCE_MV]
+    columns, rises, falls = run_detector(env, shape, cycles, "decisions", nodes=NODES)
     t = columns["time"]
     decisions = decision_times(t, columns["v(hit)"], rises, SEQUENCE_MV, env.vdd)[1:]
     figures = {"wrong_decisions": sum(time is None for time in decisions)}
@@ -408,6 +422,16 @@ def judge_detector(env, shape):
     return figures
 
 
+def judge_offset(env, shape):
+    """Split the two flip points into an input offset (half their difference, times the taps'
+    slope) and an aperture (their mean, the sampling time after the clock's vloc/2 crossing)."""
+    rising, falling = bisect_flips(env, shape)
+    slope = crossing_slope(shape["edge"])
+    return {"tap_slope_mv_per_ps": slope * 1e-9,
+            "aperture_ps": -(rising + falling) / 2 * 1e12,
+            "offset_mv": (rising - falling) / 2 * slope * 1e3}
+
+
 def main():
     env = spice.bench_env()
     shape = core_shape(env)
@@ -420,14 +444,8 @@ def main():
 
     for name, value in judge_detector(env, shape).items():
         spice.print_figure(name, value)
-
-    # the offset needs mismatch, and the corners would only repeat the bisection
-    if env.seed is not None:
-        after_lags, after_leads = bisect_offsets(env, shape)
-        spice.print_figure("offset_after_lags_mv", after_lags)
-        spice.print_figure("offset_after_leads_mv", after_leads)
-        spice.print_figure("dead_band_mv", (after_leads - after_lags) / 2)
-        spice.print_figure("offset_mv", (after_lags + after_leads) / 2)
+    for name, value in judge_offset(env, shape).items():
+        spice.print_figure(name, value)
     return 0
 
 
