@@ -94,27 +94,72 @@ Follower body effect
 Detector
 --------
 
+The detector is judged on the fast ring's own clock by the detector bench: a core run gives one
+cycle of that clock, the running vloc and one edge of the slow taps, and a lone detector is run
+on them. Figures below are from that bench on the schematic, ``signoff sim signoff/cuyver.toml
+detector --corner CORNER --samples 0``, unless another run is named.
+
 Detector stuck at "lags" at slow_cold
-   Every conversion at slow_cold and fast_hot overflows, even at 0.2 ns (conversion bench,
-   sign-off run). At slow_cold the fast ring's clock is low only 0.9 ns of its 2.7 ns period,
-   and the 1 um precharge devices leave the node that won the last decision at 0.78 V against
-   1.1 V on the other, so the latch keeps deciding "lags". Attempt: precharge devices of 2 um
-   on the outputs and 0.7 um inside, with a 2.52 um clock inverter. slow_cold then converted
-   (code_error_lsb 1.11) and fast_hot gave 3.7 LSB, but at typical 0.5 ns overflowed
-   (code_error_lsb 34), so the attempt was taken back. Open: a detector that precharges fully in
-   a third of a period without loading its clock, and a ring whose duty cycle stays near half.
+   Every conversion at slow_cold and fast_hot overflowed, even at 0.2 ns. The ring's clock
+   (fdtap) is nearly a triangle, about 0.8 ns from rail to rail, and is low for only 0.7 to
+   0.8 ns. Its own low phase gated the precharge pfets, which turn on fully only near the
+   bottom of the ramp, so the node that won the last decision stayed near 0.78 V and the latch
+   kept deciding "lags". On the detector bench the first circuit needed 1.88 and 1.58 times
+   half the shorter phase to precharge at typical and fast_hot. Fix: the latch evaluates only
+   in a pulse from the clock's rise until a signal (stop) falls three gates later, and stop
+   precharges the latch through its own pfets while the clock is still high; two small
+   keepers hold the outputs while the clock is low. Precharge now takes 0.09, 0 and 0.61 of
+   half the shorter phase at typical, slow_cold and fast_hot, and every conversion at
+   slow_cold and fast_hot converts.
 
-Stop-path offset over corners
-   The detector samples a corner-dependent time after its clock crosses. With the attempted
-   sizes above the offset was about 7 LSB at typical and 11 LSB at slow_cold, and negative at
-   fast_hot, where a zero interval reads "leads" from the start and never arms (skew deck at
-   each corner, no mismatch). With the committed sizes it is 3.6 LSB at typical. Open: a
-   detector whose aperture tracks the ring delays, or a clock path that matches the data path.
+Clock buffer too slow
+   Squaring the ring's clock with lvt inverters before the latch delayed the latch's clock by
+   0.31 ns (two inverters) to 0.45 ns (four) at typical, because near mid-swing on a 1.06 V
+   vloc both devices are in weak inversion. With two, the precharge began 0.4 ns after the
+   clock's fall, past half the shorter phase (0.37 ns). With four, the decision took 1.17 times
+   half the period. Fix: the tail stays on the ring's clock, and only the pulse and its
+   precharge come from gates.
 
-Decision at slow_cold
-   The detector and its level-up take 1.22 ns at slow_cold with vloc at 0.92 V (block bench),
-   against 0.5 T. The half period at slow_cold is 1.35 ns (trim bench), and vloc there runs
-   near 1.06 V; the block bench was not run at that vloc, so the margin is not shown. Open.
+Static inputs at the tap crossing
+   With both inputs held near the taps' crossing, the lvt nfet input pair conducts 0.6 uA/um at
+   typical and 0.06 uA/um at slow_cold (0.54 V on the gate), so 10 mV decisions did not resolve
+   within a period at any corner. The slow taps never rest there; they cross at 4 to 9 mV/ps.
+   The bench therefore drives the measured tap edge, placed so that the difference at the
+   clock's vloc/2 crossing is 10, 50 or 200 mV. Decision now takes 0.80, 0.69 and 0.77 of half
+   the period at typical, slow_cold and fast_hot.
+
+Taps cross near a rail
+   The slow taps cross at 0.12 V at typical and 0.97 V at slow_cold on one edge, because tapb is
+   an inverter behind tap. At slow_cold the tap is low for only about 0.45 ns, and the edge into
+   that phase swings less than 200 mV below its crossing. The bench takes the edge that swings
+   further and mirrors it for the other sign. Open for the ring.
+
+Detector charge per cycle
+   The pulse, its stop driver and the precharge pfets on stop raise the detector's charge from
+   vloc from about 33 fC to about 76 fC a cycle (lone detector at typical). With the detector
+   and its dummy, vloc runs 15 mV lower at typical (1.076 V) and 20 mV lower at fast_hot
+   (1.099 V), and the fast ring's period rises from 1.85 to 1.90 ns at typical. Open: the
+   plan's charge budget of 0.25 pC a cycle for both rings and their loads.
+
+Input offset
+   The offset is half the difference of two bisected flip points (a rising and a falling tap
+   edge), times the taps' slope at their crossing. A symmetric latch gives zero, but the
+   nominal detector reads 9.3 mV at typical and 5.6 mV at fast_hot, because one side of the set
+   and reset latch carries the clear device and the level-up takes its output from one side.
+   The mismatch spread is set by the small latch devices. Open, see the detector_offset
+   attempts.
+
+Aperture and conversion offset
+   The detector reads the taps 300, 287 and 209 ps after its clock crosses vloc/2 at typical,
+   slow_cold and fast_hot, because the tail only turns on near 0.8 V on the clock's slow ramp.
+   In the conversion bench the codes at 0.2 ns are 17, 24 and 17 (offsets of 6.8, 13.6 and
+   6.8 LSB). Open: the plan's 2 to 4 LSB.
+
+Conversion error at typical
+   With the pulsed detector the conversion bench gives codes 17, 33 and 56 at typical for 0.2,
+   0.5 and 0.9 ns (code_error_lsb 3.41, against 1.16 with the first detector), while slow_cold
+   (24, 39, 61) and fast_hot (17, 33, 52) meet the row at 0.63 and 0.76 LSB. The 0.9 ns code
+   reads three fast cycles late at typical only. Open: not yet traced.
 
 Simulation
 ----------
