@@ -15,5 +15,5 @@ Schematic, typical, ten mismatch samples.
 | decision_fraction over the samples | 0.72 to 0.83 |
 | precharge_fraction over the samples | 0 to 0.20 |
 
-The pair's own threshold mismatch is about 10 mV sigma at this size, and the regenerative
+The pair's own threshold mismatch is about 14 mV sigma at this size, and the regenerative
 devices (0.15 and 0.35 um2) add more, so the spread is about five times the plan's 5 mV.
