@@ -138,8 +138,10 @@ Detector charge per cycle
    The pulse, its stop driver and the precharge pfets on stop raise the detector's charge from
    vloc from about 33 fC to about 76 fC a cycle (lone detector at typical). With the detector
    and its dummy, vloc runs 15 mV lower at typical (1.076 V) and 20 mV lower at fast_hot
-   (1.099 V), and the fast ring's period rises from 1.85 to 1.90 ns at typical. Open: the
-   plan's charge budget of 0.25 pC a cycle for both rings and their loads.
+   (1.099 V), and the fast ring's period rises from 1.85 to 1.90 ns at typical. The dummy
+   sinks are sized for the first detector, so the vloc step at ring start is now -10.4 mV at
+   typical (supply bench). Open: the plan's charge budget of 0.25 pC a cycle for both rings and
+   their loads, and the dummy sinks.
 
 Input offset
    The offset is half the difference of two bisected flip points (a rising and a falling tap
@@ -153,7 +155,10 @@ Aperture and conversion offset
    The detector reads the taps 300, 287 and 209 ps after its clock crosses vloc/2 at typical,
    slow_cold and fast_hot, because the tail only turns on near 0.8 V on the clock's slow ramp.
    In the conversion bench the codes at 0.2 ns are 17, 24 and 17 (offsets of 6.8, 13.6 and
-   6.8 LSB). Open: the plan's 2 to 4 LSB.
+   6.8 LSB). The range bench gives a zero-interval code of 8 at typical and 14 at slow_cold,
+   and at fast_hot a zero interval never arms and overflows. With 14 LSB of offset, 1.05 ns
+   overflows at slow_cold, and it also overflows at fast_hot (range bench, schematic). Open:
+   the plan's 2 to 4 LSB.
 
 Conversion error at typical
    With the pulsed detector the conversion bench gives codes 17, 33 and 56 at typical for 0.2,
