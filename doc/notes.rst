@@ -143,6 +143,15 @@ Detector charge per cycle
    typical (supply bench). Open: the plan's charge budget of 0.25 pC a cycle for both rings and
    their loads, and the dummy sinks.
 
+Smaller stop driver
+   Halving the stop driver (nfet 1 um, pfet 2 um), the foot (3 um) and the drain precharge
+   (0.6 um) cut the lone detector's charge from about 76 to 60 fC a cycle and the vloc step to
+   -6.4 mV at typical, and the detector bench still met precharge and decision at every
+   corner (0.81, 0.70 and 0.78 of half the period). In the conversion bench, though, every
+   conversion at slow_cold overflowed, fast_hot gave 3.57 LSB (codes 18, 33, 51) and typical
+   2.28 LSB (18, 34, 56). The sizes were taken back. The converter's codes move with small
+   changes of the detector, which the detector bench does not show. Open.
+
 Input offset
    The offset is half the difference of two bisected flip points (a rising and a falling tap
    edge), times the taps' slope at their crossing. A symmetric latch gives zero, but the
