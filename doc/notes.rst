@@ -97,7 +97,8 @@ Detector
 The detector is judged on the fast ring's own clock by the detector bench: a core run gives one
 cycle of that clock, the running vloc and one edge of the slow taps, and a lone detector is run
 on them. Figures below are from that bench on the schematic, ``signoff sim signoff/cuyver.toml
-detector --corner CORNER --samples 0``, unless another run is named.
+detector --corner CORNER --samples 0``, unless another run is named. One run of the bench, a
+core run and about 35 short detector runs, takes about 1.5 CPU minutes.
 
 Detector stuck at "lags" at slow_cold
    Every conversion at slow_cold and fast_hot overflowed, even at 0.2 ns. The ring's clock
@@ -173,7 +174,9 @@ Conversion error at typical
    With the pulsed detector the conversion bench gives codes 17, 33 and 56 at typical for 0.2,
    0.5 and 0.9 ns (code_error_lsb 3.41, against 1.16 with the first detector), while slow_cold
    (24, 39, 61) and fast_hot (17, 33, 52) meet the row at 0.63 and 0.76 LSB. The 0.9 ns code
-   reads three fast cycles late at typical only. Open: not yet traced.
+   reads three fast cycles late at typical only. The vloc step at ring start grew from 4.5 to
+   -10.4 mV at typical with this detector, which is a likely cause but has not been shown.
+   Open.
 
 Simulation
 ----------
