@@ -28,7 +28,7 @@ test: ctrl
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci;
 # the corners of one bench run in turn, because they share its run folder, so use make -j
-CROSSING_BENCHES := supply ring blk_saff blk_levelup blk_receiver release
+CROSSING_BENCHES := supply ring detector blk_levelup blk_receiver release
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_supply tt_high_passives tt_low_passives
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
