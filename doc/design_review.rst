@@ -116,3 +116,94 @@ stands in ``signoff/pending``.
      - ``release`` deck at every corner: START edges from 300 ps before to 300 ps after the
        release; 100 ps before is ignored and 100 ps after starts the ring (project rows
        ``release_*``); ``blk_receiver`` bench.
+
+Review of the first circuit
+---------------------------
+
+The first circuit converted at typical only. Its review found the causes below, and a review of
+the plan's changes after it added the D findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The rings were barely starved (S = d(ln T)/d(ln I) of 0.19 to 0.24), so the period
+       followed thresholds and vloc and spread 1.86 to 1 over the corners.
+     - serious
+     - A current-steering stage. Each stage's starving source feeds a source-coupled pair, so
+       its drain node never swings and the starved falling ramp carries most of the delay.
+     - ``ring`` bench at every corner (project row ``ring_sensitivity``, at least 0.7); ``trim``
+       bench at every corner (``trim_step``, ``trim_range``, ``fast_period``).
+   * - C2
+     - The dummy sinks followed the bias while the rings followed their frequency, so vloc
+       stepped by up to 28 mV when the rings started.
+     - serious
+     - The steering stages draw their current whether the ring runs or not, and the dummy sink
+       draws the rest of the running current from the ring's own bias.
+     - ``supply`` bench at every corner (``vloc_step``, ``vloc_budget``); ``power`` deck.
+   * - C3
+     - The detector could not precharge in the ring clock's short low phase at slow_cold, so
+       every conversion overflowed there and at fast_hot.
+     - serious
+     - The latch evaluates in a self-timed pulse from the clock's rise and precharges when that
+       pulse ends, so the ring's duty cycle no longer bounds it.
+     - ``detector`` bench at every corner on the fast ring's own clock and running vloc (rows
+       ``detector_precharge``, ``detector_decision``); ``conversion`` at every corner.
+   * - C4
+     - The stop-path offset came from the trip points of two unlike inverters.
+     - serious
+     - A starved delay stage in each ring's detector-clock path, biased from the ring's own
+       bias, so the offset follows the stage delay and both rings carry it.
+     - ``range`` bench at every corner (row ``range_zero_code``, 2 to 4); ``skew`` samples.
+   * - C5
+     - Rows passed on two overflows.
+     - serious
+     - The conversion, ripple and range benches exit with an error on an overflow or a missing
+       valid where a code is expected, and the range bench judges its overflow cases only
+       after a converting 0.95 ns.
+     - ``ripple`` and ``range`` benches at every corner.
+   * - C6
+     - The controller as transistors cost 7 CPU minutes a conversion.
+     - serious (CI)
+     - The whole-converter benches run the controller's netlist in Icarus through d_cosim, with
+       the interface cells as transistors. The power deck keeps the transistor controller.
+     - CPU of each bench in ``doc/notes.rst``; CI wall time printed by ``.ci/run``.
+   * - C7
+     - A code changed with the time step.
+     - moderate
+     - The conversion deck takes its step as an option, so the same conversion can be run at
+       25 ps.
+     - ``conversion_half_step`` in ``benches/both_ways.toml``, recorded in ``doc/notes.rst``.
+   * - D1
+     - A period-spread row bounded the wrong quantity.
+     - serious
+     - The mid-code step S*T is held within 1.22 over the corners.
+     - ``trim`` and ``ring`` benches at every corner (``trim_step``, ``trim_range``).
+   * - D2
+     - An offset of 6 LSB overflows below 1 ns.
+     - serious
+     - The stop-path offset is held at 2 to 4 LSB at every corner.
+     - ``range`` bench (rows ``range_zero_code``, ``range_0p95_converts``,
+       ``range_1p05_converts``).
+   * - D3
+     - Continuous dummy current broke the power row.
+     - serious
+     - Both rings with their loads move at most 0.25 pC a 2 ns cycle.
+     - ``power`` deck at typical; ``supply`` bench's ``vloc_step``.
+   * - D4
+     - The CPU budget missed the aim with the extracted core.
+     - serious (CI)
+     - No point runs twice, project rows run where they can fail, the trim sweep measures 20
+       cycles a code.
+     - CI wall time printed by ``.ci/run``; CPU of each bench in ``doc/notes.rst``.
+   * - D6
+     - IREF's 1 Mohm takes half of the supply row.
+     - moderate
+     - The supply budget gives it 2.4% and holds the rest to 1.6%. The bench keeps the 1 Mohm.
+     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``).
