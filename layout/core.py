@@ -36,7 +36,10 @@ ROW_WIDTH = 150.0
 # device rules
 FINGER_MAX = 4.0
 # short switching devices get narrow fingers, for a low band and short straps on their nodes
-SHORT_FINGER_MAX = 2.0
+SHORT_FINGER_MAX = 3.0
+# long devices get tall fingers, so the starving sources fit beside their ring
+LONG = 4.0
+LONG_FINGER_MAX = 8.0
 CONTACT_ROW = 0.5
 PAD = 0.45
 PAD_TO_DIFF = 0.4
@@ -187,6 +190,8 @@ def mosfet(device, finger_max=None):
     drain, gate, source, body = device["nets"]
     if finger_max is None:
         finger_max = FINGER_MAX if device["l"] >= 0.5 else SHORT_FINGER_MAX
+        if device["l"] >= LONG:
+            finger_max = LONG_FINGER_MAX
     count, finger = mosfet_fingers(device["w"], finger_max)
     per_strip = max(1, int(STRIP_MAX / (device["l"] + CONTACT_ROW)))
     strips = []
@@ -265,13 +270,17 @@ def tap(channel, net):
     return Element("tap", net, 0.5, 0.6, draw, f"tap {net}")
 
 
+# room for the resistor implant's spacing, when two resistors stand side by side
+RPM_MARGIN = 0.45
+
+
 def resistor(device):
     plus, minus = device["nets"][:2]
     body = device["l"]
     length = body + 4.2
 
     def draw(canvas, x0, y0):
-        y = y0 + 0.5
+        x0, y = x0 + RPM_MARGIN, y0 + 0.5
         canvas.box("poly", x0, y, x0 + length, y + 0.35)
         canvas.box("polyres", x0 + 2.1, y, x0 + 2.1 + body, y + 0.35)
         canvas.box("psdm", x0 - 0.11, y - 0.11, x0 + length + 0.11, y + 0.46)
@@ -286,7 +295,7 @@ def resistor(device):
             terminals.append((cx, cy, net))
         return terminals
 
-    return Element("res", None, length, 1.5, draw, device["name"])
+    return Element("res", None, length + 2 * RPM_MARGIN, 1.5, draw, device["name"])
 
 
 def mim_array(canvas, caps, x0, y0, per_row, column):
@@ -432,8 +441,75 @@ def pairs(slow, fast, names, mirror=False):
     return order
 
 
-def floorplan():
-    """Rows from the bottom up, as device names in order; any device left over goes last."""
+POWER = {"vdd", "vss", "vloc"}
+
+
+def local(device, block):
+    return device["name"][len(block) + 1:]
+
+
+def by_wiring(devices, block, inner):
+    """Order a block's devices so that its nets stay short, beginning at the nets in inner, and
+    return the order reversed, so that those nets end it. Devices of one subcircuit stay together."""
+    units = {}
+    for device in devices:
+        name = local(device, block)
+        units.setdefault(name.rsplit(".", 1)[0] if "." in name else name, []).append(device)
+    nets = {key: {net for device in group for net in device["nets"]} - POWER for key, group in units.items()}
+    fanout = {}
+    for group in nets.values():
+        for net in group:
+            fanout[net] = fanout.get(net, 0) + 1
+
+    def affinity(key, placed):
+        return sum(0.5 ** age * sum(1.0 / (fanout[net] - 1) for net in nets[key] & nets[other])
+                   for age, other in enumerate(reversed(placed[-4:])))
+
+    placed = [max(sorted(units), key=lambda key: len(nets[key] & inner))]
+    while len(placed) < len(units):
+        rest = [key for key in sorted(units) if key not in placed]
+        placed.append(max(rest, key=lambda key: affinity(key, placed)))
+    return [local(device, block) for key in reversed(placed)
+            for device in sorted(units[key], key=lambda device: device["name"])]
+
+
+def ring_groups(devices, block, inner):
+    """Split a ring into its stage row, the starving sources of that row, the supply-side devices
+    (level-up and the dummy sink's inverter) and the bias and sink devices."""
+    mine = [device for device in devices if device["name"].startswith(block + ".")]
+    mosfets = [device for device in mine if device["model"].startswith(("nfet", "pfet"))]
+    supply = [device for device in mosfets if not device["model"].endswith("_lvt")]
+    supply_units = {local(device, block).split(".")[0] for device in supply if "." in local(device, block)}
+    supply = [device for device in mosfets if device in supply
+              or local(device, block).split(".")[0] in supply_units]
+    driven = {device["nets"][0] for device in supply} | {device["nets"][2] for device in supply}
+    sink = [device for device in mosfets if device not in supply and device["nets"][1] in driven]
+    sink_nets = {net for device in sink for net in (device["nets"][0], device["nets"][2])} - POWER
+    short = [device for device in mosfets if device not in supply + sink and device["l"] < 1.0]
+    short_nets = {net for device in short for net in (device["nets"][0], device["nets"][2])} - POWER
+    long = [device for device in mosfets if device not in supply + sink + short]
+    starving = [device for device in long if {device["nets"][0], device["nets"][2]} & short_nets]
+    sink += [device for device in long if device not in starving
+             and {device["nets"][0], device["nets"][2]} & sink_nets]
+    bias = [device for device in mine if device not in supply + sink + short + starving]
+
+    stages = by_wiring(short, block, inner)
+    position = {}
+    for index, name in enumerate(stages):
+        device = next(device for device in short if local(device, block) == name)
+        for net in (device["nets"][0], device["nets"][2]):
+            position.setdefault(net, index)
+    starving.sort(key=lambda device: (min(position.get(net, len(stages)) for net in device["nets"][::2]),
+                                      device["name"]))
+    names = [local(device, block) for device in starving]
+    return {"stages": stages, "starving": names,
+            "supply": sorted(local(device, block) for device in supply),
+            "bias": sorted(local(device, block) for device in bias + sink)}
+
+
+def floorplan(devices):
+    """Rows from the bottom up, as device names in order; any device left over goes last. Rows
+    before the entry "wired" route nets that only they share on local columns."""
     # both dacs' units of each weight alternate in ABBA order along shared diffusions
     units = []
     for bit in range(5, -1, -1):
@@ -444,38 +520,33 @@ def floorplan():
     mirrors = [f"xtrim.{name}" for name in ("xsb", "xpb", "xpu", "xfb")]
     references = [f"xtrim.{name}" for name in ("xnu", "xnr", "xnb", "xnl", "xnu2")]
 
-    # starving devices and bias diodes of both rings in one common-centroid array
-    starving_n = pairs("xslow", "xfast", ["xnd", "xnm", "xs0ns", "xs1.xns", "xs2.xns"], mirror=True)
-    starving_p = pairs("xslow", "xfast", ["xpd", "xs0ps", "xs1.xps", "xs2.xps"], mirror=True)
+    # each ring in one group beside the axis, its taps facing the detectors across it
+    def nets_of(prefixes):
+        return {net for device in devices if device["name"].startswith(prefixes) for net in device["nets"]}
 
-    # each ring's inverters in one tight group, because every fF on s0 to s2 adds about
-    # 0.1 ns to the period; the fast ring's half of a row is the mirror image of the slow one's
-    stages = ["xs1.xni", "xs1.xpi", "xs0pa", "xs0nb", "xs0na", "xs0pb", "xs2.xpi", "xs2.xni",
-              "xbd.xn", "xbd.xp", "xbt1.xn", "xbt1.xp", "xbt2.xn", "xbt2.xp", "xbt3.xn", "xbt3.xp"]
-    sinks = ["xds", "xdk"]
-    levelup = ["xn1", "xp3", "xp1", "xn2", "xp4", "xp2", "xn5", "xp5"]
-    ring_vdd = ["xdn", "xdi"] + [f"xlu.{name}" for name in levelup]
+    ring_inner = nets_of(("xslow.", "xfast.")) & nets_of(("xdet.", "xdum."))
+    ring = ring_groups(devices, "xslow", ring_inner)
+    detector = [device for device in devices if device["name"].startswith("xdet.")]
+    detector_supply = {local(device, "xdet").split(".")[0] for device in detector
+                       if not device["model"].endswith("_lvt") and "." in local(device, "xdet")}
+    supply_side = [device for device in detector if local(device, "xdet").split(".")[0] in detector_supply]
+    decision = by_wiring([device for device in detector if device not in supply_side], "xdet", ring_inner)
 
-    # the dummy detector is the mirror image of the detector, in the row above
-    detector = ["xn20", "xp20", "xn14", "xp10", "xp11", "xn10", "xn11", "xp7", "xp5", "xp15",
-                "xp3", "xn3", "xn1", "xn0", "xn9", "xn2", "xn4", "xp4", "xp16", "xp6", "xp8",
-                "xn13", "xn12", "xp13", "xp12"]
+    def halves(slow, fast, names):
+        return {"halves": ([f"{slow}.{name}" for name in names], [f"{fast}.{name}" for name in names])}
 
-    def mirrored(slow, fast, names):
-        return [f"{slow}.{name}" for name in names], [f"{fast}.{name}" for name in names]
-
-    vdd_row = ([f"xslow.{name}" for name in ring_vdd] + [f"xdet.xup.{name}" for name in levelup],
-               [f"xfast.{name}" for name in ring_vdd] + [f"xdum.xup.{name}" for name in levelup])
-
-    def halves(slow, fast):
-        return {"halves": (slow, fast)}
+    vdd_row = halves("xslow", "xfast", ring["supply"])
+    vdd_row["halves"][0].extend(f"xdet.{local(device, 'xdet')}" for device in supply_side)
+    vdd_row["halves"][1].extend(f"xdum.{local(device, 'xdet')}" for device in supply_side)
 
     return [
-        units, halves(*switches), mirrors,
-        starving_n, starving_p, halves(*mirrored("xslow", "xfast", sinks)),
-        halves(*mirrored("xslow", "xfast", stages)), halves(*vdd_row),
-        [f"xdet.{name}" for name in detector + ["*"]],
-        {"mirror": [f"xdum.{name}" for name in detector + ["*"]]},
+        pairs("xslow", "xfast", ring["bias"], mirror=True),
+        halves("xslow", "xfast", ring["starving"]),
+        halves("xslow", "xfast", ring["stages"]),
+        halves("xdet", "xdum", decision),
+        vdd_row,
+        "wired",
+        units, {"halves": switches}, mirrors,
         references + ["xsup.xrg", "xsup.xmf"],
     ]
 
@@ -491,25 +562,27 @@ def place_rows(devices):
                 found.append(remaining.pop(name))
         return found
 
-    plans = []
-    for entry in floorplan():
-        if isinstance(entry, dict) and "halves" in entry:
+    plans, wired = [], True
+    for entry in floorplan(devices):
+        if entry == "wired":
+            wired = False
+        elif isinstance(entry, dict) and "halves" in entry:
             slow, fast = (take(names) for names in entry["halves"])
             if slow or fast:
-                plans.append(("halves", slow, fast))
+                plans.append(("halves", slow, fast, wired))
         elif isinstance(entry, dict):
-            plans.append(("mirror", take(entry["mirror"]), None))
+            plans.append(("mirror", take(entry["mirror"]), None, wired))
         else:
-            plans.append(("plain", take(entry), None))
+            plans.append(("plain", take(entry), None, wired))
     if remaining:
         print(f"placed last, not in the floorplan: {' '.join(sorted(remaining))}")
-        plans.append(("plain", sorted(remaining.values(), key=lambda device: device["model"]), None))
+        plans.append(("plain", sorted(remaining.values(), key=lambda device: device["model"]), None, False))
     return [plan for plan in plans if plan[1]]
 
 
 def row_drawers(plan):
     """Functions that draw each row of a plan at (y, x0) and return its terminals."""
-    kind, first, second = plan
+    kind, first, second, _ = plan
     if kind == "plain":
         return [lambda canvas, y, x0, elements=elements: draw_row(canvas, elements, y, x0)
                 for elements in wrap(chains(first))]
@@ -624,7 +697,7 @@ def draw_banded_row(canvas, elements, y0, well, x0=0.0, well_to=None):
     return terminals, top, right
 
 
-STAGE_NODES = (".s0", ".s1", ".s2", ".a")
+RINGS = ("xslow.", "xfast.")
 SLOW = ("xslow.", "xtrim.xsdac.", "xdet.")
 FAST = ("xfast.", "xtrim.xfdac.", "xdum.")
 TWINS = {"stap": "ftap", "stapb": "ftapb", "sdtap": "fdtap", "islow": "ifast", "hit": "hitd",
@@ -652,7 +725,7 @@ def pair_key(net):
 def pack(intervals):
     """Left-edge packing: nets whose spans do not overlap share a track. A slow net and its
     fast twin take one track together, so that mirrored halves get mirrored wiring; the
-    rings' stage outputs go first, onto the tracks nearest the devices."""
+    rings' own nets go first, onto the tracks nearest the devices."""
     groups, seen = [], set()
     for net in intervals:
         if net in seen:
@@ -665,7 +738,7 @@ def pack(intervals):
             group = [net]
         seen.update(group)
         groups.append(group)
-    groups.sort(key=lambda group: (not group[0].endswith(STAGE_NODES),
+    groups.sort(key=lambda group: (not group[0].startswith(RINGS),
                                    min(intervals[name][0] for name in group)))
 
     tracks, track_of = [], {}
@@ -679,6 +752,51 @@ def pack(intervals):
                 track_of.update({name: index for name in group})
                 break
     return track_of, len(tracks)
+
+
+def local_columns(rows, nets, width):
+    """A met3 column beside its own terminals for each net that only the wired rows share, so
+    that the rings and their loads get short wires; a slow net's fast twin takes the mirror
+    place about the axis."""
+    reach = {}
+    for index, row in enumerate(rows):
+        for x, _, net in row["terminals"]:
+            if net in nets:
+                reach.setdefault(net, []).append((index, x + row["offset"], row["wired"]))
+    wanted = {net: places for net, places in reach.items()
+              if all(wired for _, _, wired in places)}
+    axis = width / 2
+    taken, column = [], {}
+
+    def free(x, low, high):
+        return all(abs(x - other) >= COLUMN_PITCH or high < first or last < low
+                   for other, first, last in taken)
+
+    for net in sorted(wanted, key=lambda net: (ring_side(net) == "right", net)):
+        if net in column:
+            continue
+        places = wanted[net]
+        low, high = min(index for index, _, _ in places), max(index for index, _, _ in places)
+        xs = sorted(x for _, x, _ in places)
+        middle = snap((xs[0] + xs[-1]) / 2)
+        twin = next((other for other in wanted if other != net and pair_key(other) is not None
+                     and pair_key(other) == pair_key(net)), None)
+        for step in range(400):
+            x = snap(middle + (step + 1) // 2 * COLUMN_PITCH * (1 if step % 2 else -1))
+            mirror = snap(2 * axis - x)
+            if not free(x, low, high):
+                continue
+            if twin is None:
+                break
+            twin_rows = [index for index, _, _ in wanted[twin]]
+            if abs(mirror - x) >= COLUMN_PITCH and free(mirror, min(twin_rows), max(twin_rows)):
+                break
+        taken.append((x, low, high))
+        column[net] = x
+        if twin is not None:
+            taken.append((mirror, min(twin_rows), max(twin_rows)))
+            column[twin] = mirror
+    return column
 
 
 def draw(netlist, top_name, gds):
@@ -699,7 +817,7 @@ def draw(netlist, top_name, gds):
         for drawer in row_drawers(plan):
             terminals, band_top, right = drawer(Canvas.null(), 0.0, 0.0)
             rows.append({"draw": drawer, "terminals": terminals, "band": band_top, "right": right,
-                         "mirror": plan[0] == "mirror"})
+                         "mirror": plan[0] == "mirror", "wired": plan[3]})
 
     # a net in more than one row, a port, or a net of the caps gets a met3 column: the slow
     # ring's nets on the left and the fast ring's on the right at the same rank, so that
@@ -717,15 +835,18 @@ def draw(netlist, top_name, gds):
     cap_nets = {net for cap in caps for net in cap["nets"][:2]}
     plate = caps[0]["nets"][1] if caps else "vss"
     spanning = [net for net in where if count[net] > 1 or net in ports or net in cap_nets]
+    column = local_columns(rows, [net for net in spanning if net not in ports and net not in cap_nets],
+                           width)
     left, right = [], []
     for net in spanning:
+        if net in column:
+            continue
         side = ring_side(net)
         if side is None:
             side = "left" if net in cap_nets or sum(where[net]) / len(where[net]) < width / 2 else "right"
         (left if side == "left" else right).append(net)
     left.sort(key=lambda net: (net != plate, pair_key(net) is None, pair_key(net) or net))
     right.sort(key=lambda net: (net != "vdd", pair_key(net) is None, pair_key(net) or net))
-    column = {}
     for rank, net in enumerate(left):
         column[net] = snap(-1.5 - rank * COLUMN_PITCH - (1.2 if rank else 0.0))
     for rank, net in enumerate(right):
@@ -763,6 +884,7 @@ def draw(netlist, top_name, gds):
                 canvas.square("via2", column[net], height[net], 0.2)
         row["height"] = height
         y = first + (tracks - 1) * TRACK_PITCH + 1.3
+        row["top"] = y
 
     # caps over the top rows
     lanes = {}
@@ -775,6 +897,8 @@ def draw(netlist, top_name, gds):
         x0, y0 = snap((width - array_width) / 2), snap(y - array_height - 1.0)
         canvas.box("met3", column[plate] - COLUMN_WIDTH / 2, y0, x0 + 1.0, y0 + 2.0)
         lanes = mim_array(canvas, caps, x0, y0, per_row, column)
+        if any(row["wired"] and row["top"] > y0 for row in rows):
+            raise ValueError("the caps' bottom plate covers local columns")
 
     for net, x in column.items():
         heights = [row["height"][net] for row in rows if net in row["height"]] + lanes.get(net, [])
