@@ -30,6 +30,7 @@ STRAP_WIDTH = 0.26
 TRACK_WIDTH = 0.28
 TRACK_PITCH = 0.45
 COLUMN_WIDTH = 0.34
+DOWN_STRAP_WIDTH = 0.34
 COLUMN_PITCH = 0.7
 ROW_WIDTH = 150.0
 
@@ -163,6 +164,19 @@ class Mirror:
 
     def square(self, layer, x, y, size):
         self.canvas.square(layer, 2 * self.axis - x, y, size)
+
+
+class Flip:
+    """A canvas seen upside down about y = axis."""
+
+    def __init__(self, canvas, axis):
+        self.canvas, self.axis = canvas, axis
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.canvas.box(layer, x1, 2 * self.axis - y1, x2, 2 * self.axis - y2)
+
+    def square(self, layer, x, y, size):
+        self.canvas.square(layer, x, 2 * self.axis - y, size)
 
 
 def contact_stack(canvas, x, y):
@@ -582,7 +596,7 @@ def place_rows(devices):
 
 def row_drawers(plan):
     """Functions that draw each row of a plan at (y, x0) and return its terminals."""
-    kind, first, second, _ = plan
+    kind, first, second, wired = plan
     if kind == "plain":
         return [lambda canvas, y, x0, elements=elements: draw_row(canvas, elements, y, x0)
                 for elements in wrap(chains(first))]
@@ -598,14 +612,18 @@ def row_drawers(plan):
         return [draw_mirror]
 
     left, right_half = chains(first), chains(second)
+    stacked = wired and all(item.kind in ("n", "p") for item in left + right_half)
 
-    def draw_halves(canvas, y, x0):
-        _, _, right = draw_row(Canvas.null(), left, y, 0.0)
+    def draw_halves(canvas, y, x0, upper=None):
+        _, _, right = draw_row(Canvas.null(), left, y, 0.0, stacked=stacked)
         axis = x0 + right + 0.6
-        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=axis)
-        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=axis)
+        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=axis, stacked=stacked, upper=upper)
+        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=axis,
+                                  stacked=stacked, upper=upper)
         terminals += [(2 * axis - x, ty, net) for x, ty, net in mirrored]
         return terminals, top, 2 * axis - x0
+    draw_halves.stacked = stacked
+    draw_halves.upper = upper_band(left + right_half)
     return [draw_halves]
 
 
@@ -638,10 +656,12 @@ def wrap(elements):
     return rows
 
 
-def draw_row(canvas, elements, y0, x0=0.0, well_to=None):
+def draw_row(canvas, elements, y0, x0=0.0, well_to=None, stacked=False, upper=None):
     """Draw one row of elements from (x0, y0); return terminals, the top of its band and its
     right end."""
     wells = {item.well for item in elements if item.kind == "p"}
+    if stacked:
+        return draw_stacked_row(canvas, elements, y0, wells.pop() if wells else None, x0, well_to, upper)
     if all(item.kind in ("n", "p") for item in elements) and len(wells) <= 1:
         return draw_banded_row(canvas, elements, y0, wells.pop() if wells else None, x0, well_to)
     if well_to is not None:
@@ -695,6 +715,62 @@ def draw_banded_row(canvas, elements, y0, well, x0=0.0, well_to=None):
                    p_base + max(p_diff, 0.6) + 0.4)
     top = p_base + p_diff + 0.7 if well else y0 + n_height
     return terminals, top, right
+
+
+def draw_stacked_row(canvas, elements, y0, well, x0=0.0, well_to=None, upper=None):
+    """nfets in a lower band and pfets upside down in an n-well band above it, with the channel
+    between them, so that both devices of an inverter reach their nets in a short strap; the
+    pfets' straps come down in met3, so that they never meet the nfets' met1 straps. upper is
+    the lowest point of the pfet band. The top returned is that of the nfet band."""
+    n_height = max([item.height for item in elements if item.kind == "n"], default=0.0)
+    p_diff = max([item.height - 0.7 for item in elements if item.kind == "p"], default=0.0)
+    base = snap(y0 + n_height + 1.0) if upper is None else upper
+    axis = base + (p_diff + 0.7) / 2
+    flipped = Flip(canvas, axis)
+    # positions run from zero and x0 is added when drawing, so that both passes place taps alike
+    terminals, cursor, since = [], {"n": 0.0, "p": 0.0}, {"n": None, "p": None}
+    previous = None
+    for item in elements:
+        kind = item.kind
+        if kind == "n" and previous == "p":
+            cursor["n"] = cursor["p"] = max(cursor.values())
+        previous = kind
+        x = cursor[kind]
+        if since[kind] is None or round(x + item.width - since[kind], 6) > TAP_EVERY:
+            if kind == "n":
+                terminals += tap("n", "vss").draw(canvas, x0 + x, y0)
+            else:
+                terminals += [(tx, 2 * axis - ty, net)
+                              for tx, ty, net in tap("p", well).draw(flipped, x0 + x, base)]
+            since[kind] = x
+            x = round(x + 0.5 + ELEMENT_GAP + 0.2, 6)
+        if kind == "n":
+            terminals += item.draw(canvas, x0 + x, y0)
+        else:
+            terminals += [(tx, 2 * axis - ty, net) for tx, ty, net in item.draw(flipped, x0 + x, base)]
+        cursor[kind] = round(x + item.width + ELEMENT_GAP, 6)
+
+    # closing taps
+    for kind in ("n", "p"):
+        if since[kind] is None:
+            continue
+        x = x0 + cursor[kind]
+        if kind == "n":
+            terminals += tap("n", "vss").draw(canvas, x, y0)
+        else:
+            terminals += [(tx, 2 * axis - ty, net) for tx, ty, net in tap("p", well).draw(flipped, x, base)]
+        cursor[kind] += 0.5 + ELEMENT_GAP
+    right = x0 + max(cursor.values()) - ELEMENT_GAP
+    if since["p"] is not None:
+        flipped.box("nwell", x0 - 0.4, base - 0.4, max(right + 0.4, well_to or 0.0),
+                    base + max(p_diff, 0.6) + 0.4)
+    return terminals, y0 + n_height, right
+
+
+def upper_band(elements):
+    """Height of the pfet band of a stacked row, nwell included."""
+    p_diff = max([item.height - 0.7 for item in elements if item.kind == "p"], default=0.0)
+    return p_diff + 0.7 + 0.4
 
 
 RINGS = ("xslow.", "xfast.")
@@ -754,6 +830,16 @@ def pack(intervals):
     return track_of, len(tracks)
 
 
+def down_strap(canvas, x, start, track):
+    """From a terminal above the channel down to its track: via stack to met3, met3 strap."""
+    canvas.box("met1", x - STRAP_WIDTH / 2, start - 0.175, x + STRAP_WIDTH / 2, start + 0.175)
+    canvas.square("via", x, start, 0.15)
+    canvas.square("met2", x, start, 0.37)
+    canvas.square("via2", x, start, 0.2)
+    canvas.box("met3", x - DOWN_STRAP_WIDTH / 2, track - 0.165, x + DOWN_STRAP_WIDTH / 2, start + 0.165)
+    canvas.square("via2", x, track, 0.2)
+
+
 def local_columns(rows, nets, width):
     """A met3 column beside its own terminals for each net that only the wired rows share, so
     that the rings and their loads get short wires; a slow net's fast twin takes the mirror
@@ -767,6 +853,9 @@ def local_columns(rows, nets, width):
               if all(wired for _, _, wired in places)}
     axis = width / 2
     taken, column = [], {}
+    for index, row in enumerate(rows):
+        if row["stacked"]:
+            taken += [(x + row["offset"], index, index) for x, y, _ in row["terminals"] if y > row["band"]]
 
     def free(x, low, high):
         return all(abs(x - other) >= COLUMN_PITCH or high < first or last < low
@@ -817,7 +906,9 @@ def draw(netlist, top_name, gds):
         for drawer in row_drawers(plan):
             terminals, band_top, right = drawer(Canvas.null(), 0.0, 0.0)
             rows.append({"draw": drawer, "terminals": terminals, "band": band_top, "right": right,
-                         "mirror": plan[0] == "mirror", "wired": plan[3]})
+                         "mirror": plan[0] == "mirror", "wired": plan[3],
+                         "stacked": getattr(drawer, "stacked", False),
+                         "upper": getattr(drawer, "upper", 0.0)})
 
     # a net in more than one row, a port, or a net of the caps gets a met3 column: the slow
     # ring's nets on the left and the fast ring's on the right at the same rank, so that
@@ -870,12 +961,19 @@ def draw(netlist, top_name, gds):
             track_of, tracks = pack({net: (-high, -low) for net, (low, high) in spans.items()})
         else:
             track_of, tracks = pack(spans)
-        terminals, _, _ = row["draw"](canvas, y, row["offset"])
         first = snap(y + row["band"] + 0.5)
         height = {net: first + index * TRACK_PITCH for net, index in track_of.items()}
+        if row["stacked"]:
+            upper = snap(first + (tracks - 1) * TRACK_PITCH + 0.6)
+            terminals, _, _ = row["draw"](canvas, y, row["offset"], upper)
+        else:
+            terminals, _, _ = row["draw"](canvas, y, row["offset"])
 
         for x, start, net in terminals:
             track = height[net]
+            if start > track:
+                down_strap(canvas, x, start, track)
+                continue
             canvas.box("met1", x - STRAP_WIDTH / 2, start - 0.145, x + STRAP_WIDTH / 2, track + 0.16)
             canvas.square("via", x, track, 0.15)
         for net, (low, high) in spans.items():
@@ -884,6 +982,8 @@ def draw(netlist, top_name, gds):
                 canvas.square("via2", column[net], height[net], 0.2)
         row["height"] = height
         y = first + (tracks - 1) * TRACK_PITCH + 1.3
+        if row["stacked"]:
+            y = upper + row["upper"] + 1.8
         row["top"] = y
 
     # caps over the top rows
