@@ -32,6 +32,11 @@ TRACK_PITCH = 0.45
 COLUMN_WIDTH = 0.34
 DOWN_STRAP_WIDTH = 0.34
 COLUMN_PITCH = 0.7
+# half the gap between the mirrored halves of a wired row, which keeps a lane clear of the
+# pfets' met3 straps for the local columns of the nets that cross the axis
+FEEDTHROUGH = 3.0
+# centre to centre from a local column to a met3 strap or column of another net
+COLUMN_CLEARANCE = 0.65
 ROW_WIDTH = 150.0
 
 # device rules
@@ -463,27 +468,44 @@ def local(device, block):
 
 
 def by_wiring(devices, block, inner):
-    """Order a block's devices so that its nets stay short, beginning at the nets in inner, and
-    return the order reversed, so that those nets end it. Devices of one subcircuit stay together."""
+    """Order a block's devices from the far end of its signal path to the nets in inner, so that
+    those nets end the order. Devices of one subcircuit stay together. A device's depth is its
+    distance from inner along nets that some device drives; nets that are only gates here, such
+    as bias lines and enables, do not count."""
     units = {}
     for device in devices:
         name = local(device, block)
         units.setdefault(name.rsplit(".", 1)[0] if "." in name else name, []).append(device)
     nets = {key: {net for device in group for net in device["nets"]} - POWER for key, group in units.items()}
+    driven = {net for device in devices for net in (device["nets"][0], device["nets"][2])} - POWER
     fanout = {}
     for group in nets.values():
         for net in group:
             fanout[net] = fanout.get(net, 0) + 1
 
+    depth = {key: 0 for key in units if nets[key] & inner}
+    frontier = list(depth)
+    while frontier:
+        following = []
+        for key in sorted(units):
+            if key not in depth and any(nets[key] & nets[other] & driven for other in frontier):
+                depth[key] = depth[frontier[0]] + 1
+                following.append(key)
+        frontier = following
+    far = max(depth.values(), default=0) + 1
+
     def affinity(key, placed):
-        return sum(0.5 ** age * sum(1.0 / (fanout[net] - 1) for net in nets[key] & nets[other])
+        return sum(0.5 ** age * sum(1.0 / max(fanout[net] - 1, 1) for net in nets[key] & nets[other])
                    for age, other in enumerate(reversed(placed[-4:])))
 
-    placed = [max(sorted(units), key=lambda key: len(nets[key] & inner))]
-    while len(placed) < len(units):
-        rest = [key for key in sorted(units) if key not in placed]
-        placed.append(max(rest, key=lambda key: affinity(key, placed)))
-    return [local(device, block) for key in reversed(placed)
+    placed = []
+    for level in range(far, -1, -1):
+        rest = [key for key in sorted(units) if depth.get(key, far) == level]
+        while rest:
+            key = max(rest, key=lambda key: affinity(key, placed))
+            placed.append(key)
+            rest.remove(key)
+    return [local(device, block) for key in placed
             for device in sorted(units[key], key=lambda device: device["name"])]
 
 
@@ -517,7 +539,7 @@ def ring_groups(devices, block, inner):
                                       device["name"]))
     names = [local(device, block) for device in starving]
     return {"stages": stages, "starving": names,
-            "supply": sorted(local(device, block) for device in supply),
+            "supply": by_wiring(supply, block, inner),
             "bias": sorted(local(device, block) for device in bias + sink)}
 
 
@@ -549,9 +571,10 @@ def floorplan(devices):
     def halves(slow, fast, names):
         return {"halves": ([f"{slow}.{name}" for name in names], [f"{fast}.{name}" for name in names])}
 
-    vdd_row = halves("xslow", "xfast", ring["supply"])
-    vdd_row["halves"][0].extend(f"xdet.{local(device, 'xdet')}" for device in supply_side)
-    vdd_row["halves"][1].extend(f"xdum.{local(device, 'xdet')}" for device in supply_side)
+    # the detector's level-up outside, the ring's level-up against the taps
+    outer = [local(device, "xdet") for device in supply_side]
+    vdd_row = {"halves": ([f"xdet.{name}" for name in outer] + [f"xslow.{name}" for name in ring["supply"]],
+                          [f"xdum.{name}" for name in outer] + [f"xfast.{name}" for name in ring["supply"]])}
 
     return [
         pairs("xslow", "xfast", ring["bias"], mirror=True),
@@ -616,7 +639,7 @@ def row_drawers(plan):
 
     def draw_halves(canvas, y, x0, upper=None):
         _, _, right = draw_row(Canvas.null(), left, y, 0.0, stacked=stacked)
-        axis = x0 + right + 0.6
+        axis = x0 + right + (FEEDTHROUGH if wired else 0.6)
         terminals, top, _ = draw_row(canvas, left, y, x0, well_to=axis, stacked=stacked, upper=upper)
         mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=axis,
                                   stacked=stacked, upper=upper)
@@ -814,7 +837,8 @@ def pack(intervals):
             group = [net]
         seen.update(group)
         groups.append(group)
-    groups.sort(key=lambda group: (not group[0].startswith(RINGS),
+    groups.sort(key=lambda group: (0 if group[0].startswith(RINGS) or pair_key(group[0]) in TWINS
+                                   else 2 if group[0] in POWER else 1,
                                    min(intervals[name][0] for name in group)))
 
     tracks, track_of = [], {}
@@ -855,11 +879,12 @@ def local_columns(rows, nets, width):
     taken, column = [], {}
     for index, row in enumerate(rows):
         if row["stacked"]:
-            taken += [(x + row["offset"], index, index) for x, y, _ in row["terminals"] if y > row["band"]]
+            taken += [(x + row["offset"], index, index, net) for x, y, net in row["terminals"]
+                      if y > row["band"]]
 
-    def free(x, low, high):
-        return all(abs(x - other) >= COLUMN_PITCH or high < first or last < low
-                   for other, first, last in taken)
+    def free(x, low, high, net):
+        return all(abs(x - other) >= COLUMN_CLEARANCE or high < first or last < low
+                   or (owner == net and abs(x - other) < 0.001) for other, first, last, owner in taken)
 
     for net in sorted(wanted, key=lambda net: (ring_side(net) == "right", net)):
         if net in column:
@@ -870,20 +895,20 @@ def local_columns(rows, nets, width):
         middle = snap((xs[0] + xs[-1]) / 2)
         twin = next((other for other in wanted if other != net and pair_key(other) is not None
                      and pair_key(other) == pair_key(net)), None)
-        for step in range(400):
-            x = snap(middle + (step + 1) // 2 * COLUMN_PITCH * (1 if step % 2 else -1))
+        for step in range(4000):
+            x = snap(middle + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
             mirror = snap(2 * axis - x)
-            if not free(x, low, high):
+            if not free(x, low, high, net):
                 continue
             if twin is None:
                 break
             twin_rows = [index for index, _, _ in wanted[twin]]
-            if abs(mirror - x) >= COLUMN_PITCH and free(mirror, min(twin_rows), max(twin_rows)):
+            if abs(mirror - x) >= COLUMN_CLEARANCE and free(mirror, min(twin_rows), max(twin_rows), twin):
                 break
-        taken.append((x, low, high))
+        taken.append((x, low, high, net))
         column[net] = x
         if twin is not None:
-            taken.append((mirror, min(twin_rows), max(twin_rows)))
+            taken.append((mirror, min(twin_rows), max(twin_rows), twin))
             column[twin] = mirror
     return column
 
