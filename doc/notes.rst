@@ -200,23 +200,35 @@ Layout
 
 .. figure:: cuyver_core_layout.png
 
-   cuyver_core as drawn by ``make layout`` and pictured by ``layout/plot.py`` (drawn layout,
-   implants and markers hidden), 198 by 168 um.
+   cuyver_core as drawn by ``make layout`` from the netlists of this branch and pictured by
+   ``layout/plot.py`` (drawn layout, implants and markers hidden), 177 by 178 um.
 
 ``layout/core.py`` reads cuyver_core and the blocks it includes, flattens them and draws every
-device with klayout.db shapes. Devices stand in rows, nfets in a lower band and pfets in an
-n-well band above, each terminal rising on its own met1 strap to its net's met2 track in the
-channel above the row. Nets whose spans do not overlap share a track. A net in more than one
-row, a port or a net of the caps gets a met3 column, the slow ring's nets on the left and the
-fast ring's at the same rank on the right. The ten MIM caps lie over the top rows, centred, on
-one vss bottom plate, their top plates joined in met4. The starving devices and bias diodes of
-both rings form ABBA rows, and the DAC units of both DACs alternate ABBA along shared
-diffusions. Each ring's inverters sit in one tight group. Where a row holds both rings, both
-DACs or both level-up pairs, the fast half is the mirror image of the slow half, and the dummy
-detector is the mirror image of the detector in the row below it. A slow net and its fast twin
-share a track, so the two rings get the same wire. The follower is in a deep n-well with an
-n-well ring on vdd and a p-well tie on vloc. Every port is labelled at the top of its met3
-column.
+device with klayout.db shapes. It finds the rings' devices by their place in the circuit, not
+by name, so the same script draws a reworked ring. Devices stand in rows with a channel of met2
+tracks to each row, and nets whose spans do not overlap share a track.
+
+The rings and their loads fill the bottom of the core, each row in two halves, the fast half the
+mirror image of the slow half about the core's axis. From the bottom up the rows hold the bias
+diodes, the rings' bias resistors and the dummy sinks (both rings alternating ABBA), the
+starving sources, the ring stages with their tap, sense and clock inverters, the detector and its
+dummy, and the level-ups. In the rows of stages, detectors and level-ups the nfets stand below
+the channel and the pfets stand upside down above it, so both devices of an inverter reach their
+output track in a short strap. The nfets rise in met1 and the pfets come down in met3, so the two
+kinds of strap never meet. Each row runs along its block's signal path, from the far end at the
+outside to the taps at the axis, so the taps, the detector inputs and the level-up inputs stand
+within a few um of one another, and the starving source of each stage stands below its stage.
+
+A net that only these rows share gets a short met3 column beside its own terminals, the fast
+twin at the mirror place of the slow net's column. The pfets' met3 straps leave no room for a
+column inside a row, so a lane 6 um wide at the axis, kept clear of pfets, carries the columns of
+the nets that cross it, the taps and the detector clocks. Every other net of more than one row,
+every port and every net of the caps gets a met3 column at the side, the slow ring's on the left
+and the fast ring's at the same rank on the right. The DAC units of both DACs alternate ABBA along
+shared diffusions above the rings. The ten MIM caps lie over the top rows, centred, on one vss
+bottom plate, their top plates joined in met4, and the script stops if the plate would cover a
+local column. The follower is in a deep n-well with an n-well ring on vdd and a p-well tie on
+vloc. Every port is labelled at the top of its met3 column.
 
 The drawn core is checked by ``signoff run signoff/core.toml`` and simulated there on its
 capacitance extraction. The benches of ``signoff/cuyver.toml`` still simulate the schematic.
@@ -238,47 +250,77 @@ Cap lanes crossing
    join the gate filter's top plates to their lane. Fix: along each row of caps the net whose
    plates end first takes the lane nearest the plates.
 
-Ideal wire loads
-   LVS refuses the schematic while it holds the estimated wire loads (cw1 to cw10 of the core,
-   cw1 to cw4 of the ring), since no layout can draw an ideal capacitor. With them taken out
-   of a copy of the netlists the drawn core matches. Open: the loads leave the netlists once
-   the benches simulate the extracted core.
-
 Rings slowed by their wiring
    The first layout put all nfets of both rings' inverters in one run and all pfets in the
    next, so each stage node ran about 50 um along the channel beside the other ring's nodes.
-   The extraction
-   gave the stage nodes 20 to 36 fF, 7.5 fF from the slow s0 to the fast s2 and 8 fF between
-   clk_slow and clk_fast, and both periods rose from about 1.85 ns to over 3.8 ns. On the
-   schematic, 20, 20 and 30 fF on the slow ring's s0, s1 and s2 gave 5.94 ns against 1.87 ns,
-   while 50 fF on each of its starved source nodes gave 1.82 ns, so only the stage outputs
-   matter. Fix: each ring's inverters in one group with the stage outputs on the nearest
-   tracks, and the two rings' column nets on opposite sides. Open: the stage nodes still
-   carry 8 to 13 fF and the rings run near 3.9 ns (table below), so the rings must be sized
-   for that load.
+   The extraction gave the stage nodes 20 to 36 fF, and both periods rose from about 1.85 ns
+   to over 3.8 ns. On the schematic, 20, 20 and 30 fF on the slow ring's s0, s1 and s2 gave
+   5.94 ns against 1.87 ns, while 50 fF on each of its starved source nodes gave 1.82 ns, so
+   the stage outputs matter most. Grouping each ring's inverters in one row left 8 to 13 fF on
+   the stage nodes and 49 to 64 fF on the taps, whose tracks ran out to the columns at the
+   sides of the core, and both rings ran near 3.9 ns.
 
-   Extracted core (``signoff extract signoff/core.toml cuyver_core``) against the schematic,
-   typical, trim code 16, periods over 12 cycles of a plain deck, and the supply bench
-   (``signoff sim signoff/core.toml supply --corner typical``):
+   Fix: the floorplan above. Stage-by-stage interleaving of the two rings, and a common-centroid
+   array of both rings' starving sources, were not kept. Either puts each stage node, or each
+   starved source node, across the other ring's devices, and that distance is the wire that slows
+   the ring. The starving sources of the two rings instead stand at mirrored places about the
+   axis, like the rest of the rings, which cancels a gradient across the axis but not along it.
+   The bias diodes, which set both rings' currents, still alternate ABBA.
 
-   ========================  ==========  =========
-   Figure                    schematic   extracted
-   ========================  ==========  =========
-   Tslow, ns                 1.874       3.889
-   Tfast, ns                 1.823       3.860
-   Tslow minus Tfast, ps     51          29
-   Wire on s0, s1, s2, fF    none        8.0, 9.5, 13.3
-   Wire on taps, fF          2 to 3      49 to 64
-   vloc running, V           1.091       1.079
-   vloc step, mV             4.5         -9.0
-   ========================  ==========  =========
+   Open: the stage nodes still carry 6 to 13 fF, about three times the goal of 3 fF, and the
+   rings run at 3.4 to 3.7 ns. What is left is the met2 track of each node across its group,
+   its straps, and the coupling of both to vloc, vss and the neighbouring nodes. Reaching 3 fF
+   needs the stage nodes wired in li and met1 inside each stage, off the channel.
 
-   On the extracted core the supply row reads 1.052 V at slow_cold and 1.102 V at fast_hot,
-   where the step is +12.2 and -37.9 mV. The period difference falls although both periods
-   double, so the bias current sets a smaller share of the period than on the schematic. The
-   lsb bench stops on the extracted core
-   (``signoff sim`` with a configuration that gives cuyver_core its layout): its period
-   window of 107 ns holds no 28 cycles at 3.9 ns.
+   Wire from the extraction (``signoff extract signoff/core.toml``, sum of every capacitor on
+   the net) and periods at typical, trim code 32, both rings running, iref and vref driven as
+   in ``benches/supply.sp`` (vref 1.65 V for the ring of this branch, 1.605 V for the
+   current-steering ring), over the 12 cycles of clk_slow and clk_fast from the sixth rising
+   edge to the eighteenth. The schematic runs keep the estimated wire loads. The layouts were
+   drawn and extracted from copies of the netlists without them.
+
+   ===============================  =================  =====================
+   Figure                           ring of this       current-steering
+                                    branch             ring
+   ===============================  =================  =====================
+   Tslow, schematic, ns             1.858              2.282
+   Tfast, schematic, ns             1.839              2.240
+   Tslow, extracted, ns             3.462              3.688
+   Tfast, extracted, ns             3.435              3.519
+   Tslow minus Tfast, sch/ext, ps   20 / 27            42 / 169
+   Wire on s0, s1, s2, fF           7.8, 6.5, 13.0     8.4, 6.8, 8.8
+   Wire on stage inner nodes, fF    5.1 to 9.9         4.6 to 9.4
+   Wire on taps, fF                 13.4 to 18.3       15.2 to 16.3
+   Largest twin difference, fF      0.5 (8% on n0)     0.5 (8% on s1)
+   vloc running, extracted, V       1.090              1.028
+   Area, um                         177 by 178         176 by 168
+   ===============================  =================  =====================
+
+   The stage inner nodes are p0, n0 and m0 of the start stage and p and n of each starved
+   stage in the ring of this branch, and c0, m0, the c of each stage and of the clock delay, a
+   and r in the current-steering ring. Open: with the current-steering ring Tslow minus Tfast
+   grows from 42 to 169 ps on the extracted core although the stage nodes match within 0.5 fF.
+   The steering bias vst carries 31.7 fF on the slow ring and 40.4 fF on the fast one, the
+   likely cause; it is to be checked with a load on vst alone on the schematic.
+
+Pfet straps blocking the local columns
+   With the pfets' straps in met3, every place inside a row lay within 0.65 um of another net's
+   strap, so the search for a local column ran about 40 um out, and the taps came out at 20 to
+   42 fF. Fix: a lane 6 um wide at the axis with no pfet in it, where the taps, which all end
+   at the axis, take their columns.
+
+Taps placed apart in the two passes
+   The first pass drew each row at x = 0 and the second at its offset, and a tap was due when
+   a run passed 10 um. A sum that came to exactly 10 um in one pass and a hair over in the
+   other put a tap in one pass only, so every later terminal moved by 1.3 um. A local column,
+   placed from the first pass, then merged sdtap and fdtap with vloc in LVS and stood 0.01 um
+   from a pfet strap.
+   Fix: the stacked rows count from zero and add the offset only when they draw.
+
+Resistor implants too close
+   The bias resistors of the current-steering ring stood side by side in the ABBA row with
+   0.2 um between their poly resistor implants, where KLayout needs 0.84 um (rpm.2). Fix: a
+   resistor's element includes 0.45 um of margin on each side.
 
 Wiring unequal between the rings
    With each ring's inverters grouped but the fast group only reversed, not mirrored, the
