@@ -293,7 +293,7 @@ Rings slowed by their wiring
    Wire on taps, fF                 13.4 to 18.3       15.2 to 16.3
    Largest twin difference, fF      0.5 (8% on n0)     0.5 (8% on s1)
    vloc running, extracted, V       1.090              1.028
-   Area, um                         177 by 178         176 by 168
+   Area, um                         177 by 178         176 by 169
    ===============================  =================  =====================
 
    The stage inner nodes are p0, n0 and m0 of the start stage and p and n of each starved

@@ -589,7 +589,7 @@ def floorplan(devices):
 
 
 def place_rows(devices):
-    """Row plans from the floorplan: plain, two mirrored halves, or a mirror image."""
+    """Row plans from the floorplan: plain, or two mirrored halves."""
     remaining = {device["name"]: device for device in devices}
 
     def take(names):
@@ -607,8 +607,6 @@ def place_rows(devices):
             slow, fast = (take(names) for names in entry["halves"])
             if slow or fast:
                 plans.append(("halves", slow, fast, wired))
-        elif isinstance(entry, dict):
-            plans.append(("mirror", take(entry["mirror"]), None, wired))
         else:
             plans.append(("plain", take(entry), None, wired))
     if remaining:
@@ -623,16 +621,6 @@ def row_drawers(plan):
     if kind == "plain":
         return [lambda canvas, y, x0, elements=elements: draw_row(canvas, elements, y, x0)
                 for elements in wrap(chains(first))]
-
-    if kind == "mirror":
-        elements = chains(first)
-
-        def draw_mirror(canvas, y, x0):
-            _, _, right = draw_row(Canvas.null(), elements, y, 0.0)
-            axis = x0 + right / 2
-            terminals, top, _ = draw_row(Mirror(canvas, axis), elements, y, x0)
-            return [(2 * axis - x, ty, net) for x, ty, net in terminals], top, x0 + right
-        return [draw_mirror]
 
     left, right_half = chains(first), chains(second)
     stacked = wired and all(item.kind in ("n", "p") for item in left + right_half)
@@ -931,7 +919,7 @@ def draw(netlist, top_name, gds):
         for drawer in row_drawers(plan):
             terminals, band_top, right = drawer(Canvas.null(), 0.0, 0.0)
             rows.append({"draw": drawer, "terminals": terminals, "band": band_top, "right": right,
-                         "mirror": plan[0] == "mirror", "wired": plan[3],
+                         "wired": plan[3],
                          "stacked": getattr(drawer, "stacked", False),
                          "upper": getattr(drawer, "upper", 0.0)})
 
@@ -981,11 +969,7 @@ def draw(netlist, top_name, gds):
             if net in column:
                 low, high = min(low, column[net] - 0.3), max(high, column[net] + 0.3)
             spans[net] = (low, high)
-        if row["mirror"]:
-            # pack the mirror image of the spans, which gives the mirror of the row it copies
-            track_of, tracks = pack({net: (-high, -low) for net, (low, high) in spans.items()})
-        else:
-            track_of, tracks = pack(spans)
+        track_of, tracks = pack(spans)
         first = snap(y + row["band"] + 0.5)
         height = {net: first + index * TRACK_PITCH for net, index in track_of.items()}
         if row["stacked"]:
