@@ -16,7 +16,7 @@ STEPS = (0.95, 1.05)
 START_NS = 5.0
 SKIP = 4
 CYCLES = 20
-LONGEST_PERIOD_NS = 3.4
+LONGEST_PERIOD_NS = 4.5
 NODES = ("s0", "s1", "s2")
 DIODE = "@m.xcore.xfast.xnd.msky130_fd_pr__nfet_01v8_lvt[id]"
 

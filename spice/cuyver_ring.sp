@@ -2,30 +2,40 @@
 .subckt cuyver_ring en ibias tap tapb dtap clk vloc vdd vss
 
 * bias diode
-* the starving sources mirror it 1:1; the same gate steers each stage's idle current
+* every starving source mirrors it 1:1; long devices, since their mismatch sets the period
+* difference of the two rings
 xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* steering bias
+* half the ring current through 20 kohm puts it about 0.1 V under vloc, so it follows vloc over
+* corners: each stage switch takes the current once its input is near the top, and the source
+* drain moves by only that much when the current changes branch
+xrs vloc vst vss sky130_fd_pr__res_high_po_0p35 l=20
+xnk vst ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * start stage, nand of en and the last stage
-* en cuts the discharge branch, so a stopped ring still draws its stage current through the
-* steering device and restarts with that node at its running level
-xs0pa s0 en vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs0pb s0 s2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs0ne s0 en m0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs0ni m0 s2 c0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs0nt vloc s0 c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* en cuts the discharge branch, so a stopped ring still draws the stage current through the
+* steering device
+xs0pa s0 en vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs0pb s0 s2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs0ne s0 en m0 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs0ni m0 s2 c0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs0nt vloc vst c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xs0ns c0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * starved stages
-xs1 s0 s1 ibias vloc vss cuyver_ring_stage
-xs2 s1 s2 ibias vloc vss cuyver_ring_stage
+xs1 s0 s1 ibias vst vloc vss cuyver_ring_stage
+xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 
 * taps
 * both taps and the detector clock come from one sense inverter on s2, which rests high, so a
 * stopped ring leaves tap high and dtap low: a stopped slow ring reads "leads"
+* the detector clock passes a starved stage at twice the ring current, so the stop-path
+* offset follows the stage delay
 xbt1 s2 a vloc vss cuyver_ring_sense
 xbt2 a tap vloc vss cuyver_ring_drv
 xbt3 tap tapb vloc vss cuyver_ring_buf
-xbr a r ibias vloc vss cuyver_ring_delay
+xbr a r ibias vst vloc vss cuyver_ring_delay
 xbd r dtap vloc vss cuyver_ring_clock
 
 * clock to the controller
@@ -44,21 +54,19 @@ cw3 dtap vss 3f
 cw4 en vss 3f
 .ends cuyver_ring
 
-.subckt cuyver_ring_stage in out vbn vloc vss
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt vloc out c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.subckt cuyver_ring_stage in out vbn vst vloc vss
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cuyver_ring_stage
 
-.subckt cuyver_ring_delay in out vbn vloc vss
+.subckt cuyver_ring_delay in out vbn vst vloc vss
 xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt vloc out c vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xns1 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xns2 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xns3 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xns4 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cuyver_ring_delay
 
 .subckt cuyver_ring_buf in out vloc vss
@@ -67,8 +75,10 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 .ends cuyver_ring_buf
 
 .subckt cuyver_ring_sense in out vloc vss
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* strong pfet, so it trips near the ring's own pfet threshold: at fast_hot the ring nodes swing
+* only from about 0.5 V to vloc
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cuyver_ring_sense
 
 .subckt cuyver_ring_clock in out vloc vss
