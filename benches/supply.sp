@@ -3,7 +3,7 @@ xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast 
 
 vsrc vsrc 0 {vdd}
 rsup vsrc vdd 1
-vref vrefs 0 1.61
+vref vrefs 0 1.605
 rref vrefs vref 1k
 iref vdd iref 10u
 riref vdd iref 1meg

@@ -15,7 +15,7 @@ CONTROLLER_TRANSISTORS = ROOT / "build" / "ctrl" / "cuyver_ctrl.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
     "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
-VREF = 1.61
+VREF = 1.605
 IREF = 10e-6
 SEARCH_CODES = (16, 48)
 TARGET_PS = 20.0

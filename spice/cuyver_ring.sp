@@ -45,7 +45,8 @@ xlu tap tapb clk vdd vss cuyver_levelup
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdk dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=11 l=8 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * estimated wire loads
 cw1 tap vss 2f
