@@ -11,8 +11,8 @@
 xsup vref ibleed vloc vdd vss cuyver_supply
 
 * bias and trim
-* the fast dac is tied to code 43, eleven steps above mid code, which sets the nominal lsb
-xtrim iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vdd vss vdd vss vdd islow ifast ibleed vdd vss cuyver_trim
+* the fast dac is tied to code 41, nine steps above mid code, which sets the nominal lsb
+xtrim iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vss vdd vss vdd islow ifast ibleed vdd vss cuyver_trim
 
 * rings, one subcircuit twice
 xslow en_slow islow stap stapb sdtap clk_slow vloc vdd vss cuyver_ring

@@ -11,23 +11,27 @@ xnr iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xnb vpb iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* dac branch, 0.18 uA into a wide diode
+* dac branch, about 0.26 uA into a wide diode
 * two long devices in series, since the model stops at l=20
-* a 2 um unit carries about 41 nA, 0.38% of the ring current at mid code
+* a 2 um unit carries about 12 nA, 0.11% of the ring current at mid code, because the starved
+* ring's period now follows its current nearly one for one
 xnu vpu iref nu vss sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnu2 nu iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpu vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=4 ad=3.63 as=3.63 pd=25.58 ps=25.58
+xpu1 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xpu2 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xpu3 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xpu4 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * bleed for the follower, 10 uA
 xnl ibleed iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slow ring, trimmed
-* base about 9.5 uA, so mid code gives about 10.8 uA
-xsb islow vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* base about 10.5 uA, so mid code gives about 10.8 uA
+xsb islow vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.3 l=4 ad=4.15 as=4.15 pd=29.18 ps=29.18
 xsdac trim0 trim1 trim2 trim3 trim4 trim5 vpu islow vdd vss cuyver_trim_dac
 
 * fast ring, fixed code
-xfb ifast vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xfb ifast vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.3 l=4 ad=4.15 as=4.15 pd=29.18 ps=29.18
 xfdac fix0 fix1 fix2 fix3 fix4 fix5 vpu ifast vdd vss cuyver_trim_dac
 .ends cuyver_trim
 
