@@ -50,20 +50,80 @@ First half-period short
    judges the second reading and takes one measured LSB off it. Open for the multi-phase
    detector work: a precharge of the starving nodes to their running level.
 
-Period spread over corners
-   At a fixed reference current the fast ring runs at 1.45 ns (fast_hot), 1.86 ns (typical) and
-   2.69 ns (slow_cold) in the trim bench of the sign-off run, a ratio of 1.86 against the plan's
-   1.21. The lvt nfet threshold near
-   0.6 V on a 1.05 V supply makes the unstarved part of each edge strongly process and
-   temperature dependent. The follower (now 80 um) and vref of 1.65 V were raised to keep the
-   slow corner under 3 ns, which puts vloc at 1.09 V (typical) and 1.12 V (fast_hot), above the
-   plan's 1.08 V. Open: trim step and range cannot both be met over this spread.
+Period set by thresholds, not by the bias current
+   Both sides of every stage were starved, and at slow_cold the lvt pfet in series with its
+   starving device ran into triode, so 10% more reference current shortened the fast period by
+   only 1.5 to 1.9% (S = d(ln T)/d(ln I) of 0.19 to 0.24) and the period spread 1.86 to 1 over
+   the corners. Fix: each stage is now a current-steering stage. A 1:1 mirror of the ring's bias
+   diode feeds a pair of switches, one discharging the output (gate at the stage input) and one
+   taking the current from vloc. The steering gate is vst, half the ring current through
+   20 kohm below vloc, so it sits about 0.1 V under vloc at every corner and the source's drain
+   hardly moves when the current changes branch. The pull-up is an unstarved lvt pfet. Three
+   earlier forms of the stage failed, each recorded as a ring sensitivity attempt: steering from
+   the bias gate (the source drain sat near triode and dumped charge into the output), from the
+   stage output (S 0.49 at slow_cold, where each fall waited for the end of the input's rise), and
+   from an inverter of the input (S 0.03 to 0.37). The ring bench now gives:
+
+   ==========  =====  ==========  ========  ================  ==============
+   Corner      S      Tfast (ns)  vloc (V)  clock high        core current
+   ==========  =====  ==========  ========  ================  ==============
+   typical     1.30   2.42        1.034     0.36              244 uA
+   slow_cold   0.76   2.62        0.995     0.53              204 uA
+   fast_hot    1.35   2.49        1.082     0.15              271 uA
+   ==========  =====  ==========  ========  ================  ==============
+
+   (``signoff sim signoff/cuyver.toml ring --corner CORNER``, schematic; the bench costs about
+   15 s of CPU a corner.) Open: S is above 1 at typical and fast_hot, because the switch and the
+   steering device share the current while the input nears vloc, and that share grows with the
+   current. S*T therefore spreads 1.7 to 1 over the corners, against 1.22 in the plan. At
+   fast_hot the ring nodes swing only from about 0.5 V to vloc and the detector clock is high
+   for 15% of the period. The tap sense inverter has a 3 um pfet so that it trips near the ring
+   pfet's threshold and still toggles there. Tfast at typical is 2.42 ns, above the plan's 2.2.
+
+Local supply reference
+   With the starved ring the running vloc was 1.09 V at fast_hot with vref at 1.65 V. Fix: vref
+   is 1.605 V, which gives 1.032, 0.995 and 1.078 V with both rings running (supply bench,
+   typical, slow_cold, fast_hot). Each 10 mV of vloc moves Tfast by about 2% at typical.
 
 Dummy sink
-   The first dummy drew 13 uA against 57 uA of running ring and detector current, a 66 mV vloc
-   step. Sized at typical it leaves under 2 mV, but the ring current follows its frequency and
-   the dummy follows the bias current, so the step is +18 mV at slow_cold and -18 mV at
-   fast_hot (supply bench). Open: a dummy that tracks frequency.
+   The first dummy drew a fixed 45 uA, while the first ring's running current followed its
+   frequency, so vloc stepped +27.8 mV at slow_cold and -19.7 mV at fast_hot when both rings
+   started. In the steering ring each source draws its current whether the ring runs or not, so
+   what the dummy replaces is the switching current of the nodes, taps and detector, which
+   follows the ring current because the period does. Fix: the dummy sink mirrors 3.4 times the
+   ring current from the bias diode (w=16 and w=11, l=8). The vloc step is 1.9, 3.3 and 2.3 mV at
+   typical, slow_cold and fast_hot (supply bench).
+
+Mismatch of the ring current
+   The first-edge skew budget of 4 ps a ring needs the ring's period to match within about
+   0.35% over the 1.1 ns to the first tap edge. The contributors, from sigma Vth = A/sqrt(WL)
+   and the gm/Id of each device at typical:
+
+   =============================  ==============  =============  ======  ================
+   Device                         W/L (um)        sigma Vth      gm/Id   sigma of period
+   =============================  ==============  =============  ======  ================
+   DAC base pfet, one a ring      14.3/4          1.44 mV        5.7/V   0.82%
+   ring bias diode                8/8             0.68 mV        6.2/V   0.42%
+   stage sources, three           8/8             0.68 mV        4.9/V   0.19%
+   DAC units at mid code          32 of 2/4       3.85 mV        27/V    0.06%
+   stage pull-up pfets, three     3/0.35          10.6 mV        trip    1.5%
+   =============================  ==============  =============  ======  ================
+
+   The pfet term is the threshold mismatch over a ramp of about 0.4 V, averaged over the three
+   stages. In all, one ring's period has a sigma near 1.8%, so the two periods differ by about
+   2.5% (61 ps) and one ring's first edge by about 20 ps, against 0.35% and 4 ps. Open: the
+   current terms need about 16 times the area in the DAC's output pfet and 8 times in the ring
+   mirrors, and the trip term needs a stage whose switching point is set by a large matched
+   device or a larger swing.
+
+Stop-path offset of the starved ring
+   The detector clock now passes a starved stage at twice the ring current (the delay element in
+   the ring), so that the offset scales with the stage delay. In the running ring the clock
+   rises 185 ps after the taps cross at typical, and the zero-interval code is 21 at typical and
+   36 at slow_cold (range bench, schematic), so 0.95 and 1.05 ns overflow and the conversion
+   bench at typical reads overflow at 0.9 ns (codes 38 at 0.2 ns and 53 at 0.5 ns). Open: the
+   element must be about 350 ps shorter, and the tap buffers' own 190 ps between tap and tapb
+   must come down.
 
 Trim DAC
 --------
@@ -80,6 +140,30 @@ LSB followed the supply
    and 31% over temperature (lsb bench, typical). Fix: lvt pfets for the diodes, the bases and
    the units. The currents now move 3.5% over the supply range, most of it from the 1 Mohm
    beside iref, and the LSB 1.5%; over temperature it moves 7% (lsb bench, typical).
+
+Trim step and range over the corners
+   With the starved ring the trim step follows S*T. The DAC unit is 0.11% of the mid-code ring
+   current (a 2 um unit against a 44 um diode), the base pfets are 14.3 um, and the fast DAC is
+   tied to code 41. The trim bench (schematic) gave:
+
+   ==========  =============  ==============  ================
+   Corner      largest step   range           fast period
+   ==========  =============  ==============  ================
+   typical     5.31 ps        103.7 ps        2.38 ns
+   slow_cold   2.85 ps        62.9 ps         2.60 ns
+   fast_hot    7.77 ps        123.9 ps        2.46 ns
+   ==========  =============  ==============  ================
+
+   The steps also carry about 1 ps of measurement spread from the 20-cycle periods, and each
+   trim sweep costs about 9 CPU minutes. Open: with S*T spread 1.7 to 1 no single unit meets
+   both rows, so the unit is set by the range at slow_cold and the step row is missed at typical
+   and fast_hot.
+
+LSB after trim
+   The lsb bench (schematic) chose codes 34, 31 and 36 and gave 20.9, 19.2 and
+   18.1 ps at typical, slow_cold and fast_hot. From 1.71 to 1.98 V the LSB moved 5.95%, 4.2% and
+   1.1%, and from -20 to 85 C 4.2%, 1.6% and 13.7%. Open: the supply row at typical, because the
+   1 Mohm beside iref moves the ring currents and S is above 1 there.
 
 Unit device outside the model
    An nfet of L=28 um found no model bin. Fix: two L=14 um devices in series.
