@@ -121,9 +121,12 @@ Stop-path offset of the starved ring
    the ring), so that the offset scales with the stage delay. In the running ring the clock
    rises 185 ps after the taps cross at typical, and the zero-interval code is 21 at typical and
    36 at slow_cold (range bench, schematic), so 0.95 and 1.05 ns overflow and the conversion
-   bench at typical reads overflow at 0.9 ns (codes 38 at 0.2 ns and 53 at 0.5 ns). Open: the
-   element must be about 350 ps shorter, and the tap buffers' own 190 ps between tap and tapb
-   must come down.
+   bench at typical reads overflow at 0.9 ns (codes 38 at 0.2 ns and 53 at 0.5 ns). Two trials at
+   typical on the range bench moved it little or too far: twice the current in the delay stage
+   gave a zero-interval code of 19, and the clock taken straight from s2 (no delay stage) read
+   "leads" at a zero interval and overflowed. Most of the offset is therefore in the tap buffers,
+   whose tap and tapb cross 190 ps apart, and in the detector's aperture, not in the delay stage.
+   Open: a zero-interval code of 2 to 4 at every corner.
 
 Trim DAC
 --------
