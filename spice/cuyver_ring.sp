@@ -30,12 +30,15 @@ xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 * taps
 * both taps and the detector clock come from one sense inverter on s2, which rests high, so a
 * stopped ring leaves tap high and dtap low: a stopped slow ring reads "leads"
-* the detector clock passes a starved stage at twice the ring current, so the stop-path
-* offset follows the stage delay
+* the taps pass a starved stage at four times the ring current and one inverter, and the clock
+* two unstarved inverters; the detector reads the taps 110 to 420 ps after its clock, and this
+* stop-path delay keeps a zero interval reading "lags" at every corner
 xbt1 s2 a vloc vss cuyver_ring_sense
-xbt2 a tap vloc vss cuyver_ring_drv
+xbq a q ibias vst vloc vss cuyver_ring_delay
+xbq1 q d vloc vss cuyver_ring_buf
+xbt2 d tap vloc vss cuyver_ring_drv
 xbt3 tap tapb vloc vss cuyver_ring_buf
-xbr a r ibias vst vloc vss cuyver_ring_delay
+xbr a r vloc vss cuyver_ring_drv
 xbd r dtap vloc vss cuyver_ring_clock
 
 * clock to the controller
@@ -68,6 +71,8 @@ xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xns1 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xns2 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xns3 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xns4 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cuyver_ring_delay
 
 .subckt cuyver_ring_buf in out vloc vss
