@@ -344,6 +344,84 @@ Both controllers on one conversion
    so the two counters stopped one edge apart. The cause is the detector's decision time for a
    small difference, which is the detector_decision row. Open until that row is met.
 
+Whole converter
+---------------
+
+Stop-path offset against the detector's aperture
+   With the current-steering ring and the pulsed detector, the zero-interval code was 21 at
+   typical and 36 at slow_cold (range bench), with the starved delay stage in the detector
+   clock's path. Only about 80 ps of it was that stage. The detector reads the taps 110 to
+   420 ps after its clock crosses vloc/2 over the corners, and the clock's slow ramp added
+   more. Fix, in part: the clock now comes from the sense inverter through two unstarved
+   inverters, and the taps pass the starved stage at four times the ring current and one
+   inverter. The skew bench (mid trim code, no mismatch) then gives -132, -216 and -35 ps at
+   typical, slow_cold and fast_hot, so a zero interval arms at every corner, and the range
+   bench gives a zero-interval code of 5 at typical. The spread over the corners is the
+   detector's aperture, which the ring's delay cannot follow. Open: range_zero_code, until the
+   aperture is short and steady. The three attempts are in doc/attempts/range_zero_code_1.md
+   to _3.md.
+
+Long intervals overflow at typical
+   With that stop-path delay, the conversion bench at typical gives codes 19 and 35 at 0.2
+   and 0.5 ns (LSB 19.9 ps at trim code 34) and overflow at 0.9 ns, and the range bench gives
+   overflow at 0.95 and 1.05 ns beside a zero-interval code of 5. At fast_hot all three
+   conversions give codes (13, 31 and 54, code error 4.8 LSB), but 1.05 ns and the zero
+   interval overflow there. The tap stays high for about 63% of the period at typical, so
+   0.9 ns should arm at once. Not traced yet: the detector's decisions over a whole
+   conversion were not recorded. Open: conversion, conversion_typical, the range rows.
+
+Codes against the time step
+   On the first circuit (ring and detector before the rework, trim code 32, LSB 19.53 ps), the
+   conversion deck at typical gave codes 52, 16 and 31 at 0.9, 0.2 and 0.5 ns with its 50 ps
+   step (code error 0.36 LSB) and 51, 17 and 31 at 25 ps (1.84 LSB), from
+   ``signoff sim benches/both_ways.toml conversion_half_step --corner typical`` (183 CPU
+   seconds). The 0.2 and 0.9 ns codes moved by one, so the codes are not yet independent of
+   the step. Both moved codes sit near a detector decision on a slow regeneration, as in the
+   comparison of the two controllers above. Not rerun on the reworked ring and detector, whose
+   0.9 ns conversion overflows at either step. Open.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at five corners beyond the sign-off
+three (benches/crossings.toml): ss at 85 C and 1.71 V, ff at -20 C and 1.98 V, ff at 85 C and
+1.71 V, and typical transistors with high and with low passives. Only the blocks that the
+rework left alone were run, by ``make -j3 build/crossings/blk_levelup.log
+build/crossings/blk_receiver.log build/crossings/release.log`` (schematic, 38 CPU seconds).
+Every row was met at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_hot
+     - ff_cold
+     - ff_hot_low_supply
+     - tt_high_passives
+     - tt_low_passives
+   * - level-up delay, rise / fall, ns
+     - 0.22 / 0.29
+     - 0.10 / 0.16
+     - 0.13 / 0.20
+     - 0.14 / 0.21
+     - 0.14 / 0.21
+   * - receiver delay, ns
+     - 0.21
+     - 0.12
+     - 0.16
+     - 0.17
+     - 0.17
+   * - release: -100 ps ignored, +100 ps taken
+     - met
+     - met
+     - met
+     - met
+     - met
+
+The supply, ring and detector benches were not run at the crossings on the reworked ring and
+detector, which still miss rows at the sign-off corners. That stands open in
+``signoff/pending`` (crossings).
+
 Layout
 ------
 
