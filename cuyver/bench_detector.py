@@ -263,17 +263,17 @@ def decision_times(t, hit, rises, differences_mv, vdd):
 
 def precharge_times(t, nodes, rises, falls, vloc):
     """Return, for each cycle, the time from the clock's fall to the first moment at which every
-    node is within 5% of vloc (zero if they already are), or the whole low phase if that moment
-    does not come before the next rise."""
-    threshold = PRECHARGE_LEVEL * vloc
+    node is discharged to within 5% of vloc (zero if they already are), or the whole low phase if
+    that moment does not come before the next rise."""
+    threshold = (1 - PRECHARGE_LEVEL) * vloc
     times = []
     for fall, following in zip(falls, rises[1:]):
         done = following
-        if all(measure.value_at(t, node, fall) >= threshold for node in nodes):
+        if all(measure.value_at(t, node, fall) <= threshold for node in nodes):
             done = fall
         else:
             for index, time in enumerate(t):
-                if fall < time < following and all(node[index] >= threshold for node in nodes):
+                if fall < time < following and all(node[index] <= threshold for node in nodes):
                     done = time
                     break
         times.append(done - fall)
@@ -331,17 +331,20 @@ def tap_edge(t, tap, tapb, after):
     """Return the slow taps' edge as the detector sees it (inp = tapb, inn = tap), oriented so
     that inp - inn rises through zero, with the level at which the taps cross.
 
-    Of the two directions the one that swings further is kept and mirrored for the other sign.
-    At slow_cold the tap is low for only about 0.45 ns, and the edge into that phase crosses
-    near 0.97 V and swings less than 200 mV below its crossing.
+    Only the edge on which tap falls is taken, since the clock rises as tap falls, and it is
+    mirrored for the other sign. The taps cross low on that edge (0.08 to 0.19 V); on the other
+    they cross near 0.94 V, where the detector never reads them.
     """
     difference = [b - a for a, b in zip(tap, tapb)]
+    rising = set(time for time in measure.crossings(t, difference, 0.0, "rise") if time > after)
     crossings = sorted(time for edge in ("rise", "fall")
                        for time in measure.crossings(t, difference, 0.0, edge) if time > after)
     if len(crossings) < 4:
         raise DetectorError(f"the slow taps cross {len(crossings)} times after settling")
     best = None
     for before, time, following in zip(crossings, crossings[1:], crossings[2:]):
+        if time not in rising:
+            continue
         start = max((before + time) / 2, time - EDGE_SPAN_S)
         stop = min((time + following) / 2, time + EDGE_SPAN_S)
         inp = window(t, tapb, start, stop)
