@@ -5,21 +5,21 @@
 * the latch evaluates from the clock's rise (d1 falls) until d2 rises, and is discharged for
 * the rest of the period, because the ring's clock rises and falls slowly and its low phase
 * is short at some corners
-* d1 = nor(clk, clr), so clear holds the latch discharged; its nfet switches near vloc/2 on
-* the clock's ramp, so evaluation starts one fast gate after the clock's crossing
-xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* d1 = nor(clk, clr), so clear holds the latch discharged
+* skewed to a strong pull-down, so that evaluation starts early on the clock's slow rise
+xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn31 d1 clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp30 d1 clk m30 vloc sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xp31 m30 clr vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xp30 d1 clk m30 vloc sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp31 m30 clr vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * the weak long pfet sets the pulse width, which outlasts the set-reset latch taking the
 * decision at every corner
 xn32 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp32 d2 d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp32 d2 d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail
-xp0 t1 d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp9 tail d2 t1 vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp0 t1 d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp9 tail d2 t1 vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
 * pmos, because the slow taps cross low in their swing, where an nfet pair is off; the area
