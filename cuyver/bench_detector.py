@@ -263,17 +263,17 @@ def decision_times(t, hit, rises, differences_mv, vdd):
 
 def precharge_times(t, nodes, rises, falls, vloc):
     """Return, for each cycle, the time from the clock's fall to the first moment at which every
-    node is discharged to within 5% of vloc (zero if they already are), or the whole low phase if
-    that moment does not come before the next rise."""
-    threshold = (1 - PRECHARGE_LEVEL) * vloc
+    node is within 5% of vloc (zero if they already are), or the whole low phase if that moment
+    does not come before the next rise."""
+    threshold = PRECHARGE_LEVEL * vloc
     times = []
     for fall, following in zip(falls, rises[1:]):
         done = following
-        if all(measure.value_at(t, node, fall) <= threshold for node in nodes):
+        if all(measure.value_at(t, node, fall) >= threshold for node in nodes):
             done = fall
         else:
             for index, time in enumerate(t):
-                if fall < time < following and all(node[index] <= threshold for node in nodes):
+                if fall < time < following and all(node[index] >= threshold for node in nodes):
                     done = time
                     break
         times.append(done - fall)

@@ -105,9 +105,9 @@ def test_decision_times_wrong_way():
 def test_precharge_times():
     t = [index * 1e-12 for index in range(3001)]
     rises, falls = [0.0, 1.5e-9, 3e-9], [1.0e-9, 2.5e-9]
-    early = [0.0 for _ in t]
-    late = [0.5 if 1.0e-9 <= time < 1.2e-9 else 0.0 for time in t]
-    stuck = [0.5 if time >= 2.5e-9 else 0.0 for time in t]
+    early = [1.0 for _ in t]
+    late = [0.5 if 1.0e-9 <= time < 1.2e-9 else 1.0 for time in t]
+    stuck = [0.5 if time >= 2.5e-9 else 1.0 for time in t]
     times = detector.precharge_times(t, [early, late, stuck], rises, falls, 1.0)
     assert times[0] == pytest.approx(0.2e-9, abs=2e-12)
     assert times[1] == pytest.approx(0.5e-9, abs=2e-12)
