@@ -129,11 +129,14 @@ Static inputs at the tap crossing
    clock's vloc/2 crossing is 10, 50 or 200 mV. Decision now takes 0.80, 0.69 and 0.77 of half
    the period at typical, slow_cold and fast_hot.
 
-Taps cross near a rail
-   The slow taps cross at 0.12 V at typical and 0.97 V at slow_cold on one edge, because tapb is
-   an inverter behind tap. At slow_cold the tap is low for only about 0.45 ns, and the edge into
-   that phase swings less than 200 mV below its crossing. The bench takes the edge that swings
-   further and mirrors it for the other sign. Open for the ring.
+Bench read the taps on the wrong edge
+   The slow taps cross at 0.07 to 0.21 V on the edge on which tap falls, because tapb follows
+   one buffer later, and near 0.94 V on the other. The clock rises as tap falls, so the
+   detector reads only the low crossing. The bench used to take whichever edge swung further,
+   and at slow_cold that was the 0.94 V edge, so its slow_cold figures judged a crossing that
+   the detector never sees. Fix: the bench takes only the edge on which tap falls and mirrors
+   it for the other sign. With the current-steering ring the detector bench at slow_cold gave
+   precharge 0.80, decision 0.93, an aperture of 337 ps and an offset of 2.8 mV before the fix.
 
 Detector charge per cycle
    The pulse, its stop driver and the precharge pfets on stop raise the detector's charge from
@@ -177,6 +180,30 @@ Conversion error at typical
    reads three fast cycles late at typical only. The vloc step at ring start grew from 4.5 to
    -10.4 mV at typical with this detector, which is a likely cause but has not been shown.
    Open.
+
+Detector on the current-steering ring
+   With the current-steering ring and the pulsed detector, the detector bench at typical gave
+   precharge 0.93, decision 0.74, an aperture of 329 ps and 8.7 mV without mismatch. Nine
+   mismatch samples gave -41.4, -40.4, -13.7, 3.0, 5.3, 14.1, 15.7, 23.7 and 26.4 mV (sigma
+   25.7 mV, five outside 15 mV), and the tenth stopped on a time step too small at the clear's
+   edge. At fast_hot the clock is high for 17% of its 2.42 ns period and the latch did not
+   precharge within a low phase (10.1 times half the shorter phase), with an aperture of 111 ps
+   and 31.4 mV without mismatch. Open.
+
+Stop-path offset with the current-steering ring
+   The conversion bench (``signoff sim signoff/cuyver.toml conversion --corner CORNER``,
+   schematic) overflowed at every corner with the pulsed detector. The codes at
+   0.2 ns were 45, 56 and 38 at typical, slow_cold and fast_hot (offsets of 34.5, 46.2 and
+   27.6 LSB at LSBs of 19.0, 20.4 and 19.2 ps), and only fast_hot converted 0.5 ns (code 54).
+   The offset of 530 to 940 ps is made of the detector clock's delay behind the slow taps and
+   the detector's aperture. Open.
+
+PMOS input pair
+   A latch turned over to a pfet_01v8_lvt input pair, which is in strong inversion at the
+   taps' low crossing, read 3.7 mV without mismatch at typical but took 1.47 times half the
+   period to decide and missed precharge at every corner. Four lvt pfets in series from a
+   1.0 V vloc to each output pass too little current. It was taken back, see
+   doc/attempts/detector_offset_4.md.
 
 Simulation
 ----------
