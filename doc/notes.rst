@@ -136,7 +136,9 @@ Bench read the taps on the wrong edge
    and at slow_cold that was the 0.94 V edge, so its slow_cold figures judged a crossing that
    the detector never sees. Fix: the bench takes only the edge on which tap falls and mirrors
    it for the other sign. With the current-steering ring the detector bench at slow_cold gave
-   precharge 0.80, decision 0.93, an aperture of 337 ps and an offset of 2.8 mV before the fix.
+   precharge 0.80, decision 0.93, an aperture of 337 ps and 2.8 mV before the fix, and
+   precharge 0.80, decision 1.03, an aperture of 422 ps and 29.6 mV after it. The nfet input
+   pair is off at a 0.07 V crossing, so the decision misses its row there. Open.
 
 Detector charge per cycle
    The pulse, its stop driver and the precharge pfets on stop raise the detector's charge from
