@@ -197,8 +197,12 @@ Stop-path offset with the current-steering ring
    schematic) overflowed at every corner with the pulsed detector. The codes at
    0.2 ns were 45, 56 and 38 at typical, slow_cold and fast_hot (offsets of 34.5, 46.2 and
    27.6 LSB at LSBs of 19.0, 20.4 and 19.2 ps), and only fast_hot converted 0.5 ns (code 54).
-   The offset of 530 to 940 ps is made of the detector clock's delay behind the slow taps and
-   the detector's aperture. Open.
+   The range bench at typical gave a zero-interval code of 25 (``signoff sim
+   signoff/cuyver.toml range --corner typical``, schematic), against 2 to 4, and 0.95 ns
+   overflowed. With both rings started together in the detector bench's core run, the
+   detector clock crosses vloc/2 112, 85 and 155 ps after the slow taps cross at typical,
+   slow_cold and fast_hot, and the detector reads 329, 422 and 111 ps after that. At typical
+   the two make 441 ps, or 23 LSB of the 25. Open.
 
 PMOS input pair
    A latch turned over to a pfet_01v8_lvt input pair, which is in strong inversion at the
