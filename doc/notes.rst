@@ -211,6 +211,13 @@ PMOS input pair
    1.0 V vloc to each output pass too little current. It was taken back, see
    doc/attempts/detector_offset_4.md.
 
+Input-side keepers on the clock
+   At fast_hot the current-steering ring's clock is high for less than the evaluation pulse, so
+   stop barely falls and dp and dn are not precharged. Two pfets of W 1 um on the clock, added
+   to precharge them through the low phase, loaded the clock so that its high phase fell to 13%
+   of the period at fast_hot, where every decision then failed, and precharge rose to 1.06 at
+   typical. They were taken out. Open.
+
 Simulation
 ----------
 
