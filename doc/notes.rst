@@ -216,11 +216,16 @@ Static inputs at the tap crossing
    clock's vloc/2 crossing is 10, 50 or 200 mV. Decision now takes 0.80, 0.69 and 0.77 of half
    the period at typical, slow_cold and fast_hot.
 
-Taps cross near a rail
-   The slow taps cross at 0.12 V at typical and 0.97 V at slow_cold on one edge, because tapb is
-   an inverter behind tap. At slow_cold the tap is low for only about 0.45 ns, and the edge into
-   that phase swings less than 200 mV below its crossing. The bench takes the edge that swings
-   further and mirrors it for the other sign. Open for the ring.
+Bench read the taps on the wrong edge
+   The slow taps cross at 0.07 to 0.21 V on the edge on which tap falls, because tapb follows
+   one buffer later, and near 0.94 V on the other. The clock rises as tap falls, so the
+   detector reads only the low crossing. The bench used to take whichever edge swung further,
+   and at slow_cold that was the 0.94 V edge, so its slow_cold figures judged a crossing that
+   the detector never sees. Fix: the bench takes only the edge on which tap falls and mirrors
+   it for the other sign. With the current-steering ring the detector bench at slow_cold gave
+   precharge 0.80, decision 0.93, an aperture of 337 ps and 2.8 mV before the fix, and
+   precharge 0.80, decision 1.03, an aperture of 422 ps and 29.6 mV after it. The nfet input
+   pair is off at a 0.07 V crossing, so the decision misses its row there. Open.
 
 Detector charge per cycle
    The pulse, its stop driver and the precharge pfets on stop raise the detector's charge from
@@ -264,6 +269,41 @@ Conversion error at typical
    reads three fast cycles late at typical only. The vloc step at ring start grew from 4.5 to
    -10.4 mV at typical with this detector, which is a likely cause but has not been shown.
    Open.
+
+Detector on the current-steering ring
+   With the current-steering ring and the pulsed detector, the detector bench at typical gave
+   precharge 0.93, decision 0.74, an aperture of 329 ps and 8.7 mV without mismatch. Nine
+   mismatch samples gave -41.4, -40.4, -13.7, 3.0, 5.3, 14.1, 15.7, 23.7 and 26.4 mV (sigma
+   25.7 mV, five outside 15 mV), and the tenth stopped on a time step too small at the clear's
+   edge. At fast_hot the clock is high for 17% of its 2.42 ns period and the latch did not
+   precharge within a low phase (10.1 times half the shorter phase), with an aperture of 111 ps
+   and 31.4 mV without mismatch. Open.
+
+Stop-path offset with the current-steering ring
+   The conversion bench (``signoff sim signoff/cuyver.toml conversion --corner CORNER``,
+   schematic) overflowed at every corner with the pulsed detector. The codes at
+   0.2 ns were 45, 56 and 38 at typical, slow_cold and fast_hot (offsets of 34.5, 46.2 and
+   27.6 LSB at LSBs of 19.0, 20.4 and 19.2 ps), and only fast_hot converted 0.5 ns (code 54).
+   The range bench at typical gave a zero-interval code of 25 (``signoff sim
+   signoff/cuyver.toml range --corner typical``, schematic), against 2 to 4, and 0.95 ns
+   overflowed. With both rings started together in the detector bench's core run, the
+   detector clock crosses vloc/2 112, 85 and 155 ps after the slow taps cross at typical,
+   slow_cold and fast_hot, and the detector reads 329, 422 and 111 ps after that. At typical
+   the two make 441 ps, or 23 LSB of the 25. Open.
+
+PMOS input pair
+   A latch turned over to a pfet_01v8_lvt input pair, which is in strong inversion at the
+   taps' low crossing, read 3.7 mV without mismatch at typical but took 1.47 times half the
+   period to decide and missed precharge at every corner. Four lvt pfets in series from a
+   1.0 V vloc to each output pass too little current. It was taken back, see
+   doc/attempts/detector_offset_4.md.
+
+Input-side keepers on the clock
+   At fast_hot the current-steering ring's clock is high for less than the evaluation pulse, so
+   stop barely falls and dp and dn are not precharged. Two pfets of W 1 um on the clock, added
+   to precharge them through the low phase, loaded the clock so that its high phase fell to 13%
+   of the period at fast_hot, where every decision then failed, and precharge rose to 1.06 at
+   typical. They were taken out. Open.
 
 Simulation
 ----------
