@@ -139,14 +139,16 @@ the plan's changes after it added the D findings.
      - A current-steering stage. Each stage's starving source feeds a source-coupled pair, so
        its drain node never swings and the starved falling ramp carries most of the delay.
      - ``ring`` bench at every corner (project row ``ring_sensitivity``, at least 0.7); ``trim``
-       bench at every corner (``trim_step``, ``trim_range``, ``fast_period``).
+       bench at every corner (``trim_step``, ``trim_range``, ``fast_period``). S is 0.72 to 1.39;
+       open: trim step and range, since S*T still spreads about 1.7 to 1.
    * - C2
      - The dummy sinks followed the bias while the rings followed their frequency, so vloc
        stepped by up to 28 mV when the rings started.
      - serious
      - The steering stages draw their current whether the ring runs or not, and the dummy sink
        draws the rest of the running current from the ring's own bias.
-     - ``supply`` bench at every corner (``vloc_step``, ``vloc_budget``); ``power`` deck.
+     - ``supply`` bench at every corner (``vloc_step``, ``vloc_budget``); ``power`` deck. Open:
+       the step is -6.7 to -17.2 mV and power 0.523 mW.
    * - C3
      - The detector could not precharge in the ring clock's short low phase at slow_cold, so
        every conversion overflowed there and at fast_hot.
@@ -154,13 +156,15 @@ the plan's changes after it added the D findings.
      - The latch evaluates in a self-timed pulse from the clock's rise and precharges when that
        pulse ends, so the ring's duty cycle no longer bounds it.
      - ``detector`` bench at every corner on the fast ring's own clock and running vloc (rows
-       ``detector_precharge``, ``detector_decision``); ``conversion`` at every corner.
+       ``detector_precharge``, ``detector_decision``); ``conversion`` at every corner. Open:
+       precharge at fast_hot (1.38), decision at slow_cold (1.04), and the conversions.
    * - C4
      - The stop-path offset came from the trip points of two unlike inverters.
      - serious
      - A starved delay stage in each ring's detector-clock path, biased from the ring's own
        bias, so the offset follows the stage delay and both rings carry it.
      - ``range`` bench at every corner (row ``range_zero_code``, 2 to 4); ``skew`` samples.
+       Open: the detector's aperture spreads the offset (5 at typical, 19 at slow_cold).
    * - C5
      - Rows passed on two overflows.
      - serious
@@ -180,22 +184,23 @@ the plan's changes after it added the D findings.
      - The conversion deck takes its step as an option, so the same conversion can be run at
        25 ps.
      - ``conversion_half_step`` in ``benches/both_ways.toml``, recorded in ``doc/notes.rst``.
+       Open: on the first circuit two codes moved by one.
    * - D1
      - A period-spread row bounded the wrong quantity.
      - serious
      - The mid-code step S*T is held within 1.22 over the corners.
-     - ``trim`` and ``ring`` benches at every corner (``trim_step``, ``trim_range``).
+     - ``trim`` and ``ring`` benches at every corner (``trim_step``, ``trim_range``). Open.
    * - D2
      - An offset of 6 LSB overflows below 1 ns.
      - serious
      - The stop-path offset is held at 2 to 4 LSB at every corner.
      - ``range`` bench (rows ``range_zero_code``, ``range_0p95_converts``,
-       ``range_1p05_converts``).
+       ``range_1p05_converts``). Open.
    * - D3
      - Continuous dummy current broke the power row.
      - serious
      - Both rings with their loads move at most 0.25 pC a 2 ns cycle.
-     - ``power`` deck at typical; ``supply`` bench's ``vloc_step``.
+     - ``power`` deck at typical; ``supply`` bench's ``vloc_step``. Open.
    * - D4
      - The CPU budget missed the aim with the extracted core.
      - serious (CI)
@@ -206,4 +211,4 @@ the plan's changes after it added the D findings.
      - IREF's 1 Mohm takes half of the supply row.
      - moderate
      - The supply budget gives it 2.4% and holds the rest to 1.6%. The bench keeps the 1 Mohm.
-     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``).
+     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``), met (2.85% at most).

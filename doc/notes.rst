@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first circuit, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix.
 Figures come from ngspice runs of the schematic at the corner named; "open" marks a failure
 that still stands and has its row in ``signoff/pending``.
 
@@ -320,6 +320,33 @@ CPU time of the benches
    one tester point (one ring, 200 ns window) 10.5; the skew bench about 1.1 a sample; one trim
    code about 9 s. The controller's kit cells are most of the cost. The CPU time of a whole CI
    run is printed at the end of ``.ci/run``.
+
+CPU time a bench, reworked ring and detector
+   From the whole sign-off run of both configurations on the schematic (``signoff run
+   signoff/cuyver.toml``, then ``signoff/core.toml``), one ngspice thread a run, eight runs
+   side by side. It took 25.9 minutes of wall time and 131.8 CPU minutes. Seconds a run:
+
+   ==========================  =========  =========  =========  ========================
+   Bench                       typical    slow_cold  fast_hot   samples (typical)
+   ==========================  =========  =========  =========  ========================
+   trim, 64 codes              489        507        491
+   lsb, one point              69         68         60         60 to 85 each, 10
+   conversion                  122        121        107
+   ripple                      129        120        106
+   range                       196        189        189
+   tester, one ring            45, 42     40, 39     46, 45
+   skew, one sample                                             91 to 118 each, 20
+   detector                    88         102        94         72 to 100 each, 10
+   ring                        38         38         37
+   supply                      8          7          9
+   power (transistor ctrl)     936
+   ==========================  =========  =========  =========  ========================
+
+   The core's own configuration (DRC, LVS, extraction, the supply bench on the extracted core
+   and its planted fault) adds well under a minute. The trim sweep, at about 8 minutes, is the
+   longest core run after the power deck, and the 20 skew and 10 detector samples are the
+   largest share of the CPU. The whole CI run, with the build and the tests, is printed at the
+   end of ``.ci/run``.
 
 Thresholds in control blocks
    ``{vsup/2}`` inside ``.control`` is not a parameter expression there and failed every

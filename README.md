@@ -7,12 +7,14 @@ ring and a STOP edge a fast ring. Each fast cycle gains one LSB (Tslow - Tfast) 
 a sense-amplifier flip-flop clocked by the fast ring reads the slow ring's phase, and the
 controller counts fast cycles until the fast edge overtakes the slow one. The two rings are one
 subcircuit used twice, biased through identical 6-bit current DACs (the fast one tied to code
-43) and fed from one lvt source follower, so the LSB is a difference of two matched periods.
+41) and fed from one lvt source follower, so the LSB is a difference of two matched periods.
+Each ring stage is current-steering: its starving source feeds a source-coupled pair, so the
+bias current, not the thresholds, sets the period.
 
 ```
 START -> receiver --en_slow--> +------------------------ cuyver_core ------------------------+
 STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF               |
-             ^ clr             | fast ring <-- trim DAC (code 43)                           |
+             ^ clr             | fast ring <-- trim DAC (code 41)                           |
              |                 | detector (slow taps, fast clock) and mirrored dummy, clr   |
              |                 | level-ups (vloc to vdd): clk_slow, clk_fast, hit           |
              |                 | local supply: VREF -> poly R, MIM C -> lvt follower -> vloc|
@@ -23,37 +25,42 @@ STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF   
 
 ## Results
 
-Every figure below comes from ngspice runs of the schematic (no layout is drawn yet), in the
-whole sign-off run (`signoff run signoff/cuyver.toml`) of the first circuit, made while the
-whole-converter benches still simulated the controller as sky130_fd_sc_hd transistors. The CI
-log of each landing prints the figures of that commit's own run.
-
-The whole-converter benches (conversion, ripple, range, tester) now run the controller's
-synthesised netlist in Icarus through ngspice's d_cosim, with the kit's Verilog cell models.
-The analog blocks still see kit cells as transistors: copies of the cells that clk_fast,
-clk_slow and hit drive in the netlist load those nets, and clr comes through a kit buffer.
-The power deck keeps the whole controller as transistors, so that its power is real.
+Every figure below comes from one whole sign-off run of the schematic (`signoff run
+signoff/cuyver.toml`, then `signoff/core.toml`) on the current-steering ring and the pulsed
+detector. The whole-converter benches run the controller's synthesised netlist in Icarus through
+ngspice's d_cosim, with the interface cells as transistors; the power deck simulates the whole
+controller as sky130_fd_sc_hd transistors. The core is drawn and checked (DRC clean, 35,582 um2,
+LVS matched against the netlists without their estimated wire loads), and its own configuration
+runs the supply bench on the extracted core, but the whole-converter rows below are still on the
+schematic. The CI log of each landing prints the figures of that commit's own run.
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| LSB after trim, ps | 18 to 22 | 19.5 | 19.1 | 20.4 | yes, schematic |
-| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 18.9 to 20.6 | | | yes, schematic |
-| LSB change 1.71 to 1.98 V, % | 5 | 1.5 | 3.4 | 6.6 | no |
-| LSB change -20 to 85 C, % (stretch row) | 10 | 7.0 | 15.4 | 7.2 | no |
-| trim step, ps | 3 | 2.79 | 3.17 | 3.39 | no |
-| trim range, ps | 60 | 47 | 53 | 47 | no |
-| fast-ring period, ns | 3 | 1.86 | 2.69 | 1.45 | yes |
-| test-mode count error, counts | 1 | 0.46 | 0.89 | 0.19 | yes |
-| skew sigma, 20 samples, ps | 10 | 24.6 | | | no |
-| supply power at 2 MS/s, mW | 0.5 | 0.434 | | | yes |
-| conversion error, LSB | 1.5 | 1.16 | 36.6 (all overflow) | 34.4 (all overflow) | typical only |
-| ripple code change, LSB | 1 | 0 | 0 (both overflow) | 0 (both overflow) | typical only |
+| LSB after trim, ps | 18 to 22 | 19.9 | 19.8 | 19.3 | yes, schematic |
+| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 18.1 to 20.8 in 7; 46.2, 106.9, no code in 3 | | | no |
+| LSB change 1.71 to 1.98 V, % | 5 | 2.85 | 2.76 | 0.18 | yes, schematic |
+| LSB change -20 to 85 C, % (stretch row) | 10 | 8.8 | 5.5 | 6.2 | yes, schematic |
+| trim step, ps | 3 | 4.63 | 2.70 | 6.47 | no |
+| trim range, ps | 60 | 91.9 | 55.4 | 118.2 | no |
+| fast-ring period, ns | 3 | 2.32 | 2.63 | 2.28 | yes, schematic |
+| period sensitivity to the ring's bias current (project row) | at least 0.7 | 1.12 | 0.72 | 1.39 | yes, schematic |
+| test-mode count error, counts | 1 | 1.26 | 0.29 | 1.80 | no |
+| skew sigma, 20 samples, ps | 10 | 98.8 (19 samples) | | | no |
+| supply power at 2 MS/s, mW | 0.5 | 0.523 | | | no |
+| vloc with the rings running, V (project rows) | 0.92 to 1.08 | 1.013 | 0.983 | 1.050 | yes, schematic |
+| vloc step at ring start, mV (project row) | 5 | -12.3 | -6.7 | -17.2 | no |
+| conversion error, LSB | 1.5 | 0.9 ns overflows | 0.9 ns overflows | 4.82 | no |
+| zero-interval code (project row) | 2 to 4 | 5 | 19 | overflow | no |
+| detector precharge, fraction of half the short phase | 1 | 0.94 | met | 1.38 | no |
+| detector decision, fraction of half the period | 1 | 0.75 | 1.04 | 0.54 | no |
 | INL, DNL, model agreement | 1, 0.5, 1 LSB | | | | not built |
 
 The conversion figure is code_error_lsb: the codes at 0.5 and 0.9 ns less the code at 0.2 ns,
-against the interval over the LSB measured at the trimmed code in the same bench. Open rows and
-their reasons are listed in `signoff/pending`; design failures met so far are in
-`doc/notes.rst`, and the review of the plan in `doc/design_review.rst`.
+against the interval over the LSB measured at the trimmed code in the same bench. The first
+circuit met the conversion row at typical (1.16 LSB) but no other corner; the reworked ring and
+detector convert at fast_hot and overflow at 0.9 ns at typical and slow_cold. Open rows and
+their reasons are listed in `signoff/pending`; design failures are in `doc/notes.rst`, recorded
+attempts at rows still missed in `doc/attempts/`, and the reviews in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -69,8 +76,12 @@ On a fresh machine of this kind (ngspice, Yosys, Icarus and sky130A under `$PDK_
     make test     # the project's tests (pytest), after building the controller netlist
 
 `make corners` runs the whole sign-off, `make tester` the test-mode counts followed by
-`python -m cuyver.trim`. `make layout`, `make lvs` and `make datasheet` stop with the pending
-item that they wait for.
+`python -m cuyver.trim`. `make layout` draws the core (build/gds/cuyver_core.gds) with
+`layout/core.py`, and `make lvs` checks it through `signoff/core.toml`. `make crossings` runs the
+blocks' shortest benches at the corners beyond the sign-off three. `make datasheet` stops with
+the pending item that it waits for.
+
+![cuyver_core as drawn](doc/cuyver_core_layout.png)
 
 ## Layout of the repository
 
@@ -81,6 +92,7 @@ item that they wait for.
 | flow/ | the Yosys script, the generator of the controller's kit-cell netlist and that of its d_cosim subcircuit |
 | benches/ | plain ngspice decks: supply, power, block benches |
 | cuyver/ | trim, measurements, the ngspice runner and the command benches |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
-| tests/ | pytest, test cases and the planted fault |
+| signoff/ | the configurations (whole converter, drawn core), the locked limits and the pending list |
+| layout/ | the core's layout script and its picture |
+| doc/ | design review, design notes, recorded attempts, the layout picture |
+| tests/ | pytest, test cases and the planted faults |
