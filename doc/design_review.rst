@@ -161,8 +161,9 @@ the plan's changes after it added the D findings.
    * - C4
      - The stop-path offset came from the trip points of two unlike inverters.
      - serious
-     - A starved delay stage in each ring's detector-clock path, biased from the ring's own
-       bias, so the offset follows the stage delay and both rings carry it.
+     - A starved delay stage in each ring's tap path, biased from the ring's own bias at four
+       times the ring current, and a fast detector clock, so both rings carry the same stop-path
+       delay.
      - ``range`` bench at every corner (row ``range_zero_code``, 2 to 4); ``skew`` samples.
        Open: the detector's aperture spreads the offset (5 at typical, 19 at slow_cold).
    * - C5

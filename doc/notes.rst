@@ -422,8 +422,9 @@ Stop-path offset against the detector's aperture
    more. Fix, in part: the clock now comes from the sense inverter through two unstarved
    inverters, and the taps pass the starved stage at four times the ring current and one
    inverter. The skew bench (mid trim code, no mismatch) then gives -132, -216 and -35 ps at
-   typical, slow_cold and fast_hot, so a zero interval arms at every corner, and the range
-   bench gives a zero-interval code of 5 at typical. The spread over the corners is the
+   typical, slow_cold and fast_hot, and the range bench of the whole run gives zero-interval
+   codes of 5 at typical and 19 at slow_cold, while at fast_hot a zero interval still reads
+   "leads" and overflows, not yet traced. The spread over the corners is the
    detector's aperture, which the ring's delay cannot follow. Open: range_zero_code, until the
    aperture is short and steady. The three attempts are in doc/attempts/range_zero_code_1.md
    to _3.md.

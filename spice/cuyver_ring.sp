@@ -31,8 +31,9 @@ xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 * both taps and the detector clock come from one sense inverter on s2, which rests high, so a
 * stopped ring leaves tap high and dtap low: a stopped slow ring reads "leads"
 * the taps pass a starved stage at four times the ring current and one inverter, and the clock
-* two unstarved inverters; the detector reads the taps 110 to 420 ps after its clock, and this
-* stop-path delay keeps a zero interval reading "lags" at every corner
+* two unstarved inverters, because the detector reads the taps 110 to 420 ps after its clock
+* crosses; this gives a zero interval a "lags" reading at typical and slow_cold, not yet at
+* fast_hot
 xbt1 s2 a vloc vss cuyver_ring_sense
 xbq a q ibias vst vloc vss cuyver_ring_delay
 xbq1 q d vloc vss cuyver_ring_buf

@@ -31,8 +31,9 @@ zero-interval code of 2 to 4 LSB needs skew_ps of about -40 to -80 ps.
 
 The three-inverter chain holds the spread to 30 to 50 ps, but the offset then has the wrong sign
 (the slow taps turn after the detector reads them, so a zero interval never arms). One inverter
-gives the right sign at every corner, with a spread of about 180 ps. The stage at 4x with one
-inverter was kept: zero-interval codes of about 7, 11 and 2 LSB at typical, slow_cold and
-fast_hot from these figures, so every corner converts, but 2 to 4 LSB holds only near fast_hot.
+gives the right sign on the skew bench at every corner, with a spread of about 180 ps. The
+stage at 4x with one inverter was kept. The range bench of the whole run then gave
+zero-interval codes of 5 at typical and 19 at slow_cold, and overflow at fast_hot, where the
+-35 ps of the skew bench was not enough for a zero interval to arm in a conversion.
 The stage at 8x gives 4 LSB at fast_hot but costs about 40 uA more in each ring, against the
 power row. Meeting the row needs a detector whose aperture is short and steady over the corners.
