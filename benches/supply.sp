@@ -1,5 +1,5 @@
-cuyver local supply vloc with both rings stopped and running, and its step
-xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc vdd 0 cuyver_core
+cuyver local supplies with both rings stopped and running, and their steps
+xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vdd 0 cuyver_core
 
 vsrc vsrc 0 {vdd}
 rsup vsrc vdd 1
@@ -27,11 +27,24 @@ ch hit 0 10f
 
 .control
 set num_threads=1
-save v(vloc)
+save v(vloc_slow) v(vloc_fast)
 tran 50p 120n
-meas tran vloc_stopped_v avg v(vloc) from=20n to=40n
-meas tran vloc_running_v avg v(vloc) from=80n to=120n
-let vloc_step_mv = (vloc_running_v - vloc_stopped_v) * 1000
-print vloc_step_mv
+meas tran slow_stopped avg v(vloc_slow) from=20n to=40n
+meas tran slow_running avg v(vloc_slow) from=80n to=120n
+meas tran fast_stopped avg v(vloc_fast) from=20n to=40n
+meas tran fast_running avg v(vloc_fast) from=80n to=120n
+let vloc_slow_running_v = slow_running
+let vloc_fast_running_v = fast_running
+let slow_step = (slow_running - slow_stopped) * 1000
+let fast_step = (fast_running - fast_stopped) * 1000
+print vloc_slow_running_v vloc_fast_running_v slow_step fast_step
+
+* worst of the two: the lower running level, the higher one, and the larger step
+let vloc_running_v = (slow_running + fast_running - abs(slow_running - fast_running)) / 2
+let vloc_running_high_v = (slow_running + fast_running + abs(slow_running - fast_running)) / 2
+let margin = abs(slow_step) - abs(fast_step)
+let slow_larger = (margin + abs(margin)) / (2 * abs(margin) + 1e-12)
+let vloc_step_mv = slow_larger * slow_step + (1 - slow_larger) * fast_step
+print vloc_running_v vloc_running_high_v vloc_step_mv
 .endc
 .end

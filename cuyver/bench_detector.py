@@ -54,7 +54,7 @@ def core_body(vdd, stop_ns):
         core.bias_sources(),
         core.trim_sources(MID_CODE),
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
-        "clk_slow clk_fast hit vloc vdd 0 cuyver_core",
+        "clk_slow clk_fast hit vloc_slow vloc_fast vdd 0 cuyver_core",
         f"ven ens 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.1}n {{vsup}})",
         "rens ens en_slow 1k",
         "renf ens en_fast 1k",

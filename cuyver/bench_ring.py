@@ -40,7 +40,7 @@ def body(scale, vdd):
         # the core's supply current is read through a zero-volt source
         "vcore vdd vddcore 0",
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
-        "clk_slow clk_fast hit vloc vddcore 0 cuyver_core",
+        "clk_slow clk_fast hit vloc_slow vloc_fast vddcore 0 cuyver_core",
         f"ven ens 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.1}n {{vsup}})",
         "rens ens en_slow 1k",
         "renf ens en_fast 1k",

@@ -31,7 +31,7 @@ def body(interval_ps, vdd, periods=False):
         "xstart start clr en_slow vdd 0 cuyver_receiver",
         "xstop stop clr en_fast vdd 0 cuyver_receiver",
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
-        "clk_slow clk_fast hit vloc vdd 0 cuyver_core",
+        "clk_slow clk_fast hit vloc_slow vloc_fast vdd 0 cuyver_core",
         f"vstart starts 0 {core.pulse_pwl([(start, 1.0)])}",
         "rstart starts start 1k",
         f"vstop stops 0 {core.pulse_pwl([(stop, 1.0)])}",

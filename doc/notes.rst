@@ -94,6 +94,17 @@ Dummy sink
    ring current from the bias diode (w=16 and w=11, l=8). The vloc step is 1.9, 3.3 and 2.3 mV at
    typical, slow_cold and fast_hot (supply bench).
 
+Dummy sink kicked the ring bias
+   Within one conversion the difference of the periods fell from about 25 to 17 ps and both
+   periods fell from 2.42 to 2.15 ns over 150 ns, still settling. The switch of the dummy sink
+   cut the sink's drain from vloc when the ring started, the w=27 l=8 sink fell out of
+   saturation, and the gate charge that it gave back pulled the ring's bias diode down by 22 mV.
+   That node carries about 6 pF of gate and settles over some 100 ns. The trim search measures the
+   periods in the first 60 ns, so the LSB that it found was not the one that a long interval saw,
+   and 0.9 ns overflowed at typical. Fix: a second switch steers the sink current to vdd while the
+   ring runs, so the sink stays saturated, its drain stays near 1 V, and the periods hold within
+   1% from the first cycle (own decks of the core alone at typical).
+
 Mismatch of the ring current
    The first-edge skew budget of 4 ps a ring needs the ring's period to match within about
    0.35% over the 1.1 ns to the first tap edge. The contributors, from sigma Vth = A/sqrt(WL)
@@ -177,6 +188,23 @@ Supply
 Follower body effect
    With the body at vss the follower gave vloc of 0.87 V at typical. Fix: the follower sits in
    an isolated p-well tied to vloc, which the layout must give a deep n-well.
+
+Rings pulled by a shared vloc
+   The Vernier difference of the periods changed with the phase between the rings. With both
+   rings on one follower, the slow and fast rings started 0.9 ns apart gave a difference of
+   13.2 ps at trim code 34, and started together 15.8 ps (own decks of the core alone at typical,
+   over cycles 4 to 28). Each ring's edges draw charge from vloc, about 4 mVpp of ripple on the
+   10 pF, and the other ring's delay follows vloc. With a separate ideal supply for each ring
+   both cases gave 14.4 to 14.8 ps. With the pulsed detector on the same vloc, the detector
+   drew its charge at the fast ring's edges with a size that depends on the slow taps, and that
+   added a pull of its own of the opposite sign. Fix: one follower for each ring, each with half
+   the decoupling (four 25 um cells) and its own gate filter, the detector on the fast ring's
+   follower, which clocks it, and the dummy detector on the slow ring's. The two cases then gave
+   14.3 to 14.8 and 14.5 to 15.8 ps, and the conversion at typical gave codes 21, 37 and 56 at 0.2,
+   0.5 and 0.9 ns (code error 0.89 LSB), where the shared vloc had given 22, 38 and 60
+   (3.5 LSB) (``signoff sim signoff/cuyver.toml conversion --corner typical``, schematic). The
+   bleed sink that the trim block provided was never connected to vloc and is gone; the
+   steering devices and the dummy sink load each follower while its ring stops.
 
 Detector
 --------
@@ -430,13 +458,14 @@ Stop-path offset against the detector's aperture
    to _3.md.
 
 Long intervals overflow at typical
-   With that stop-path delay, the conversion bench at typical gives codes 19 and 35 at 0.2
-   and 0.5 ns (LSB 19.9 ps at trim code 34) and overflow at 0.9 ns, and the range bench gives
-   overflow at 0.95 and 1.05 ns beside a zero-interval code of 5. At fast_hot all three
-   conversions give codes (13, 31 and 54, code error 4.8 LSB), but 1.05 ns and the zero
-   interval overflow there. The tap stays high for about 63% of the period at typical, so
-   0.9 ns should arm at once. Not traced yet: the detector's decisions over a whole
-   conversion were not recorded. Open: conversion, conversion_typical, the range rows.
+   With that stop-path delay, the conversion bench at typical gave codes 19 and 35 at 0.2
+   and 0.5 ns (LSB 19.9 ps at trim code 34) and overflow at 0.9 ns. A run with the ring clocks
+   and hit saved showed the fast ring closing on the slow one by 31, 26 and 20 ps in the first
+   cycles and by 14 to 18 ps later, so the phases crossed near cycle 52, not 45, and with the
+   offset of about 9 LSB the count passed the limit. The causes were the dummy sink's kick on the
+   ring bias and the pull of the rings on one vloc, both above (Ring, Dummy sink kicked the ring
+   bias, and Supply, Rings pulled by a shared vloc). With both fixed the conversion at typical
+   gives 21, 37 and 56 (code error 0.89 LSB).
 
 Codes against the time step
    On the first circuit (ring and detector before the rework, trim code 32, LSB 19.53 ps), the

@@ -51,6 +51,7 @@ PAD = 0.45
 PAD_TO_DIFF = 0.4
 ELEMENT_GAP = 0.6
 ISLAND_GAP = 3.0
+NWELL_GAP = 1.4
 TAP_EVERY = 10.0
 STRIP_MAX = 12.0
 
@@ -343,7 +344,7 @@ def mim_array(canvas, caps, x0, y0, per_row, column):
                     canvas.square("via3", x, y, 0.2)
             joins.setdefault(top, []).append((left, base, left + w, base + l, row_index))
 
-    # join each net's top plates in met4 along each row of caps and run left to the net's column;
+    # join each net's top plates in met4 along each row of caps and run out to the net's column;
     # the net that ends first along the row takes the lowest lane, so no stub crosses a lane
     lanes = {}
     for row_index in range(len(rows)):
@@ -355,7 +356,10 @@ def mim_array(canvas, caps, x0, y0, per_row, column):
             for plate in plates:
                 cx = snap((plate[0] + plate[2]) / 2)
                 canvas.box("met4", cx - 0.5, plate[3] - 0.5, cx + 0.5, y + 0.3)
-            canvas.box("met4", column[net] - 0.3, y - 0.3, plates[-1][2], y + 0.3)
+            if column[net] < plates[0][0]:
+                canvas.box("met4", column[net] - 0.3, y - 0.3, plates[-1][2], y + 0.3)
+            else:
+                canvas.box("met4", plates[0][0], y - 0.3, column[net] + 0.3, y + 0.3)
             lanes.setdefault(net, []).append(y)
     return lanes
 
@@ -460,7 +464,7 @@ def pairs(slow, fast, names, mirror=False):
     return order
 
 
-POWER = {"vdd", "vss", "vloc"}
+POWER = {"vdd", "vss", "vloc_slow", "vloc_fast"}
 
 
 def local(device, block):
@@ -521,6 +525,8 @@ def ring_groups(devices, block, inner):
     driven = {device["nets"][0] for device in supply} | {device["nets"][2] for device in supply}
     sink = [device for device in mosfets if device not in supply and device["nets"][1] in driven]
     sink_nets = {net for device in sink for net in (device["nets"][0], device["nets"][2])} - POWER
+    sink += [device for device in mosfets if device not in supply + sink and device["l"] < 1.0
+             and {device["nets"][0], device["nets"][2]} & sink_nets]
     short = [device for device in mosfets if device not in supply + sink and device["l"] < 1.0]
     short_nets = {net for device in short for net in (device["nets"][0], device["nets"][2])} - POWER
     long = [device for device in mosfets if device not in supply + sink + short]
@@ -554,7 +560,7 @@ def floorplan(devices):
     switch = [name for bit in range(6) for name in (f"xi{bit}.xn", f"xi{bit}.xp", f"xs{bit}")]
     switches = ([f"xtrim.xsdac.{name}" for name in switch], [f"xtrim.xfdac.{name}" for name in switch])
     mirrors = [f"xtrim.{name}" for name in ("xsb", "xpb", "xpu", "xfb")]
-    references = [f"xtrim.{name}" for name in ("xnu", "xnr", "xnb", "xnl", "xnu2")]
+    references = [f"xtrim.{name}" for name in ("xnu", "xnr", "xnb", "xnu2")]
 
     # each ring in one group beside the axis, its taps facing the detectors across it
     def nets_of(prefixes):
@@ -584,7 +590,8 @@ def floorplan(devices):
         vdd_row,
         "wired",
         units, {"halves": switches}, mirrors,
-        references + ["xsup.xrg", "xsup.xmf"],
+        ["xsups.xrg1", "xsups.xrg2", "xsupf.xrg1", "xsupf.xrg2"],
+        references + ["xsups.xmf", "xsupf.xmf"],
     ]
 
 
@@ -628,8 +635,11 @@ def row_drawers(plan):
     def draw_halves(canvas, y, x0, upper=None):
         _, _, right = draw_row(Canvas.null(), left, y, 0.0, stacked=stacked)
         axis = x0 + right + (FEEDTHROUGH if wired else 0.6)
-        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=axis, stacked=stacked, upper=upper)
-        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=axis,
+        # each ring's n-wells sit on its own local supply, so they stop short of the axis
+        wells = [{item.well for item in half if item.kind == "p"} for half in (left, right_half)]
+        well_to = axis if wells[0] == wells[1] else axis - NWELL_GAP / 2
+        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=well_to, stacked=stacked, upper=upper)
+        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=well_to,
                                   stacked=stacked, upper=upper)
         terminals += [(2 * axis - x, ty, net) for x, ty, net in mirrored]
         return terminals, top, 2 * axis - x0
@@ -788,7 +798,8 @@ RINGS = ("xslow.", "xfast.")
 SLOW = ("xslow.", "xtrim.xsdac.", "xdet.")
 FAST = ("xfast.", "xtrim.xfdac.", "xdum.")
 TWINS = {"stap": "ftap", "stapb": "ftapb", "sdtap": "fdtap", "islow": "ifast", "hit": "hitd",
-         "clk_slow": "clk_fast", "en_slow": "en_fast"}
+         "clk_slow": "clk_fast", "en_slow": "en_fast",
+         "vloc_slow": "vloc_fast"}
 
 
 def ring_side(net):

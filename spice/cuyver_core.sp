@@ -5,25 +5,29 @@
 .include cuyver_saff.sp
 .include cuyver_levelup.sp
 
-.subckt cuyver_core en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc vdd vss
+.subckt cuyver_core en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vdd vss
 
-* local supply
-xsup vref ibleed vloc vdd vss cuyver_supply
+* local supplies, one for each ring
+* each ring and the detector that it clocks draw on their own follower: on one shared vloc each
+* ring's edges moved the other's period, and the difference of the periods changed by 20%
+* with the phase between the rings
+xsups vref vloc_slow vdd vss cuyver_supply
+xsupf vref vloc_fast vdd vss cuyver_supply
 
 * bias and trim
 * the fast dac is tied to code 41, nine steps above mid code, which sets the nominal lsb
-xtrim iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vss vdd vss vdd islow ifast ibleed vdd vss cuyver_trim
+xtrim iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vss vdd vss vdd islow ifast vdd vss cuyver_trim
 
 * rings, one subcircuit twice
-xslow en_slow islow stap stapb sdtap clk_slow vloc vdd vss cuyver_ring
-xfast en_fast ifast ftap ftapb fdtap clk_fast vloc vdd vss cuyver_ring
+xslow en_slow islow stap stapb sdtap clk_slow vloc_slow vdd vss cuyver_ring
+xfast en_fast ifast ftap ftapb fdtap clk_fast vloc_fast vdd vss cuyver_ring
 
 * detector, clocked by the fast ring, reading the slow taps
 * tapb against tap, because the clock rises as tap falls
-xdet fdtap stapb stap clr hit vloc vdd vss cuyver_saff
+xdet fdtap stapb stap clr hit vloc_fast vdd vss cuyver_saff
 
 * mirrored dummy, so the slow ring carries the same clock load and the fast ring the same taps
-xdum sdtap ftapb ftap clr hitd vloc vdd vss cuyver_saff
+xdum sdtap ftapb ftap clr hitd vloc_slow vdd vss cuyver_saff
 
 * estimated wire loads
 cw1 stap vss 4f

@@ -46,9 +46,13 @@ xbd r dtap vloc vss cuyver_ring_clock
 xlu tap tapb clk vdd vss cuyver_levelup
 
 * dummy sink
+* while the ring runs the sink current is steered to vdd, not cut: a cut sink left saturation,
+* and the gate charge that it gave back pulled ibias down 22 mV, which then took over 100 ns
+* to settle and swept the period difference from 25 to 17 ps within a conversion
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdr vdd en dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=11 l=8 ad=3.19 as=3.19 pd=22.58 ps=22.58
 

@@ -1,5 +1,5 @@
-* ring bias currents: base plus 6-bit binary dac for each ring, and the bleed
-.subckt cuyver_trim iref trim0 trim1 trim2 trim3 trim4 trim5 fix0 fix1 fix2 fix3 fix4 fix5 islow ifast ibleed vdd vss
+* ring bias currents: base plus 6-bit binary dac for each ring
+.subckt cuyver_trim iref trim0 trim1 trim2 trim3 trim4 trim5 fix0 fix1 fix2 fix3 fix4 fix5 islow ifast vdd vss
 
 * reference diode
 * iref arrives at 10 uA; long devices for matching
@@ -21,9 +21,6 @@ xpu1 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.
 xpu2 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xpu3 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xpu4 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
-
-* bleed for the follower, 10 uA
-xnl ibleed iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slow ring, trimmed
 * base about 10.5 uA, so mid code gives about 10.8 uA
