@@ -1,5 +1,5 @@
 cuyver local supplies with both rings stopped and running, and their steps
-xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vdd 0 cuyver_core
+xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core
 
 vsrc vsrc 0 {vdd}
 rsup vsrc vdd 1
@@ -27,20 +27,23 @@ ch hit 0 10f
 
 .control
 set num_threads=1
-save v(vloc_slow) v(vloc_fast)
+save v(vloc_slow) v(vloc_fast) v(vloc_det)
 tran 50p 120n
 meas tran slow_stopped avg v(vloc_slow) from=20n to=40n
 meas tran slow_running avg v(vloc_slow) from=80n to=120n
 meas tran fast_stopped avg v(vloc_fast) from=20n to=40n
 meas tran fast_running avg v(vloc_fast) from=80n to=120n
-let vloc_slow_running_v = slow_running
-let vloc_fast_running_v = fast_running
+meas tran det_stopped avg v(vloc_det) from=20n to=40n
+meas tran det_running avg v(vloc_det) from=80n to=120n
 let slow_step = (slow_running - slow_stopped) * 1000
 let fast_step = (fast_running - fast_stopped) * 1000
-print vloc_slow_running_v vloc_fast_running_v slow_step fast_step
+let det_step = (det_running - det_stopped) * 1000
+print slow_running fast_running det_running slow_step fast_step det_step
 
-* worst of the two: the lower running level, the higher one, and the larger step
-let vloc_running_v = (slow_running + fast_running - abs(slow_running - fast_running)) / 2
+* the lowest of the three running levels for headroom, and the rings' own for the rest,
+* since the budget's upper end and the step are set by the periods
+let low = (slow_running + fast_running - abs(slow_running - fast_running)) / 2
+let vloc_running_v = (low + det_running - abs(low - det_running)) / 2
 let vloc_running_high_v = (slow_running + fast_running + abs(slow_running - fast_running)) / 2
 let margin = abs(slow_step) - abs(fast_step)
 let slow_larger = (margin + abs(margin)) / (2 * abs(margin) + 1e-12)

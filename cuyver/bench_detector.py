@@ -48,13 +48,13 @@ class DetectorError(spice.SpiceError):
 
 
 def core_body(vdd, stop_ns):
-    saves = "v(xcore.fdtap) v(vloc) v(xcore.stap) v(xcore.stapb)"
+    saves = "v(xcore.fdtap) v(vloc_det) v(xcore.stap) v(xcore.stapb)"
     lines = [
         f".param vsup={vdd}",
         core.bias_sources(),
         core.trim_sources(MID_CODE),
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
-        "clk_slow clk_fast hit vloc_slow vloc_fast vdd 0 cuyver_core",
+        "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
         f"ven ens 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.1}n {{vsup}})",
         "rens ens en_slow 1k",
         "renf ens en_fast 1k",
@@ -366,9 +366,9 @@ def tap_edge(t, tap, tapb, after):
 
 def shape_from_core(path):
     """Return the detector clock cycle, its phases, the running vloc and the tap edges."""
-    names = ["v(xcore.fdtap)", "v(vloc)", "v(xcore.stap)", "v(xcore.stapb)"]
+    names = ["v(xcore.fdtap)", "v(vloc_det)", "v(xcore.stap)", "v(xcore.stapb)"]
     columns = measure.read_wrdata(path, names=names, single_scale=True)
-    t, clock, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc)"]
+    t, clock, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc_det)"]
 
     # a first level finds the settled cycles, and vloc averaged over them sets the second
     late = [index for index, time in enumerate(t) if time > (START_NS + 10) * 1e-9]

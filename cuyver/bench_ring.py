@@ -26,7 +26,7 @@ def body(scale, vdd):
     last = SKIP + CYCLES
     stop = START_NS + (last + 2) * LONGEST_PERIOD_NS
     level = f"{vdd / 2:.4f}"
-    saves = ["v(clk_fast)", "v(vloc)", "v(xcore.fdtap)", "i(vcore)", DIODE]
+    saves = ["v(clk_fast)", "v(vloc_fast)", "v(xcore.fdtap)", "i(vcore)", DIODE]
     saves += [f"v(xcore.xfast.{node})" for node in NODES]
     lines = [
         f".param vsup={vdd}",
@@ -40,7 +40,7 @@ def body(scale, vdd):
         # the core's supply current is read through a zero-volt source
         "vcore vdd vddcore 0",
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
-        "clk_slow clk_fast hit vloc_slow vloc_fast vddcore 0 cuyver_core",
+        "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vddcore 0 cuyver_core",
         f"ven ens 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.1}n {{vsup}})",
         "rens ens en_slow 1k",
         "renf ens en_fast 1k",
@@ -56,7 +56,7 @@ def body(scale, vdd):
         f"meas tran t_last when v(clk_fast)={level} rise={last}",
         f"meas tran ring_current avg {DIODE} from=t_first to=t_last",
         "meas tran core_current avg i(vcore) from=t_first to=t_last",
-        "meas tran vloc_running avg v(vloc) from=t_first to=t_last",
+        "meas tran vloc_running avg v(vloc_fast) from=t_first to=t_last",
         "let vloc_half = vloc_running / 2",
         "meas tran clock_rise when v(xcore.fdtap)=vloc_half rise=" + str(first + 1),
         "meas tran clock_fall when v(xcore.fdtap)=vloc_half fall=" + str(first + 1),

@@ -31,7 +31,7 @@ def body(interval_ps, vdd, periods=False):
         "xstart start clr en_slow vdd 0 cuyver_receiver",
         "xstop stop clr en_fast vdd 0 cuyver_receiver",
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
-        "clk_slow clk_fast hit vloc_slow vloc_fast vdd 0 cuyver_core",
+        "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
         f"vstart starts 0 {core.pulse_pwl([(start, 1.0)])}",
         "rstart starts start 1k",
         f"vstop stops 0 {core.pulse_pwl([(stop, 1.0)])}",
@@ -43,16 +43,16 @@ def body(interval_ps, vdd, periods=False):
         "cload_hit hit 0 10f",
         ".control",
         "set num_threads=1",
-        "save v(hit) v(vloc) v(xcore.fdtap)",
+        "save v(hit) v(vloc_fast) v(xcore.fdtap)",
         f"tran 20p {START_NS + (110 if periods else 15):.1f}n",
         # the second decision is read just before the detector clock rises a third time
-        "meas tran vloc_run avg v(vloc) from=15n to=19n",
+        "meas tran vloc_run avg v(vloc_fast) from=15n to=19n",
         "meas tran third_clock when v(xcore.fdtap)='vloc_run/2' rise=3",
         "meas tran hit_second find v(hit) at=third_clock",
     ]
     if periods:
-        lines[lines.index("save v(hit) v(vloc) v(xcore.fdtap)")] = \
-            "save v(hit) v(vloc) v(xcore.fdtap) v(clk_slow) v(clk_fast)"
+        lines[lines.index("save v(hit) v(vloc_fast) v(xcore.fdtap)")] = \
+            "save v(hit) v(vloc_fast) v(xcore.fdtap) v(clk_slow) v(clk_fast)"
         level = f"{vdd / 2:.4f}"
         lines += [
             f"meas tran s_first when v(clk_slow)={level} rise=4",

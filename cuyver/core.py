@@ -70,7 +70,7 @@ def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_
         bias_sources(),
         trim_sources(code),
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
-        "clk_slow clk_fast hit vloc_slow vloc_fast vdd 0 cuyver_core",
+        "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
         "ven ens 0 pwl(0 0 5n 0 5.1n {vsup})",
         "rens ens en_slow 1k",
         "renf ens en_fast 1k",

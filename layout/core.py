@@ -37,7 +37,7 @@ COLUMN_PITCH = 0.7
 FEEDTHROUGH = 3.0
 # centre to centre from a local column to a met3 strap or column of another net
 COLUMN_CLEARANCE = 0.65
-ROW_WIDTH = 150.0
+ROW_WIDTH = 160.0
 
 # device rules
 FINGER_MAX = 4.0
@@ -350,6 +350,12 @@ def mim_array(canvas, caps, x0, y0, per_row, column):
     for row_index in range(len(rows)):
         in_row = {net: [plate for plate in plates if plate[4] == row_index] for net, plates in joins.items()}
         order = sorted((net for net in in_row if in_row[net]), key=lambda net: in_row[net][-1][2])
+        spans = {net: (column[net], in_row[net][-1][2]) if column[net] < in_row[net][0][0]
+                 else (in_row[net][0][0], column[net]) for net in order}
+        for lane, net in enumerate(order):
+            for other in order[lane + 1:]:
+                if any(spans[net][0] < (plate[0] + plate[2]) / 2 < spans[net][1] for plate in in_row[other]):
+                    raise ValueError(f"cap lane of {net} crosses a plate of {other}; reorder the caps")
         for lane, net in enumerate(order):
             plates = in_row[net]
             y = snap(plates[0][3] + 0.8 + lane * 1.0)
@@ -464,7 +470,7 @@ def pairs(slow, fast, names, mirror=False):
     return order
 
 
-POWER = {"vdd", "vss", "vloc_slow", "vloc_fast"}
+POWER = {"vdd", "vss", "vloc_slow", "vloc_fast", "vloc_det"}
 
 
 def local(device, block):
@@ -590,8 +596,9 @@ def floorplan(devices):
         vdd_row,
         "wired",
         units, {"halves": switches}, mirrors,
-        ["xsups.xrg1", "xsups.xrg2", "xsupf.xrg1", "xsupf.xrg2"],
-        references + ["xsups.xmf", "xsupf.xmf"],
+        pairs("xkds", "xkdf", ["xk1", "xk2", "xs", "xr", "xn", "xi"]),
+        [f"{supply}.{name}" for supply in ("xsups", "xsupf", "xsupd") for name in ("xrg1", "xrg2")],
+        references + ["xsups.xmf", "xsupf.xmf", "xsupd.xmf"],
     ]
 
 

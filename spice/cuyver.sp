@@ -9,7 +9,7 @@ xstart start clr en_slow vdd vss cuyver_receiver
 xstop stop clr en_fast vdd vss cuyver_receiver
 
 * core
-xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vdd vss cuyver_core
+xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd vss cuyver_core
 
 * controller
 xctrl clk_fast clk_slow hit refclk rst_n test_mode ring_sel clr

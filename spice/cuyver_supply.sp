@@ -1,4 +1,5 @@
-* local ring supply: filtered vref into an lvt source follower, one for each ring
+* local supply: filtered vref into an lvt source follower
+* the core gives each ring and the detectors one of these, with decoupling at the load
 .subckt cuyver_supply vref vloc vdd vss
 
 * gate filter
@@ -11,11 +12,4 @@ xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * wide so that vgs stays near threshold: vloc sets the slow-corner period
 * isolated p-well on vloc, so no body effect; the layout needs deep n-well here
 xmf vdd vg vloc vloc sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* vloc decoupling, four 25 um cells, about 5 pF
-* no bleed: the ring's steering devices and dummy sink load the follower while the ring stops
-xcl1 vloc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcl2 vloc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcl3 vloc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcl4 vloc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends cuyver_supply
