@@ -318,12 +318,20 @@ def resistor(device):
     return Element("res", None, length + 2 * RPM_MARGIN, 1.5, draw, device["name"])
 
 
+def cap_pitch(caps, per_row):
+    """Row pitch of the caps: one lane a net above each row of plates, and the next row's
+    plates clear of the top lane."""
+    rows = [caps[index:index + per_row] for index in range(0, len(caps), per_row)]
+    lanes = max(len({cap["nets"][0] for cap in row}) for row in rows)
+    return max(cap["l"] for cap in caps) + max(4.0, 1.3 + lanes * 1.0)
+
+
 def mim_array(canvas, caps, x0, y0, per_row, column):
     """MIM caps over the rows on one met3 bottom plate. Top plates of one net are joined in
     met4, which runs left to the net's column; return the heights of those lanes."""
     pitch_x = max(cap["w"] for cap in caps) + 2.0
-    pitch_y = max(cap["l"] for cap in caps) + 4.0
     rows = [caps[index:index + per_row] for index in range(0, len(caps), per_row)]
+    pitch_y = cap_pitch(caps, per_row)
     width = per_row * pitch_x
     height = len(rows) * pitch_y
     canvas.box("met3", x0, y0, x0 + width, y0 + height - 2.0)
@@ -1017,7 +1025,7 @@ def draw(netlist, top_name, gds):
     lanes = {}
     if caps:
         per_row = 5
-        array_height = math.ceil(len(caps) / per_row) * (max(cap["l"] for cap in caps) + 4.0)
+        array_height = math.ceil(len(caps) / per_row) * cap_pitch(caps, per_row)
         # centred over the rows, so that both rings' wires see the same bottom plate above them;
         # a met3 strip joins the plate to its column
         array_width = per_row * (max(cap["w"] for cap in caps) + 2.0)
