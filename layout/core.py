@@ -382,7 +382,7 @@ def follower(device):
     """An nfet in an isolated p-well: deep n-well, n-well ring on vdd, p-well tie on its body."""
     drain, _, _, body = device["nets"]
     # wider fingers keep the isolated well short
-    fet, = mosfet(device, finger_max=8.0)
+    fet, = mosfet(device, finger_max=5.0)
     margin, ring_in, ring_out, inset = 4.6, 1.03, 0.4, 1.2
     inner = ring_in + inset
     deep_width = 2 * inner + 0.5 + ELEMENT_GAP + fet.width
@@ -528,8 +528,8 @@ def by_wiring(devices, block, inner):
 
 
 def ring_groups(devices, block, inner):
-    """Split a ring into its stage row, the starving sources of that row, the supply-side devices
-    (level-up and the dummy sink's inverter) and the bias and sink devices."""
+    """Split a ring into its stage row, the starving sources of that row, the tap drivers, the
+    supply-side devices (level-up and the dummy sink's inverter) and the bias and sink devices."""
     mine = [device for device in devices if device["name"].startswith(block + ".")]
     mosfets = [device for device in mine if device["model"].startswith(("nfet", "pfet"))]
     supply = [device for device in mosfets if not device["model"].endswith("_lvt")]
@@ -542,12 +542,20 @@ def ring_groups(devices, block, inner):
     sink += [device for device in mosfets if device not in supply + sink and device["l"] < 1.0
              and {device["nets"][0], device["nets"][2]} & sink_nets]
     short = [device for device in mosfets if device not in supply + sink and device["l"] < 1.0]
+
+    # the tap drivers sit on the detectors' supply, so they go to the detectors' row
+    bodies = [device["nets"][3] for device in short if device["model"].startswith("pfet")]
+    ring_supply = max(set(bodies), key=bodies.count)
+    driver_units = {local(device, block).split(".")[0] for device in short
+                    if device["model"].startswith("pfet") and device["nets"][3] != ring_supply}
+    drivers = [device for device in short if local(device, block).split(".")[0] in driver_units]
+    short = [device for device in short if device not in drivers]
     short_nets = {net for device in short for net in (device["nets"][0], device["nets"][2])} - POWER
     long = [device for device in mosfets if device not in supply + sink + short]
     starving = [device for device in long if {device["nets"][0], device["nets"][2]} & short_nets]
     sink += [device for device in long if device not in starving
              and {device["nets"][0], device["nets"][2]} & sink_nets]
-    bias = [device for device in mine if device not in supply + sink + short + starving]
+    bias = [device for device in mine if device not in supply + sink + short + drivers + starving]
 
     stages = by_wiring(short, block, inner)
     position = {}
@@ -558,7 +566,7 @@ def ring_groups(devices, block, inner):
     starving.sort(key=lambda device: (min(position.get(net, len(stages)) for net in device["nets"][::2]),
                                       device["name"]))
     names = [local(device, block) for device in starving]
-    return {"stages": stages, "starving": names,
+    return {"stages": stages, "starving": names, "drivers": by_wiring(drivers, block, inner),
             "supply": by_wiring(supply, block, inner),
             "bias": sorted(local(device, block) for device in bias + sink)}
 
@@ -600,7 +608,8 @@ def floorplan(devices):
         pairs("xslow", "xfast", ring["bias"], mirror=True),
         halves("xslow", "xfast", ring["starving"]),
         halves("xslow", "xfast", ring["stages"]),
-        halves("xdet", "xdum", decision),
+        {"halves": ([f"xdet.{name}" for name in decision] + [f"xslow.{name}" for name in ring["drivers"]],
+                    [f"xdum.{name}" for name in decision] + [f"xfast.{name}" for name in ring["drivers"]])},
         vdd_row,
         "wired",
         units, {"halves": switches}, mirrors,

@@ -35,8 +35,8 @@ xkdf en_fast ifast vloc_det vdd vss cuyver_sink
 xtrim iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vss vdd vss vdd islow ifast vdd vss cuyver_trim
 
 * rings, one subcircuit twice
-xslow en_slow islow stap stapb sdtap clk_slow vloc_slow vdd vss cuyver_ring
-xfast en_fast ifast ftap ftapb fdtap clk_fast vloc_fast vdd vss cuyver_ring
+xslow en_slow islow stap stapb sdtap clk_slow vloc_slow vloc_det vdd vss cuyver_ring
+xfast en_fast ifast ftap ftapb fdtap clk_fast vloc_fast vloc_det vdd vss cuyver_ring
 
 * detector, clocked by the fast ring, reading the slow taps
 * tapb against tap, because the clock rises as tap falls

@@ -1,5 +1,5 @@
 * current-steering starved ring with nand start and dummy sink
-.subckt cuyver_ring en ibias tap tapb dtap clk vloc vdd vss
+.subckt cuyver_ring en ibias tap tapb dtap clk vloc vdet vdd vss
 
 * bias diode
 * every starving source mirrors it 1:1; long devices, since their mismatch sets the period
@@ -37,8 +37,11 @@ xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 xbt1 s2 a vloc vss cuyver_ring_sense
 xbq a q ibias vst vloc vss cuyver_ring_delay
 xbq1 q d vloc vss cuyver_ring_buf
-xbt2 d tap vloc vss cuyver_ring_drv
-xbt3 tap tapb vloc vss cuyver_ring_buf
+* the tap drivers draw on the detectors' supply: the detector reading this ring's taps is
+* clocked by the other ring, and its kickback, drawn from this ring's vloc, moved this ring's
+* period with the phase between the rings
+xbt2 d tap vdet vss cuyver_ring_drv
+xbt3 tap tapb vdet vss cuyver_ring_buf
 xbr a r vloc vss cuyver_ring_drv
 xbd r dtap vloc vss cuyver_ring_clock
 
@@ -49,12 +52,20 @@ xlu tap tapb clk vdd vss cuyver_levelup
 * while the ring runs the sink current is steered to vdd, not cut: a cut sink left saturation,
 * and the gate charge that it gave back pulled ibias down 22 mV, which then took over 100 ns
 * to settle and swept the period difference from 25 to 17 ps within a conversion
+* 2.4 times the ring current, the switching of the stages, sense inverter and clock path
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdr vdd en dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=11 l=8 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* charge balance for the bias
+* the starving sources sit nearer saturation while the ring runs and give back gate charge,
+* which raised ibias 3.7 mV at each start and took some 100 ns to settle, so the periods drifted
+* 2% through a conversion; this device goes from saturation into triode as the ring starts and
+* takes that charge back
+xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cw1 tap vss 2f
