@@ -98,12 +98,23 @@ Dummy sink kicked the ring bias
    Within one conversion the difference of the periods fell from about 25 to 17 ps and both
    periods fell from 2.42 to 2.15 ns over 150 ns, still settling. The switch of the dummy sink
    cut the sink's drain from vloc when the ring started, the w=27 l=8 sink fell out of
-   saturation, and the gate charge that it gave back pulled the ring's bias diode down by 22 mV.
+   saturation, and the gate charge that it took pulled the ring's bias diode down by 22 mV.
    That node carries about 6 pF of gate and settles over some 100 ns. The trim search measures the
    periods in the first 60 ns, so the LSB that it found was not the one that a long interval saw,
    and 0.9 ns overflowed at typical. Fix: a second switch steers the sink current to vdd while the
    ring runs, so the sink stays saturated, its drain stays near 1 V, and the periods hold within
    1% from the first cycle (own decks of the core alone at typical).
+
+Starving sources kicked the ring bias
+   With the sink steered, ibias still rose 3.7 mV at each start and settled over about 100 ns,
+   and both periods grew 2% through a conversion, the slow one a little more, so the difference
+   grew from 21.3 to 23.4 ps. With ibias forced by an ideal source the periods held, and an ideal
+   current into the diode changed nothing, so the kick came from the ring itself. The starving
+   sources run at about 0.3 V of overdrive with their drains near 0.2 V, at the edge of triode;
+   running, their drains sit higher on average and their gates give back charge. A smaller sink
+   made the kick larger and the settling no faster. Fix: a w=4 l=8 device on ibias whose drain is
+   the enable's inverse goes from saturation into triode as the ring starts and takes that charge
+   back. ibias then held within 1 mV and the periods within 0.5% (own decks, typical).
 
 Mismatch of the ring current
    The first-edge skew budget of 4 ps a ring needs the ring's period to match within about
@@ -195,16 +206,22 @@ Rings pulled by a shared vloc
    13.2 ps at trim code 34, and started together 15.8 ps (own decks of the core alone at typical,
    over cycles 4 to 28). Each ring's edges draw charge from vloc, about 4 mVpp of ripple on the
    10 pF, and the other ring's delay follows vloc. With a separate ideal supply for each ring
-   both cases gave 14.4 to 14.8 ps. With the pulsed detector on the same vloc, the detector
-   drew its charge at the fast ring's edges with a size that depends on the slow taps, and that
-   added a pull of its own of the opposite sign. Fix: one follower for each ring, each with half
-   the decoupling (four 25 um cells) and its own gate filter, the detector on the fast ring's
-   follower, which clocks it, and the dummy detector on the slow ring's. The two cases then gave
-   14.3 to 14.8 and 14.5 to 15.8 ps, and the conversion at typical gave codes 21, 37 and 56 at 0.2,
-   0.5 and 0.9 ns (code error 0.89 LSB), where the shared vloc had given 22, 38 and 60
-   (3.5 LSB) (``signoff sim signoff/cuyver.toml conversion --corner typical``, schematic). The
-   bleed sink that the trim block provided was never connected to vloc and is gone; the
-   steering devices and the dummy sink load each follower while its ring stops.
+   both cases gave 14.4 to 14.8 ps. Fix: one follower for each ring, each with its own gate
+   filter and decoupling. The bleed sink that the trim block provided was never connected to
+   vloc and is gone; the steering devices and the dummy sink load each follower while its ring
+   stops.
+
+Detector charge on the rings' supplies
+   With a follower for each ring, the difference at fast_hot was still about 24 ps while the fast
+   ring lagged, as in a conversion, and about 20 ps once it led, as in the trim search, which
+   starts both rings together (own decks of the core alone, trim code 34). The conversion at
+   fast_hot gave codes 12, 24 and 41 (code error 7.2 LSB). Each detector drew 26 uA at typical
+   and 34 uA at fast_hot, 2 uA more or less with its decision and with where the other ring's
+   tap edge fell in its evaluation, and it drew it from the supply of the ring that clocked it.
+   Its kickback on the other ring's taps was drawn through that ring's tap drivers. With the
+   detectors on an ideal supply of their own the two cases agreed. Fix: a third follower for the
+   detectors, the rings' tap drivers on it as well, and a dummy sink for it, steered by each
+   ring's enable (spice/cuyver_sink.sp). At typical the two cases then gave 21.5 and 21.3 ps.
 
 Detector
 --------

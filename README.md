@@ -7,7 +7,9 @@ ring and a STOP edge a fast ring. Each fast cycle gains one LSB (Tslow - Tfast) 
 a sense-amplifier flip-flop clocked by the fast ring reads the slow ring's phase, and the
 controller counts fast cycles until the fast edge overtakes the slow one. The two rings are one
 subcircuit used twice, biased through identical 6-bit current DACs (the fast one tied to code
-41) and fed from one lvt source follower, so the LSB is a difference of two matched periods.
+41), so the LSB is a difference of two matched periods. Each ring, and the two detectors with
+the rings' tap drivers, draw on their own lvt source follower from one reference, so that no
+ring's edges and no detector decision reach the other ring's period.
 Each ring stage is current-steering: its starving source feeds a source-coupled pair, so the
 bias current, not the thresholds, sets the period.
 
@@ -17,7 +19,8 @@ STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF   
              ^ clr             | fast ring <-- trim DAC (code 41)                           |
              |                 | detector (slow taps, fast clock) and mirrored dummy, clr   |
              |                 | level-ups (vloc to vdd): clk_slow, clk_fast, hit           |
-             |                 | local supply: VREF -> poly R, MIM C -> lvt follower -> vloc|
+             |                 | local supplies: VREF -> poly R, MIM C -> three lvt         |
+             |                 |   followers -> vloc_slow, vloc_fast, vloc_det              |
              |                 +------------------------------------------------------------+
              +---- cuyver_ctrl (sky130_fd_sc_hd): ripple counter on clk_fast until hit;
                    test mode counts one ring over a refclk window
