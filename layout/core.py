@@ -46,7 +46,10 @@ SHORT_FINGER_MAX = 3.0
 # long devices get tall fingers, so the starving sources fit beside their ring
 LONG = 4.0
 LONG_FINGER_MAX = 8.0
-CONTACT_ROW = 0.5
+# source and drain rows as narrow as the licon rules allow, so the junctions match the
+# netlists' ad and as; a pfet row stays wide enough for the met3 straps of a flipped band
+CONTACT_ROW = 0.29
+P_PITCH = 0.64
 PAD = 0.45
 PAD_TO_DIFF = 0.4
 ELEMENT_GAP = 0.6
@@ -212,7 +215,7 @@ def mosfet(device, finger_max=None):
         if device["l"] >= LONG:
             finger_max = LONG_FINGER_MAX
     count, finger = mosfet_fingers(device["w"], finger_max)
-    per_strip = max(1, int(STRIP_MAX / (device["l"] + CONTACT_ROW)))
+    per_strip = max(1, int(STRIP_MAX / (device["l"] + contact_row(device["model"], device["l"]))))
     strips = []
     for first in range(0, count, per_strip):
         fingers = min(per_strip, count - first)
@@ -221,13 +224,18 @@ def mosfet(device, finger_max=None):
     return strips
 
 
+def contact_row(model, length):
+    return CONTACT_ROW if model.startswith("nfet") else max(CONTACT_ROW, snap(P_PITCH - length))
+
+
 def strip(model, finger, length, gate, columns, body, name):
     """Gates side by side on one diffusion, joined by a poly bar; columns holds the net of
     each source or drain row."""
     channel = "n" if model.startswith("nfet") else "p"
     lvt = model.endswith("_lvt")
     count = len(columns) - 1
-    diff_width = count * length + (count + 1) * CONTACT_ROW
+    contact = contact_row(model, length)
+    diff_width = count * length + (count + 1) * contact
     width = PAD + PAD_TO_DIFF + diff_width
     height = finger + 0.7
 
@@ -243,9 +251,9 @@ def strip(model, finger, length, gate, columns, body, name):
         # gates and their bar
         bar = y0 + finger + 0.25
         for index in range(count):
-            gx = left + CONTACT_ROW + index * (length + CONTACT_ROW)
+            gx = left + contact + index * (length + contact)
             canvas.box("poly", gx, y0 - 0.13, gx + length, bar)
-        canvas.box("poly", x0, bar, left + diff_width - CONTACT_ROW, bar + PAD)
+        canvas.box("poly", x0, bar, left + diff_width - contact, bar + PAD)
         gate_x, gate_y = snap(x0 + PAD / 2), snap(bar + PAD / 2)
         canvas.square("licon", gate_x, gate_y, 0.17)
         canvas.square("npc", gate_x, gate_y, 0.37)
@@ -259,7 +267,7 @@ def strip(model, finger, length, gate, columns, body, name):
         first = snap(y0 + (finger - span) / 2 + 0.085)
         middle = snap(y0 + finger / 2)
         for index in range(count + 1):
-            cx = snap(left + CONTACT_ROW / 2 + index * (length + CONTACT_ROW))
+            cx = snap(left + contact / 2 + index * (length + contact))
             for row in range(licons):
                 canvas.square("licon", cx, first + row * 0.34, 0.17)
             bottom = min(first - 0.085 - 0.08, middle - 0.2)
@@ -418,7 +426,7 @@ def chains(devices):
         if run and run["key"] == key and len(run["names"]) == 1 and run["columns"][-1] not in (drain, source):
             run["columns"].reverse()
         if run and run["key"] == key and run["columns"][-1] in (drain, source) \
-                and len(run["columns"]) * (device["l"] + CONTACT_ROW) < STRIP_MAX:
+                and len(run["columns"]) * (device["l"] + contact_row(model, device["l"])) < STRIP_MAX:
             run["columns"].append(source if run["columns"][-1] == drain else drain)
             run["names"].append(device["name"])
             continue
