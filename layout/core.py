@@ -850,6 +850,26 @@ def pack(intervals):
     return track_of, len(tracks)
 
 
+def channel_spans(terminals, column):
+    """The extent of each net's track: its terminals and its column, at least one via long."""
+    spans = {}
+    for x, net in terminals:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        low, high = low - 0.35, max(high + 0.35, low + 1.65)
+        if net in column:
+            low, high = min(low, column[net] - 0.3), max(high, column[net] + 0.3)
+        spans[net] = (low, high)
+    return spans
+
+
+def pack_channel(terminals, column):
+    if not terminals:
+        return {}, 0
+    return pack(channel_spans(terminals, column))
+
+
 def down_strap(canvas, x, start, track):
     """From a terminal above the channel down to its track: via stack to met3, met3 strap."""
     canvas.box("met1", x - STRAP_WIDTH / 2, start - 0.175, x + STRAP_WIDTH / 2, start + 0.175)
@@ -967,40 +987,57 @@ def draw(netlist, top_name, gds):
     # second pass: rows from the bottom up, each with its channel of tracks above
     y = 1.0
     for row in rows:
-        spans = {}
-        for x, _, net in row["terminals"]:
-            x += row["offset"]
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        for net, (low, high) in spans.items():
-            low, high = low - 0.35, max(high + 0.35, low + 1.65)
-            if net in column:
-                low, high = min(low, column[net] - 0.3), max(high, column[net] + 0.3)
-            spans[net] = (low, high)
-        track_of, tracks = pack(spans)
-        first = snap(y + row["band"] + 0.5)
-        height = {net: first + index * TRACK_PITCH for net, index in track_of.items()}
+        split = row["stacked"] and any(ty > row["band"] for _, ty, _ in row["terminals"])
+        channels = {"lower": [], "middle": [], "upper": []}
+        for x, ty, net in row["terminals"]:
+            if not split or net not in column:
+                place = "middle"
+            else:
+                place = "upper" if ty > row["band"] else "lower"
+            channels[place].append((x + row["offset"], net))
+        packed = {name: pack_channel(terminals, column) for name, terminals in channels.items()}
+
+        # nets that leave a row with pfets run in an outer channel, below the nfets or above
+        # the pfets, so that the channel between the bands holds the row's own nodes alone
+        base = y
+        if packed["lower"][1]:
+            base = snap(y + 0.5 + (packed["lower"][1] - 1) * TRACK_PITCH + 0.8)
+        first = snap(base + row["band"] + 0.5)
+        middle = packed["middle"][1]
+        height = {"lower": {net: snap(y + 0.5 + index * TRACK_PITCH) for net, index in packed["lower"][0].items()},
+                  "middle": {net: first + index * TRACK_PITCH for net, index in packed["middle"][0].items()}}
         if row["stacked"]:
-            upper = snap(first + (tracks - 1) * TRACK_PITCH + 0.6)
-            terminals, _, _ = row["draw"](canvas, y, row["offset"], upper)
+            upper = snap(first + (max(middle, 1) - 1) * TRACK_PITCH + 0.6)
+            terminals, _, _ = row["draw"](canvas, base, row["offset"], upper)
+            top = snap(upper + row["upper"] + 0.5)
+            height["upper"] = {net: snap(top + index * TRACK_PITCH) for net, index in packed["upper"][0].items()}
         else:
-            terminals, _, _ = row["draw"](canvas, y, row["offset"])
+            terminals, _, _ = row["draw"](canvas, base, row["offset"])
 
         for x, start, net in terminals:
-            track = height[net]
-            if start > track:
-                down_strap(canvas, x, start, track)
-                continue
-            canvas.box("met1", x - STRAP_WIDTH / 2, start - 0.145, x + STRAP_WIDTH / 2, track + 0.16)
+            if split and net in column:
+                track = height["upper" if start > base + row["band"] else "lower"][net]
+            else:
+                track = height["middle"][net]
+                if start > track:
+                    down_strap(canvas, x, start, track)
+                    continue
+            canvas.box("met1", x - STRAP_WIDTH / 2, min(start, track) - 0.16, x + STRAP_WIDTH / 2,
+                       max(start, track) + 0.16)
             canvas.square("via", x, track, 0.15)
-        for net, (low, high) in spans.items():
-            canvas.box("met2", low, height[net] - TRACK_WIDTH / 2, high, height[net] + TRACK_WIDTH / 2)
-            if net in column:
-                canvas.square("via2", column[net], height[net], 0.2)
-        row["height"] = height
-        y = first + (tracks - 1) * TRACK_PITCH + 1.3
+        row["height"] = {}
+        for name, (track_of, _) in packed.items():
+            for net, (low, high) in channel_spans(channels[name], column).items():
+                level = height[name][net]
+                canvas.box("met2", low, level - TRACK_WIDTH / 2, high, level + TRACK_WIDTH / 2)
+                if net in column:
+                    canvas.square("via2", column[net], level, 0.2)
+                row["height"].setdefault(net, []).append(level)
+        y = first + (middle - 1) * TRACK_PITCH + 1.3
         if row["stacked"]:
             y = upper + row["upper"] + 1.8
+            if packed["upper"][1]:
+                y = snap(top + (packed["upper"][1] - 1) * TRACK_PITCH + 1.3)
         row["top"] = y
 
     # caps over the top rows
@@ -1018,7 +1055,7 @@ def draw(netlist, top_name, gds):
             raise ValueError("the caps' bottom plate covers local columns")
 
     for net, x in column.items():
-        heights = [row["height"][net] for row in rows if net in row["height"]] + lanes.get(net, [])
+        heights = [level for row in rows for level in row["height"].get(net, [])] + lanes.get(net, [])
         low, high = min(heights) - 0.3, max(max(heights) + 0.3, min(heights) + 2.0)
         canvas.box("met3", x - COLUMN_WIDTH / 2, low, x + COLUMN_WIDTH / 2, high)
         for lane in lanes.get(net, []):
