@@ -546,9 +546,15 @@ def ring_groups(devices, block, inner):
     starving.sort(key=lambda device: (min(position.get(net, len(stages)) for net in device["nets"][::2]),
                                       device["name"]))
     names = [local(device, block) for device in starving]
+
+    # sinks at the far end, the bias diode at the axis
+    resistors = [device for device in bias if not device["model"].startswith(("nfet", "pfet"))]
+    loads = sorted((device for device in bias + sink if device not in resistors),
+                   key=lambda device: (device in bias, device["nets"][0] == device["nets"][1], device["name"]))
     return {"stages": stages, "starving": names,
             "supply": by_wiring(supply, block, inner),
-            "bias": sorted(local(device, block) for device in bias + sink)}
+            "bias": [local(device, block) for device in loads],
+            "resistors": sorted(local(device, block) for device in resistors)}
 
 
 def floorplan(devices):
@@ -585,7 +591,8 @@ def floorplan(devices):
                           [f"xdum.{name}" for name in outer] + [f"xfast.{name}" for name in ring["supply"]])}
 
     return [
-        pairs("xslow", "xfast", ring["bias"], mirror=True),
+        halves("xslow", "xfast", ring["bias"]),
+        pairs("xslow", "xfast", ring["resistors"]),
         halves("xslow", "xfast", ring["starving"]),
         halves("xslow", "xfast", ring["stages"]),
         halves("xdet", "xdum", decision),
@@ -793,6 +800,7 @@ def upper_band(elements):
 
 
 RINGS = ("xslow.", "xfast.")
+CLOCKS = ("clk_slow", "clk_fast")
 SLOW = ("xslow.", "xtrim.xsdac.", "xdet.")
 FAST = ("xfast.", "xtrim.xfdac.", "xdum.")
 TWINS = {"stap": "ftap", "stapb": "ftapb", "sdtap": "fdtap", "islow": "ifast", "hit": "hitd",
@@ -820,7 +828,8 @@ def pair_key(net):
 def pack(intervals):
     """Left-edge packing: nets whose spans do not overlap share a track. A slow net and its
     fast twin take one track together, so that mirrored halves get mirrored wiring; the
-    rings' own nets go first, onto the tracks nearest the devices."""
+    rings' own nets go first, onto the tracks nearest the devices, and the clocks last, beside
+    the supplies."""
     groups, seen = [], set()
     for net in intervals:
         if net in seen:
@@ -833,7 +842,8 @@ def pack(intervals):
             group = [net]
         seen.update(group)
         groups.append(group)
-    groups.sort(key=lambda group: (0 if group[0].startswith(RINGS) or pair_key(group[0]) in TWINS
+    groups.sort(key=lambda group: (3 if group[0] in CLOCKS
+                                   else 0 if group[0].startswith(RINGS) or pair_key(group[0]) in TWINS
                                    else 2 if group[0] in POWER else 1,
                                    min(intervals[name][0] for name in group)))
 
@@ -979,6 +989,15 @@ def draw(netlist, top_name, gds):
         (left if side == "left" else right).append(net)
     left.sort(key=lambda net: (net != plate, pair_key(net) is None, pair_key(net) or net))
     right.sort(key=lambda net: (net != "vdd", pair_key(net) is None, pair_key(net) or net))
+
+    # each ring's clock column stands between two quiet ones, at the same ranks on both sides;
+    # beside the enable and the bias columns it coupled about 15 fF into them over the core
+    quiet = [net for net in left if net.startswith("trim")]
+    left = [net for net in left if net not in quiet[:2]]
+    for side, first, clock, second in ((left, plate, CLOCKS[0], "vdd"), (right, quiet[0], CLOCKS[1], quiet[1])):
+        if clock in side:
+            rest = [net for net in side if net not in (first, clock, second)]
+            side[:] = [first, clock, second] + rest
     for rank, net in enumerate(left):
         column[net] = snap(-1.5 - rank * COLUMN_PITCH - (1.2 if rank else 0.0))
     for rank, net in enumerate(right):
