@@ -1007,17 +1007,19 @@ def draw(netlist, top_name, gds):
     y = 1.0
     for row in rows:
         split = row["stacked"] and any(ty > row["band"] for _, ty, _ in row["terminals"])
+        bands = {}
+        for _, ty, net in row["terminals"]:
+            bands.setdefault(net, set()).add(ty > row["band"])
+        outer = {net for net in bands if split and (net in POWER or net in column and len(bands[net]) == 1)}
         channels = {"lower": [], "middle": [], "upper": []}
         for x, ty, net in row["terminals"]:
-            if not split or net not in column:
-                place = "middle"
-            else:
-                place = "upper" if ty > row["band"] else "lower"
+            place = "middle" if net not in outer else "upper" if ty > row["band"] else "lower"
             channels[place].append((x + row["offset"], net))
         packed = {name: pack_channel(terminals, column) for name, terminals in channels.items()}
 
-        # nets that leave a row with pfets run in an outer channel, below the nfets or above
-        # the pfets, so that the channel between the bands holds the row's own nodes alone
+        # in a row with pfets, the supplies and every net that leaves the row from one band only
+        # run in an outer channel, below the nfets or above the pfets, so that the channel
+        # between the bands holds the row's own nodes
         base = y
         if packed["lower"][1]:
             base = snap(y + 0.5 + (packed["lower"][1] - 1) * TRACK_PITCH + 0.8)
@@ -1034,7 +1036,7 @@ def draw(netlist, top_name, gds):
             terminals, _, _ = row["draw"](canvas, base, row["offset"])
 
         for x, start, net in terminals:
-            if split and net in column:
+            if net in outer:
                 track = height["upper" if start > base + row["band"] else "lower"][net]
             else:
                 track = height["middle"][net]
