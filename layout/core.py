@@ -41,8 +41,10 @@ ROW_WIDTH = 150.0
 
 # device rules
 FINGER_MAX = 4.0
-# short switching devices get narrow fingers, for a low band and short straps on their nodes
-SHORT_FINGER_MAX = 3.0
+# short switching devices get narrow fingers in pairs, so the drain is one shared row
+# between two sources, for a low band, one strap and half the junction on the switching node
+SHORT_FINGER_MAX = 1.5
+MIN_FINGER = 0.42
 # long devices get tall fingers, so the starving sources fit beside their ring
 LONG = 4.0
 LONG_FINGER_MAX = 8.0
@@ -200,10 +202,14 @@ class Element:
         self.draw, self.name = draw, name
 
 
-def mosfet_fingers(width, finger_max):
+def mosfet_fingers(width, finger_max, even=False):
     count = max(1, math.ceil(width / finger_max - 1e-9))
+    step = 1
+    if even and width / 2 >= MIN_FINGER:
+        count += count % 2
+        step = 2
     while abs(round(width * 200 / count) - width * 200 / count) > 1e-6:
-        count += 1
+        count += step
     return count, width / count
 
 
@@ -214,7 +220,7 @@ def mosfet(device, finger_max=None):
         finger_max = FINGER_MAX if device["l"] >= 0.5 else SHORT_FINGER_MAX
         if device["l"] >= LONG:
             finger_max = LONG_FINGER_MAX
-    count, finger = mosfet_fingers(device["w"], finger_max)
+    count, finger = mosfet_fingers(device["w"], finger_max, even=finger_max == SHORT_FINGER_MAX)
     per_strip = max(1, int(STRIP_MAX / (device["l"] + contact_row(device["model"], device["l"]))))
     strips = []
     for first in range(0, count, per_strip):
@@ -413,8 +419,10 @@ def chains(devices):
     elements, run = [], None
     for device in devices:
         model = device["model"]
-        simple = model.startswith(("nfet", "pfet")) and device["w"] <= min(FINGER_MAX, SHORT_FINGER_MAX) \
-            and not (model.startswith("nfet") and device["nets"][3] != "vss")
+        simple = model.startswith(("nfet", "pfet")) \
+            and not (model.startswith("nfet") and device["nets"][3] != "vss") \
+            and (device["w"] <= min(FINGER_MAX, SHORT_FINGER_MAX) if device["l"] >= 0.5
+                 else device["w"] < 2 * MIN_FINGER)
         if not simple:
             if run:
                 elements.append(run)
