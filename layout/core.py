@@ -41,10 +41,10 @@ ROW_WIDTH = 150.0
 
 # device rules
 FINGER_MAX = 4.0
-# short switching devices get narrow fingers in pairs, so the drain is one shared row
-# between two sources, for a low band, one strap and half the junction on the switching node
-SHORT_FINGER_MAX = 1.5
-MIN_FINGER = 0.42
+# the widest short devices, the ring stages among them, take an even number of fingers, so each
+# drain row serves two gates and the band stays low. Narrower fingers in the tap path shortened
+# its pulses until the level-ups missed some at fast_hot.
+SHORT_FINGER_MAX = 2.9
 # long devices get tall fingers, so the starving sources fit beside their ring
 LONG = 4.0
 LONG_FINGER_MAX = 8.0
@@ -205,7 +205,7 @@ class Element:
 def mosfet_fingers(width, finger_max, even=False):
     count = max(1, math.ceil(width / finger_max - 1e-9))
     step = 1
-    if even and width / 2 >= MIN_FINGER:
+    if even and count > 1:
         count += count % 2
         step = 2
     while abs(round(width * 200 / count) - width * 200 / count) > 1e-6:
@@ -421,8 +421,7 @@ def chains(devices):
         model = device["model"]
         simple = model.startswith(("nfet", "pfet")) \
             and not (model.startswith("nfet") and device["nets"][3] != "vss") \
-            and (device["w"] <= min(FINGER_MAX, SHORT_FINGER_MAX) if device["l"] >= 0.5
-                 else device["w"] < 2 * MIN_FINGER)
+            and device["w"] <= min(FINGER_MAX, SHORT_FINGER_MAX)
         if not simple:
             if run:
                 elements.append(run)
