@@ -599,7 +599,7 @@ def floorplan(devices):
 
     return [
         halves("xslow", "xfast", ring["bias"]),
-        pairs("xslow", "xfast", ring["resistors"]),
+        halves("xslow", "xfast", ring["resistors"]),
         halves("xslow", "xfast", ring["starving"]),
         halves("xslow", "xfast", ring["stages"]),
         halves("xdet", "xdum", decision),
@@ -645,13 +645,15 @@ def row_drawers(plan):
                 for elements in wrap(chains(first))]
 
     left, right_half = chains(first), chains(second)
-    stacked = wired and all(item.kind in ("n", "p") for item in left + right_half)
+    banded = all(item.kind in ("n", "p") for item in left + right_half)
+    stacked = wired and banded
 
     def draw_halves(canvas, y, x0, upper=None):
         _, _, right = draw_row(Canvas.null(), left, y, 0.0, stacked=stacked)
         axis = x0 + right + (FEEDTHROUGH if wired else 0.6)
-        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=axis, stacked=stacked, upper=upper)
-        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=axis,
+        well_to = axis if banded else None
+        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=well_to, stacked=stacked, upper=upper)
+        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=well_to,
                                   stacked=stacked, upper=upper)
         terminals += [(2 * axis - x, ty, net) for x, ty, net in mirrored]
         return terminals, top, 2 * axis - x0
