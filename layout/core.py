@@ -810,6 +810,7 @@ def upper_band(elements):
 
 RINGS = ("xslow.", "xfast.")
 CLOCKS = ("clk_slow", "clk_fast")
+OUTPUTS = CLOCKS + ("hit",)
 SLOW = ("xslow.", "xtrim.xsdac.", "xdet.")
 FAST = ("xfast.", "xtrim.xfdac.", "xdum.")
 TWINS = {"stap": "ftap", "stapb": "ftapb", "sdtap": "fdtap", "islow": "ifast", "hit": "hitd",
@@ -837,8 +838,8 @@ def pair_key(net):
 def pack(intervals):
     """Left-edge packing: nets whose spans do not overlap share a track. A slow net and its
     fast twin take one track together, so that mirrored halves get mirrored wiring; the
-    rings' own nets go first, onto the tracks nearest the devices, and the clocks last, beside
-    the supplies."""
+    rings' own nets go first, onto the tracks nearest the devices, and the outputs of the core
+    last, beside the supplies."""
     groups, seen = [], set()
     for net in intervals:
         if net in seen:
@@ -851,7 +852,7 @@ def pack(intervals):
             group = [net]
         seen.update(group)
         groups.append(group)
-    groups.sort(key=lambda group: (3 if group[0] in CLOCKS
+    groups.sort(key=lambda group: (3 if group[0] in OUTPUTS
                                    else 0 if group[0].startswith(RINGS) or pair_key(group[0]) in TWINS
                                    else 2 if group[0] in POWER else 1,
                                    min(intervals[name][0] for name in group)))
@@ -996,7 +997,10 @@ def draw(netlist, top_name, gds):
         if side is None:
             side = "left" if net in cap_nets or sum(where[net]) / len(where[net]) < width / 2 else "right"
         (left if side == "left" else right).append(net)
-    left.sort(key=lambda net: (net != plate, pair_key(net) is None, pair_key(net) or net))
+    # twins at equal ranks; a slow net without a fast column, such as hit, goes after them
+    mirrored = {pair_key(net) for net in right} - {None}
+    left.sort(key=lambda net: (net != plate, pair_key(net) not in mirrored, pair_key(net) is None,
+                               pair_key(net) or net))
     right.sort(key=lambda net: (net != "vdd", pair_key(net) is None, pair_key(net) or net))
 
     # each ring's clock column stands between two quiet ones, at the same ranks on both sides;
