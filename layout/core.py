@@ -32,8 +32,8 @@ TRACK_PITCH = 0.45
 COLUMN_WIDTH = 0.34
 DOWN_STRAP_WIDTH = 0.34
 COLUMN_PITCH = 0.7
-# half the gap between the mirrored halves of a wired row, which keeps a lane clear of the
-# pfets' met3 straps for the local columns of the nets that cross the axis
+# half the gap between the mirrored halves of a wired row with pfets, which keeps a lane clear
+# of the pfets' met3 straps for the local columns of the nets that cross the axis
 FEEDTHROUGH = 3.0
 # centre to centre from a local column to a met3 strap or column of another net
 COLUMN_CLEARANCE = 0.65
@@ -650,7 +650,7 @@ def row_drawers(plan):
 
     def draw_halves(canvas, y, x0, upper=None):
         _, _, right = draw_row(Canvas.null(), left, y, 0.0, stacked=stacked)
-        axis = x0 + right + (FEEDTHROUGH if wired else 0.6)
+        axis = x0 + right + (FEEDTHROUGH if wired and any(item.kind == "p" for item in left) else 0.6)
         well_to = axis if banded else None
         terminals, top, _ = draw_row(canvas, left, y, x0, well_to=well_to, stacked=stacked, upper=upper)
         mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=well_to,
@@ -810,7 +810,7 @@ def upper_band(elements):
 
 RINGS = ("xslow.", "xfast.")
 CLOCKS = ("clk_slow", "clk_fast")
-OUTPUTS = CLOCKS + ("hit",)
+OUTPUTS = ("hit",)
 SLOW = ("xslow.", "xtrim.xsdac.", "xdet.")
 FAST = ("xfast.", "xtrim.xfdac.", "xdum.")
 TWINS = {"stap": "ftap", "stapb": "ftapb", "sdtap": "fdtap", "islow": "ifast", "hit": "hitd",
@@ -838,8 +838,8 @@ def pair_key(net):
 def pack(intervals):
     """Left-edge packing: nets whose spans do not overlap share a track. A slow net and its
     fast twin take one track together, so that mirrored halves get mirrored wiring; the
-    rings' own nets go first, onto the tracks nearest the devices, and the outputs of the core
-    last, beside the supplies."""
+    rings' own nets go first, onto the tracks nearest the devices, and the clocks last, after
+    the supplies."""
     groups, seen = [], set()
     for net in intervals:
         if net in seen:
@@ -852,14 +852,22 @@ def pack(intervals):
             group = [net]
         seen.update(group)
         groups.append(group)
-    groups.sort(key=lambda group: (3 if group[0] in OUTPUTS
+    groups.sort(key=lambda group: (4 if group[0] in CLOCKS else 3 if group[0] in POWER
+                                   else 2 if group[0] in OUTPUTS
                                    else 0 if group[0].startswith(RINGS) or pair_key(group[0]) in TWINS
-                                   else 2 if group[0] in POWER else 1,
+                                   else 1,
                                    min(intervals[name][0] for name in group)))
 
+    # the detector's output gets an empty track on each side
+    blocked = [(-math.inf, math.inf)]
     tracks, track_of = [], {}
     for group in groups:
+        alone = group[0] in OUTPUTS
+        if alone:
+            tracks.append(list(blocked))
         for index, used in enumerate(tracks + [[]]):
+            if alone and index < len(tracks):
+                continue
             if all(intervals[name][1] + 0.4 <= low or high + 0.4 <= intervals[name][0]
                    for name in group for low, high in used):
                 if index == len(tracks):
@@ -867,6 +875,8 @@ def pack(intervals):
                 tracks[index] += [intervals[name] for name in group]
                 track_of.update({name: index for name in group})
                 break
+        if alone:
+            tracks.append(list(blocked))
     return track_of, len(tracks)
 
 
