@@ -496,7 +496,7 @@ Layout
 .. figure:: cuyver_core_layout.png
 
    cuyver_core as drawn by ``make layout`` from the netlists of this branch and pictured by
-   ``layout/plot.py`` (drawn layout, implants and markers hidden), 177 by 178 um.
+   ``layout/plot.py`` (drawn layout, implants and markers hidden), 189 by 173 um.
 
 ``layout/core.py`` reads cuyver_core and the blocks it includes, flattens them and draws every
 device with klayout.db shapes. It finds the rings' devices by their place in the circuit, not
@@ -504,22 +504,29 @@ by name, so the same script draws a reworked ring. Devices stand in rows with a 
 tracks to each row, and nets whose spans do not overlap share a track.
 
 The rings and their loads fill the bottom of the core, each row in two halves, the fast half the
-mirror image of the slow half about the core's axis. From the bottom up the rows hold the bias
-diodes, the rings' bias resistors and the dummy sinks (both rings alternating ABBA), the
-starving sources, the ring stages with their tap, sense and clock inverters, the detector and its
-dummy, and the level-ups. In the rows of stages, detectors and level-ups the nfets stand below
-the channel and the pfets stand upside down above it, so both devices of an inverter reach their
-output track in a short strap. The nfets rise in met1 and the pfets come down in met3, so the two
-kinds of strap never meet. Each row runs along its block's signal path, from the far end at the
-outside to the taps at the axis, so the taps, the detector inputs and the level-up inputs stand
-within a few um of one another, and the starving source of each stage stands below its stage.
+mirror image of the slow half about the core's axis. From the bottom up the rows hold the dummy
+sinks and the bias devices, with the two bias diodes side by side at the axis, the bias
+resistors, the starving sources, the ring stages with their tap, sense and clock inverters, the
+detector and its dummy, and the level-ups. In the rows of stages, detectors and level-ups the
+nfets stand below a channel and the pfets stand upside down above it, so both devices of an
+inverter reach their output track in a short strap. The nfets rise in met1 and the pfets come
+down in met3, so the two kinds of strap never meet. This middle channel carries only the row's
+own nodes and the nets that reach both bands. The supplies and every other net that leaves the
+row run in an outer channel, below the nfets or above the pfets, on the side of the band they
+come from. Each row runs along its block's signal path, from the far end at the outside to the
+taps at the axis, so the taps, the detector inputs and the level-up inputs stand within a few um
+of one another, and the starving source of each stage stands below its stage. Source and drain
+rows are 0.29 um wide, as the netlists assume, and the widest short devices, the ring stages
+among them, take an even number of fingers, so each drain row serves two gates.
 
 A net that only these rows share gets a short met3 column beside its own terminals, the fast
 twin at the mirror place of the slow net's column. The pfets' met3 straps leave no room for a
 column inside a row, so a lane 6 um wide at the axis, kept clear of pfets, carries the columns of
 the nets that cross it, the taps and the detector clocks. Every other net of more than one row,
 every port and every net of the caps gets a met3 column at the side, the slow ring's on the left
-and the fast ring's at the same rank on the right. The DAC units of both DACs alternate ABBA along
+and the fast ring's at the same rank on the right. Each clock column stands between two quiet
+columns, and in a channel the clocks take the last tracks, after the supplies, while hit has an
+empty track on each side. The DAC units of both DACs alternate ABBA along
 shared diffusions above the rings. The ten MIM caps lie over the top rows, centred, on one vss
 bottom plate, their top plates joined in met4, and the script stops if the plate would cover a
 local column. The follower is in a deep n-well with an n-well ring on vdd and a p-well tie on
@@ -527,6 +534,8 @@ vloc. Every port is labelled at the top of its met3 column.
 
 The drawn core is checked by ``signoff run signoff/core.toml`` and simulated there on its
 capacitance extraction. The benches of ``signoff/cuyver.toml`` still simulate the schematic.
+``signoff sim signoff/core.toml rings --corner CORNER`` runs ``layout/rings.sp`` on the extracted
+core and prints both ring periods at mid code.
 
 Height of one track a net
    The first routing gave each net its own met3 track at 0.7 um pitch in every row and put
@@ -555,48 +564,68 @@ Rings slowed by their wiring
    the stage nodes and 49 to 64 fF on the taps, whose tracks ran out to the columns at the
    sides of the core, and both rings ran near 3.9 ns.
 
-   Fix: the floorplan above. Stage-by-stage interleaving of the two rings, and a common-centroid
-   array of both rings' starving sources, were not kept. Either puts each stage node, or each
-   starved source node, across the other ring's devices, and that distance is the wire that slows
-   the ring. The starving sources of the two rings instead stand at mirrored places about the
-   axis, like the rest of the rings, which cancels a gradient across the axis but not along it.
-   The bias diodes, which set both rings' currents, still alternate ABBA.
+   Fix: the floorplan above. The rows of stages first kept every net in the channel between the
+   bands, so each stage node's straps crossed the supply, bias and starved source tracks, and
+   the stage nodes carried 6 to 13 fF. Moving the supplies and the nets that leave a row from
+   one band to outer channels shortened those straps, the finger pairs and the narrower source
+   and drain rows cut the drain junctions on the stage nodes, and the rings at typical went from
+   3.86 to 3.18 ns. Stage-by-stage interleaving of the two rings, and a common-centroid array of
+   both rings' starving sources, were not kept. Either puts each stage node, or each starved
+   source node, across the other ring's devices, and that distance is the wire that slows the
+   ring. The starving sources of the two rings instead stand at mirrored places about the axis,
+   like the rest of the rings, which cancels a gradient across the axis but not along it.
 
-   Open: the stage nodes still carry 6 to 13 fF, about three times the goal of 3 fF, and the
-   rings run at 3.4 to 3.7 ns. What is left is the met2 track of each node across its group,
-   its straps, and the coupling of both to vloc, vss and the neighbouring nodes. Reaching 3 fF
-   needs the stage nodes wired in li and met1 inside each stage, off the channel.
+   Open: the stage nodes still carry 4.9 to 7.8 fF against the goal of 3 fF, and the rings run
+   at 3.75 ns at slow_cold and 3.18 ns at typical, over the 3 ns limit. What is left is each
+   node's straps and track, the interleaved fingers of the start stage's en device, whose drain
+   rows sit between those of m0, and the coupling to vloc through the pfets' n-well. Even 3 fF
+   would not be enough. The extracted core with every wire capacitor removed and 3 fF to vss on
+   each of s0, s1, s2, m0, c0 and the c of both starved stages of each ring runs at 3.09 ns at
+   slow_cold, 2.74 ns at typical and 2.64 ns at fast_hot, against 2.46, 2.18 and 2.15 ns with no
+   wire at all. Each stage falls on a starving current of about 10 uA, so the stage needs less
+   capacitance of its own or more current, and the power row leaves no room for more current.
 
-   Wire from the extraction (``signoff extract signoff/core.toml``, sum of every capacitor on
-   the net) and periods at typical, trim code 32, both rings running, iref and vref driven as
-   in ``benches/supply.sp`` (vref 1.65 V for the ring of this branch, 1.605 V for the
-   current-steering ring), over the 12 cycles of clk_slow and clk_fast from the sixth rising
-   edge to the eighteenth. The schematic runs keep the estimated wire loads. The layouts were
-   drawn and extracted from copies of the netlists without them.
+   Periods at trim code 32 with both rings running, iref and vref (1.605 V) driven as in
+   ``benches/supply.sp``, over the 12 cycles of clk_slow and clk_fast from the sixth rising edge
+   to the eighteenth (``signoff sim signoff/core.toml rings``, extracted). The schematic runs
+   keep the estimated wire loads and use the same deck. The layouts were drawn and extracted
+   from copies of the netlists without those loads. The first floorplan is the layout drawn
+   before the outer channels, from the same netlists.
 
-   ===============================  =================  =====================
-   Figure                           ring of this       current-steering
-                                    branch             ring
-   ===============================  =================  =====================
-   Tslow, schematic, ns             1.858              2.282
-   Tfast, schematic, ns             1.839              2.240
-   Tslow, extracted, ns             3.462              3.688
-   Tfast, extracted, ns             3.435              3.519
-   Tslow minus Tfast, sch/ext, ps   20 / 27            42 / 169
-   Wire on s0, s1, s2, fF           7.8, 6.5, 13.0     8.4, 6.8, 8.8
-   Wire on stage inner nodes, fF    5.1 to 9.9         4.6 to 9.4
-   Wire on taps, fF                 13.4 to 18.3       15.2 to 16.3
-   Largest twin difference, fF      0.5 (8% on n0)     0.5 (8% on s1)
-   vloc running, extracted, V       1.090              1.028
-   Area, um                         177 by 178         176 by 169
-   ===============================  =================  =====================
+   ====================================  ===============  ===============  ===============
+   Figure                                typical          slow_cold        fast_hot
+   ====================================  ===============  ===============  ===============
+   Tslow, Tfast, schematic, ns           2.379, 2.339     2.662, 2.636     2.352, 2.307
+   Tslow, Tfast, first floorplan, ns     3.859, 3.780     4.521, 4.444     3.495, 3.444
+   Tslow, Tfast, extracted, ns           3.181, 3.118     3.750, 3.709     2.923, 2.858
+   Tslow minus Tfast, sch/first/ext, ps  40 / 79 / 63     26 / 77 / 41     45 / 51 / 65
+   vloc running, extracted, V            1.004            0.979            1.041
+   ====================================  ===============  ===============  ===============
 
-   The stage inner nodes are p0, n0 and m0 of the start stage and p and n of each starved
-   stage in the ring of this branch, and c0, m0, the c of each stage and of the clock delay, a
-   and r in the current-steering ring. Open: with the current-steering ring Tslow minus Tfast
-   grows from 42 to 169 ps on the extracted core although the stage nodes match within 0.5 fF.
-   The steering bias vst carries 31.7 fF on the slow ring and 40.4 fF on the fast one, the
-   likely cause; it is to be checked with a load on vst alone on the schematic.
+   Wire from the same extraction, the sum of every capacitor on the net, on the slow ring. The
+   largest difference between twins on a ring node is 9.5 fF on vst in the first floorplan and
+   0.6 fF on sdtap in this one, where the stage nodes match within 0.4 fF.
+
+   ===================================  ====================  ====================
+   Wire, fF                             first floorplan       extracted
+   ===================================  ====================  ====================
+   s0, s1, s2                           8.6, 7.0, 9.0         7.8, 4.9, 6.2
+   m0, c0                               6.2, 8.7              6.2, 8.6
+   c of the two starved stages          10.0, 7.7             8.5, 7.9
+   a, q, d, r of the tap path           8.2, 5.9, 6.9, 4.5    5.8, 4.0, 4.5, 3.0
+   c of the tap-path delay stage        15.3                  14.2
+   taps stap, stapb, sdtap              19.0, 18.1, 16.7      16.7, 14.5, 14.1
+   steering bias vst, slow and fast     29.2, 38.7            18.3, 17.7
+   clk_slow, en_slow                    18.9, 28.3            11.0, 18.5
+   Area, um                             200 by 178            189 by 173
+   ===================================  ====================  ====================
+
+   Tslow minus Tfast still grows on the extracted core, by 15 to 23 ps over the corners. Wire
+   on the ring nodes alone adds little to it: with every wire capacitor removed the extracted
+   core gives 35 ps at typical, and with 3 fF on each ring node 38 ps. The rest comes from nets
+   that the two rings do not see alike, the enables above all. Removing the capacitors of
+   en_slow and en_fast alone brought the difference at typical from 70 to 46 ps, before the
+   clock and hit tracks were moved off en_slow.
 
 Pfet straps blocking the local columns
    With the pfets' straps in met3, every place inside a row lay within 0.65 um of another net's
@@ -626,8 +655,40 @@ Wiring unequal between the rings
    detector as the mirror image of the detector, twin nets share a track, and the cap plate is
    centred. The stage nodes now match to 0.1 fF and the taps to 1.3 to 2.3 fF.
 
+Drain rows wider than the netlists
+   Source and drain rows 0.5 um wide gave the extracted devices 0.5 um times W of junction where
+   the netlists give 0.29 um times W, and the extracted core with every wire capacitor removed
+   ran at 2.57 ns at typical against 2.38 ns on the schematic. Fix: rows 0.29 um wide, the
+   least the licon rules allow, and for a pfet wide enough to keep 0.64 um between the met3
+   straps of a flipped band.
+
+Steering biases unequal
+   The bias row alternated the rings' devices ABBA, and both bias resistors were drawn the same
+   way round, so the fast ring's resistor had its vloc end at the axis. vst carried 29.2 fF on
+   the slow ring and 38.7 fF on the fast one. Fix: the bias and sink devices and the resistors
+   stand in mirrored halves like the other rows of the rings, with the bias diodes side by side
+   at the axis, 3.4 um apart. vst now carries 18.3 and 17.7 fF. Removing every capacitor of vst
+   moved Tslow minus Tfast by 1 ps, so vst was not what made the difference grow.
+
+Clocks coupled into the enables
+   With the outer channels, clk_slow, en_slow and hit took neighbouring tracks for about 65 um in
+   both outer channels of the level-up row, which put 15.7 fF from clk_slow and 15.9 fF from hit
+   on en_slow. Fix: in a channel the clocks take the last tracks, after the supplies, hit has an
+   empty track on each side, each clock's side column stands between two quiet ones, and a slow
+   column without a fast twin ranks after the twins. en_slow now sees about 1 fF from each.
+
+Level-ups missing tap pulses at fast_hot
+   Routing every net that leaves a row in the outer channels also ran clk_slow and clk_fast in
+   both outer channels of the level-up row to their side columns, 28 to 32 fF, and at fast_hot
+   the level-ups' outputs stayed between 1.48 and 1.99 V. Fix: a net with terminals in both bands
+   stays in the middle channel, and the clocks carry 10 to 11 fF. Later, fingers of at most 1.5 um
+   in the tap path shortened the high phase of ftapb at fast_hot from 0.91 to 0.83 ns, and
+   clk_fast gave 10 rising edges where ftap gave 25. Fix: only devices wider than 2.9 um take
+   finger pairs. The level-ups keep little margin for short tap pulses at fast_hot.
+
 CPU time of the extraction
-   Magic's extraction of the core takes 2.6 s of CPU time and writes about 1,250 capacitors.
-   A 160 ns run of both rings took 11.5 s of CPU time on the extracted core against 10.6 s on
-   the schematic. The supply bench took 10.4 s on the extracted core with the extraction in it
-   (``signoff sim signoff/core.toml supply``) against 7.9 s on the schematic.
+   Magic's extraction of the core takes 2.1 s of CPU time and writes about 1,250 capacitors.
+   The 100 ns run of both rings in ``layout/rings.sp`` takes 24.8 s of CPU time on the extracted
+   core against 15.8 s on the schematic. The supply bench takes 12.9 s on the extracted core
+   with the extraction in it (``signoff sim signoff/core.toml supply``) against 9.3 s on the
+   schematic, all at typical.
