@@ -686,6 +686,16 @@ Level-ups missing tap pulses at fast_hot
    clk_fast gave 10 rising edges where ftap gave 25. Fix: only devices wider than 2.9 um take
    finger pairs. The level-ups keep little margin for short tap pulses at fast_hot.
 
+Rings in stage order
+   Ordering each ring's devices in the order of its stages, with the start stage's devices
+   together and its s2 inputs next to the last stage, cut s1 to 3.9 fF and m0 to 4.6 fF and ran
+   the rings at 3.10 ns at typical and 3.65 ns at slow_cold. At fast_hot it shortened the low
+   phase of stap from 0.78 to 0.64 ns, and the level-ups' outputs then stayed above 1.7 V. With
+   the wire on the level-ups' own nodes removed the clocks ran again, and with half of it the
+   fast clock still missed edges (Tslow minus Tfast 170 ps). Not kept: before the rings can run
+   faster at fast_hot, the level-ups need to be about twice as fast, or the taps need a longer
+   low phase.
+
 CPU time of the extraction
    Magic's extraction of the core takes 2.1 s of CPU time and writes about 1,250 capacitors.
    The 100 ns run of both rings in ``layout/rings.sp`` takes 24.8 s of CPU time on the extracted
