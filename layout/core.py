@@ -49,7 +49,7 @@ SHORT_FINGER_MAX = 2.9
 LONG = 4.0
 LONG_FINGER_MAX = 8.0
 # source and drain rows as narrow as the licon rules allow, so the junctions match the
-# netlists' ad and as; a pfet row stays wide enough for the met3 straps of a flipped band
+# netlists' ad and as. A pfet row stays wide enough for the met3 straps of a flipped band.
 CONTACT_ROW = 0.29
 P_PITCH = 0.64
 PAD = 0.45
@@ -1007,14 +1007,14 @@ def draw(netlist, top_name, gds):
         if side is None:
             side = "left" if net in cap_nets or sum(where[net]) / len(where[net]) < width / 2 else "right"
         (left if side == "left" else right).append(net)
-    # twins at equal ranks; a slow net without a fast column, such as hit, goes after them
+    # twins at equal ranks, and a slow net without a fast column, such as hit, after them
     mirrored = {pair_key(net) for net in right} - {None}
     left.sort(key=lambda net: (net != plate, pair_key(net) not in mirrored, pair_key(net) is None,
                                pair_key(net) or net))
     right.sort(key=lambda net: (net != "vdd", pair_key(net) is None, pair_key(net) or net))
 
-    # each ring's clock column stands between two quiet ones, at the same ranks on both sides;
-    # beside the enable and the bias columns it coupled about 15 fF into them over the core
+    # each ring's clock column stands between two quiet ones, at the same rank on both sides, so
+    # that no enable or bias column runs beside a clock for the height of the core
     quiet = [net for net in left if net.startswith("trim")]
     left = [net for net in left if net not in quiet[:2]]
     for side, first, clock, second in ((left, plate, CLOCKS[0], "vdd"), (right, quiet[0], CLOCKS[1], quiet[1])):
