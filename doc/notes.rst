@@ -542,7 +542,7 @@ Layout
 .. figure:: cuyver_core_layout.png
 
    cuyver_core as drawn by ``make layout`` from the netlists of this branch and pictured by
-   ``layout/plot.py`` (drawn layout, implants and markers hidden), 189 by 173 um.
+   ``layout/plot.py`` (drawn layout, implants and markers hidden), 203 by 191 um.
 
 ``layout/core.py`` reads cuyver_core and the blocks it includes, flattens them and draws every
 device with klayout.db shapes. It finds the rings' devices by their place in the circuit, not
@@ -559,7 +559,9 @@ inverter reach their output track in a short strap. The nfets rise in met1 and t
 down in met3, so the two kinds of strap never meet. This middle channel carries only the row's
 own nodes and the nets that reach both bands. The supplies and every other net that leaves the
 row run in an outer channel, below the nfets or above the pfets, on the side of the band they
-come from. Each row runs along its block's signal path, from the far end at the outside to the
+come from. The rings' tap drivers, which draw on the detectors' supply, stand in the detectors'
+row, and each half's n-well stops short of the axis where the two halves sit on different
+supplies. Each row runs along its block's signal path, from the far end at the outside to the
 taps at the axis, so the taps, the detector inputs and the level-up inputs stand within a few um
 of one another, and the starving source of each stage stands below its stage. Source and drain
 rows are 0.29 um wide, as the netlists assume, and the widest short devices, the ring stages
@@ -573,10 +575,12 @@ every port and every net of the caps gets a met3 column at the side, the slow ri
 and the fast ring's at the same rank on the right. Each clock column stands between two quiet
 columns, and in a channel the clocks take the last tracks, after the supplies, while hit has an
 empty track on each side. The DAC units of both DACs alternate ABBA along
-shared diffusions above the rings. The ten MIM caps lie over the top rows, centred, on one vss
-bottom plate, their top plates joined in met4, and the script stops if the plate would cover a
-local column. The follower is in a deep n-well with an n-well ring on vdd and a p-well tie on
-vloc. Every port is labelled at the top of its met3 column.
+shared diffusions above the rings, and the detectors' dummy sinks stand above them. The eleven
+MIM caps lie over the top rows, centred, on one vss bottom plate, their top plates joined in met4
+by one lane a net above each row of caps, and the script stops if the plate would cover a local
+column or a lane would cross another net's plate. Each of the three followers is in a deep
+n-well of its own with an n-well ring on vdd and a p-well tie on its vloc. Every port is labelled
+at the top of its met3 column.
 
 The drawn core is checked by ``signoff run signoff/core.toml`` and simulated there on its
 capacitance extraction. The benches of ``signoff/cuyver.toml`` still simulate the schematic.
