@@ -101,9 +101,13 @@ Dummy sink kicked the ring bias
    saturation, and the gate charge that it took pulled the ring's bias diode down by 22 mV.
    That node carries about 6 pF of gate and settles over some 100 ns. The trim search measures the
    periods in the first 60 ns, so the LSB that it found was not the one that a long interval saw,
-   and 0.9 ns overflowed at typical. Fix: a second switch steers the sink current to vdd while the
-   ring runs, so the sink stays saturated, its drain stays near 1 V, and the periods hold within
-   1% from the first cycle (own decks of the core alone at typical).
+   and 0.9 ns overflowed at typical. A second switch that steered the sink current to vdd while
+   the ring ran held the periods within 1% from the first cycle (own decks of the core alone at
+   typical), but drew the sink current all the time, and the power at typical rose to 0.662 mW
+   (``signoff sim signoff/cuyver.toml power --corner typical``). Fix: the sink is a short lvt
+   device (w=0.5 l=0.5) with its gate on vloc, off the bias diode, cut while the ring runs. Its
+   current follows vloc and the thresholds as the ring's switching current does, and each ring's
+   vloc step is -0.3, -4.2 and +3.1 mV at typical, slow_cold and fast_hot (supply bench).
 
 Starving sources kicked the ring bias
    With the sink steered, ibias still rose 3.7 mV at each start and settled over about 100 ns,
@@ -220,8 +224,9 @@ Detector charge on the rings' supplies
    tap edge fell in its evaluation, and it drew it from the supply of the ring that clocked it.
    Its kickback on the other ring's taps was drawn through that ring's tap drivers. With the
    detectors on an ideal supply of their own the two cases agreed. Fix: a third follower for the
-   detectors, the rings' tap drivers on it as well, and a dummy sink for it, steered by each
-   ring's enable (spice/cuyver_sink.sp). At typical the two cases then gave 21.5 and 21.3 ps.
+   detectors, the rings' tap drivers on it as well, and a dummy sink for it, cut by each ring's
+   enable (spice/cuyver_sink.sp). At typical the two cases then gave 21.5 and 21.3 ps. The
+   detectors' supply steps by -2.0, 0.0 and +0.9 mV at the three corners.
 
 Detector
 --------

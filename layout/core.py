@@ -635,7 +635,7 @@ def floorplan(devices):
         vdd_row,
         "wired",
         units, {"halves": switches}, mirrors,
-        pairs("xkds", "xkdf", ["xk1", "xk2", "xs", "xr", "xn", "xi"]),
+        pairs("xkds", "xkdf", ["xk", "xs", "xn", "xi"]),
         [f"{supply}.{name}" for supply in ("xsups", "xsupf", "xsupd") for name in ("xrg1", "xrg2")],
         references + ["xsups.xmf", "xsupf.xmf", "xsupd.xmf"],
     ]

@@ -27,8 +27,8 @@ xcf2 vloc_fast vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf3 vloc_fast vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * the detectors' dummy sinks, one for each ring
-xkds en_slow islow vloc_det vdd vss cuyver_sink
-xkdf en_fast ifast vloc_det vdd vss cuyver_sink
+xkds en_slow vloc_det vdd vss cuyver_sink
+xkdf en_fast vloc_det vdd vss cuyver_sink
 
 * bias and trim
 * the fast dac is tied to code 41, nine steps above mid code, which sets the nominal lsb

@@ -49,16 +49,14 @@ xbd r dtap vloc vss cuyver_ring_clock
 xlu tap tapb clk vdd vss cuyver_levelup
 
 * dummy sink
-* while the ring runs the sink current is steered to vdd, not cut: a cut sink left saturation,
-* and the gate charge that it gave back pulled ibias down 22 mV, which then took over 100 ns
-* to settle and swept the period difference from 25 to 17 ps within a conversion
-* 2.4 times the ring current, the switching of the stages, sense inverter and clock path
+* draws while the ring stops what its switching draws while it runs, which grows with vloc and
+* falling thresholds, so a short lvt device with its gate on vloc follows it over corners; it is
+* kept off the bias diode, because a mirror there pulled the ring's bias down 22 mV when its drain
+* fell at ring start, and the period then drifted through the conversion
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdr vdd en dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * charge balance for the bias
 * the starving sources sit nearer saturation while the ring runs and give back gate charge,
