@@ -756,6 +756,17 @@ Rings in stage order
    faster at fast_hot, the level-ups need to be about twice as fast, or the taps need a longer
    low phase.
 
+Extracted rings with three supplies
+   With the rings, detectors and tap drivers on their own followers, the extracted core at mid
+   code runs Tfast at 3.48, 2.85 and 2.64 ns and Tslow minus Tfast at 78, 79 and 62 ps at
+   slow_cold, typical and fast_hot (``signoff sim signoff/core.toml rings --corner CORNER``,
+   extracted), against about 20 to 40 ps on the schematic. A ring current 25% higher (base
+   pfets w=17.9, dac diodes w=8.8) gave 2.33 ns at typical, but at slow_cold the taps then swung
+   only to 0.45 V and no clock reached the controller: the tap path's starved stage narrows the
+   tap pulse, and the faster ring left too little of it. Not kept. Open: the ring and its tap path
+   must be reworked for their wire before the benches take the layout, and the slow ring's extra
+   wire, about 40 to 60 ps of period, must be found.
+
 CPU time of the extraction
    Magic's extraction of the core takes 2.1 s of CPU time and writes about 1,250 capacitors.
    The 100 ns run of both rings in ``benches/rings.sp`` takes 24.8 s of CPU time on the extracted
