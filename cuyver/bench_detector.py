@@ -39,6 +39,10 @@ EDGE_SPAN_S = 0.6e-9
 # the tap drivers are small inverters; the resistance stands in for them so that the latch's
 # kickback reaches its inputs as in the core
 TAP_RESISTANCE = "2k"
+
+# clr comes from a kit buffer in the core; an ideal source on it stopped runs on a time step too
+# small while the latch switched
+CLEAR_RESISTANCE = "1k"
 HIT_LOAD = "15f"
 NODES = ("lag", "lead", "dp", "dn")
 
@@ -198,7 +202,8 @@ def detector_body(shape, inputs, count, vdd, saves):
         f"rinp inps inp {TAP_RESISTANCE}",
         f"vinn inns 0 {inn}",
         f"rinn inns inn {TAP_RESISTANCE}",
-        f"vclr clr 0 pwl(0 {{vsup}} {CLEAR_NS}n {{vsup}} {CLEAR_NS + 0.1}n 0)",
+        f"vclr clrs 0 pwl(0 {{vsup}} {CLEAR_NS}n {{vsup}} {CLEAR_NS + 0.1}n 0)",
+        f"rclr clrs clr {CLEAR_RESISTANCE}",
         "xdut clk inp inn clr hit vloc vdd 0 cuyver_saff",
         "cwire_inp inp 0 4f",
         "cwire_inn inn 0 4f",

@@ -1,4 +1,4 @@
-* strongarm detector with nand sr latch
+* pmos preamp, strongarm latch and nand sr latch
 .subckt cuyver_saff clk inp inn clr hit vloc vdd vss
 
 * clear to vloc level
@@ -6,37 +6,48 @@ xn20 clrb clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 
 xp20 clrb clr vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * evaluation pulse
-* the latch evaluates from the clock's rise until stop falls three gates later and precharges
-* for the rest of the period, because the ring's clock is low for only 0.5 to 0.8 ns and rises
-* and falls over about 0.8 ns
-* the ring's clock sees this nor, the tail and the two keepers, about 12 fF as in the first
-* circuit; the taps see only the input pair, about 3 fF each
-* d1 = nor(clk, clr), so clear holds the latch in precharge
-xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn31 d1 clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp30 d1 clk m30 vloc sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xp31 m30 clr vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* the latch evaluates from the clock's rise until stop falls three gates later, and precharges
+* from then until the clock falls
+* the clock sees this inverter and the two keepers, about 12 fF
+* clr enters at the second gate, not as a nor on the clock, because two series pfets on a 1.0 V
+* vloc took 0.7 ns to raise d1 at slow_cold and left the foot off at the next rise
+xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp30 d1 clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* the long pfet sets the pulse width, about 0.6 ns at typical, which outlasts the set-reset
-* latch taking the decision at every corner
-xn32 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* d2 = nand(d1, clrb), so clear holds stop low and the latch in precharge
+* the long pfet sets the pulse width, which outlasts the set-reset latch taking the decision at
+* every corner
+xn32 d2 d1 m32 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn31 m32 clrb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xp32 d2 d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp31 d2 clrb vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn33 stop d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp33 stop d2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail
-* gated by the ring's clock itself, because a two-inverter buffer at this supply added 0.3 ns
-* stop opens the foot at the end of the pulse, so the precharge never fights the tail
-xn0 tail clk foot vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn9 foot stop vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* preamp
+* the slow taps cross at 0.07 to 0.21 V, where an nfet pair is off, so a pfet pair reads them
+* and charges fa and fb from ground while the clock is high; the latch's pair then turns on
+* from the side whose tap is lower, within some 50 ps of the rise at every corner
+* each tap sees one input pfet, about 10 fF
+xp40 ptail d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp41 fa inn ptail vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp42 fb inp ptail vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn41 fa d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn42 fb d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* input pair
-xn1 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* foot
+* stop opens it at the end of the pulse, so the precharge never fights the pair; the clock needs
+* no device here, since the preamp holds fa and fb at ground while it is low
+xn9 tail stop vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* latch pair, driven by the preamp
+* fa rises first when inp is above inn, so it pulls dp and lag as the taps did before
+xn1 dp fa tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 dn fb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * regenerative pair
-xn3 lag lead dp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn4 lead lag dn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3 lag lead dp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4 lead lag dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp3 lag lead vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4 lead lag vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -65,9 +76,21 @@ xp13 qb q vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd
 xn12 qb lag s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn13 s2 q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* direct pull-downs
+* each output's fall pulls the far side of the latch down through an inverter while its nand
+* raises the near side, so q and qb switch together; at slow_cold the nand's second gate took
+* 0.2 ns, and the level-up waits for both
+xp17 la lead vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn17 la lead vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp18 lb lag vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn18 lb lag vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn16 qb la vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn19 q lb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * clear to leads
-* pulls qb low, and q follows through the nand
+* pulls qb low, and q follows through the nand; xn15, held off, gives q the same load
 xn14 qb clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn15 q vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output to vdd
 xup q qb hit vdd vss cuyver_levelup
