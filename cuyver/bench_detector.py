@@ -40,6 +40,10 @@ EDGE_SPAN_S = 0.6e-9
 # kickback reaches its inputs as in the core
 TAP_RESISTANCE = "2k"
 
+# a step of at most 1 ps, because at 2 ps runs stopped on a time step too small where a clock
+# breakpoint met the level-up switching
+STEP_PS = 1
+
 # clr comes from a kit buffer in the core; an ideal source on it stopped runs on a time step too
 # small while the latch switched
 CLEAR_RESISTANCE = "1k"
@@ -213,7 +217,7 @@ def detector_body(shape, inputs, count, vdd, saves):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(saves)}",
-        f"tran 2p {stop * 1e9:.3f}n",
+        f"tran {STEP_PS}p {stop * 1e9:.3f}n",
         f"wrdata detector.txt {' '.join(saves)}",
         "echo detector_done = 1",
         ".endc",
@@ -373,15 +377,19 @@ def shape_from_core(path):
     """Return the detector clock cycle, its phases, the running vloc and the tap edges."""
     names = ["v(xcore.fdtap)", "v(vloc)", "v(xcore.stap)", "v(xcore.stapb)"]
     columns = measure.read_wrdata(path, names=names, single_scale=True)
-    t, clock, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc)"]
+    t, raw, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc)"]
 
+    # the detector evaluates while its clock is low, so the bench works on the clock turned
+    # over about vloc: its rise is the clock's fall, and its high phase the evaluation
     # a first level finds the settled cycles, and vloc averaged over them sets the second
     late = [index for index, time in enumerate(t) if time > (START_NS + 10) * 1e-9]
     if not late:
         raise DetectorError(f"{path}: the core run ends before the rings settle")
     level = sum(vloc[index] for index in late) / len(late)
+    clock = [level - value for value in raw]
     timing = clock_timing(t, clock, level / 2, SETTLE_CYCLES)
     running = average(t, vloc, timing["rises"][0], timing["rises"][-1])
+    clock = [running - value for value in raw]
     timing = clock_timing(t, clock, running / 2, SETTLE_CYCLES)
 
     rises, period = timing["rises"], timing["period"]
@@ -394,6 +402,7 @@ def shape_from_core(path):
 
     edge = tap_edge(t, columns["v(xcore.stap)"], columns["v(xcore.stapb)"], rises[0])
 
+    cycle = [(time, running - value) for time, value in cycle]
     return {"period": period, "high": timing["high"], "low": timing["low"], "cycle": cycle,
             "rise_offset": rise_offset, "fall_offset": fall_offset, "vloc": running,
             "common": edge["level"], "edge": edge}

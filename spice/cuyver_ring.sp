@@ -39,8 +39,7 @@ xbq a q ibias vst vloc vss cuyver_ring_delay
 xbq1 q d vloc vss cuyver_ring_buf
 xbt2 d tap vloc vss cuyver_ring_drv
 xbt3 tap tapb vloc vss cuyver_ring_buf
-xbr a r vloc vss cuyver_ring_clock_drive
-xbd r dtap vloc vss cuyver_ring_clock
+xbd a dtap vloc vss cuyver_ring_clock
 
 * clock to the controller
 xlu tap tapb clk vdd vss cuyver_levelup
@@ -88,17 +87,12 @@ xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cuyver_ring_sense
 
-.subckt cuyver_ring_clock_drive in out vloc vss
-* strong nfet and weak pfet, so the clock rises soon after a and falls late, which lengthens
-* its high phase where the ring leaves a high for only a quarter of the period
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends cuyver_ring_clock_drive
-
 .subckt cuyver_ring_clock in out vloc vss
-* wide pfet for a fast rise into the detector's tail and nor, about 20 fF with the wire
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* the detector evaluates while dtap is low, so the falling edge is the one that counts: a wide
+* nfet for it, about 35 fF with the detector and the wire, and a weak pfet whose late rise
+* lengthens the low phase where the ring leaves a high for only a quarter of the period
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cuyver_ring_clock
 
 .subckt cuyver_ring_drv in out vloc vss

@@ -1,47 +1,48 @@
 * pmos preamp, strongarm latch and nand sr latch
+* the detector evaluates while clk is low: the ring's clock reaches it through a single inverter,
+* and the preamp's pfets take clk straight on their gates, so no gate stands between the clock's
+* edge and the moment the taps are read
 .subckt cuyver_saff clk inp inn clr hit vloc vdd vss
 
 * clear to vloc level
 xn20 clrb clr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp20 clrb clr vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* evaluation pulse
-* the latch evaluates from the clock's rise until stop falls three gates later, and precharges
-* from then until the clock falls
-* the clock sees this inverter and the two keepers, about 12 fF
-* clr enters at the second gate, not as a nor on the clock, because two series pfets on a 1.0 V
-* vloc took 0.7 ns to raise d1 at slow_cold and left the foot off at the next rise
-xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp30 d1 clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* evaluation window
+* d1 is high while clk is low; stop falls three gates after clk falls, through the long pfet,
+* and rises again two gates after clk rises
+* clk sees the preamp, this inverter and the nand, about 30 fF; the taps see one input pfet each,
+* about 10 fF
+xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp30 d1 clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* d2 = nand(d1, clrb), so clear holds stop low and the latch in precharge
-* the long pfet sets the pulse width, which outlasts the set-reset latch taking the decision at
-* every corner
-xn32 d2 d1 m32 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* d2 = nand(clk, clrb), so clear holds stop low and the latch in precharge
+* the long pfet sets the window, which outlasts the set-reset latch taking the decision at every
+* corner
+xn32 d2 clk m32 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xn31 m32 clrb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xp32 d2 d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp32 d2 clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp31 d2 clrb vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn33 stop d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp33 stop d2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamp
-* the slow taps cross at 0.07 to 0.21 V, where an nfet pair is off, so a pfet pair reads them
-* and charges fa and fb from ground while the clock is high; the latch's pair then turns on
-* from the side whose tap is lower, within some 50 ps of the rise at every corner
-* each tap sees one input pfet, about 10 fF
-xp40 ptail d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the slow taps cross at 0.07 to 0.21 V, where an nfet pair is off, so a pfet pair reads them and
+* charges fa and fb from ground while clk is low; the latch's pair then turns on from the side
+* whose tap is lower
+xp40 ptail clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp41 fa inn ptail vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp42 fb inp ptail vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn41 fa d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn42 fb d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn41 fa clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn42 fb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * foot
-* stop opens it at the end of the pulse, so the precharge never fights the pair; the clock needs
-* no device here, since the preamp holds fa and fb at ground while it is low
+* stop opens it at the end of the window, so the precharge never fights the pair; the clock needs
+* no device here, since the preamp holds fa and fb at ground while clk is high
 xn9 tail stop vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * latch pair, driven by the preamp
-* fa rises first when inp is above inn, so it pulls dp and lag as the taps did before
+* fa rises first when inp is above inn, so it pulls dp and lag
 xn1 dp fa tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 dn fb tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -51,17 +52,19 @@ xn4 lead lag dn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xp3 lag lead vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4 lead lag vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* precharge after the pulse
+* precharge after the window
 xp5 lag stop vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp6 lead stop vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp7 dp stop vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp8 dn stop vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* keepers while the clock is low
-* stop rises again three gates after the clock falls; these small devices hold the outputs
-* high from then until the next rise
-xp15 lag clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp16 lead clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* precharge while clk is high
+* the pair carries no current then, so these may stay on until d1 rises; they also precharge the
+* latch when clk rises before the window has ended
+xp15 lag d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp16 lead d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp21 dp d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp22 dn d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * set side, q = nand(lead, qb)
 * wide pull-up, since it carries the decision into the level-up
