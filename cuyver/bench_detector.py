@@ -40,13 +40,13 @@ EDGE_SPAN_S = 0.6e-9
 # kickback reaches its inputs as in the core
 TAP_RESISTANCE = "2k"
 
-# a step of at most 1 ps, because at 2 ps runs stopped on a time step too small where a clock
-# breakpoint met the level-up switching
-STEP_PS = 1
-
-# clr comes from a kit buffer in the core; an ideal source on it stopped runs on a time step too
-# small while the latch switched
+# clr comes from a kit buffer in the core
 CLEAR_RESISTANCE = "1k"
+
+# the measured waveforms drive the detector as behavioural sources, which set no breakpoints;
+# as pwl voltage sources, runs stopped on a time step too small where one of their many corners
+# fell on the latch or the level-up switching
+HOLD_S = 1e-6
 HIT_LOAD = "15f"
 NODES = ("lag", "lead", "dp", "dn")
 
@@ -155,7 +155,10 @@ def clock_pwl(cycle, period, begin, count):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {value:.5f}" for time, value in points) + ")"
+    """Behavioural-source text of the polyline, held at its last value, since pwl() in an
+    expression extrapolates past its ends."""
+    points = list(points) + [(HOLD_S, points[-1][1])]
+    return "v=pwl(time, " + ", ".join(f"{time * 1e9:.5f}n, {value:.5f}" for time, value in points) + ")"
 
 
 def edge_delay(edge, difference_mv):
@@ -199,12 +202,12 @@ def detector_body(shape, inputs, count, vdd, saves):
     stop = detector_begin(shape) + count * shape["period"]
     lines = [
         f".param vsup={vdd}",
-        f"vclk clk 0 {clock_pwl(shape['cycle'], shape['period'], detector_begin(shape), count)}",
+        f"bclk clk 0 {clock_pwl(shape['cycle'], shape['period'], detector_begin(shape), count)}",
         f"vloc vloc 0 {shape['vloc']:.5f}",
         "vdd vdd 0 {vsup}",
-        f"vinp inps 0 {inp}",
+        f"binp inps 0 {inp}",
         f"rinp inps inp {TAP_RESISTANCE}",
-        f"vinn inns 0 {inn}",
+        f"binn inns 0 {inn}",
         f"rinn inns inn {TAP_RESISTANCE}",
         f"vclr clrs 0 pwl(0 {{vsup}} {CLEAR_NS}n {{vsup}} {CLEAR_NS + 0.1}n 0)",
         f"rclr clrs clr {CLEAR_RESISTANCE}",
@@ -217,7 +220,7 @@ def detector_body(shape, inputs, count, vdd, saves):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(saves)}",
-        f"tran {STEP_PS}p {stop * 1e9:.3f}n",
+        f"tran 2p {stop * 1e9:.3f}n",
         f"wrdata detector.txt {' '.join(saves)}",
         "echo detector_done = 1",
         ".endc",
