@@ -3,10 +3,12 @@
 The core runs first with both rings at mid trim code. It gives one cycle of the fast ring's
 detector clock, the running vloc, and one edge of the slow taps around their crossing. A lone
 detector is then clocked by that cycle, repeated, while its inputs follow the measured tap edge,
-placed so that the difference at each clock rise (vloc/2) is 10, 50 or 200 mV of either sign.
-Precharge and decision are taken against the measured phases of the clock.
+placed so that the difference at each clock edge (vloc/2) is 10, 50 or 200 mV of either sign.
+The detector evaluates while its clock is low, so the bench works on the clock turned over: a
+rise below is the clock's fall, and the high phase is the evaluation. Precharge and decision are
+taken against the measured phases of the clock.
 
-For the offset, the time by which the tap crossing must lead the clock rise for the reading to
+For the offset, the time by which the tap crossing must lead the clock edge for the reading to
 turn is bisected for a rising and for a falling difference. Half their difference, times the
 taps' slope at the crossing, is the input offset, and their mean is the aperture.
 """
@@ -343,7 +345,7 @@ def tap_edge(t, tap, tapb, after):
     """Return the slow taps' edge as the detector sees it (inp = tapb, inn = tap), oriented so
     that inp - inn rises through zero, with the level at which the taps cross.
 
-    Only the edge on which tap falls is taken, since the clock rises as tap falls, and it is
+    Only the edge on which tap falls is taken, since the clock falls as tap falls, and it is
     mirrored for the other sign. The taps cross low on that edge (0.08 to 0.19 V); on the other
     they cross near 0.94 V, where the detector never reads them.
     """
@@ -382,8 +384,7 @@ def shape_from_core(path):
     columns = measure.read_wrdata(path, names=names, single_scale=True)
     t, raw, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc)"]
 
-    # the detector evaluates while its clock is low, so the bench works on the clock turned
-    # over about vloc: its rise is the clock's fall, and its high phase the evaluation
+    # turned over about vloc, so that a rise is the clock's fall
     # a first level finds the settled cycles, and vloc averaged over them sets the second
     late = [index for index, time in enumerate(t) if time > (START_NS + 10) * 1e-9]
     if not late:

@@ -29,11 +29,10 @@ xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 
 * taps
 * both taps and the detector clock come from one sense inverter on s2, which rests high, so a
-* stopped ring leaves tap high and dtap low: a stopped slow ring reads "leads"
+* stopped ring leaves tap high and dtap high, where the detector idles: a stopped slow ring reads
+* "leads"
 * the taps pass a starved stage at four times the ring current and one inverter, and the clock
-* two unstarved inverters, because the detector reads the taps 110 to 420 ps after its clock
-* crosses; this gives a zero interval a "lags" reading at typical and slow_cold, not yet at
-* fast_hot
+* one unstarved inverter, on whose fall the detector reads the taps
 xbt1 s2 a vloc vss cuyver_ring_sense
 xbq a q ibias vst vloc vss cuyver_ring_delay
 xbq1 q d vloc vss cuyver_ring_buf
@@ -89,7 +88,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 .subckt cuyver_ring_clock in out vloc vss
 * the detector evaluates while dtap is low, so the falling edge is the one that counts: a wide
-* nfet for it, about 35 fF with the detector and the wire, and a weak pfet whose late rise
+* nfet for it, about 50 fF with the detector and the wire, and a weaker pfet whose late rise
 * lengthens the low phase where the ring leaves a high for only a quarter of the period
 xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,7 +1,4 @@
 * pmos preamp, strongarm latch and nand sr latch
-* the detector evaluates while clk is low: the ring's clock reaches it through a single inverter,
-* and the preamp's pfets take clk straight on their gates, so no gate stands between the clock's
-* edge and the moment the taps are read
 .subckt cuyver_saff clk inp inn clr hit vloc vdd vss
 
 * clear to vloc level
@@ -11,8 +8,8 @@ xp20 clrb clr vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29
 * evaluation window
 * d1 is high while clk is low; stop falls three gates after clk falls, through the long pfet,
 * and rises again two gates after clk rises
-* clk sees the preamp, this inverter and the nand, about 30 fF; the taps see one input pfet each,
-* about 10 fF
+* clk sees the preamp's tail and resets, this inverter and the nand, about 45 fF; the taps see
+* one input pfet each, about 12 fF
 xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp30 d1 clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -27,9 +24,11 @@ xn33 stop d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd
 xp33 stop d2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamp
-* the slow taps cross at 0.07 to 0.21 V, where an nfet pair is off, so a pfet pair reads them and
+* the slow taps cross at 0.01 to 0.16 V, where an nfet pair is off, so a pfet pair reads them and
 * charges fa and fb from ground while clk is low; the latch's pair then turns on from the side
 * whose tap is lower
+* the detector evaluates while clk is low so that these pfets can take it on their gates, with
+* no gate between the clock's edge and the read
 xp40 ptail clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp41 fa inn ptail vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp42 fb inp ptail vloc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

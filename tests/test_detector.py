@@ -119,3 +119,17 @@ def test_tap_inputs_reject_overlapping_edges():
     shape = {"edge": edge}
     with pytest.raises(detector.DetectorError):
         detector.tap_inputs(shape, [(-1, 0.0), (1, 0.0), (-1, 0.0)], [0.0, 1e-9, 2e-9])
+
+
+# behavioural sources
+
+def test_pwl_holds_the_last_value():
+    text = detector.pwl([(0.0, 0.1), (1e-9, 0.9)])
+    assert text.startswith("v=pwl(time, ")
+    assert text.endswith(f"{detector.HOLD_S * 1e9:.5f}n, 0.90000)")
+
+
+def test_clock_pwl_repeats_the_cycle():
+    cycle = [(0.0, 0.0), (1e-9, 1.0), (2e-9, 0.0)]
+    text = detector.clock_pwl(cycle, 2e-9, 1e-9, 2)
+    assert text.count("1.00000,") == 2
