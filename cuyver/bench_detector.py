@@ -13,6 +13,7 @@ turn is bisected for a rising and for a falling difference. Half their differenc
 taps' slope at the crossing, is the input offset, and their mean is the aperture.
 """
 
+import math
 import sys
 
 from cuyver import core, measure, spice
@@ -44,6 +45,10 @@ TAP_RESISTANCE = "2k"
 
 # clr comes from a kit buffer in the core
 CLEAR_RESISTANCE = "1k"
+
+# the run ends on a whole step: two runs that ended between steps stopped on a time step too
+# small at their last point
+STEP_PS = 2
 
 # the measured waveforms drive the detector as behavioural sources, which set no breakpoints;
 # as pwl voltage sources, runs stopped on a time step too small where one of their many corners
@@ -202,6 +207,7 @@ def tap_inputs(shape, cycles, rises):
 def detector_body(shape, inputs, count, vdd, saves):
     inp, inn = inputs
     stop = detector_begin(shape) + count * shape["period"]
+    stop_ps = STEP_PS * math.ceil(stop * 1e12 / STEP_PS)
     lines = [
         f".param vsup={vdd}",
         f"bclk clk 0 {clock_pwl(shape['cycle'], shape['period'], detector_begin(shape), count)}",
@@ -222,7 +228,7 @@ def detector_body(shape, inputs, count, vdd, saves):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(saves)}",
-        f"tran 2p {stop * 1e9:.3f}n",
+        f"tran {STEP_PS}p {stop_ps * 1e-3:.3f}n",
         f"wrdata detector.txt {' '.join(saves)}",
         "echo detector_done = 1",
         ".endc",

@@ -305,6 +305,76 @@ Input-side keepers on the clock
    of the period at fast_hot, where every decision then failed, and precharge rose to 1.06 at
    typical. They were taken out. Open.
 
+Latch read on the taps' own edge
+   With the nfet input pair the decision at slow_cold took 1.36 ns for 10 mV and 1.32 ns for
+   200 mV (1.04 of half the period). On the edge that the detector reads, the slow taps cross at
+   0.01 to 0.16 V, where the pair is off, so its drains fell only once the rising tap passed
+   about 0.5 V, some 0.3 ns after the clock. The moment of the read then followed the tap's
+   slope and the nfet threshold, which made the aperture run from 197 ps at fast_hot to 340 ps
+   at slow_cold. Fix: a pfet pair, with about 0.9 V of gate drive at the crossing, charges fa
+   and fb from ground while the clock is active, and fa and fb drive the latch's nfet pair. The
+   pfet path is two devices deep (tail and input), against four in the pfet latch of
+   doc/attempts/detector_offset_4.md. Each tap now carries one input pfet, about 12 fF, against
+   3 fF before.
+
+Foot off at the clock's edge
+   The nor of the clock and clr raised d1 through two lvt pfets in series, which took about
+   0.7 ns at slow_cold, so stop had not risen again when the clock next rose and the latch
+   evaluated only once it did. Fix: clr enters at the second gate of the pulse, a nand with
+   clrb, and the clock drives plain gates.
+
+Set and reset latch in series
+   A falling lead raised q, and only then did q and lag pull qb down, 0.2 ns per gate at
+   slow_cold, while the level-up switches only once both have moved. Fix: inverters of lead
+   and lag pull qb and q down directly, so both sides move together. The clear device on qb is
+   matched by one held off on q.
+
+Evaluation phase too short at fast_hot
+   The ring leaves the sense node high for 26% of the period at fast_hot and 46% at slow_cold,
+   and the detector evaluated in that phase, so at fast_hot it could not precharge in half of
+   it (1.38). Two clock inverters skewed to stretch that phase gave 54% at fast_hot but 83% at
+   slow_cold, where the short phase left no time to precharge and every decision failed. Fix:
+   the detector evaluates while its clock is low, and one inverter (nfet 4 um, pfet 2.52 um)
+   from the sense node gives that clock, so the preamp's pfets take the clock on their gates
+   with no gate between the clock's edge and the read. Its weaker pfet stretches the low phase
+   to 40%, 54% and 71% of the period at fast_hot, typical and slow_cold. The latch precharges
+   through pfets on d1 while the clock is high, and through pfets on stop once the window ends,
+   so precharge no longer waits for a phase of a given length. The clock carries about 45 fF of
+   detector and the clock inverter drives about 50 fF with the wire.
+
+Time step too small in the detector runs
+   Now and then a run of the lone detector stopped on "timestep too small", with the trouble
+   named on vclr, vdd, vloc, the clock source or a device's body node. Two such stops sat on
+   corners of the clock's pwl source that fell where the latch or the level-up was switching.
+   Moving that corner by 0.26 ps let the same deck run, and so did a step of 1 ps, though
+   another deck then stopped at 1 ps. With the clock and the taps driven as behavioural
+   sources (pwl of time), which set no breakpoints, the same decks ran with the same step of
+   2 ps and gave the same hit edges to within 0.01 ps at the same CPU time. Two of ten mismatch
+   samples at typical then stopped at the very end of a run whose stop time fell between two
+   steps, and both ran with the stop moved by 1 ps. Fix: the bench drives the measured
+   waveforms as behavioural sources and ends each run on a whole step. clr now comes through
+   1 kohm, as from its kit buffer.
+
+Detector with the pfet preamp
+   ``signoff sim signoff/cuyver.toml detector --corner CORNER --samples 0``, schematic, no
+   mismatch:
+
+   ==========  ==============  =========  =========  ============  ==========  ============
+   Corner      evaluation      precharge  decision   aperture      offset      tap slope
+               phase                                                           at crossing
+   ==========  ==============  =========  =========  ============  ==========  ============
+   typical     54%             0.51       0.72       80 ps         1.3 mV      3.0 mV/ps
+   slow_cold   71%             0.45       0.91       172 ps        0.8 mV      2.3 mV/ps
+   fast_hot    40%             0.68       0.55       33 ps         1.4 mV      5.8 mV/ps
+   ==========  ==============  =========  =========  ============  ==========  ============
+
+   Precharge is over half of the shorter clock phase, decision over half of the period. The
+   aperture is the time from the clock's edge at vloc/2 to the read, taken from the two flip
+   points at which the reading turns. Open: it still spreads about 140 ps over the corners,
+   against 310 ps before, since the preamp needs longer at slow_cold to raise fa and fb past
+   the nfet threshold. A 12 um preamp tail gave 27 and -3 ps at slow_cold and fast_hot but
+   late decisions at fast_hot (1.26 of half the period), and was not kept.
+
 Simulation
 ----------
 

@@ -31,14 +31,17 @@ xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 * both taps and the detector clock come from one sense inverter on s2, which rests high, so a
 * stopped ring leaves tap high and dtap high, where the detector idles: a stopped slow ring reads
 * "leads"
-* the taps pass a starved stage at four times the ring current and one inverter, and the clock
-* one unstarved inverter, on whose fall the detector reads the taps
+* the taps pass a starved stage at four times the ring current and two inverters, and the clock
+* a starved stage at the ring current and two inverters, so the clock lags the taps by a delay
+* that follows the ring's stage delay; the detector reads the taps on the clock's fall
 xbt1 s2 a vloc vss cuyver_ring_sense
 xbq a q ibias vst vloc vss cuyver_ring_delay
 xbq1 q d vloc vss cuyver_ring_buf
 xbt2 d tap vloc vss cuyver_ring_drv
 xbt3 tap tapb vloc vss cuyver_ring_buf
-xbd a dtap vloc vss cuyver_ring_clock
+xbc a c ibias vst vloc vss cuyver_ring_clock_delay
+xbr c r vloc vss cuyver_ring_drv
+xbd r dtap vloc vss cuyver_ring_clock
 
 * clock to the controller
 xlu tap tapb clk vdd vss cuyver_levelup
@@ -85,6 +88,13 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cuyver_ring_sense
+
+.subckt cuyver_ring_clock_delay in out vbn vst vloc vss
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends cuyver_ring_clock_delay
 
 .subckt cuyver_ring_clock in out vloc vss
 * the detector evaluates while dtap is low, so the falling edge is the one that counts: a wide
