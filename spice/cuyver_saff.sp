@@ -8,10 +8,10 @@ xp20 clrb clr vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29
 * evaluation window
 * d1 is high while clk is low; stop falls three gates after clk falls, through the long pfet,
 * and rises again two gates after clk rises
-* clk sees the preamp's tail and resets, this inverter and the nand, about 45 fF; the taps see
+* clk sees the preamp's tail and resets, this inverter and the nand, about 50 fF; the taps see
 * one input pfet each, about 12 fF
-xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp30 d1 clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn30 d1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp30 d1 clk vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * d2 = nand(clk, clrb), so clear holds stop low and the latch in precharge
 * the long pfet sets the window, which outlasts the set-reset latch taking the decision at every
@@ -59,11 +59,12 @@ xp8 dn stop vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 
 * precharge while clk is high
 * the pair carries no current then, so these may stay on until d1 rises; they also precharge the
-* latch when clk rises before the window has ended
-xp15 lag d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp16 lead d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp21 dp d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp22 dn d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latch when clk rises before the window has ended, and lag and lead carry the set-reset latch,
+* about 25 fF each, so theirs are wide
+xp15 lag d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp16 lead d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp21 dp d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp22 dn d1 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * set side, q = nand(lead, qb)
 * wide pull-up, since it carries the decision into the level-up
