@@ -334,13 +334,14 @@ Evaluation phase too short at fast_hot
    and the detector evaluated in that phase, so at fast_hot it could not precharge in half of
    it (1.38). Two clock inverters skewed to stretch that phase gave 54% at fast_hot but 83% at
    slow_cold, where the short phase left no time to precharge and every decision failed. Fix:
-   the detector evaluates while its clock is low, and one inverter (nfet 4 um, pfet 2.52 um)
-   from the sense node gives that clock, so the preamp's pfets take the clock on their gates
-   with no gate between the clock's edge and the read. Its weaker pfet stretches the low phase
-   to 40%, 54% and 71% of the period at fast_hot, typical and slow_cold. The latch precharges
-   through pfets on d1 while the clock is high, and through pfets on stop once the window ends,
-   so precharge no longer waits for a phase of a given length. The clock carries about 45 fF of
-   detector and the clock inverter drives about 50 fF with the wire.
+   the detector evaluates while its clock is low, so the preamp's pfets take the clock on their
+   gates with no gate between the clock's edge and the read. The last clock inverter has an
+   nfet of 4 um for that edge and a weaker pfet (2.52 um), whose later rise stretches the low
+   phase to 34%, 55% and 76% of the period at fast_hot, typical and slow_cold. The latch
+   precharges through pfets on d1 while the clock is high, 3 um wide on lag and lead, which
+   carry the set and reset latch (about 25 fF each), and through pfets on stop once the window
+   ends, so precharge no longer waits for a phase of a given length. The clock carries about
+   50 fF of detector and wire.
 
 Time step too small in the detector runs
    Now and then a run of the lone detector stopped on "timestep too small", with the trouble
@@ -363,17 +364,18 @@ Detector with the pfet preamp
    Corner      evaluation      precharge  decision   aperture      offset      tap slope
                phase                                                           at crossing
    ==========  ==============  =========  =========  ============  ==========  ============
-   typical     54%             0.51       0.72       80 ps         1.3 mV      3.0 mV/ps
-   slow_cold   71%             0.45       0.91       172 ps        0.8 mV      2.3 mV/ps
-   fast_hot    40%             0.68       0.55       33 ps         1.4 mV      5.8 mV/ps
+   typical     55%             0.63       0.74       105 ps        1.1 mV      4.0 mV/ps
+   slow_cold   76%             0.09       0.91       169 ps        -0.5 mV     2.4 mV/ps
+   fast_hot    34%             0.91       0.60       61 ps         1.3 mV      5.8 mV/ps
    ==========  ==============  =========  =========  ============  ==========  ============
 
    Precharge is over half of the shorter clock phase, decision over half of the period. The
    aperture is the time from the clock's edge at vloc/2 to the read, taken from the two flip
-   points at which the reading turns. Open: it still spreads about 140 ps over the corners,
-   against 310 ps before, since the preamp needs longer at slow_cold to raise fa and fb past
-   the nfet threshold. A 12 um preamp tail gave 27 and -3 ps at slow_cold and fast_hot but
-   late decisions at fast_hot (1.26 of half the period), and was not kept.
+   points at which the reading turns. One run of the bench costs about 100 CPU seconds. Open:
+   the aperture still spreads 108 ps over the corners, against 143 ps before (197 to 340 ps),
+   since the preamp needs longer at slow_cold to raise fa and fb past the nfet threshold. A
+   12 um preamp tail gave 27 and -3 ps at slow_cold and fast_hot but late decisions at fast_hot
+   (1.26 of half the period), and was not kept.
 
 Simulation
 ----------
@@ -498,6 +500,31 @@ Stop-path offset against the detector's aperture
    detector's aperture, which the ring's delay cannot follow. Open: range_zero_code, until the
    aperture is short and steady. The three attempts are in doc/attempts/range_zero_code_1.md
    to _3.md.
+
+Stop-path offset with the pfet preamp
+   With the preamp the detector reads the slow taps 61 to 169 ps after its clock's edge, against
+   197 to 340 ps before, so the taps' starved stage now came after the read. Taken from the
+   sense node through one inverter, the clock made the skew bench flip outside -600 to 300 ps
+   at typical, and the conversion bench at fast_hot read overflow at 0.2 ns, 3 at 0.5 ns and 30
+   at 0.9 ns. Taken after the taps' own starved stage, it gave a skew of +151 ps at typical. Fix: the clock passes a starved
+   stage of its own at the ring current (one source of w=8 l=8, mirrored from the bias diode)
+   and two inverters, and the taps their stage at four times the ring current and two
+   inverters, so the clock lags the taps by a delay that follows the stage delay. The skew bench
+   (``signoff sim signoff/cuyver.toml skew --corner CORNER --samples 0``, schematic) then gives
+   -51, -22 and -109 ps at typical, slow_cold and fast_hot, and the range bench at typical
+   (trim code 34, LSB 18.9 ps) a zero-interval code of 2. The stage draws the ring current from
+   vloc all the time, about 10 uA a ring. Open: the zero-interval code at slow_cold and fast_hot
+   was not run, and the skew spreads 87 ps, against about 40 ps for 2 to 4 LSB.
+
+Period difference lost during a conversion
+   The conversion bench at fast_hot (trim code 38, LSB 16.8 ps from the trim search) reads 35
+   at 0.2 ns and overflow at 0.5 and 0.9 ns. Saving the clocks of the 0.9 ns conversion shows
+   why. Both periods fall together from about 2.23 to 1.95 ns over the first 70 fast cycles,
+   and Tslow minus Tfast stays within -5 to +6 ps of zero cycle by cycle, so the fast edge
+   hardly gains on the slow one. The same deck with the previous detector gave 14 ps falling
+   to 7 ps, and with the preamp's input pfets at 1 um instead of 4 um a steady 2 to 3 ps. The
+   rings therefore pull each other, more with the larger input pfets, while vloc settles after
+   the start. Not traced further. Open: conversion, with the long intervals below.
 
 Long intervals overflow at typical
    With that stop-path delay, the conversion bench at typical gives codes 19 and 35 at 0.2
