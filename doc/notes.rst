@@ -306,15 +306,15 @@ Input-side keepers on the clock
    typical. They were taken out. Open.
 
 Latch read on the taps' own edge
-   With the nfet input pair the decision at slow_cold took 1.36 ns for 10 mV and 1.32 ns for
+   With the nfet input pair the decision at slow_cold took 1.36 ns for 10 mV and 1.34 ns for
    200 mV (1.04 of half the period). On the edge that the detector reads, the slow taps cross at
    0.01 to 0.16 V, where the pair is off, so its drains fell only once the rising tap passed
    about 0.5 V, some 0.3 ns after the clock. The moment of the read then followed the tap's
    slope and the nfet threshold, which made the aperture run from 197 ps at fast_hot to 340 ps
    at slow_cold. Fix: a pfet pair, with about 0.9 V of gate drive at the crossing, charges fa
    and fb from ground while the clock is active, and fa and fb drive the latch's nfet pair. The
-   pfet path is two devices deep (tail and input), against four in the pfet latch of
-   doc/attempts/detector_offset_4.md. Each tap now carries one input pfet, about 12 fF, against
+   pfet path is two devices deep (tail and input), against four in the pfet latch of the
+   fourth detector_offset attempt. Each tap now carries one input pfet, about 12 fF, against
    3 fF before.
 
 Foot off at the clock's edge
@@ -333,7 +333,7 @@ Evaluation phase too short at fast_hot
    The ring leaves the sense node high for 26% of the period at fast_hot and 46% at slow_cold,
    and the detector evaluated in that phase, so at fast_hot it could not precharge in half of
    it (1.38). Two clock inverters skewed to stretch that phase gave 54% at fast_hot but 83% at
-   slow_cold, where the short phase left no time to precharge and every decision failed. Fix:
+   slow_cold, where every decision failed. Fix:
    the detector evaluates while its clock is low, so the preamp's pfets take the clock on their
    gates with no gate between the clock's edge and the read. The last clock inverter has an
    nfet of 4 um for that edge and a weaker pfet (2.52 um), whose later rise stretches the low
@@ -352,9 +352,9 @@ Time step too small in the detector runs
    sources (pwl of time), which set no breakpoints, the same decks ran with the same step of
    2 ps and gave the same hit edges to within 0.01 ps at the same CPU time. Two of ten mismatch
    samples at typical then stopped at the very end of a run whose stop time fell between two
-   steps, and both ran with the stop moved by 1 ps. Fix: the bench drives the measured
-   waveforms as behavioural sources and ends each run on a whole step. clr now comes through
-   1 kohm, as from its kit buffer.
+   steps, and one of them, rerun with the stop 1 ps earlier or later, ran. Fix: the bench
+   drives the measured waveforms as behavioural sources and ends each run on a whole step, and
+   all ten samples then ran. clr now comes through 1 kohm, as from its kit buffer.
 
 Detector with the pfet preamp
    ``signoff sim signoff/cuyver.toml detector --corner CORNER --samples 0``, schematic, no
@@ -371,9 +371,11 @@ Detector with the pfet preamp
 
    Precharge is over half of the shorter clock phase, decision over half of the period. The
    aperture is the time from the clock's edge at vloc/2 to the read, taken from the two flip
-   points at which the reading turns. One run of the bench costs about 100 CPU seconds. Open:
-   the aperture still spreads 108 ps over the corners, against 143 ps before (197 to 340 ps),
-   since the preamp needs longer at slow_cold to raise fa and fb past the nfet threshold. A
+   points at which the reading turns. One run of the bench costs about 100 CPU seconds. Ten
+   mismatch samples at typical gave offsets from -28.1 to 37.1 mV (sigma 18.3 mV, two outside
+   15 mV), see the fifth detector_offset attempt. Open: the offset, and the aperture, which
+   still spreads 108 ps over the corners, against 143 ps before (197 to 340 ps), since the
+   preamp needs longer at slow_cold to raise fa and fb past the nfet threshold. A
    12 um preamp tail gave 27 and -3 ps at slow_cold and fast_hot but late decisions at fast_hot
    (1.26 of half the period), and was not kept.
 
@@ -511,10 +513,11 @@ Stop-path offset with the pfet preamp
    and two inverters, and the taps their stage at four times the ring current and two
    inverters, so the clock lags the taps by a delay that follows the stage delay. The skew bench
    (``signoff sim signoff/cuyver.toml skew --corner CORNER --samples 0``, schematic) then gives
-   -51, -22 and -109 ps at typical, slow_cold and fast_hot, and the range bench at typical
-   (trim code 34, LSB 18.9 ps) a zero-interval code of 2. The stage draws the ring current from
-   vloc all the time, about 10 uA a ring. Open: the zero-interval code at slow_cold and fast_hot
-   was not run, and the skew spreads 87 ps, against about 40 ps for 2 to 4 LSB.
+   -51, -22 and -109 ps at typical, slow_cold and fast_hot, and the range bench zero-interval
+   codes of 2, 1 and 4 (``signoff sim signoff/cuyver.toml range --corner CORNER``, schematic,
+   trim codes 34, 28 and 38). The stage draws the ring current from vloc all the time, about
+   10 uA a ring. Open: slow_cold reads 1, and the range bench still exits on the 0.95 and
+   1.05 ns overflows, see the fourth range_zero_code attempt.
 
 Period difference lost during a conversion
    The conversion bench at fast_hot (trim code 38, LSB 16.8 ps from the trim search) reads 35
