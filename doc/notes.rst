@@ -526,8 +526,10 @@ Period difference lost during a conversion
    and Tslow minus Tfast stays within -5 to +6 ps of zero cycle by cycle, so the fast edge
    hardly gains on the slow one. The same deck with the previous detector gave 14 ps falling
    to 7 ps, and with the preamp's input pfets at 1 um instead of 4 um a steady 2 to 3 ps. The
-   rings therefore pull each other, more with the larger input pfets, while vloc settles after
-   the start. Not traced further. Open: conversion, with the long intervals below.
+   rings therefore pull each other while vloc settles after the start. At typical the same
+   bench converts all three intervals (12, 27 and 52, LSB 21.3 ps at trim code 33, code error
+   7.1 LSB), and at slow_cold it reads 8 and 20 at 0.2 and 0.5 ns and overflow at 0.9 ns. Not
+   traced further. Open: conversion, with the long intervals below.
 
 Long intervals overflow at typical
    With that stop-path delay, the conversion bench at typical gives codes 19 and 35 at 0.2
