@@ -308,14 +308,14 @@ Input-side keepers on the clock
 Latch read on the taps' own edge
    With the nfet input pair the decision at slow_cold took 1.36 ns for 10 mV and 1.34 ns for
    200 mV (1.04 of half the period). On the edge that the detector reads, the slow taps cross at
-   0.01 to 0.16 V, where the pair is off, so its drains fell only once the rising tap passed
+   0.07 to 0.15 V, where the pair is off, so its drains fell only once the rising tap passed
    about 0.5 V, some 0.3 ns after the clock. The moment of the read then followed the tap's
    slope and the nfet threshold, which made the aperture run from 197 ps at fast_hot to 340 ps
    at slow_cold. Fix: a pfet pair, with about 0.9 V of gate drive at the crossing, charges fa
    and fb from ground while the clock is active, and fa and fb drive the latch's nfet pair. The
    pfet path is two devices deep (tail and input), against four in the pfet latch of the
    fourth detector_offset attempt. Each tap now carries one input pfet, about 12 fF, against
-   3 fF before.
+   3 fF before, and the taps now cross at 0.15 to 0.29 V.
 
 Foot off at the clock's edge
    The nor of the clock and clr raised d1 through two lvt pfets in series, which took about

@@ -24,7 +24,7 @@ xn33 stop d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd
 xp33 stop d2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamp
-* the slow taps cross at 0.01 to 0.16 V, where an nfet pair is off, so a pfet pair reads them and
+* the slow taps cross at 0.15 to 0.29 V, where an nfet pair is off, so a pfet pair reads them and
 * charges fa and fb from ground while clk is low; the latch's pair then turns on from the side
 * whose tap is lower
 * the detector evaluates while clk is low so that these pfets can take it on their gates, with
