@@ -352,7 +352,7 @@ def tap_edge(t, tap, tapb, after):
     that inp - inn rises through zero, with the level at which the taps cross.
 
     Only the edge on which tap falls is taken, since the clock falls as tap falls, and it is
-    mirrored for the other sign. The taps cross low on that edge (0.08 to 0.19 V); on the other
+    mirrored for the other sign. The taps cross low on that edge (0.07 to 0.29 V); on the other
     they cross near 0.94 V, where the detector never reads them.
     """
     difference = [b - a for a, b in zip(tap, tapb)]

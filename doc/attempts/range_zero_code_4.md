@@ -27,14 +27,15 @@ code of 2 to 4 LSB needs skew_ps of about -40 to -80 ps.
 | aperture, this attempt | 105 ps | 169 ps | 61 ps |
 | skew_ps, clock path 1 | no flip from -600 to 300 ps | not run | not run |
 | skew_ps, clock path 2 | +151 ps | not run | not run |
-| skew_ps, clock path 3 | -51 ps | -22 ps | -109 ps |
+| skew_ps, clock path 3 | -54 ps | -22 ps | -109 ps |
 | zero-interval code, clock path 3 | 2 | 1 | 4 |
 
 With clock path 1 the conversion bench at fast_hot read overflow at 0.2 ns, 3 at 0.5 ns and 30
 at 0.9 ns. With clock path 3 the range bench gave zero-interval codes of 2 at typical (trim code
-34, LSB 18.9 ps), 1 at slow_cold (trim code 28, LSB 19.8 ps) and 4 at fast_hot (trim code 38,
-LSB 16.8 ps). STOP alone and 1.4 ns read overflow, as they should, but so did 0.95 and 1.05 ns
-at every corner, so the bench exits with an error and the row is not measured.
+33, LSB 21.3 ps), 1 at slow_cold (trim code 28, LSB 19.8 ps) and 4 at fast_hot (trim code 38,
+LSB 16.8 ps). At typical every range row was met (56 and 59 at 0.95 and 1.05 ns, overflow at
+1.4 ns and for STOP alone). At slow_cold and fast_hot 0.95 and 1.05 ns read overflow, so the
+bench exits with an error there and the row is not measured.
 
 ## Result
 
