@@ -513,7 +513,7 @@ Stop-path offset with the pfet preamp
    and two inverters, and the taps their stage at four times the ring current and two
    inverters, so the clock lags the taps by a delay that follows the stage delay. The skew bench
    (``signoff sim signoff/cuyver.toml skew --corner CORNER --samples 0``, schematic) then gives
-   -54, -22 and -109 ps at typical, slow_cold and fast_hot, and the range bench zero-interval
+   -54, -28 and -112 ps at typical, slow_cold and fast_hot, and the range bench zero-interval
    codes of 2, 1 and 4 (``signoff sim signoff/cuyver.toml range --corner CORNER``, schematic,
    trim codes 33, 28 and 38). At typical every range row is met, with 56 and 59 at 0.95 and
    1.05 ns. The stage draws the ring current from vloc all the time, about 10 uA a ring. Open:

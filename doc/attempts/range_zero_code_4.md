@@ -27,7 +27,7 @@ code of 2 to 4 LSB needs skew_ps of about -40 to -80 ps.
 | aperture, this attempt | 105 ps | 169 ps | 61 ps |
 | skew_ps, clock path 1 | no flip from -600 to 300 ps | not run | not run |
 | skew_ps, clock path 2 | +151 ps | not run | not run |
-| skew_ps, clock path 3 | -54 ps | -22 ps | -109 ps |
+| skew_ps, clock path 3 | -54 ps | -28 ps | -112 ps |
 | zero-interval code, clock path 3 | 2 | 1 | 4 |
 
 With clock path 1 the conversion bench at fast_hot read overflow at 0.2 ns, 3 at 0.5 ns and 30
