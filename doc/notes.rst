@@ -356,6 +356,15 @@ Time step too small in the detector runs
    drives the measured waveforms as behavioural sources and ends each run on a whole step, and
    all ten samples then ran. clr now comes through 1 kohm, as from its kit buffer.
 
+vloc step with the pfet preamp
+   The supply bench (``signoff sim signoff/cuyver.toml supply --corner CORNER``, schematic)
+   gives a vloc step of -27.5, -16.6 and -37.5 mV at typical, slow_cold and fast_hot when both
+   rings start, against -12.3, -6.7 and -17.2 mV with the pulsed nfet detector. Each ring's
+   detector clock now carries about 50 fF (the preamp's 8 um tail alone is about 25 fF)
+   against about 15 fF, and the dummy sinks still replace the switching current of the first
+   detector. Open: vloc_step, and a smaller preamp tail costs aperture at slow_cold (252 ps with
+   4 um against 172 ps with 8 um).
+
 Detector with the pfet preamp
    ``signoff sim signoff/cuyver.toml detector --corner CORNER --samples 0``, schematic, no
    mismatch:
