@@ -54,6 +54,7 @@ STEP_PS = 2
 # as pwl voltage sources, runs stopped on a time step too small where one of their many corners
 # fell on the latch or the level-up switching
 HOLD_S = 1e-6
+
 HIT_LOAD = "15f"
 NODES = ("lag", "lead", "dp", "dn")
 
@@ -466,7 +467,7 @@ def main():
     spice.print_figure("vloc_running_v", shape["vloc"])
     spice.print_figure("tap_common_v", shape["common"])
     spice.print_figure("clock_period_ns", period * 1e9)
-    spice.print_figure("clock_high_fraction", shape["high"] / period)
+    spice.print_figure("clock_evaluation_fraction", shape["high"] / period)
     spice.print_figure("clock_short_phase_ns", min(shape["high"], shape["low"]) * 1e9)
 
     for name, value in judge_detector(env, shape).items():
