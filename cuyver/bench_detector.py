@@ -3,14 +3,17 @@
 The core runs first with both rings at mid trim code. It gives one cycle of the fast ring's
 detector clock, the running vloc, and one edge of the slow taps around their crossing. A lone
 detector is then clocked by that cycle, repeated, while its inputs follow the measured tap edge,
-placed so that the difference at each clock rise (vloc/2) is 10, 50 or 200 mV of either sign.
-Precharge and decision are taken against the measured phases of the clock.
+placed so that the difference at each clock edge (vloc/2) is 10, 50 or 200 mV of either sign.
+The detector evaluates while its clock is low, so the bench works on the clock turned over: a
+rise below is the clock's fall, and the high phase is the evaluation. Precharge and decision are
+taken against the measured phases of the clock.
 
-For the offset, the time by which the tap crossing must lead the clock rise for the reading to
+For the offset, the time by which the tap crossing must lead the clock edge for the reading to
 turn is bisected for a rising and for a falling difference. Half their difference, times the
 taps' slope at the crossing, is the input offset, and their mean is the aperture.
 """
 
+import math
 import sys
 
 from cuyver import core, measure, spice
@@ -39,6 +42,19 @@ EDGE_SPAN_S = 0.6e-9
 # the tap drivers are small inverters; the resistance stands in for them so that the latch's
 # kickback reaches its inputs as in the core
 TAP_RESISTANCE = "2k"
+
+# clr comes from a kit buffer in the core
+CLEAR_RESISTANCE = "1k"
+
+# the run ends on a whole step: two runs that ended between steps stopped on a time step too
+# small at their last point
+STEP_PS = 2
+
+# the measured waveforms drive the detector as behavioural sources, which set no breakpoints;
+# as pwl voltage sources, runs stopped on a time step too small where one of their many corners
+# fell on the latch or the level-up switching
+HOLD_S = 1e-6
+
 HIT_LOAD = "15f"
 NODES = ("lag", "lead", "dp", "dn")
 
@@ -147,7 +163,10 @@ def clock_pwl(cycle, period, begin, count):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {value:.5f}" for time, value in points) + ")"
+    """Behavioural-source text of the polyline, held at its last value, since pwl() in an
+    expression extrapolates past its ends."""
+    points = list(points) + [(HOLD_S, points[-1][1])]
+    return "v=pwl(time, " + ", ".join(f"{time * 1e9:.5f}n, {value:.5f}" for time, value in points) + ")"
 
 
 def edge_delay(edge, difference_mv):
@@ -189,16 +208,18 @@ def tap_inputs(shape, cycles, rises):
 def detector_body(shape, inputs, count, vdd, saves):
     inp, inn = inputs
     stop = detector_begin(shape) + count * shape["period"]
+    stop_ps = STEP_PS * math.ceil(stop * 1e12 / STEP_PS)
     lines = [
         f".param vsup={vdd}",
-        f"vclk clk 0 {clock_pwl(shape['cycle'], shape['period'], detector_begin(shape), count)}",
+        f"bclk clk 0 {clock_pwl(shape['cycle'], shape['period'], detector_begin(shape), count)}",
         f"vloc vloc 0 {shape['vloc']:.5f}",
         "vdd vdd 0 {vsup}",
-        f"vinp inps 0 {inp}",
+        f"binp inps 0 {inp}",
         f"rinp inps inp {TAP_RESISTANCE}",
-        f"vinn inns 0 {inn}",
+        f"binn inns 0 {inn}",
         f"rinn inns inn {TAP_RESISTANCE}",
-        f"vclr clr 0 pwl(0 {{vsup}} {CLEAR_NS}n {{vsup}} {CLEAR_NS + 0.1}n 0)",
+        f"vclr clrs 0 pwl(0 {{vsup}} {CLEAR_NS}n {{vsup}} {CLEAR_NS + 0.1}n 0)",
+        f"rclr clrs clr {CLEAR_RESISTANCE}",
         "xdut clk inp inn clr hit vloc vdd 0 cuyver_saff",
         "cwire_inp inp 0 4f",
         "cwire_inn inn 0 4f",
@@ -208,7 +229,7 @@ def detector_body(shape, inputs, count, vdd, saves):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(saves)}",
-        f"tran 2p {stop * 1e9:.3f}n",
+        f"tran {STEP_PS}p {stop_ps * 1e-3:.3f}n",
         f"wrdata detector.txt {' '.join(saves)}",
         "echo detector_done = 1",
         ".endc",
@@ -331,8 +352,8 @@ def tap_edge(t, tap, tapb, after):
     """Return the slow taps' edge as the detector sees it (inp = tapb, inn = tap), oriented so
     that inp - inn rises through zero, with the level at which the taps cross.
 
-    Only the edge on which tap falls is taken, since the clock rises as tap falls, and it is
-    mirrored for the other sign. The taps cross low on that edge (0.08 to 0.19 V); on the other
+    Only the edge on which tap falls is taken, since the clock falls as tap falls, and it is
+    mirrored for the other sign. The taps cross low on that edge (0.07 to 0.29 V); on the other
     they cross near 0.94 V, where the detector never reads them.
     """
     difference = [b - a for a, b in zip(tap, tapb)]
@@ -368,15 +389,18 @@ def shape_from_core(path):
     """Return the detector clock cycle, its phases, the running vloc and the tap edges."""
     names = ["v(xcore.fdtap)", "v(vloc_det)", "v(xcore.stap)", "v(xcore.stapb)"]
     columns = measure.read_wrdata(path, names=names, single_scale=True)
-    t, clock, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc_det)"]
+    t, raw, vloc = columns["time"], columns["v(xcore.fdtap)"], columns["v(vloc_det)"]
 
+    # turned over about vloc, so that a rise is the clock's fall
     # a first level finds the settled cycles, and vloc averaged over them sets the second
     late = [index for index, time in enumerate(t) if time > (START_NS + 10) * 1e-9]
     if not late:
         raise DetectorError(f"{path}: the core run ends before the rings settle")
     level = sum(vloc[index] for index in late) / len(late)
+    clock = [level - value for value in raw]
     timing = clock_timing(t, clock, level / 2, SETTLE_CYCLES)
     running = average(t, vloc, timing["rises"][0], timing["rises"][-1])
+    clock = [running - value for value in raw]
     timing = clock_timing(t, clock, running / 2, SETTLE_CYCLES)
 
     rises, period = timing["rises"], timing["period"]
@@ -389,6 +413,7 @@ def shape_from_core(path):
 
     edge = tap_edge(t, columns["v(xcore.stap)"], columns["v(xcore.stapb)"], rises[0])
 
+    cycle = [(time, running - value) for time, value in cycle]
     return {"period": period, "high": timing["high"], "low": timing["low"], "cycle": cycle,
             "rise_offset": rise_offset, "fall_offset": fall_offset, "vloc": running,
             "common": edge["level"], "edge": edge}
@@ -442,7 +467,7 @@ def main():
     spice.print_figure("vloc_running_v", shape["vloc"])
     spice.print_figure("tap_common_v", shape["common"])
     spice.print_figure("clock_period_ns", period * 1e9)
-    spice.print_figure("clock_high_fraction", shape["high"] / period)
+    spice.print_figure("clock_evaluation_fraction", shape["high"] / period)
     spice.print_figure("clock_short_phase_ns", min(shape["high"], shape["low"]) * 1e9)
 
     for name, value in judge_detector(env, shape).items():

@@ -29,11 +29,11 @@ xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 
 * taps
 * both taps and the detector clock come from one sense inverter on s2, which rests high, so a
-* stopped ring leaves tap high and dtap low: a stopped slow ring reads "leads"
-* the taps pass a starved stage at four times the ring current and one inverter, and the clock
-* two unstarved inverters, because the detector reads the taps 110 to 420 ps after its clock
-* crosses; this gives a zero interval a "lags" reading at typical and slow_cold, not yet at
-* fast_hot
+* stopped ring leaves tap high and dtap high, where the detector idles: a stopped slow ring reads
+* "leads"
+* the taps pass a starved stage at four times the ring current and two inverters, and the clock
+* a starved stage at the ring current and two inverters, so the clock lags the taps by a delay
+* that follows the ring's stage delay; the detector reads the taps on the clock's fall
 xbt1 s2 a vloc vss cuyver_ring_sense
 xbq a q ibias vst vloc vss cuyver_ring_delay
 xbq1 q d vloc vss cuyver_ring_buf
@@ -42,7 +42,8 @@ xbq1 q d vloc vss cuyver_ring_buf
 * period with the phase between the rings
 xbt2 d tap vdet vss cuyver_ring_drv
 xbt3 tap tapb vdet vss cuyver_ring_buf
-xbr a r vloc vss cuyver_ring_drv
+xbc a c ibias vst vloc vss cuyver_ring_clock_delay
+xbr c r vloc vss cuyver_ring_drv
 xbd r dtap vloc vss cuyver_ring_clock
 
 * clock to the controller
@@ -101,9 +102,19 @@ xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cuyver_ring_sense
 
+.subckt cuyver_ring_clock_delay in out vbn vst vloc vss
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends cuyver_ring_clock_delay
+
 .subckt cuyver_ring_clock in out vloc vss
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* the detector evaluates while dtap is low, so the falling edge is the one that counts: a wide
+* nfet for it, about 50 fF with the detector and the wire, and a weaker pfet whose late rise
+* lengthens the low phase where the ring leaves a high for only a quarter of the period
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cuyver_ring_clock
 
 .subckt cuyver_ring_drv in out vloc vss
