@@ -57,7 +57,7 @@ xlu tap tapb clk vdd vss cuyver_levelup
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
 * charge balance for the bias
 * the starving sources sit nearer saturation while the ring runs and give back gate charge,
