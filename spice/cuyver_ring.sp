@@ -47,7 +47,12 @@ xbr c r vloc vss cuyver_ring_drv
 xbd r dtap vloc vss cuyver_ring_clock
 
 * clock to the controller
-xlu tap tapb clk vdd vss cuyver_levelup
+* the level-up takes its own pair of inverters from d, not the taps: the detector's kickback on
+* the taps moved their edges by tens of ps with the phase between the rings, and the clock's
+* periods over a short window then read up to 12% away from the ring's
+xbl1 d l vloc vss cuyver_ring_buf
+xbl2 l lb vloc vss cuyver_ring_buf
+xlu l lb clk vdd vss cuyver_levelup
 
 * dummy sink
 * draws while the ring stops what its switching draws while it runs, which grows with vloc and
@@ -57,7 +62,7 @@ xlu tap tapb clk vdd vss cuyver_levelup
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.87 l=0.5 ad=0.25 as=0.25 pd=2.32 ps=2.32
 
 * charge balance for the bias
 * the starving sources sit nearer saturation while the ring runs and give back gate charge,
