@@ -594,7 +594,26 @@ Period difference lost during a conversion
    rings therefore pull each other while vloc settles after the start. At typical the same
    bench converts all three intervals (12, 27 and 52, LSB 21.3 ps at trim code 33, code error
    7.1 LSB), and at slow_cold it reads 8 and 20 at 0.2 and 0.5 ns and overflow at 0.9 ns. Not
-   traced further. Open: conversion, with the long intervals below.
+   traced further. The cause was the kickback on the taps that fed the level-ups, below (Clock
+   edges moved by the detector's kickback).
+
+Clock edges moved by the detector's kickback
+   With one follower for each ring and one for the detectors, the conversion at fast_hot still
+   read 20, 37 and 63 at 0.2, 0.5 and 0.9 ns against a trimmed 19.4 ps (code error 6.9 LSB), and
+   the difference of the clock periods swung from 10 to 22 ps a cycle with the phase between the
+   rings, even with ideal supplies for the rings. Measured on the rings' own s2 nodes the
+   difference held at 16.6 ps in the lagging phase and 17.3 ps in the leading one (own decks of
+   the core alone, fast_hot, trim code 36). The level-ups took their inputs from the taps, and
+   the pfet preamp's kickback on the taps moved their edges by tens of ps with the phase, so the
+   trim search, which reads the clocks over 24 cycles from a common start, measured the wrong
+   period difference. Fix: the level-up takes its own pair of inverters from the node before the
+   tap drivers. The conversion then gave 10, 24 and 44 at typical (code error 0.59 LSB), 13, 27
+   and 48 at fast_hot (1.02 LSB) and 5, 21 and 42 at slow_cold (0.94 LSB)
+   (``signoff sim signoff/cuyver.toml conversion --corner CORNER``, schematic).
+
+   The zero-interval offset moved with it: the 0.2 ns codes put it near 0 LSB at typical, -5 at
+   slow_cold and +3 at fast_hot, so a zero interval reads overflow at typical and slow_cold and
+   the range bench stops there. Open: range_zero_code and the range rows.
 
 Long intervals overflow at typical
    With that stop-path delay, the conversion bench at typical gave codes 19 and 35 at 0.2
