@@ -39,15 +39,7 @@ def body(scale, vdd):
         core.trim_sources(MID_CODE),
         # the core's supply current is read through a zero-volt source
         "vcore vdd vddcore 0",
-        "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
-        "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vddcore 0 cuyver_core",
-        f"ven ens 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.1}n {{vsup}})",
-        "rens ens en_slow 1k",
-        "renf ens en_fast 1k",
-        "vclr clr 0 0",
-        "cload_slow clk_slow 0 10f",
-        "cload_fast clk_fast 0 10f",
-        "cload_hit hit 0 10f",
+        *core.started_core(START_NS, supply="vddcore"),
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
@@ -72,7 +64,11 @@ def body(scale, vdd):
         "let ring_current_ua = ring_current * 1e6",
         "let core_current_ua = core_current * 1e6",
         "let vloc_running_v = vloc_running",
-        f"let clock_high_fraction = (clock_fall - clock_rise) / (t_last - t_first) * {CYCLES}",
+        # the clock may rest high or low, so the fall taken is the first one after the rise
+        f"let clock_period = (t_last - t_first) / {CYCLES}",
+        "let clock_lag = clock_fall - clock_rise",
+        "let clock_wrap = (abs(clock_lag) - clock_lag) / (2 * abs(clock_lag) + 1e-30)",
+        "let clock_high_fraction = (clock_lag + clock_wrap * clock_period) / clock_period",
         "print tfast_ns ring_current_ua core_current_ua vloc_running_v clock_high_fraction "
         + " ".join(f"swing_{node}_v" for node in NODES),
         ".endc",

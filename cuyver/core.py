@@ -51,6 +51,21 @@ def bias_sources(vdd="vsup", ripple=None):
     ])
 
 
+def started_core(start_ns, supply="vdd"):
+    """The core with both rings started together through 1 kohm, clr low, light clock loads."""
+    return [
+        "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        f"clk_slow clk_fast hit vloc_slow vloc_fast vloc_det {supply} 0 cuyver_core",
+        f"ven ens 0 pwl(0 0 {start_ns}n 0 {start_ns + 0.1}n {{vsup}})",
+        "rens ens en_slow 1k",
+        "renf ens en_fast 1k",
+        "vclr clr 0 0",
+        "cload_slow clk_slow 0 10f",
+        "cload_fast clk_fast 0 10f",
+        "cload_hit hit 0 10f",
+    ]
+
+
 def trim_sources(code, vdd="vsup"):
     lines = []
     for bit, level in enumerate(trim_bits(code)):
