@@ -46,11 +46,15 @@ xbd r dtap vloc vss cuyver_ring_clock
 xlu tap tapb clk vdd vss cuyver_levelup
 
 * dummy sink
+* the running current above the stopped one is mostly crossover current in the tap buffers and
+* the detector, which grows with vloc and falling thresholds; a short lvt device with its gate on
+* vloc follows it over corners (56, 71 and 87 uA at slow_cold, typical and fast_hot)
+* keep it off the bias diode: a mirror there pulled the ring's bias gate down 22 mV when its drain
+* fell at ring start, and the period then drifted by 10% over the next 150 ns
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=11 l=8 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xdk1 dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * estimated wire loads
 cw1 tap vss 2f
@@ -67,9 +71,10 @@ xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 .ends cuyver_ring_stage
 
 .subckt cuyver_ring_delay in out vbn vst vloc vss
+* no steering device, so the stage draws current only while it switches; its source drain rests
+* at vss, and the narrow input device sets the fall that a steered source held near 0.08 V gave
 xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xns1 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xns2 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xns3 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
