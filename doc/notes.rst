@@ -92,7 +92,8 @@ Dummy sink
    what the dummy replaces is the switching current of the nodes, taps and detector, which
    follows the ring current because the period does. Fix: the dummy sink mirrors 3.4 times the
    ring current from the bias diode (w=16 and w=11, l=8). The vloc step is 1.9, 3.3 and 2.3 mV at
-   typical, slow_cold and fast_hot (supply bench).
+   typical, slow_cold and fast_hot (supply bench). This mirror was replaced later, see Sinks short
+   of the running current and Sink kicked the ring's bias under Supply.
 
 Mismatch of the ring current
    The first-edge skew budget of 4 ps a ring needs the ring's period to match within about
@@ -177,6 +178,55 @@ Supply
 Follower body effect
    With the body at vss the follower gave vloc of 0.87 V at typical. Fix: the follower sits in
    an isolated p-well tied to vloc, which the layout must give a deep n-well.
+
+Sinks short of the running current
+   With the pulsed detector and the tap-path delay stage, vloc stepped -12.3 mV at typical,
+   -6.7 mV at slow_cold and -17.2 mV at fast_hot when both rings started (supply bench,
+   schematic). A running ring drew 61, 51 and 69 uA more than a stopped one at those corners,
+   while its sink mirrored a fixed 40 uA from the bias diode. The extra current is mostly
+   crossover current in the tap buffers (35 uA at typical) and the detector (25 uA), and it
+   grows with vloc and with falling thresholds far more than with the ring current. Fix: the
+   sink is an lvt nfet, W 1.25 um and L 0.5 um, with its gate on vloc, behind the enable switch.
+   At that length its current follows the same corners: 56, 71 and 87 uA at slow_cold, typical
+   and fast_hot. The figures after the fix are under Sink kicked the ring's bias.
+
+Delay stage drew current while stopped
+   The tap-path delay stage was steered like a ring stage, so its four sources drew current from
+   vloc whether the ring ran or not: 22 uA a ring at typical, 9 at slow_cold and 33 at fast_hot.
+   Its 0.5 um steering device could not pass the sources' 43 uA and held their drain near
+   0.07 V, in triode. Fix: the stage has no steering device, so it draws about 2 uA while its
+   ring runs and nothing while it is stopped. Its input device went from 2 um to 0.64 um. With
+   the new sink in both cases, the detector clock then rises 79 ps before the tap falls at
+   typical, against 83 ps with the steered stage, and 90 and 69 ps at slow_cold and fast_hot,
+   against 29 and 113 ps (fast ring, tenth cycle, in a core deck that starts both rings as the
+   supply bench does, schematic).
+
+Sink kicked the ring's bias
+   The old sink mirrored the bias diode through 216 um2 of gate. When a ring started, the sink's
+   drain fell from about 0.9 V to ground and pulled the bias gate down 22 mV. The gate sees only
+   the diode's 1/gm, so it had not recovered 150 ns later, and at typical the fast period drifted
+   from 2.38 to 2.14 ns over that time (the same core deck, run to 200 ns). With the sink's gate
+   on vloc the bias moves by 3 mV at ring start and the period drifts by about 2%. With only the sink
+   changed and the old delay stage, the conversion bench at typical converts 0.9 ns (code 61),
+   which overflowed before.
+
+   After both fixes, from ``signoff sim signoff/cuyver.toml BENCH --corner CORNER`` on the
+   schematic (lsb with ``--samples 0``):
+
+   =========  =========  ============  =======  ====  ====================  =================================
+   Corner     vloc step  vloc running  Tfast    S     LSB over temperature  conversion at 0.2, 0.5 and 0.9 ns
+   =========  =========  ============  =======  ====  ====================  =================================
+   typical    -0.10 mV   1.020 V       2.04 ns  0.94  14.6%                 21, 36, 56 (1.22 LSB)
+   slow_cold  -0.11 mV   0.987 V       2.40 ns  0.62  7.6%                  0.9 ns overflows
+   fast_hot   +0.06 mV   1.060 V       1.95 ns  1.32  4.8%                  17, 33, 57 (3.66 LSB)
+   =========  =========  ============  =======  ====  ====================  =================================
+
+   Tfast and S come from the ring bench, the LSB change from the lsb bench and the codes from
+   the conversion bench. The kick had held up two figures. Without it S at slow_cold is 0.62
+   (0.72 with the old sink) and the LSB moves 14.6% from -20 to 85 C at typical (8.8%). With the
+   new sink and the old sink's gate area left on the bias as a plain capacitor, S at slow_cold
+   was 0.623, so the kick made the difference, not the capacitance. Open: ring_sensitivity at
+   slow_cold, which is now the ring's own figure.
 
 Detector
 --------
