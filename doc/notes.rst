@@ -228,6 +228,20 @@ Sink kicked the ring's bias
    was 0.623, so the kick made the difference, not the capacitance. Open: ring_sensitivity at
    slow_cold, which is now the ring's own figure.
 
+Power over budget
+   The power deck at typical gives 0.553 mW with the sinks on vloc, against 0.523 mW with the old
+   sinks, which were 20 uA a ring short (``signoff sim signoff/cuyver.toml power --corner
+   typical``, schematic). A sink draws its ring's running current whenever the ring is stopped,
+   so the core draws its running current all the time. With both rings stopped at typical the
+   core draws 260 uA: 142 uA in the two sinks, which stand for the tap buffers' and detectors'
+   switching and crossover current, 70 uA in the rings' steered stage sources and steering bias,
+   and 48 uA of bias from vdd. The rings or their sinks thus take about 0.38 mW, where the plan
+   gives them 0.25 mW, and the controller, receivers and level-ups take about 0.085 mW. A
+   follower narrow enough to lower vloc by 62 mV would save about 35 uW and slow the rings, and
+   the smallest delay stage saves 4 uW. Open: 0.5 mW needs about 30 uA less running current in
+   the rings, their taps or the detectors. The three attempts are in doc/attempts/power_1.md to
+   _3.md.
+
 Detector
 --------
 
