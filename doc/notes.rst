@@ -228,6 +228,22 @@ Sink kicked the ring's bias
    was 0.623, so the kick made the difference, not the capacitance. Open: ring_sensitivity at
    slow_cold, which is now the ring's own figure.
 
+Sink at the crossings
+   A running ring's extra current grows about as much from cold to hot as from ss to ff (1.23
+   and 1.26 times), while the current of the vloc-gated sink follows process far more than
+   temperature (1.55 to 1.67 times from ss to ff, 0.96 to 1.05 times from cold to hot). Matched
+   at the three sign-off corners, the sink is thus 10 uA a ring short at ss_hot and 17 uA too
+   large at ff_cold, and vloc steps -7.7 and +8.7 mV there (Crossings below). Every single
+   device tried, lvt nfets from L 0.15 to 4 um with the gate on vloc, lvt pfet diodes, a
+   self-biased inverter and a poly resistor, shares that process slope. A part proportional to
+   the ring current is needed beside it. Mirrored from the bias diode it must not switch at its
+   drain, so it was steered between vloc and vdd by two source followers, which keep the drain
+   still: 53 uA a ring from four W 9.1 um L 8 um mirrors, beside an lvt pfet diode to ground of
+   14 uA at typical. In the supply bench's core deck (schematic) the best mix of the two still
+   left 4.6 mV at ss_hot, ff_cold and ff_hot_low_supply and 1.4 to 2.1 mV at the sign-off
+   corners, and the steered part draws 106 uA from vdd while the rings run, about 0.03 mW more
+   at 2 MS/s. It was not kept. Open, with the crossings row.
+
 Power over budget
    The power deck at typical gives 0.553 mW with the sinks on vloc, against 0.523 mW with the old
    sinks, which were 20 uA a ring short (``signoff sim signoff/cuyver.toml power --corner
@@ -550,9 +566,23 @@ Every row was met at every crossing:
      - met
      - met
 
-The supply, ring and detector benches were not run at the crossings on the reworked ring and
-detector, which still miss rows at the sign-off corners. That stands open in
-``signoff/pending`` (crossings).
+The supply bench with the sinks on vloc was run at the crossings by ``make
+build/crossings/supply.log`` (schematic, 49 CPU seconds). vloc held its headroom and budget
+everywhere, but the step missed at two crossings:
+
+=================  ==============  =========
+Crossing           vloc running    vloc step
+=================  ==============  =========
+ss_hot             1.026 V         -7.7 mV
+ff_cold            1.021 V         +8.7 mV
+ff_hot_low_supply  1.059 V         +1.2 mV
+tt_high_passives   1.019 V         -2.2 mV
+tt_low_passives    1.022 V         +2.3 mV
+=================  ==============  =========
+
+The ring and detector benches were not run at the crossings on the reworked ring and detector,
+which still miss rows at the sign-off corners. Both stand open in ``signoff/pending``
+(crossings).
 
 Layout
 ------
