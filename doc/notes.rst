@@ -229,9 +229,9 @@ Sink kicked the ring's bias
    slow_cold, which is now the ring's own figure.
 
 Sink at the crossings
-   A running ring's extra current grows about as much from cold to hot as from ss to ff (1.23
+   A running ring's extra current grows about as much from cold to hot as from ss to ff (1.24
    and 1.26 times), while the current of the vloc-gated sink follows process far more than
-   temperature (1.55 to 1.67 times from ss to ff, 0.96 to 1.05 times from cold to hot). Matched
+   temperature (1.55 to 1.67 times from ss to ff, 0.96 to 1.03 times from cold to hot). Matched
    at the three sign-off corners, the sink is thus 10 uA a ring short at ss_hot and 17 uA too
    large at ff_cold, and vloc steps -7.7 and +8.7 mV there (Crossings below). Every single
    device tried, lvt nfets from L 0.15 to 4 um with the gate on vloc, lvt pfet diodes, a
@@ -239,10 +239,12 @@ Sink at the crossings
    the ring current is needed beside it. Mirrored from the bias diode it must not switch at its
    drain, so it was steered between vloc and vdd by two source followers, which keep the drain
    still: 53 uA a ring from four W 9.1 um L 8 um mirrors, beside an lvt pfet diode to ground of
-   14 uA at typical. In the supply bench's core deck (schematic) the best mix of the two still
-   left 4.6 mV at ss_hot, ff_cold and ff_hot_low_supply and 1.4 to 2.1 mV at the sign-off
-   corners, and the steered part draws 106 uA from vdd while the rings run, about 0.03 mW more
-   at 2 MS/s. It was not kept. Open, with the crossings row.
+   14 uA at typical. The supply bench's core deck (schematic) gave -2.6, +1.0 and -4.0 mV at
+   typical, slow_cold and fast_hot and -6.5, +2.6 and -6.4 mV at ss_hot, ff_cold and
+   ff_hot_low_supply. Rescaling the two parts from their simulated currents, the best mix would
+   still leave about 4.6 mV at three crossings and up to 2 mV at the sign-off corners, and the
+   steered part draws 106 uA from vdd while the rings run, about 0.03 mW more at 2 MS/s. It was
+   not kept. Open, with the crossings row.
 
 Power over budget
    The power deck at typical gives 0.553 mW with the sinks on vloc, against 0.523 mW with the old
