@@ -92,8 +92,29 @@ Dummy sink
    what the dummy replaces is the switching current of the nodes, taps and detector, which
    follows the ring current because the period does. Fix: the dummy sink mirrors 3.4 times the
    ring current from the bias diode (w=16 and w=11, l=8). The vloc step is 1.9, 3.3 and 2.3 mV at
-   typical, slow_cold and fast_hot (supply bench). This mirror was replaced later, see Sinks short
-   of the running current and Sink kicked the ring's bias under Supply.
+   typical, slow_cold and fast_hot (supply bench).
+
+Dummy sink kicked the ring bias
+   Within one conversion the difference of the periods fell from about 25 to 17 ps and both
+   periods fell from 2.42 to 2.15 ns over 150 ns, still settling. The switch of the dummy sink
+   cut the sink's drain from vloc when the ring started, the w=27 l=8 sink fell out of
+   saturation, and the gate charge that it took pulled the ring's bias diode down by 22 mV.
+   That node carries about 6 pF of gate and settles over some 100 ns. The trim search measures the
+   periods in the first 60 ns, so the LSB that it found was not the one that a long interval saw,
+   and 0.9 ns overflowed at typical. Fix: a second switch steers the sink current to vdd while the
+   ring runs, so the sink stays saturated, its drain stays near 1 V, and the periods hold within
+   1% from the first cycle (own decks of the core alone at typical).
+
+Starving sources kicked the ring bias
+   With the sink steered, ibias still rose 3.7 mV at each start and settled over about 100 ns,
+   and both periods grew 2% through a conversion, the slow one a little more, so the difference
+   grew from 21.3 to 23.4 ps. With ibias forced by an ideal source the periods held, and an ideal
+   current into the diode changed nothing, so the kick came from the ring itself. The starving
+   sources run at about 0.3 V of overdrive with their drains near 0.2 V, at the edge of triode;
+   running, their drains sit higher on average and their gates give back charge. A smaller sink
+   made the kick larger and the settling no faster. Fix: a w=4 l=8 device on ibias whose drain is
+   the enable's inverse goes from saturation into triode as the ring starts and takes that charge
+   back. ibias then held within 1 mV and the periods within 0.5% (own decks, typical).
 
 Mismatch of the ring current
    The first-edge skew budget of 4 ps a ring needs the ring's period to match within about
@@ -179,86 +200,28 @@ Follower body effect
    With the body at vss the follower gave vloc of 0.87 V at typical. Fix: the follower sits in
    an isolated p-well tied to vloc, which the layout must give a deep n-well.
 
-Sinks short of the running current
-   With the pulsed detector and the tap-path delay stage, vloc stepped -12.3 mV at typical,
-   -6.7 mV at slow_cold and -17.2 mV at fast_hot when both rings started (supply bench,
-   schematic). A running ring drew 61, 51 and 69 uA more than a stopped one at those corners,
-   while its sink mirrored a fixed 40 uA from the bias diode. The extra current is mostly
-   crossover current in the tap buffers (35 uA at typical) and the detector (25 uA), and it
-   grows with vloc and with falling thresholds far more than with the ring current. Fix: the
-   sink is an lvt nfet, W 1.25 um and L 0.5 um, with its gate on vloc, behind the enable switch.
-   At that length its current follows the same corners: 56, 71 and 87 uA at slow_cold, typical
-   and fast_hot. The figures after the fix are under Sink kicked the ring's bias.
+Rings pulled by a shared vloc
+   The Vernier difference of the periods changed with the phase between the rings. With both
+   rings on one follower, the slow and fast rings started 0.9 ns apart gave a difference of
+   13.2 ps at trim code 34, and started together 15.8 ps (own decks of the core alone at typical,
+   over cycles 4 to 28). Each ring's edges draw charge from vloc, about 4 mVpp of ripple on the
+   10 pF, and the other ring's delay follows vloc. With a separate ideal supply for each ring
+   both cases gave 14.4 to 14.8 ps. Fix: one follower for each ring, each with its own gate
+   filter and decoupling. The bleed sink that the trim block provided was never connected to
+   vloc and is gone; the steering devices and the dummy sink load each follower while its ring
+   stops.
 
-Delay stage drew current while stopped
-   The tap-path delay stage was steered like a ring stage, so its four sources drew current from
-   vloc whether the ring ran or not: 22 uA a ring at typical, 9 at slow_cold and 33 at fast_hot.
-   Its 0.5 um steering device could not pass the sources' 43 uA and held their drain near
-   0.07 V, in triode. Fix: the stage has no steering device, so it draws about 2 uA while its
-   ring runs and nothing while it is stopped. Its input device went from 2 um to 0.64 um. With
-   the new sink in both cases, the detector clock then rises 79 ps before the tap falls at
-   typical, against 83 ps with the steered stage, and 90 and 69 ps at slow_cold and fast_hot,
-   against 29 and 113 ps (fast ring, tenth cycle, in a core deck that starts both rings as the
-   supply bench does, schematic).
-
-Sink kicked the ring's bias
-   The old sink mirrored the bias diode through 216 um2 of gate. When a ring started, the sink's
-   drain fell from about 0.9 V to ground and pulled the bias gate down 22 mV. The gate sees only
-   the diode's 1/gm, so it had not recovered 150 ns later, and at typical the fast period drifted
-   from 2.38 to 2.14 ns over that time (the same core deck, run to 200 ns). With the sink's gate
-   on vloc the bias moves by 3 mV at ring start and the period drifts by about 2%. With only the sink
-   changed and the old delay stage, the conversion bench at typical converts 0.9 ns (code 61),
-   which overflowed before.
-
-   After both fixes, from ``signoff sim signoff/cuyver.toml BENCH --corner CORNER`` on the
-   schematic (lsb with ``--samples 0``):
-
-   =========  =========  ============  =======  ====  ====================  =================================
-   Corner     vloc step  vloc running  Tfast    S     LSB over temperature  conversion at 0.2, 0.5 and 0.9 ns
-   =========  =========  ============  =======  ====  ====================  =================================
-   typical    -0.10 mV   1.020 V       2.04 ns  0.94  14.6%                 21, 36, 56 (1.22 LSB)
-   slow_cold  -0.11 mV   0.987 V       2.40 ns  0.62  7.6%                  0.9 ns overflows
-   fast_hot   +0.06 mV   1.060 V       1.95 ns  1.32  4.8%                  17, 33, 57 (3.66 LSB)
-   =========  =========  ============  =======  ====  ====================  =================================
-
-   Tfast and S come from the ring bench, the LSB change from the lsb bench and the codes from
-   the conversion bench. The kick had held up two figures. Without it S at slow_cold is 0.62
-   (0.72 with the old sink) and the LSB moves 14.6% from -20 to 85 C at typical (8.8%). With the
-   new sink and the old sink's gate area left on the bias as a plain capacitor, S at slow_cold
-   was 0.623, so the kick made the difference, not the capacitance. Open: ring_sensitivity at
-   slow_cold, which is now the ring's own figure.
-
-Sink at the crossings
-   A running ring's extra current grows about as much from cold to hot as from ss to ff (1.24
-   and 1.26 times), while the current of the vloc-gated sink follows process far more than
-   temperature (1.55 to 1.67 times from ss to ff, 0.96 to 1.03 times from cold to hot). Matched
-   at the three sign-off corners, the sink is thus 10 uA a ring short at ss_hot and 17 uA too
-   large at ff_cold, and vloc steps -7.7 and +8.7 mV there (Crossings below). Every single
-   device tried, lvt nfets from L 0.15 to 4 um with the gate on vloc, lvt pfet diodes, a
-   self-biased inverter and a poly resistor, shares that process slope. A part proportional to
-   the ring current is needed beside it. Mirrored from the bias diode it must not switch at its
-   drain, so it was steered between vloc and vdd by two source followers, which keep the drain
-   still: 53 uA a ring from four W 9.1 um L 8 um mirrors, beside an lvt pfet diode to ground of
-   14 uA at typical. The supply bench's core deck (schematic) gave -2.6, +1.0 and -4.0 mV at
-   typical, slow_cold and fast_hot and -6.5, +2.6 and -6.4 mV at ss_hot, ff_cold and
-   ff_hot_low_supply. Rescaling the two parts from their simulated currents, the best mix would
-   still leave about 4.6 mV at three crossings and up to 2 mV at the sign-off corners, and the
-   steered part draws 106 uA from vdd while the rings run, about 0.03 mW more at 2 MS/s. It was
-   not kept. Open, with the crossings row.
-
-Power over budget
-   The power deck at typical gives 0.553 mW with the sinks on vloc, against 0.523 mW with the old
-   sinks, which were 20 uA a ring short (``signoff sim signoff/cuyver.toml power --corner
-   typical``, schematic). A sink draws its ring's running current whenever the ring is stopped,
-   so the core draws its running current all the time. With both rings stopped at typical the
-   core draws 260 uA: 142 uA in the two sinks, which stand for the tap buffers' and detectors'
-   switching and crossover current, 70 uA in the rings' steered stage sources and steering bias,
-   and 48 uA of bias from vdd. The rings or their sinks thus take about 0.38 mW, where the plan
-   gives them 0.25 mW, and the controller, receivers and level-ups take about 0.085 mW. A
-   follower narrow enough to lower vloc by 62 mV would save about 35 uW and slow the rings, and
-   the smallest delay stage saves 4 uW. Open: 0.5 mW needs about 30 uA less running current in
-   the rings, their taps or the detectors. The three attempts are in doc/attempts/power_1.md to
-   _3.md.
+Detector charge on the rings' supplies
+   With a follower for each ring, the difference at fast_hot was still about 24 ps while the fast
+   ring lagged, as in a conversion, and about 20 ps once it led, as in the trim search, which
+   starts both rings together (own decks of the core alone, trim code 34). The conversion at
+   fast_hot gave codes 12, 24 and 41 (code error 7.2 LSB). Each detector drew 26 uA at typical
+   and 34 uA at fast_hot, 2 uA more or less with its decision and with where the other ring's
+   tap edge fell in its evaluation, and it drew it from the supply of the ring that clocked it.
+   Its kickback on the other ring's taps was drawn through that ring's tap drivers. With the
+   detectors on an ideal supply of their own the two cases agreed. Fix: a third follower for the
+   detectors, the rings' tap drivers on it as well, and a dummy sink for it, steered by each
+   ring's enable (spice/cuyver_sink.sp). At typical the two cases then gave 21.5 and 21.3 ps.
 
 Detector
 --------
@@ -512,13 +475,14 @@ Stop-path offset against the detector's aperture
    to _3.md.
 
 Long intervals overflow at typical
-   With that stop-path delay, the conversion bench at typical gives codes 19 and 35 at 0.2
-   and 0.5 ns (LSB 19.9 ps at trim code 34) and overflow at 0.9 ns, and the range bench gives
-   overflow at 0.95 and 1.05 ns beside a zero-interval code of 5. At fast_hot all three
-   conversions give codes (13, 31 and 54, code error 4.8 LSB), but 1.05 ns and the zero
-   interval overflow there. The tap stays high for about 63% of the period at typical, so
-   0.9 ns should arm at once. Not traced yet: the detector's decisions over a whole
-   conversion were not recorded. Open: conversion, conversion_typical, the range rows.
+   With that stop-path delay, the conversion bench at typical gave codes 19 and 35 at 0.2
+   and 0.5 ns (LSB 19.9 ps at trim code 34) and overflow at 0.9 ns. A run with the ring clocks
+   and hit saved showed the fast ring closing on the slow one by 31, 26 and 20 ps in the first
+   cycles and by 14 to 18 ps later, so the phases crossed near cycle 52, not 45, and with the
+   offset of about 9 LSB the count passed the limit. The causes were the dummy sink's kick on the
+   ring bias and the pull of the rings on one vloc, both above (Ring, Dummy sink kicked the ring
+   bias, and Supply, Rings pulled by a shared vloc). With both fixed the conversion at typical
+   gives 21, 37 and 56 (code error 0.89 LSB).
 
 Codes against the time step
    On the first circuit (ring and detector before the rework, trim code 32, LSB 19.53 ps), the
@@ -568,23 +532,9 @@ Every row was met at every crossing:
      - met
      - met
 
-The supply bench with the sinks on vloc was run at the crossings by ``make
-build/crossings/supply.log`` (schematic, 49 CPU seconds). vloc held its headroom and budget
-everywhere, but the step missed at two crossings:
-
-=================  ==============  =========
-Crossing           vloc running    vloc step
-=================  ==============  =========
-ss_hot             1.026 V         -7.7 mV
-ff_cold            1.021 V         +8.7 mV
-ff_hot_low_supply  1.059 V         +1.2 mV
-tt_high_passives   1.019 V         -2.2 mV
-tt_low_passives    1.022 V         +2.3 mV
-=================  ==============  =========
-
-The ring and detector benches were not run at the crossings on the reworked ring and detector,
-which still miss rows at the sign-off corners. Both stand open in ``signoff/pending``
-(crossings).
+The supply, ring and detector benches were not run at the crossings on the reworked ring and
+detector, which still miss rows at the sign-off corners. That stands open in
+``signoff/pending`` (crossings).
 
 Layout
 ------
@@ -592,7 +542,7 @@ Layout
 .. figure:: cuyver_core_layout.png
 
    cuyver_core as drawn by ``make layout`` from the netlists of this branch and pictured by
-   ``layout/plot.py`` (drawn layout, implants and markers hidden), 177 by 178 um.
+   ``layout/plot.py`` (drawn layout, implants and markers hidden), 203 by 191 um.
 
 ``layout/core.py`` reads cuyver_core and the blocks it includes, flattens them and draws every
 device with klayout.db shapes. It finds the rings' devices by their place in the circuit, not
@@ -600,29 +550,42 @@ by name, so the same script draws a reworked ring. Devices stand in rows with a 
 tracks to each row, and nets whose spans do not overlap share a track.
 
 The rings and their loads fill the bottom of the core, each row in two halves, the fast half the
-mirror image of the slow half about the core's axis. From the bottom up the rows hold the bias
-diodes, the rings' bias resistors and the dummy sinks (both rings alternating ABBA), the
-starving sources, the ring stages with their tap, sense and clock inverters, the detector and its
-dummy, and the level-ups. In the rows of stages, detectors and level-ups the nfets stand below
-the channel and the pfets stand upside down above it, so both devices of an inverter reach their
-output track in a short strap. The nfets rise in met1 and the pfets come down in met3, so the two
-kinds of strap never meet. Each row runs along its block's signal path, from the far end at the
-outside to the taps at the axis, so the taps, the detector inputs and the level-up inputs stand
-within a few um of one another, and the starving source of each stage stands below its stage.
+mirror image of the slow half about the core's axis. From the bottom up the rows hold the dummy
+sinks and the bias devices, with the two bias diodes side by side at the axis, the bias
+resistors, the starving sources, the ring stages with their tap, sense and clock inverters, the
+detector and its dummy, and the level-ups. In the rows of stages, detectors and level-ups the
+nfets stand below a channel and the pfets stand upside down above it, so both devices of an
+inverter reach their output track in a short strap. The nfets rise in met1 and the pfets come
+down in met3, so the two kinds of strap never meet. This middle channel carries only the row's
+own nodes and the nets that reach both bands. The supplies and every other net that leaves the
+row run in an outer channel, below the nfets or above the pfets, on the side of the band they
+come from. The rings' tap drivers, which draw on the detectors' supply, stand in the detectors'
+row, and each half's n-well stops short of the axis where the two halves sit on different
+supplies. Each row runs along its block's signal path, from the far end at the outside to the
+taps at the axis, so the taps, the detector inputs and the level-up inputs stand within a few um
+of one another, and the starving source of each stage stands below its stage. Source and drain
+rows are 0.29 um wide, as the netlists assume, and the widest short devices, the ring stages
+among them, take an even number of fingers, so each drain row serves two gates.
 
 A net that only these rows share gets a short met3 column beside its own terminals, the fast
 twin at the mirror place of the slow net's column. The pfets' met3 straps leave no room for a
 column inside a row, so a lane 6 um wide at the axis, kept clear of pfets, carries the columns of
 the nets that cross it, the taps and the detector clocks. Every other net of more than one row,
 every port and every net of the caps gets a met3 column at the side, the slow ring's on the left
-and the fast ring's at the same rank on the right. The DAC units of both DACs alternate ABBA along
-shared diffusions above the rings. The ten MIM caps lie over the top rows, centred, on one vss
-bottom plate, their top plates joined in met4, and the script stops if the plate would cover a
-local column. The follower is in a deep n-well with an n-well ring on vdd and a p-well tie on
-vloc. Every port is labelled at the top of its met3 column.
+and the fast ring's at the same rank on the right. Each clock column stands between two quiet
+columns, and in a channel the clocks take the last tracks, after the supplies, while hit has an
+empty track on each side. The DAC units of both DACs alternate ABBA along
+shared diffusions above the rings, and the detectors' dummy sinks stand above them. The eleven
+MIM caps lie over the top rows, centred, on one vss bottom plate, their top plates joined in met4
+by one lane a net above each row of caps, and the script stops if the plate would cover a local
+column or a lane would cross another net's plate. Each of the three followers is in a deep
+n-well of its own with an n-well ring on vdd and a p-well tie on its vloc. Every port is labelled
+at the top of its met3 column.
 
 The drawn core is checked by ``signoff run signoff/core.toml`` and simulated there on its
 capacitance extraction. The benches of ``signoff/cuyver.toml`` still simulate the schematic.
+``signoff sim signoff/core.toml rings --corner CORNER`` runs ``benches/rings.sp`` on the extracted
+core and prints both ring periods at mid code.
 
 Height of one track a net
    The first routing gave each net its own met3 track at 0.7 um pitch in every row and put
@@ -651,48 +614,68 @@ Rings slowed by their wiring
    the stage nodes and 49 to 64 fF on the taps, whose tracks ran out to the columns at the
    sides of the core, and both rings ran near 3.9 ns.
 
-   Fix: the floorplan above. Stage-by-stage interleaving of the two rings, and a common-centroid
-   array of both rings' starving sources, were not kept. Either puts each stage node, or each
-   starved source node, across the other ring's devices, and that distance is the wire that slows
-   the ring. The starving sources of the two rings instead stand at mirrored places about the
-   axis, like the rest of the rings, which cancels a gradient across the axis but not along it.
-   The bias diodes, which set both rings' currents, still alternate ABBA.
+   Fix: the floorplan above. The rows of stages first kept every net in the channel between the
+   bands, so each stage node's straps crossed the supply, bias and starved source tracks, and
+   the stage nodes carried 6 to 13 fF. Moving the supplies and the nets that leave a row from
+   one band to outer channels shortened those straps, the finger pairs and the narrower source
+   and drain rows cut the drain junctions on the stage nodes, and the rings at typical went from
+   3.86 to 3.18 ns. Stage-by-stage interleaving of the two rings, and a common-centroid array of
+   both rings' starving sources, were not kept. Either puts each stage node, or each starved
+   source node, across the other ring's devices, and that distance is the wire that slows the
+   ring. The starving sources of the two rings instead stand at mirrored places about the axis,
+   like the rest of the rings, which cancels a gradient across the axis but not along it.
 
-   Open: the stage nodes still carry 6 to 13 fF, about three times the goal of 3 fF, and the
-   rings run at 3.4 to 3.7 ns. What is left is the met2 track of each node across its group,
-   its straps, and the coupling of both to vloc, vss and the neighbouring nodes. Reaching 3 fF
-   needs the stage nodes wired in li and met1 inside each stage, off the channel.
+   Open: the stage nodes still carry 4.9 to 7.8 fF against the goal of 3 fF, and the rings run
+   at 3.75 ns at slow_cold and 3.18 ns at typical, over the 3 ns limit. What is left is each
+   node's straps and track, the interleaved fingers of the start stage's en device, whose drain
+   rows sit between those of m0, and the coupling to vloc through the pfets' n-well. Even 3 fF
+   would not be enough. The extracted core with every wire capacitor removed and 3 fF to vss on
+   each of s0, s1, s2, m0, c0 and the c of both starved stages of each ring runs at 3.09 ns at
+   slow_cold, 2.74 ns at typical and 2.64 ns at fast_hot, against 2.46, 2.18 and 2.15 ns with no
+   wire at all. Each stage falls on a starving current of about 10 uA, so the stage needs less
+   capacitance of its own or more current, and the power row leaves no room for more current.
 
-   Wire from the extraction (``signoff extract signoff/core.toml``, sum of every capacitor on
-   the net) and periods at typical, trim code 32, both rings running, iref and vref driven as
-   in ``benches/supply.sp`` (vref 1.65 V for the ring of this branch, 1.605 V for the
-   current-steering ring), over the 12 cycles of clk_slow and clk_fast from the sixth rising
-   edge to the eighteenth. The schematic runs keep the estimated wire loads. The layouts were
-   drawn and extracted from copies of the netlists without them.
+   Periods at trim code 32 with both rings running, iref and vref (1.605 V) driven as in
+   ``benches/supply.sp``, over the 12 cycles of clk_slow and clk_fast from the sixth rising edge
+   to the eighteenth (``signoff sim signoff/core.toml rings``, extracted). The schematic runs
+   keep the estimated wire loads and use the same deck. The layouts were drawn and extracted
+   from copies of the netlists without those loads. The first floorplan is the layout drawn
+   before the outer channels, from the same netlists.
 
-   ===============================  =================  =====================
-   Figure                           ring of this       current-steering
-                                    branch             ring
-   ===============================  =================  =====================
-   Tslow, schematic, ns             1.858              2.282
-   Tfast, schematic, ns             1.839              2.240
-   Tslow, extracted, ns             3.462              3.688
-   Tfast, extracted, ns             3.435              3.519
-   Tslow minus Tfast, sch/ext, ps   20 / 27            42 / 169
-   Wire on s0, s1, s2, fF           7.8, 6.5, 13.0     8.4, 6.8, 8.8
-   Wire on stage inner nodes, fF    5.1 to 9.9         4.6 to 9.4
-   Wire on taps, fF                 13.4 to 18.3       15.2 to 16.3
-   Largest twin difference, fF      0.5 (8% on n0)     0.5 (8% on s1)
-   vloc running, extracted, V       1.090              1.028
-   Area, um                         177 by 178         176 by 169
-   ===============================  =================  =====================
+   ====================================  ===============  ===============  ===============
+   Figure                                typical          slow_cold        fast_hot
+   ====================================  ===============  ===============  ===============
+   Tslow, Tfast, schematic, ns           2.379, 2.339     2.662, 2.636     2.352, 2.307
+   Tslow, Tfast, first floorplan, ns     3.859, 3.780     4.521, 4.444     3.495, 3.444
+   Tslow, Tfast, extracted, ns           3.181, 3.118     3.750, 3.709     2.923, 2.858
+   Tslow minus Tfast, sch/first/ext, ps  40 / 79 / 63     26 / 77 / 41     45 / 51 / 65
+   vloc running, extracted, V            1.004            0.979            1.041
+   ====================================  ===============  ===============  ===============
 
-   The stage inner nodes are p0, n0 and m0 of the start stage and p and n of each starved
-   stage in the ring of this branch, and c0, m0, the c of each stage and of the clock delay, a
-   and r in the current-steering ring. Open: with the current-steering ring Tslow minus Tfast
-   grows from 42 to 169 ps on the extracted core although the stage nodes match within 0.5 fF.
-   The steering bias vst carries 31.7 fF on the slow ring and 40.4 fF on the fast one, the
-   likely cause; it is to be checked with a load on vst alone on the schematic.
+   Wire from the same extraction, the sum of every capacitor on the net, on the slow ring. The
+   largest difference between twins on a ring node is 9.5 fF on vst in the first floorplan and
+   0.6 fF on sdtap in this one, where the stage nodes match within 0.4 fF.
+
+   ===================================  ====================  ====================
+   Wire, fF                             first floorplan       extracted
+   ===================================  ====================  ====================
+   s0, s1, s2                           8.6, 7.0, 9.0         7.8, 4.9, 6.2
+   m0, c0                               6.2, 8.7              6.2, 8.6
+   c of the two starved stages          10.0, 7.7             8.5, 7.9
+   a, q, d, r of the tap path           8.2, 5.9, 6.9, 4.5    5.8, 4.0, 4.5, 3.0
+   c of the tap-path delay stage        15.3                  14.2
+   taps stap, stapb, sdtap              19.0, 18.1, 16.7      16.7, 14.5, 14.1
+   steering bias vst, slow and fast     29.2, 38.7            18.3, 17.7
+   clk_slow, en_slow                    18.9, 28.3            11.0, 18.5
+   Area, um                             200 by 178            189 by 173
+   ===================================  ====================  ====================
+
+   Tslow minus Tfast still grows on the extracted core, by 15 to 23 ps over the corners. Wire
+   on the ring nodes alone adds little to it: with every wire capacitor removed the extracted
+   core gives 35 ps at typical, and with 3 fF on each ring node 38 ps. The rest comes from nets
+   that the two rings do not see alike, the enables above all. Removing the capacitors of
+   en_slow and en_fast alone brought the difference at typical from 70 to 46 ps, before the
+   clock and hit tracks were moved off en_slow.
 
 Pfet straps blocking the local columns
    With the pfets' straps in met3, every place inside a row lay within 0.65 um of another net's
@@ -722,8 +705,50 @@ Wiring unequal between the rings
    detector as the mirror image of the detector, twin nets share a track, and the cap plate is
    centred. The stage nodes now match to 0.1 fF and the taps to 1.3 to 2.3 fF.
 
+Drain rows wider than the netlists
+   Source and drain rows 0.5 um wide gave the extracted devices 0.5 um times W of junction where
+   the netlists give 0.29 um times W, and the extracted core with every wire capacitor removed
+   ran at 2.57 ns at typical against 2.38 ns on the schematic. Fix: rows 0.29 um wide, the
+   least the licon rules allow, and for a pfet wide enough to keep 0.64 um between the met3
+   straps of a flipped band.
+
+Steering biases unequal
+   The bias row alternated the rings' devices ABBA, and both bias resistors were drawn the same
+   way round, so the fast ring's resistor had its vloc end at the axis. vst carried 29.2 fF on
+   the slow ring and 38.7 fF on the fast one. Fix: the bias and sink devices and the resistors
+   stand in mirrored halves like the other rows of the rings, with the bias diodes side by side
+   at the axis, 3.4 um apart. vst now carries 18.3 and 17.7 fF. Removing every capacitor of vst
+   moved Tslow minus Tfast by 1 ps, so vst was not what made the difference grow.
+
+Clocks coupled into the enables
+   With the outer channels, clk_slow, en_slow and hit took neighbouring tracks for about 65 um in
+   both outer channels of the level-up row, which put 15.7 fF from clk_slow and 15.9 fF from hit
+   on en_slow. Fix: in a channel the clocks take the last tracks, after the supplies, hit has an
+   empty track on each side, each clock's side column stands between two quiet ones, and a slow
+   column without a fast twin ranks after the twins. en_slow now sees about 1 fF from each.
+
+Level-ups missing tap pulses at fast_hot
+   Routing every net that leaves a row in the outer channels also ran clk_slow and clk_fast in
+   both outer channels of the level-up row to their side columns, 28 to 32 fF, and at fast_hot
+   the level-ups' outputs stayed between 1.48 and 1.99 V. Fix: a net with terminals in both bands
+   stays in the middle channel, and the clocks carry 10 to 11 fF. Later, fingers of at most 1.5 um
+   in the tap path shortened the high phase of ftapb at fast_hot from 0.91 to 0.83 ns, and
+   clk_fast gave 10 rising edges where ftap gave 25. Fix: only devices wider than 2.9 um take
+   finger pairs. The level-ups keep little margin for short tap pulses at fast_hot.
+
+Rings in stage order
+   Ordering each ring's devices in the order of its stages, with the start stage's devices
+   together and its s2 inputs next to the last stage, cut s1 to 3.9 fF and m0 to 4.6 fF and ran
+   the rings at 3.10 ns at typical and 3.65 ns at slow_cold. At fast_hot it shortened the low
+   phase of stap from 0.78 to 0.64 ns, and the level-ups' outputs then stayed above 1.7 V. With
+   the wire on the level-ups' own nodes removed the clocks ran again, and with half of it the
+   fast clock still missed edges (Tslow minus Tfast 170 ps). Not kept: before the rings can run
+   faster at fast_hot, the level-ups need to be about twice as fast, or the taps need a longer
+   low phase.
+
 CPU time of the extraction
-   Magic's extraction of the core takes 2.6 s of CPU time and writes about 1,250 capacitors.
-   A 160 ns run of both rings took 11.5 s of CPU time on the extracted core against 10.6 s on
-   the schematic. The supply bench took 10.4 s on the extracted core with the extraction in it
-   (``signoff sim signoff/core.toml supply``) against 7.9 s on the schematic.
+   Magic's extraction of the core takes 2.1 s of CPU time and writes about 1,250 capacitors.
+   The 100 ns run of both rings in ``benches/rings.sp`` takes 24.8 s of CPU time on the extracted
+   core against 15.8 s on the schematic. The supply bench takes 12.9 s on the extracted core
+   with the extraction in it (``signoff sim signoff/core.toml supply``) against 9.3 s on the
+   schematic, all at typical.

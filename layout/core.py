@@ -32,25 +32,31 @@ TRACK_PITCH = 0.45
 COLUMN_WIDTH = 0.34
 DOWN_STRAP_WIDTH = 0.34
 COLUMN_PITCH = 0.7
-# half the gap between the mirrored halves of a wired row, which keeps a lane clear of the
-# pfets' met3 straps for the local columns of the nets that cross the axis
+# half the gap between the mirrored halves of a wired row with pfets, which keeps a lane clear
+# of the pfets' met3 straps for the local columns of the nets that cross the axis
 FEEDTHROUGH = 3.0
 # centre to centre from a local column to a met3 strap or column of another net
 COLUMN_CLEARANCE = 0.65
-ROW_WIDTH = 150.0
+ROW_WIDTH = 160.0
 
 # device rules
 FINGER_MAX = 4.0
-# short switching devices get narrow fingers, for a low band and short straps on their nodes
-SHORT_FINGER_MAX = 3.0
+# the widest short devices, the ring stages among them, take an even number of fingers, so each
+# drain row serves two gates and the band stays low. Narrower fingers in the tap path shortened
+# its pulses until the level-ups missed some at fast_hot.
+SHORT_FINGER_MAX = 2.9
 # long devices get tall fingers, so the starving sources fit beside their ring
 LONG = 4.0
 LONG_FINGER_MAX = 8.0
-CONTACT_ROW = 0.5
+# source and drain rows as narrow as the licon rules allow, so the junctions match the
+# netlists' ad and as. A pfet row stays wide enough for the met3 straps of a flipped band.
+CONTACT_ROW = 0.29
+P_PITCH = 0.64
 PAD = 0.45
 PAD_TO_DIFF = 0.4
 ELEMENT_GAP = 0.6
 ISLAND_GAP = 3.0
+NWELL_GAP = 1.4
 TAP_EVERY = 10.0
 STRIP_MAX = 12.0
 
@@ -197,10 +203,14 @@ class Element:
         self.draw, self.name = draw, name
 
 
-def mosfet_fingers(width, finger_max):
+def mosfet_fingers(width, finger_max, even=False):
     count = max(1, math.ceil(width / finger_max - 1e-9))
+    step = 1
+    if even and count > 1:
+        count += count % 2
+        step = 2
     while abs(round(width * 200 / count) - width * 200 / count) > 1e-6:
-        count += 1
+        count += step
     return count, width / count
 
 
@@ -211,8 +221,8 @@ def mosfet(device, finger_max=None):
         finger_max = FINGER_MAX if device["l"] >= 0.5 else SHORT_FINGER_MAX
         if device["l"] >= LONG:
             finger_max = LONG_FINGER_MAX
-    count, finger = mosfet_fingers(device["w"], finger_max)
-    per_strip = max(1, int(STRIP_MAX / (device["l"] + CONTACT_ROW)))
+    count, finger = mosfet_fingers(device["w"], finger_max, even=finger_max == SHORT_FINGER_MAX)
+    per_strip = max(1, int(STRIP_MAX / (device["l"] + contact_row(device["model"], device["l"]))))
     strips = []
     for first in range(0, count, per_strip):
         fingers = min(per_strip, count - first)
@@ -221,13 +231,18 @@ def mosfet(device, finger_max=None):
     return strips
 
 
+def contact_row(model, length):
+    return CONTACT_ROW if model.startswith("nfet") else max(CONTACT_ROW, snap(P_PITCH - length))
+
+
 def strip(model, finger, length, gate, columns, body, name):
     """Gates side by side on one diffusion, joined by a poly bar; columns holds the net of
     each source or drain row."""
     channel = "n" if model.startswith("nfet") else "p"
     lvt = model.endswith("_lvt")
     count = len(columns) - 1
-    diff_width = count * length + (count + 1) * CONTACT_ROW
+    contact = contact_row(model, length)
+    diff_width = count * length + (count + 1) * contact
     width = PAD + PAD_TO_DIFF + diff_width
     height = finger + 0.7
 
@@ -243,9 +258,9 @@ def strip(model, finger, length, gate, columns, body, name):
         # gates and their bar
         bar = y0 + finger + 0.25
         for index in range(count):
-            gx = left + CONTACT_ROW + index * (length + CONTACT_ROW)
+            gx = left + contact + index * (length + contact)
             canvas.box("poly", gx, y0 - 0.13, gx + length, bar)
-        canvas.box("poly", x0, bar, left + diff_width - CONTACT_ROW, bar + PAD)
+        canvas.box("poly", x0, bar, left + diff_width - contact, bar + PAD)
         gate_x, gate_y = snap(x0 + PAD / 2), snap(bar + PAD / 2)
         canvas.square("licon", gate_x, gate_y, 0.17)
         canvas.square("npc", gate_x, gate_y, 0.37)
@@ -259,7 +274,7 @@ def strip(model, finger, length, gate, columns, body, name):
         first = snap(y0 + (finger - span) / 2 + 0.085)
         middle = snap(y0 + finger / 2)
         for index in range(count + 1):
-            cx = snap(left + CONTACT_ROW / 2 + index * (length + CONTACT_ROW))
+            cx = snap(left + contact / 2 + index * (length + contact))
             for row in range(licons):
                 canvas.square("licon", cx, first + row * 0.34, 0.17)
             bottom = min(first - 0.085 - 0.08, middle - 0.2)
@@ -317,12 +332,20 @@ def resistor(device):
     return Element("res", None, length + 2 * RPM_MARGIN, 1.5, draw, device["name"])
 
 
+def cap_pitch(caps, per_row):
+    """Row pitch of the caps: one lane a net above each row of plates, and the next row's
+    plates clear of the top lane."""
+    rows = [caps[index:index + per_row] for index in range(0, len(caps), per_row)]
+    lanes = max(len({cap["nets"][0] for cap in row}) for row in rows)
+    return max(cap["l"] for cap in caps) + max(4.0, 1.3 + lanes * 1.0)
+
+
 def mim_array(canvas, caps, x0, y0, per_row, column):
     """MIM caps over the rows on one met3 bottom plate. Top plates of one net are joined in
     met4, which runs left to the net's column; return the heights of those lanes."""
     pitch_x = max(cap["w"] for cap in caps) + 2.0
-    pitch_y = max(cap["l"] for cap in caps) + 4.0
     rows = [caps[index:index + per_row] for index in range(0, len(caps), per_row)]
+    pitch_y = cap_pitch(caps, per_row)
     width = per_row * pitch_x
     height = len(rows) * pitch_y
     canvas.box("met3", x0, y0, x0 + width, y0 + height - 2.0)
@@ -343,19 +366,28 @@ def mim_array(canvas, caps, x0, y0, per_row, column):
                     canvas.square("via3", x, y, 0.2)
             joins.setdefault(top, []).append((left, base, left + w, base + l, row_index))
 
-    # join each net's top plates in met4 along each row of caps and run left to the net's column;
+    # join each net's top plates in met4 along each row of caps and run out to the net's column;
     # the net that ends first along the row takes the lowest lane, so no stub crosses a lane
     lanes = {}
     for row_index in range(len(rows)):
         in_row = {net: [plate for plate in plates if plate[4] == row_index] for net, plates in joins.items()}
         order = sorted((net for net in in_row if in_row[net]), key=lambda net: in_row[net][-1][2])
+        spans = {net: (column[net], in_row[net][-1][2]) if column[net] < in_row[net][0][0]
+                 else (in_row[net][0][0], column[net]) for net in order}
+        for lane, net in enumerate(order):
+            for other in order[lane + 1:]:
+                if any(spans[net][0] < (plate[0] + plate[2]) / 2 < spans[net][1] for plate in in_row[other]):
+                    raise ValueError(f"cap lane of {net} crosses a plate of {other}; reorder the caps")
         for lane, net in enumerate(order):
             plates = in_row[net]
             y = snap(plates[0][3] + 0.8 + lane * 1.0)
             for plate in plates:
                 cx = snap((plate[0] + plate[2]) / 2)
                 canvas.box("met4", cx - 0.5, plate[3] - 0.5, cx + 0.5, y + 0.3)
-            canvas.box("met4", column[net] - 0.3, y - 0.3, plates[-1][2], y + 0.3)
+            if column[net] < plates[0][0]:
+                canvas.box("met4", column[net] - 0.3, y - 0.3, plates[-1][2], y + 0.3)
+            else:
+                canvas.box("met4", plates[0][0], y - 0.3, column[net] + 0.3, y + 0.3)
             lanes.setdefault(net, []).append(y)
     return lanes
 
@@ -364,7 +396,7 @@ def follower(device):
     """An nfet in an isolated p-well: deep n-well, n-well ring on vdd, p-well tie on its body."""
     drain, _, _, body = device["nets"]
     # wider fingers keep the isolated well short
-    fet, = mosfet(device, finger_max=8.0)
+    fet, = mosfet(device, finger_max=5.0)
     margin, ring_in, ring_out, inset = 4.6, 1.03, 0.4, 1.2
     inner = ring_in + inset
     deep_width = 2 * inner + 0.5 + ELEMENT_GAP + fet.width
@@ -405,8 +437,9 @@ def chains(devices):
     elements, run = [], None
     for device in devices:
         model = device["model"]
-        simple = model.startswith(("nfet", "pfet")) and device["w"] <= min(FINGER_MAX, SHORT_FINGER_MAX) \
-            and not (model.startswith("nfet") and device["nets"][3] != "vss")
+        simple = model.startswith(("nfet", "pfet")) \
+            and not (model.startswith("nfet") and device["nets"][3] != "vss") \
+            and device["w"] <= min(FINGER_MAX, SHORT_FINGER_MAX)
         if not simple:
             if run:
                 elements.append(run)
@@ -418,7 +451,7 @@ def chains(devices):
         if run and run["key"] == key and len(run["names"]) == 1 and run["columns"][-1] not in (drain, source):
             run["columns"].reverse()
         if run and run["key"] == key and run["columns"][-1] in (drain, source) \
-                and len(run["columns"]) * (device["l"] + CONTACT_ROW) < STRIP_MAX:
+                and len(run["columns"]) * (device["l"] + contact_row(model, device["l"])) < STRIP_MAX:
             run["columns"].append(source if run["columns"][-1] == drain else drain)
             run["names"].append(device["name"])
             continue
@@ -460,7 +493,7 @@ def pairs(slow, fast, names, mirror=False):
     return order
 
 
-POWER = {"vdd", "vss", "vloc"}
+POWER = {"vdd", "vss", "vloc_slow", "vloc_fast", "vloc_det"}
 
 
 def local(device, block):
@@ -510,8 +543,8 @@ def by_wiring(devices, block, inner):
 
 
 def ring_groups(devices, block, inner):
-    """Split a ring into its stage row, the starving sources of that row, the supply-side devices
-    (level-up and the dummy sink's inverter) and the bias and sink devices."""
+    """Split a ring into its stage row, the starving sources of that row, the tap drivers, the
+    supply-side devices (level-up and the dummy sink's inverter) and the bias and sink devices."""
     mine = [device for device in devices if device["name"].startswith(block + ".")]
     mosfets = [device for device in mine if device["model"].startswith(("nfet", "pfet"))]
     supply = [device for device in mosfets if not device["model"].endswith("_lvt")]
@@ -521,13 +554,23 @@ def ring_groups(devices, block, inner):
     driven = {device["nets"][0] for device in supply} | {device["nets"][2] for device in supply}
     sink = [device for device in mosfets if device not in supply and device["nets"][1] in driven]
     sink_nets = {net for device in sink for net in (device["nets"][0], device["nets"][2])} - POWER
+    sink += [device for device in mosfets if device not in supply + sink and device["l"] < 1.0
+             and {device["nets"][0], device["nets"][2]} & sink_nets]
     short = [device for device in mosfets if device not in supply + sink and device["l"] < 1.0]
+
+    # the tap drivers sit on the detectors' supply, so they go to the detectors' row
+    bodies = [device["nets"][3] for device in short if device["model"].startswith("pfet")]
+    ring_supply = max(set(bodies), key=bodies.count)
+    driver_units = {local(device, block).split(".")[0] for device in short
+                    if device["model"].startswith("pfet") and device["nets"][3] != ring_supply}
+    drivers = [device for device in short if local(device, block).split(".")[0] in driver_units]
+    short = [device for device in short if device not in drivers]
     short_nets = {net for device in short for net in (device["nets"][0], device["nets"][2])} - POWER
     long = [device for device in mosfets if device not in supply + sink + short]
     starving = [device for device in long if {device["nets"][0], device["nets"][2]} & short_nets]
     sink += [device for device in long if device not in starving
              and {device["nets"][0], device["nets"][2]} & sink_nets]
-    bias = [device for device in mine if device not in supply + sink + short + starving]
+    bias = [device for device in mine if device not in supply + sink + short + drivers + starving]
 
     stages = by_wiring(short, block, inner)
     position = {}
@@ -538,9 +581,15 @@ def ring_groups(devices, block, inner):
     starving.sort(key=lambda device: (min(position.get(net, len(stages)) for net in device["nets"][::2]),
                                       device["name"]))
     names = [local(device, block) for device in starving]
-    return {"stages": stages, "starving": names,
+
+    # sinks at the far end, the bias diode at the axis
+    resistors = [device for device in bias if not device["model"].startswith(("nfet", "pfet"))]
+    loads = sorted((device for device in bias + sink if device not in resistors),
+                   key=lambda device: (device in bias, device["nets"][0] == device["nets"][1], device["name"]))
+    return {"stages": stages, "starving": names, "drivers": by_wiring(drivers, block, inner),
             "supply": by_wiring(supply, block, inner),
-            "bias": sorted(local(device, block) for device in bias + sink)}
+            "bias": [local(device, block) for device in loads],
+            "resistors": sorted(local(device, block) for device in resistors)}
 
 
 def floorplan(devices):
@@ -554,7 +603,7 @@ def floorplan(devices):
     switch = [name for bit in range(6) for name in (f"xi{bit}.xn", f"xi{bit}.xp", f"xs{bit}")]
     switches = ([f"xtrim.xsdac.{name}" for name in switch], [f"xtrim.xfdac.{name}" for name in switch])
     mirrors = [f"xtrim.{name}" for name in ("xsb", "xpb", "xpu", "xfb")]
-    references = [f"xtrim.{name}" for name in ("xnu", "xnr", "xnb", "xnl", "xnu2")]
+    references = [f"xtrim.{name}" for name in ("xnu", "xnr", "xnb", "xnu2")]
 
     # each ring in one group beside the axis, its taps facing the detectors across it
     def nets_of(prefixes):
@@ -577,14 +626,18 @@ def floorplan(devices):
                           [f"xdum.{name}" for name in outer] + [f"xfast.{name}" for name in ring["supply"]])}
 
     return [
-        pairs("xslow", "xfast", ring["bias"], mirror=True),
+        halves("xslow", "xfast", ring["bias"]),
+        halves("xslow", "xfast", ring["resistors"]),
         halves("xslow", "xfast", ring["starving"]),
         halves("xslow", "xfast", ring["stages"]),
-        halves("xdet", "xdum", decision),
+        {"halves": ([f"xdet.{name}" for name in decision] + [f"xslow.{name}" for name in ring["drivers"]],
+                    [f"xdum.{name}" for name in decision] + [f"xfast.{name}" for name in ring["drivers"]])},
         vdd_row,
         "wired",
         units, {"halves": switches}, mirrors,
-        references + ["xsup.xrg", "xsup.xmf"],
+        pairs("xkds", "xkdf", ["xk1", "xk2", "xs", "xr", "xn", "xi"]),
+        [f"{supply}.{name}" for supply in ("xsups", "xsupf", "xsupd") for name in ("xrg1", "xrg2")],
+        references + ["xsups.xmf", "xsupf.xmf", "xsupd.xmf"],
     ]
 
 
@@ -623,13 +676,17 @@ def row_drawers(plan):
                 for elements in wrap(chains(first))]
 
     left, right_half = chains(first), chains(second)
-    stacked = wired and all(item.kind in ("n", "p") for item in left + right_half)
+    banded = all(item.kind in ("n", "p") for item in left + right_half)
+    stacked = wired and banded
 
     def draw_halves(canvas, y, x0, upper=None):
         _, _, right = draw_row(Canvas.null(), left, y, 0.0, stacked=stacked)
-        axis = x0 + right + (FEEDTHROUGH if wired else 0.6)
-        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=axis, stacked=stacked, upper=upper)
-        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=axis,
+        axis = x0 + right + (FEEDTHROUGH if wired and any(item.kind == "p" for item in left) else 0.6)
+        # each ring's n-wells sit on its own local supply, so they stop short of the axis
+        wells = [{item.well for item in half if item.kind == "p"} for half in (left, right_half)]
+        well_to = None if not banded else axis if wells[0] == wells[1] else axis - NWELL_GAP / 2
+        terminals, top, _ = draw_row(canvas, left, y, x0, well_to=well_to, stacked=stacked, upper=upper)
+        mirrored, _, _ = draw_row(Mirror(canvas, axis), right_half, y, x0, well_to=well_to,
                                   stacked=stacked, upper=upper)
         terminals += [(2 * axis - x, ty, net) for x, ty, net in mirrored]
         return terminals, top, 2 * axis - x0
@@ -785,10 +842,13 @@ def upper_band(elements):
 
 
 RINGS = ("xslow.", "xfast.")
+CLOCKS = ("clk_slow", "clk_fast")
+OUTPUTS = ("hit",)
 SLOW = ("xslow.", "xtrim.xsdac.", "xdet.")
 FAST = ("xfast.", "xtrim.xfdac.", "xdum.")
 TWINS = {"stap": "ftap", "stapb": "ftapb", "sdtap": "fdtap", "islow": "ifast", "hit": "hitd",
-         "clk_slow": "clk_fast", "en_slow": "en_fast"}
+         "clk_slow": "clk_fast", "en_slow": "en_fast",
+         "vloc_slow": "vloc_fast"}
 
 
 def ring_side(net):
@@ -812,7 +872,8 @@ def pair_key(net):
 def pack(intervals):
     """Left-edge packing: nets whose spans do not overlap share a track. A slow net and its
     fast twin take one track together, so that mirrored halves get mirrored wiring; the
-    rings' own nets go first, onto the tracks nearest the devices."""
+    rings' own nets go first, onto the tracks nearest the devices, and the clocks last, after
+    the supplies."""
     groups, seen = [], set()
     for net in intervals:
         if net in seen:
@@ -825,13 +886,22 @@ def pack(intervals):
             group = [net]
         seen.update(group)
         groups.append(group)
-    groups.sort(key=lambda group: (0 if group[0].startswith(RINGS) or pair_key(group[0]) in TWINS
-                                   else 2 if group[0] in POWER else 1,
+    groups.sort(key=lambda group: (4 if group[0] in CLOCKS else 3 if group[0] in POWER
+                                   else 2 if group[0] in OUTPUTS
+                                   else 0 if group[0].startswith(RINGS) or pair_key(group[0]) in TWINS
+                                   else 1,
                                    min(intervals[name][0] for name in group)))
 
+    # the detector's output gets an empty track on each side
+    blocked = [(-math.inf, math.inf)]
     tracks, track_of = [], {}
     for group in groups:
+        alone = group[0] in OUTPUTS
+        if alone:
+            tracks.append(list(blocked))
         for index, used in enumerate(tracks + [[]]):
+            if alone and index < len(tracks):
+                continue
             if all(intervals[name][1] + 0.4 <= low or high + 0.4 <= intervals[name][0]
                    for name in group for low, high in used):
                 if index == len(tracks):
@@ -839,7 +909,29 @@ def pack(intervals):
                 tracks[index] += [intervals[name] for name in group]
                 track_of.update({name: index for name in group})
                 break
+        if alone:
+            tracks.append(list(blocked))
     return track_of, len(tracks)
+
+
+def channel_spans(terminals, column):
+    """The extent of each net's track: its terminals and its column, at least one via long."""
+    spans = {}
+    for x, net in terminals:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        low, high = low - 0.35, max(high + 0.35, low + 1.65)
+        if net in column:
+            low, high = min(low, column[net] - 0.3), max(high, column[net] + 0.3)
+        spans[net] = (low, high)
+    return spans
+
+
+def pack_channel(terminals, column):
+    if not terminals:
+        return {}, 0
+    return pack(channel_spans(terminals, column))
 
 
 def down_strap(canvas, x, start, track):
@@ -949,8 +1041,20 @@ def draw(netlist, top_name, gds):
         if side is None:
             side = "left" if net in cap_nets or sum(where[net]) / len(where[net]) < width / 2 else "right"
         (left if side == "left" else right).append(net)
-    left.sort(key=lambda net: (net != plate, pair_key(net) is None, pair_key(net) or net))
+    # twins at equal ranks, and a slow net without a fast column, such as hit, after them
+    mirrored = {pair_key(net) for net in right} - {None}
+    left.sort(key=lambda net: (net != plate, pair_key(net) not in mirrored, pair_key(net) is None,
+                               pair_key(net) or net))
     right.sort(key=lambda net: (net != "vdd", pair_key(net) is None, pair_key(net) or net))
+
+    # each ring's clock column stands between two quiet ones, at the same rank on both sides, so
+    # that no enable or bias column runs beside a clock for the height of the core
+    quiet = [net for net in left if net.startswith("trim")]
+    left = [net for net in left if net not in quiet[:2]]
+    for side, first, clock, second in ((left, plate, CLOCKS[0], "vdd"), (right, quiet[0], CLOCKS[1], quiet[1])):
+        if clock in side:
+            rest = [net for net in side if net not in (first, clock, second)]
+            side[:] = [first, clock, second] + rest
     for rank, net in enumerate(left):
         column[net] = snap(-1.5 - rank * COLUMN_PITCH - (1.2 if rank else 0.0))
     for rank, net in enumerate(right):
@@ -959,47 +1063,66 @@ def draw(netlist, top_name, gds):
     # second pass: rows from the bottom up, each with its channel of tracks above
     y = 1.0
     for row in rows:
-        spans = {}
-        for x, _, net in row["terminals"]:
-            x += row["offset"]
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        for net, (low, high) in spans.items():
-            low, high = low - 0.35, max(high + 0.35, low + 1.65)
-            if net in column:
-                low, high = min(low, column[net] - 0.3), max(high, column[net] + 0.3)
-            spans[net] = (low, high)
-        track_of, tracks = pack(spans)
-        first = snap(y + row["band"] + 0.5)
-        height = {net: first + index * TRACK_PITCH for net, index in track_of.items()}
+        split = row["stacked"] and any(ty > row["band"] for _, ty, _ in row["terminals"])
+        bands = {}
+        for _, ty, net in row["terminals"]:
+            bands.setdefault(net, set()).add(ty > row["band"])
+        outer = {net for net in bands if split and (net in POWER or net in column and len(bands[net]) == 1)}
+        channels = {"lower": [], "middle": [], "upper": []}
+        for x, ty, net in row["terminals"]:
+            place = "middle" if net not in outer else "upper" if ty > row["band"] else "lower"
+            channels[place].append((x + row["offset"], net))
+        packed = {name: pack_channel(terminals, column) for name, terminals in channels.items()}
+
+        # in a row with pfets, the supplies and every net that leaves the row from one band only
+        # run in an outer channel, below the nfets or above the pfets, so that the channel
+        # between the bands holds the row's own nodes
+        base = y
+        if packed["lower"][1]:
+            base = snap(y + 0.5 + (packed["lower"][1] - 1) * TRACK_PITCH + 0.8)
+        first = snap(base + row["band"] + 0.5)
+        middle = packed["middle"][1]
+        height = {"lower": {net: snap(y + 0.5 + index * TRACK_PITCH) for net, index in packed["lower"][0].items()},
+                  "middle": {net: first + index * TRACK_PITCH for net, index in packed["middle"][0].items()}}
         if row["stacked"]:
-            upper = snap(first + (tracks - 1) * TRACK_PITCH + 0.6)
-            terminals, _, _ = row["draw"](canvas, y, row["offset"], upper)
+            upper = snap(first + (max(middle, 1) - 1) * TRACK_PITCH + 0.6)
+            terminals, _, _ = row["draw"](canvas, base, row["offset"], upper)
+            top = snap(upper + row["upper"] + 0.5)
+            height["upper"] = {net: snap(top + index * TRACK_PITCH) for net, index in packed["upper"][0].items()}
         else:
-            terminals, _, _ = row["draw"](canvas, y, row["offset"])
+            terminals, _, _ = row["draw"](canvas, base, row["offset"])
 
         for x, start, net in terminals:
-            track = height[net]
-            if start > track:
-                down_strap(canvas, x, start, track)
-                continue
-            canvas.box("met1", x - STRAP_WIDTH / 2, start - 0.145, x + STRAP_WIDTH / 2, track + 0.16)
+            if net in outer:
+                track = height["upper" if start > base + row["band"] else "lower"][net]
+            else:
+                track = height["middle"][net]
+                if start > track:
+                    down_strap(canvas, x, start, track)
+                    continue
+            canvas.box("met1", x - STRAP_WIDTH / 2, min(start, track) - 0.16, x + STRAP_WIDTH / 2,
+                       max(start, track) + 0.16)
             canvas.square("via", x, track, 0.15)
-        for net, (low, high) in spans.items():
-            canvas.box("met2", low, height[net] - TRACK_WIDTH / 2, high, height[net] + TRACK_WIDTH / 2)
-            if net in column:
-                canvas.square("via2", column[net], height[net], 0.2)
-        row["height"] = height
-        y = first + (tracks - 1) * TRACK_PITCH + 1.3
+        row["height"] = {}
+        for name, (track_of, _) in packed.items():
+            for net, (low, high) in channel_spans(channels[name], column).items():
+                level = height[name][net]
+                canvas.box("met2", low, level - TRACK_WIDTH / 2, high, level + TRACK_WIDTH / 2)
+                if net in column:
+                    canvas.square("via2", column[net], level, 0.2)
+                row["height"].setdefault(net, []).append(level)
+        y = first + (middle - 1) * TRACK_PITCH + 1.3
         if row["stacked"]:
             y = upper + row["upper"] + 1.8
+            if packed["upper"][1]:
+                y = snap(top + (packed["upper"][1] - 1) * TRACK_PITCH + 1.3)
         row["top"] = y
 
     # caps over the top rows
     lanes = {}
     if caps:
         per_row = 5
-        array_height = math.ceil(len(caps) / per_row) * (max(cap["l"] for cap in caps) + 4.0)
+        array_height = math.ceil(len(caps) / per_row) * cap_pitch(caps, per_row)
         # centred over the rows, so that both rings' wires see the same bottom plate above them;
         # a met3 strip joins the plate to its column
         array_width = per_row * (max(cap["w"] for cap in caps) + 2.0)
@@ -1010,7 +1133,7 @@ def draw(netlist, top_name, gds):
             raise ValueError("the caps' bottom plate covers local columns")
 
     for net, x in column.items():
-        heights = [row["height"][net] for row in rows if net in row["height"]] + lanes.get(net, [])
+        heights = [level for row in rows for level in row["height"].get(net, [])] + lanes.get(net, [])
         low, high = min(heights) - 0.3, max(max(heights) + 0.3, min(heights) + 2.0)
         canvas.box("met3", x - COLUMN_WIDTH / 2, low, x + COLUMN_WIDTH / 2, high)
         for lane in lanes.get(net, []):

@@ -1,5 +1,5 @@
 * current-steering starved ring with nand start and dummy sink
-.subckt cuyver_ring en ibias tap tapb dtap clk vloc vdd vss
+.subckt cuyver_ring en ibias tap tapb dtap clk vloc vdet vdd vss
 
 * bias diode
 * every starving source mirrors it 1:1; long devices, since their mismatch sets the period
@@ -37,8 +37,11 @@ xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 xbt1 s2 a vloc vss cuyver_ring_sense
 xbq a q ibias vst vloc vss cuyver_ring_delay
 xbq1 q d vloc vss cuyver_ring_buf
-xbt2 d tap vloc vss cuyver_ring_drv
-xbt3 tap tapb vloc vss cuyver_ring_buf
+* the tap drivers draw on the detectors' supply: the detector reading this ring's taps is
+* clocked by the other ring, and its kickback, drawn from this ring's vloc, moved this ring's
+* period with the phase between the rings
+xbt2 d tap vdet vss cuyver_ring_drv
+xbt3 tap tapb vdet vss cuyver_ring_buf
 xbr a r vloc vss cuyver_ring_drv
 xbd r dtap vloc vss cuyver_ring_clock
 
@@ -46,15 +49,23 @@ xbd r dtap vloc vss cuyver_ring_clock
 xlu tap tapb clk vdd vss cuyver_levelup
 
 * dummy sink
-* the running current above the stopped one is mostly crossover current in the tap buffers and
-* the detector, which grows with vloc and falling thresholds; a short lvt device with its gate on
-* vloc follows it over corners (56, 71 and 87 uA at slow_cold, typical and fast_hot)
-* keep it off the bias diode: a mirror there pulled the ring's bias gate down 22 mV when its drain
-* fell at ring start, and the period then drifted by 10% over the next 150 ns
+* while the ring runs the sink current is steered to vdd, not cut: a cut sink left saturation,
+* and the gate charge that it gave back pulled ibias down 22 mV, which then took over 100 ns
+* to settle and swept the period difference from 25 to 17 ps within a conversion
+* 2.4 times the ring current, the switching of the stages, sense inverter and clock path
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdk1 dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xdr vdd en dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* charge balance for the bias
+* the starving sources sit nearer saturation while the ring runs and give back gate charge,
+* which raised ibias 3.7 mV at each start and took some 100 ns to settle, so the periods drifted
+* 2% through a conversion; this device goes from saturation into triode as the ring starts and
+* takes that charge back
+xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cw1 tap vss 2f
@@ -71,10 +82,9 @@ xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 .ends cuyver_ring_stage
 
 .subckt cuyver_ring_delay in out vbn vst vloc vss
-* no steering device, so the stage draws current only while it switches; its source drain rests
-* at vss, and the narrow input device sets the fall that a steered source held near 0.08 V gave
 xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xns1 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xns2 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xns3 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
