@@ -12,8 +12,8 @@
 * each ring and the detectors draw on their own follower: on one shared vloc each ring's
 * edges moved the other's period, and the detectors' charge, which depends on the phase
 * between the rings, moved both, so the difference of the periods changed by up to 20%
-xsups vref vloc_slow vdd vss cuyver_supply
-xsupf vref vloc_fast vdd vss cuyver_supply
+xsups vref vloc_slow vdd vss cuyver_supply_ring
+xsupf vref vloc_fast vdd vss cuyver_supply_ring
 xsupd vref vloc_det vdd vss cuyver_supply
 
 * decoupling, 25 um cells of 1.25 pF

@@ -13,3 +13,17 @@ xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * isolated p-well on vloc, so no body effect; the layout needs deep n-well here
 xmf vdd vg vloc vloc sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends cuyver_supply
+
+* a ring's supply, the same but for a follower scaled to the ring's current
+.subckt cuyver_supply_ring vref vloc vdd vss
+
+* gate filter
+xrg1 vref vm vss sky130_fd_pr__res_high_po_0p35 l=70
+xrg2 vm vg vss sky130_fd_pr__res_high_po_0p35 l=70
+xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* follower
+* three quarters of the detectors' width: a ring draws about 65 uA against their 75 uA, and the
+* same current density keeps vloc, and with it the ring's period, where the detectors' is
+xmf vdd vg vloc vloc sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+.ends cuyver_supply_ring
