@@ -57,8 +57,9 @@ xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdr vdd en dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdk1 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=8 ad=1.54 as=1.54 pd=11.18 ps=11.18
+xdk2 dsk ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.75 l=8 ad=1.38 as=1.38 pd=10.08 ps=10.08
+xdk3 dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * charge balance for the bias
 * the starving sources sit nearer saturation while the ring runs and give back gate charge,
