@@ -223,6 +223,36 @@ Detector charge on the rings' supplies
    detectors, the rings' tap drivers on it as well, and a dummy sink for it, steered by each
    ring's enable (spice/cuyver_sink.sp). At typical the two cases then gave 21.5 and 21.3 ps.
 
+Delay stage drew current while stopped
+   The tap-path delay stage was steered like a ring stage, so its four sources drew current from
+   the ring's supply whether the ring ran or not: 22 uA a ring at typical, 9 at slow_cold and 33
+   at fast_hot. Its 0.5 um steering device could not pass the sources' 43 uA and held their drain
+   near 0.07 V, in triode. Fix: the stage has no steering device, so it draws about 2 uA while
+   its ring runs and nothing while it is stopped, 43 uA less for the two rings at typical (supply
+   bench, schematic). Its input nfet went from 2 um to 0.64 um to keep the tap's delay. The
+   detector clock now rises 74, 87 and 65 ps before the tap falls at typical, slow_cold and
+   fast_hot, against 88, 37 and 126 ps with the steered stage (fast ring, tenth cycle, in a core
+   deck that starts both rings as the supply bench does, schematic).
+
+Ring followers after the delay stage
+   Without the delay stage's current each ring's follower ran at a lower current density, and the
+   running vloc rose 16 mV at typical and 23 mV at fast_hot, to 1.096 V. The ring followers are
+   now 30 um wide and the detectors' stays at 40 um. vloc is back at typical (1.033 V), but the
+   removed current had followed the corners, so the rings' vloc now runs 4.8 mV lower at
+   slow_cold (0.995 V) and 4.7 mV higher at fast_hot (1.078 V), 2 mV inside the plan's 1.08 V.
+   The ring bench gives Tfast 2.090, 2.406 and 2.055 ns at typical, slow_cold and fast_hot,
+   against 2.086, 2.386 and 2.041 ns before, and S at slow_cold 0.66 against 0.69.
+
+Ring sinks over corners
+   With the delay stage unsteered, the ring's steered sink, a mirror of 2.4 times the ring
+   current, left vloc steps of +2.8 mV at slow_cold and -4.7 mV at fast_hot (supply bench,
+   schematic). A running ring draws 25, 28 and 33 uA more than a stopped one at slow_cold,
+   typical and fast_hot, while the mirror draws the same 28 uA at each. Fix: the mirror is cut to
+   1.2 times the ring current, and beside it an lvt nfet of W 0.6 um and L 1.5 um with its gate on
+   vloc, steered with the mirror, adds 10 to 18 uA over the corners. The steps are now +0.42,
+   -0.15 and -1.14 mV at typical, slow_cold and fast_hot. The detectors' supply still steps -7.6,
+   +11.2 and -20.8 mV, which the vloc_step row does not judge.
+
 Detector
 --------
 
