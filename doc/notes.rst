@@ -240,8 +240,8 @@ Ring followers after the delay stage
    now 30 um wide and the detectors' stays at 40 um. vloc is back at typical (1.033 V), but the
    removed current had followed the corners, so the rings' vloc now runs 4.8 mV lower at
    slow_cold (0.995 V) and 4.7 mV higher at fast_hot (1.078 V), 2 mV inside the plan's 1.08 V.
-   The ring bench gives Tfast 2.090, 2.406 and 2.055 ns at typical, slow_cold and fast_hot,
-   against 2.086, 2.386 and 2.041 ns before, and S at slow_cold 0.66 against 0.69.
+   The ring bench gives Tfast 2.090, 2.406 and 2.065 ns at typical, slow_cold and fast_hot,
+   against 2.086, 2.386 and 2.052 ns before, and S at slow_cold 0.66 against 0.69.
 
 Ring sinks over corners
    With the delay stage unsteered, the ring's steered sink, a mirror of 2.4 times the ring
@@ -252,6 +252,19 @@ Ring sinks over corners
    vloc, steered with the mirror, adds 10 to 18 uA over the corners. The steps are now +0.42,
    -0.15 and -1.14 mV at typical, slow_cold and fast_hot. The detectors' supply still steps -7.6,
    +11.2 and -20.8 mV, which the vloc_step row does not judge.
+
+Power over budget
+   The power deck gives 0.582 mW at typical, against 0.662 mW before the delay stage lost its
+   steering device (``signoff sim signoff/cuyver.toml power --corner typical``, schematic). Every
+   sink draws its load's running current while the rings are stopped, so the core draws about its
+   running current all the time, and more while the rings run, when the sinks' current is steered
+   to vdd. With both rings stopped the core draws 263 uA at typical: 122 uA through the two ring
+   followers (stage sources, steering bias and ring sinks), 75 uA through the detectors' follower
+   (their two sinks) and 66 uA of bias and trim from vdd (supply bench with the supply current
+   saved, schematic). A follower narrow enough to lower every vloc by 56 mV would save about
+   25 uW and take the headroom at slow_cold, and the smallest delay stage saves under 1 uW.
+   Open: 0.5 mW needs about 45 uA less continuous current, in the rings' loads or the detectors,
+   whose sinks stand for them. The three attempts are in doc/attempts/power_1.md to _3.md.
 
 Detector
 --------
