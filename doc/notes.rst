@@ -262,7 +262,8 @@ Power over budget
    followers (stage sources, steering bias and ring sinks), 75 uA through the detectors' follower
    (their two sinks) and 66 uA of bias and trim from vdd (supply bench with the supply current
    saved, schematic). A follower narrow enough to lower every vloc by 56 mV would save about
-   25 uW and take the headroom at slow_cold, and the smallest delay stage saves under 1 uW.
+   25 uW and take 56 mV of the rings' headroom at slow_cold, and the smallest delay stage saves
+   under 1 uW.
    Open: 0.5 mW needs about 45 uA less continuous current, in the rings' loads or the detectors,
    whose sinks stand for them. The three attempts are in doc/attempts/power_1.md to _3.md.
 
