@@ -576,9 +576,26 @@ Every row was met at every crossing:
      - met
      - met
 
-The supply, ring and detector benches were not run at the crossings on the reworked ring and
-detector, which still miss rows at the sign-off corners. That stands open in
-``signoff/pending`` (crossings).
+The supply bench on the three followers, with the unsteered delay stage and the ring sinks
+gated in part by vloc, was run at the crossings by ``make build/crossings/supply.log``
+(schematic, about 50 CPU seconds). Headroom and budget held everywhere, but the rings' step
+missed at two crossings:
+
+=================  ===============  ==========  ================
+Crossing           rings' vloc      rings'      detectors' step
+                   running          step
+=================  ===============  ==========  ================
+ss_hot             1.039 to 1.040   -5.5 mV     -7.3 mV
+ff_cold            1.032 to 1.033   +6.4 mV     -3.9 mV
+ff_hot_low_supply  1.073 to 1.077   -0.8 mV     -20.0 mV
+tt_high_passives   1.031 to 1.032   -1.8 mV     -9.8 mV
+tt_low_passives    1.034 to 1.035   +2.5 mV     -4.4 mV
+=================  ===============  ==========  ================
+
+A ring's running current grows about as much from cold to hot as from ss to ff, while the
+sink's part gated by vloc follows process more than temperature. The ring and detector benches
+were not run at the crossings on the reworked ring and detector, which still miss rows at the
+sign-off corners. Both stand open in ``signoff/pending`` (crossings).
 
 Layout
 ------
