@@ -583,12 +583,12 @@ missed at two crossings:
 
 =================  ===============  ==========  ================
 Crossing           rings' vloc      rings'      detectors' step
-                   running          step
+                   running, V       step
 =================  ===============  ==========  ================
 ss_hot             1.039 to 1.040   -5.5 mV     -7.3 mV
 ff_cold            1.032 to 1.033   +6.4 mV     -3.9 mV
-ff_hot_low_supply  1.073 to 1.077   -0.8 mV     -20.0 mV
-tt_high_passives   1.031 to 1.032   -1.8 mV     -9.8 mV
+ff_hot_low_supply  1.076 to 1.077   -0.8 mV     -20.0 mV
+tt_high_passives   1.032            -1.8 mV     -9.8 mV
 tt_low_passives    1.034 to 1.035   +2.5 mV     -4.4 mV
 =================  ===============  ==========  ================
 
