@@ -249,7 +249,7 @@ Ring sinks over corners
    schematic). A running ring draws 25, 28 and 33 uA more than a stopped one at slow_cold,
    typical and fast_hot, while the mirror draws the same 28 uA at each. Fix: the mirror is cut to
    1.2 times the ring current, and beside it an lvt nfet of W 0.6 um and L 1.5 um with its gate on
-   vloc, steered with the mirror, adds 10 to 18 uA over the corners. The steps are now +0.42,
+   vloc, steered with the mirror, adds 11 to 18 uA over the corners. The steps are now +0.42,
    -0.15 and -1.14 mV at typical, slow_cold and fast_hot. The detectors' supply still steps -7.6,
    +11.2 and -20.8 mV, which the vloc_step row does not judge.
 

@@ -54,7 +54,7 @@ xlu tap tapb clk vdd vss cuyver_levelup
 * to settle and swept the period difference from 25 to 17 ps within a conversion
 * it stands for the switching of the stages, sense inverter and clock path, which grows from
 * slow_cold to fast_hot (25, 28 and 33 uA) while a mirror stays flat, so a mirror of 1.2 times
-* the ring current shares it with an lvt device gated by vloc (10 to 18 uA)
+* the ring current shares it with an lvt device gated by vloc (11 to 18 uA)
 xdi enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xds vloc enb dsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
