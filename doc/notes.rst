@@ -101,9 +101,13 @@ Dummy sink kicked the ring bias
    saturation, and the gate charge that it took pulled the ring's bias diode down by 22 mV.
    That node carries about 6 pF of gate and settles over some 100 ns. The trim search measures the
    periods in the first 60 ns, so the LSB that it found was not the one that a long interval saw,
-   and 0.9 ns overflowed at typical. Fix: a second switch steers the sink current to vdd while the
-   ring runs, so the sink stays saturated, its drain stays near 1 V, and the periods hold within
-   1% from the first cycle (own decks of the core alone at typical).
+   and 0.9 ns overflowed at typical. A second switch that steered the sink current to vdd while
+   the ring ran held the periods within 1% from the first cycle (own decks of the core alone at
+   typical), but drew the sink current all the time, and the power at typical rose to 0.662 mW
+   (``signoff sim signoff/cuyver.toml power --corner typical``). Fix: the sink is a short lvt
+   device (w=0.5 l=0.5) with its gate on vloc, off the bias diode, cut while the ring runs. Its
+   current follows vloc and the thresholds as the ring's switching current does, and each ring's
+   vloc step is -0.3, -4.2 and +3.1 mV at typical, slow_cold and fast_hot (supply bench).
 
 Starving sources kicked the ring bias
    With the sink steered, ibias still rose 3.7 mV at each start and settled over about 100 ns,
@@ -114,7 +118,12 @@ Starving sources kicked the ring bias
    running, their drains sit higher on average and their gates give back charge. A smaller sink
    made the kick larger and the settling no faster. Fix: a w=4 l=8 device on ibias whose drain is
    the enable's inverse goes from saturation into triode as the ring starts and takes that charge
-   back. ibias then held within 1 mV and the periods within 0.5% (own decks, typical).
+   back. ibias then held within 1 mV and the periods within 0.5% (own decks, typical). The
+   charge does not track over the corners: without the device ibias rose 4.7, 4.1 and 2.5 mV at
+   typical, slow_cold and fast_hot, and with it at fast_hot it fell 6.5 mV. A device of w=2 gave
+   conversion errors of 1.56 and 3.02 LSB at typical and fast_hot against 0.26 and 2.65 with
+   w=4, so w=4 stays. Open at fast_hot, where the codes still rise by about 23 ps against a
+   trimmed 21.4 ps.
 
 Mismatch of the ring current
    The first-edge skew budget of 4 ps a ring needs the ring's period to match within about
@@ -220,8 +229,9 @@ Detector charge on the rings' supplies
    tap edge fell in its evaluation, and it drew it from the supply of the ring that clocked it.
    Its kickback on the other ring's taps was drawn through that ring's tap drivers. With the
    detectors on an ideal supply of their own the two cases agreed. Fix: a third follower for the
-   detectors, the rings' tap drivers on it as well, and a dummy sink for it, steered by each
-   ring's enable (spice/cuyver_sink.sp). At typical the two cases then gave 21.5 and 21.3 ps.
+   detectors, the rings' tap drivers on it as well, and a dummy sink for it, cut by each ring's
+   enable (spice/cuyver_sink.sp). At typical the two cases then gave 21.5 and 21.3 ps. The
+   detectors' supply steps by -2.0, 0.0 and +0.9 mV at the three corners.
 
 Delay stage drew current while stopped
    The tap-path delay stage was steered like a ring stage, so its four sources drew current from
@@ -394,6 +404,89 @@ Input-side keepers on the clock
    of the period at fast_hot, where every decision then failed, and precharge rose to 1.06 at
    typical. They were taken out. Open.
 
+Latch read on the taps' own edge
+   With the nfet input pair the decision at slow_cold took 1.36 ns for 10 mV and 1.34 ns for
+   200 mV (1.04 of half the period). On the edge that the detector reads, the slow taps cross at
+   0.07 to 0.15 V, where the pair is off, so its drains fell only once the rising tap passed
+   about 0.5 V, some 0.3 ns after the clock. The moment of the read then followed the tap's
+   slope and the nfet threshold, which made the aperture run from 197 ps at fast_hot to 340 ps
+   at slow_cold. Fix: a pfet pair, with about 0.9 V of gate drive at the crossing, charges fa
+   and fb from ground while the clock is active, and fa and fb drive the latch's nfet pair. The
+   pfet path is two devices deep (tail and input), against four in the pfet latch of the
+   fourth detector_offset attempt. Each tap now carries one input pfet, about 12 fF, against
+   3 fF before, and the taps now cross at 0.15 to 0.29 V.
+
+Foot off at the clock's edge
+   The nor of the clock and clr raised d1 through two lvt pfets in series, which took about
+   0.7 ns at slow_cold, so stop had not risen again when the clock next rose and the latch
+   evaluated only once it did. Fix: clr enters at the second gate of the pulse, a nand with
+   clrb, and the clock drives plain gates.
+
+Set and reset latch in series
+   A falling lead raised q, and only then did q and lag pull qb down, 0.2 ns per gate at
+   slow_cold, while the level-up switches only once both have moved. Fix: inverters of lead
+   and lag pull qb and q down directly, so both sides move together. The clear device on qb is
+   matched by one held off on q.
+
+Evaluation phase too short at fast_hot
+   The ring leaves the sense node high for 26% of the period at fast_hot and 46% at slow_cold,
+   and the detector evaluated in that phase, so at fast_hot it could not precharge in half of
+   it (1.38). Two clock inverters skewed to stretch that phase gave 54% at fast_hot but 83% at
+   slow_cold, where every decision failed. Fix:
+   the detector evaluates while its clock is low, so the preamp's pfets take the clock on their
+   gates with no gate between the clock's edge and the read. The last clock inverter has an
+   nfet of 4 um for that edge and a weaker pfet (2.52 um), whose later rise stretches the low
+   phase to 34%, 55% and 76% of the period at fast_hot, typical and slow_cold. The latch
+   precharges through pfets on d1 while the clock is high, 3 um wide on lag and lead, which
+   carry the set and reset latch (about 25 fF each), and through pfets on stop once the window
+   ends, so precharge no longer waits for a phase of a given length. The clock carries about
+   50 fF of detector and wire.
+
+Time step too small in the detector runs
+   Now and then a run of the lone detector stopped on "timestep too small", with the trouble
+   named on vclr, vdd, vloc, the clock source or a device's body node. Two such stops sat on
+   corners of the clock's pwl source that fell where the latch or the level-up was switching.
+   Moving that corner by 0.26 ps let the same deck run, and so did a step of 1 ps, though
+   another deck then stopped at 1 ps. With the clock and the taps driven as behavioural
+   sources (pwl of time), which set no breakpoints, the same decks ran with the same step of
+   2 ps and gave the same hit edges to within 0.01 ps at the same CPU time. Two of ten mismatch
+   samples at typical then stopped at the very end of a run whose stop time fell between two
+   steps, and one of them, rerun with the stop 1 ps earlier or later, ran. Fix: the bench
+   drives the measured waveforms as behavioural sources and ends each run on a whole step, and
+   all ten samples then ran. clr now comes through 1 kohm, as from its kit buffer.
+
+vloc step with the pfet preamp
+   The supply bench (``signoff sim signoff/cuyver.toml supply --corner CORNER``, schematic)
+   gives a vloc step of -27.5, -16.6 and -37.5 mV at typical, slow_cold and fast_hot when both
+   rings start, against -12.3, -6.7 and -17.2 mV with the pulsed nfet detector. Each ring's
+   detector clock now carries about 50 fF (the preamp's 8 um tail alone is about 25 fF)
+   against about 15 fF, and the dummy sinks still replace the switching current of the first
+   detector. Open: vloc_step, and a smaller preamp tail costs aperture at slow_cold (252 ps with
+   4 um against 172 ps with 8 um).
+
+Detector with the pfet preamp
+   ``signoff sim signoff/cuyver.toml detector --corner CORNER --samples 0``, schematic, no
+   mismatch:
+
+   ==========  ==============  =========  =========  ============  ==========  ============
+   Corner      evaluation      precharge  decision   aperture      offset      tap slope
+               phase                                                           at crossing
+   ==========  ==============  =========  =========  ============  ==========  ============
+   typical     55%             0.63       0.74       105 ps        1.1 mV      4.0 mV/ps
+   slow_cold   76%             0.09       0.91       169 ps        -0.5 mV     2.4 mV/ps
+   fast_hot    34%             0.91       0.60       61 ps         1.3 mV      5.8 mV/ps
+   ==========  ==============  =========  =========  ============  ==========  ============
+
+   Precharge is over half of the shorter clock phase, decision over half of the period. The
+   aperture is the time from the clock's edge at vloc/2 to the read, taken from the two flip
+   points at which the reading turns. One run of the bench costs about 100 CPU seconds. Ten
+   mismatch samples at typical gave offsets from -28.1 to 37.1 mV (sigma 18.3 mV, two outside
+   15 mV), see the fifth detector_offset attempt. Open: the offset, and the aperture, which
+   still spreads 108 ps over the corners, against 143 ps before (197 to 340 ps), since the
+   preamp needs longer at slow_cold to raise fa and fb past the nfet threshold. A
+   12 um preamp tail gave 27 and -3 ps at slow_cold and fast_hot but late decisions at fast_hot
+   (1.26 of half the period), and was not kept.
+
 Simulation
 ----------
 
@@ -517,6 +610,54 @@ Stop-path offset against the detector's aperture
    detector's aperture, which the ring's delay cannot follow. Open: range_zero_code, until the
    aperture is short and steady. The three attempts are in doc/attempts/range_zero_code_1.md
    to _3.md.
+
+Stop-path offset with the pfet preamp
+   With the preamp the detector reads the slow taps 61 to 169 ps after its clock's edge, against
+   197 to 340 ps before, so the taps' starved stage now came after the read. Taken from the
+   sense node through one inverter, the clock made the skew bench flip outside -600 to 300 ps
+   at typical, and the conversion bench at fast_hot read overflow at 0.2 ns, 3 at 0.5 ns and 30
+   at 0.9 ns. Taken after the taps' own starved stage, it gave a skew of +151 ps at typical. Fix: the clock passes a starved
+   stage of its own at the ring current (one source of w=8 l=8, mirrored from the bias diode)
+   and two inverters, and the taps their stage at four times the ring current and two
+   inverters, so the clock lags the taps by a delay that follows the stage delay. The skew bench
+   (``signoff sim signoff/cuyver.toml skew --corner CORNER --samples 0``, schematic) then gives
+   -54, -28 and -112 ps at typical, slow_cold and fast_hot, and the range bench zero-interval
+   codes of 2, 1 and 4 (``signoff sim signoff/cuyver.toml range --corner CORNER``, schematic,
+   trim codes 33, 28 and 38). At typical every range row is met, with 56 and 59 at 0.95 and
+   1.05 ns. The stage draws the ring current from vloc all the time, about 10 uA a ring. Open:
+   slow_cold reads 1, and there and at fast_hot the range bench exits on the 0.95 and 1.05 ns
+   overflows, see the fourth range_zero_code attempt.
+
+Period difference lost during a conversion
+   The conversion bench at fast_hot (trim code 38, LSB 16.8 ps from the trim search) reads 35
+   at 0.2 ns and overflow at 0.5 and 0.9 ns. Saving the clocks of the 0.9 ns conversion shows
+   why. Both periods fall together from about 2.23 to 1.95 ns over the first 70 fast cycles,
+   and Tslow minus Tfast stays within -5 to +6 ps of zero cycle by cycle, so the fast edge
+   hardly gains on the slow one. The same deck with the previous detector gave 14 ps falling
+   to 7 ps, and with the preamp's input pfets at 1 um instead of 4 um a steady 2 to 3 ps. The
+   rings therefore pull each other while vloc settles after the start. At typical the same
+   bench converts all three intervals (12, 27 and 52, LSB 21.3 ps at trim code 33, code error
+   7.1 LSB), and at slow_cold it reads 8 and 20 at 0.2 and 0.5 ns and overflow at 0.9 ns. Not
+   traced further. The cause was the kickback on the taps that fed the level-ups, below (Clock
+   edges moved by the detector's kickback).
+
+Clock edges moved by the detector's kickback
+   With one follower for each ring and one for the detectors, the conversion at fast_hot still
+   read 20, 37 and 63 at 0.2, 0.5 and 0.9 ns against a trimmed 19.4 ps (code error 6.9 LSB), and
+   the difference of the clock periods swung from 10 to 22 ps a cycle with the phase between the
+   rings, even with ideal supplies for the rings. Measured on the rings' own s2 nodes the
+   difference held at 16.6 ps in the lagging phase and 17.3 ps in the leading one (own decks of
+   the core alone, fast_hot, trim code 36). The level-ups took their inputs from the taps, and
+   the pfet preamp's kickback on the taps moved their edges by tens of ps with the phase, so the
+   trim search, which reads the clocks over 24 cycles from a common start, measured the wrong
+   period difference. Fix: the level-up takes its own pair of inverters from the node before the
+   tap drivers. The conversion then gave 10, 24 and 44 at typical (code error 0.59 LSB), 13, 27
+   and 48 at fast_hot (1.02 LSB) and 5, 21 and 42 at slow_cold (0.94 LSB)
+   (``signoff sim signoff/cuyver.toml conversion --corner CORNER``, schematic).
+
+   The zero-interval offset moved with it: the 0.2 ns codes put it near 0 LSB at typical, -5 at
+   slow_cold and +3 at fast_hot, so a zero interval reads overflow at typical and slow_cold and
+   the range bench stops there. Open: range_zero_code and the range rows.
 
 Long intervals overflow at typical
    With that stop-path delay, the conversion bench at typical gave codes 19 and 35 at 0.2
@@ -806,6 +947,17 @@ Rings in stage order
    fast clock still missed edges (Tslow minus Tfast 170 ps). Not kept: before the rings can run
    faster at fast_hot, the level-ups need to be about twice as fast, or the taps need a longer
    low phase.
+
+Extracted rings with three supplies
+   With the rings, detectors and tap drivers on their own followers, the extracted core at mid
+   code runs Tfast at 3.48, 2.85 and 2.64 ns and Tslow minus Tfast at 78, 79 and 62 ps at
+   slow_cold, typical and fast_hot (``signoff sim signoff/core.toml rings --corner CORNER``,
+   extracted), against about 20 to 40 ps on the schematic. A ring current 25% higher (base
+   pfets w=17.9, dac diodes w=8.8) gave 2.33 ns at typical, but at slow_cold the taps then swung
+   only to 0.45 V and no clock reached the controller: the tap path's starved stage narrows the
+   tap pulse, and the faster ring left too little of it. Not kept. Open: the ring and its tap path
+   must be reworked for their wire before the benches take the layout, and the slow ring's extra
+   wire, about 40 to 60 ps of period, must be found.
 
 CPU time of the extraction
    Magic's extraction of the core takes 2.1 s of CPU time and writes about 1,250 capacitors.

@@ -23,7 +23,7 @@ xrg2 vm vg vss sky130_fd_pr__res_high_po_0p35 l=70
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * follower
-* three quarters of the detectors' width: a ring draws about 65 uA against their 75 uA, and the
-* same current density keeps vloc, and with it the ring's period, where the detectors' is
-xmf vdd vg vloc vloc sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* narrower than the detectors': without the delay stage's standing current a ring draws less,
+* and the same current density keeps vloc, and with it the ring's period, where it was
+xmf vdd vg vloc vloc sky130_fd_pr__nfet_01v8_lvt w=33 l=0.5 ad=9.57 as=9.57 pd=66.58 ps=66.58
 .ends cuyver_supply_ring
