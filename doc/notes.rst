@@ -238,44 +238,34 @@ Delay stage drew current while stopped
    the ring's supply whether the ring ran or not: 22 uA a ring at typical, 9 at slow_cold and 33
    at fast_hot. Its 0.5 um steering device could not pass the sources' 43 uA and held their drain
    near 0.07 V, in triode. Fix: the stage has no steering device, so it draws about 2 uA while
-   its ring runs and nothing while it is stopped, 43 uA less for the two rings at typical (supply
-   bench, schematic). Its input nfet went from 2 um to 0.64 um to keep the tap's delay. The
-   detector clock now rises 74, 87 and 65 ps before the tap falls at typical, slow_cold and
-   fast_hot, against 88, 37 and 126 ps with the steered stage (fast ring, tenth cycle, in a core
-   deck that starts both rings as the supply bench does, schematic).
+   its ring runs and nothing while it is stopped, about 41 uA less for the two rings at typical
+   (ring bench, core current). Its input nfet went from 2 um to 0.64 um. The tap still comes
+   45 ps earlier at typical, 24 ps later at slow_cold and 82 ps earlier at fast_hot (sense output
+   to falling tap, fast ring, tenth cycle, in a core deck that starts both rings as the supply
+   bench does, schematic); an input nfet of 0.42 um gives 16 and 52 ps earlier at typical and
+   fast_hot. Open: the range rows were not rerun on this stage.
 
 Ring followers after the delay stage
-   Without the delay stage's current each ring's follower ran at a lower current density, and the
-   running vloc rose 16 mV at typical and 23 mV at fast_hot, to 1.096 V. The ring followers are
-   now 30 um wide and the detectors' stays at 40 um. vloc is back at typical (1.033 V), but the
-   removed current had followed the corners, so the rings' vloc now runs 4.8 mV lower at
-   slow_cold (0.995 V) and 4.7 mV higher at fast_hot (1.078 V), 2 mV inside the plan's 1.08 V.
-   The ring bench gives Tfast 2.090, 2.406 and 2.065 ns at typical, slow_cold and fast_hot,
-   against 2.086, 2.386 and 2.052 ns before, and S at slow_cold 0.66 against 0.69.
-
-Ring sinks over corners
-   With the delay stage unsteered, the ring's steered sink, a mirror of 2.4 times the ring
-   current, left vloc steps of +2.8 mV at slow_cold and -4.7 mV at fast_hot (supply bench,
-   schematic). A running ring draws 25, 28 and 33 uA more than a stopped one at slow_cold,
-   typical and fast_hot, while the mirror draws the same 28 uA at each. Fix: the mirror is cut to
-   1.2 times the ring current, and beside it an lvt nfet of W 0.6 um and L 1.5 um with its gate on
-   vloc, steered with the mirror, adds 11 to 18 uA over the corners. The steps are now +0.42,
-   -0.15 and -1.14 mV at typical, slow_cold and fast_hot. The detectors' supply still steps -7.6,
-   +11.2 and -20.8 mV, which the vloc_step row does not judge.
+   Without the delay stage's current each ring's follower runs at a lower current density, and
+   vloc would rise. The ring followers are 33 um wide and the detectors' stays at 40 um, which
+   keeps the rings' running vloc at typical (1.017 V against 1.016 V). The removed current had
+   followed the corners, so vloc now runs 2.8 mV lower at slow_cold (0.985 V) and 3.7 mV higher at
+   fast_hot (1.057 V). The ring bench gives Tfast 2.066 and 2.433 ns at typical and slow_cold,
+   against 2.065 and 2.419 ns before, and S 0.94 and 0.63 against 0.93 and 0.65. The rings' vloc
+   step is -1.15, -1.44 and +1.26 mV at typical, slow_cold and fast_hot (supply bench).
 
 Power over budget
-   The power deck gives 0.582 mW at typical, against 0.662 mW before the delay stage lost its
-   steering device (``signoff sim signoff/cuyver.toml power --corner typical``, schematic). Every
-   sink draws its load's running current while the rings are stopped, so the core draws about its
-   running current all the time, and more while the rings run, when the sinks' current is steered
-   to vdd. With both rings stopped the core draws 263 uA at typical: 122 uA through the two ring
-   followers (stage sources, steering bias and ring sinks), 75 uA through the detectors' follower
-   (their two sinks) and 66 uA of bias and trim from vdd (supply bench with the supply current
-   saved, schematic). A follower narrow enough to lower every vloc by 56 mV would save about
-   25 uW and take 56 mV of the rings' headroom at slow_cold, and the smallest delay stage saves
-   under 1 uW.
-   Open: 0.5 mW needs about 45 uA less continuous current, in the rings' loads or the detectors,
-   whose sinks stand for them. The three attempts are in doc/attempts/power_1.md to _3.md.
+   The power deck gives 0.750 mW at typical on the core with the preamp detector, its clock-path
+   stage and the sinks gated by vloc, with the unsteered delay stage (``signoff sim
+   signoff/cuyver.toml power --corner typical``, schematic). The delay stage saves about 41 uA of
+   the core's current at typical, about 0.074 mW; on the core before the preamp detector the deck
+   gave 0.582 mW with it and 0.662 mW without. Every sink draws its load's running current while
+   the rings are stopped, so the core draws about its running current all the time. A follower
+   narrow enough to lower every vloc by 56 mV would save about 25 uW and take 56 mV of the rings'
+   headroom at slow_cold, and the smallest delay stage saves under 1 uW (both on the core before
+   the preamp detector). Open: 0.5 mW needs about 140 uA less continuous current, in the rings'
+   steered stages and their loads or the detectors, whose sinks stand for them. The three
+   attempts are in doc/attempts/power_1.md to _3.md.
 
 Detector
 --------
@@ -717,26 +707,25 @@ Every row was met at every crossing:
      - met
      - met
 
-The supply bench on the three followers, with the unsteered delay stage and the ring sinks
-gated in part by vloc, was run at the crossings by ``make build/crossings/supply.log``
-(schematic, about 50 CPU seconds). Headroom and budget held everywhere, but the rings' step
-missed at two crossings:
+The supply bench on the three followers, with the unsteered delay stage and the sinks gated by
+vloc, was run at the crossings by ``make build/crossings/supply.log`` (schematic, about 50 CPU
+seconds). Headroom and budget held everywhere, but the rings' step missed at two crossings:
 
 =================  ===============  ==========  ================
 Crossing           rings' vloc      rings'      detectors' step
                    running, V       step
 =================  ===============  ==========  ================
-ss_hot             1.039 to 1.040   -5.5 mV     -7.3 mV
-ff_cold            1.032 to 1.033   +6.4 mV     -3.9 mV
-ff_hot_low_supply  1.076 to 1.077   -0.8 mV     -20.0 mV
-tt_high_passives   1.032            -1.8 mV     -9.8 mV
-tt_low_passives    1.034 to 1.035   +2.5 mV     -4.4 mV
+ss_hot             1.023            -8.2 mV     -7.6 mV
+ff_cold            1.016 to 1.017   +7.8 mV     +15.3 mV
+ff_hot_low_supply  1.055 to 1.056   +2.3 mV     +1.2 mV
+tt_high_passives   1.015 to 1.016   -3.0 mV     -0.4 mV
+tt_low_passives    1.018            +1.7 mV     +6.3 mV
 =================  ===============  ==========  ================
 
-A ring's running current grows about as much from cold to hot as from ss to ff, while the
-sink's part gated by vloc follows process more than temperature. The ring and detector benches
-were not run at the crossings on the reworked ring and detector, which still miss rows at the
-sign-off corners. Both stand open in ``signoff/pending`` (crossings).
+A ring's running current grows about as much from cold to hot as from ss to ff, while a sink
+gated by vloc follows process more than temperature. The ring and detector benches were not run
+at the crossings on the reworked ring and detector. Both stand open in ``signoff/pending``
+(crossings).
 
 Layout
 ------
