@@ -2,7 +2,8 @@
 
 ## Change
 
-On top of attempt 1, the ring followers went from W 30 um to W 12 um and the detectors' follower
+On the core before the preamp detector and on top of attempt 1 there, the ring followers went
+from W 30 um to W 12 um and the detectors' follower
 from W 40 um to W 16 um. That lowers every vloc by about 56 mV at typical, and with it the
 crossover current of the tap buffers and the detectors and the current of the sinks' part gated by
 vloc.

@@ -2,7 +2,8 @@
 
 ## Change
 
-On top of attempt 1, the tap-path delay stage's input devices went to the smallest the kit allows
+On the core before the preamp detector and on top of attempt 1 there, the tap-path delay
+stage's input devices went to the smallest the kit allows
 (pfet_01v8_lvt W 0.42 um L 0.35 um, nfet_01v8_lvt W 0.42 um) and its sources from four to two,
 so that the sense inverter's output, which drives the stage and the clock driver, switches faster
 and passes less crossover current.
