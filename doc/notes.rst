@@ -233,6 +233,32 @@ Detector charge on the rings' supplies
    enable (spice/cuyver_sink.sp). At typical the two cases then gave 21.5 and 21.3 ps. The
    detectors' supply steps by -2.0, 0.0 and +0.9 mV at the three corners.
 
+Delay stage drew current while stopped
+   The tap-path delay stage was steered like a ring stage, so its four sources drew current from
+   the ring's supply whether the ring ran or not: 22 uA a ring at typical, 9 at slow_cold and 33
+   at fast_hot. Its 0.5 um steering device could not pass the sources' 43 uA and held their drain
+   near 0.07 V, in triode. Fix: the stage has no steering device, so it draws about 2 uA while
+   its ring runs and nothing while it is stopped, about 41 uA less for the two rings at typical
+   (ring bench, core current). Its input nfet went from 2 um to 0.64 um. The tap still comes
+   45 ps earlier at typical, 24 ps later at slow_cold and 82 ps earlier at fast_hot (sense output
+   to falling tap, fast ring, tenth cycle, in a core deck that starts both rings as the supply
+   bench does, schematic); an input nfet of 0.42 um gives 16 and 52 ps earlier at typical and
+   fast_hot. Open: the range rows were not rerun on this stage.
+
+Power over budget
+   The power deck gave 0.750 mW at typical on the core with the preamp detector, its clock-path
+   stage and the sinks gated by vloc, with the unsteered delay stage and the rings' followers
+   narrowed to 33 um, which were not kept (``signoff sim signoff/cuyver.toml power --corner
+   typical``, schematic). The delay stage saves about 41 uA of
+   the core's current at typical, about 0.074 mW; on the core before the preamp detector the deck
+   gave 0.582 mW with it and 0.662 mW without. Every sink draws its load's running current while
+   the rings are stopped, so the core draws about its running current all the time. A follower
+   narrow enough to lower every vloc by 56 mV would save about 25 uW and take 56 mV of the rings'
+   headroom at slow_cold, and the smallest delay stage saves under 1 uW (both on the core before
+   the preamp detector). Open: 0.5 mW needs about 140 uA less continuous current, in the rings'
+   steered stages and their loads or the detectors, whose sinks stand for them. The three
+   attempts are in doc/attempts/power_1.md to _3.md.
+
 Detector
 --------
 
@@ -673,9 +699,25 @@ Every row was met at every crossing:
      - met
      - met
 
-The supply, ring and detector benches were not run at the crossings on the reworked ring and
-detector, which still miss rows at the sign-off corners. That stands open in
-``signoff/pending`` (crossings).
+The supply bench on the three followers, with the unsteered delay stage and the sinks gated by
+vloc, was run at the crossings by ``make build/crossings/supply.log`` (schematic, about 50 CPU
+seconds). Headroom and budget held everywhere, but the rings' step missed at two crossings:
+
+=================  ===============  ==========  ================
+Crossing           rings' vloc      rings'      detectors' step
+                   running, V       step
+=================  ===============  ==========  ================
+ss_hot             1.023            -8.2 mV     -7.6 mV
+ff_cold            1.016 to 1.017   +7.8 mV     +15.3 mV
+ff_hot_low_supply  1.055 to 1.056   +2.3 mV     +1.2 mV
+tt_high_passives   1.015 to 1.016   -3.0 mV     -0.4 mV
+tt_low_passives    1.018            +1.7 mV     +6.3 mV
+=================  ===============  ==========  ================
+
+A ring's running current grows about as much from cold to hot as from ss to ff, while a sink
+gated by vloc follows process more than temperature. The ring and detector benches were not run
+at the crossings on the reworked ring and detector. Both stand open in ``signoff/pending``
+(crossings).
 
 Layout
 ------
