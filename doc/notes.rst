@@ -119,11 +119,10 @@ Starving sources kicked the ring bias
    made the kick larger and the settling no faster. Fix: a w=4 l=8 device on ibias whose drain is
    the enable's inverse goes from saturation into triode as the ring starts and takes that charge
    back. ibias then held within 1 mV and the periods within 0.5% (own decks, typical). The
-   charge does not track over the corners: without the device ibias rose 4.7, 4.1 and 2.5 mV at
-   typical, slow_cold and fast_hot, and with it at fast_hot it fell 6.5 mV. A device of w=2 gave
-   conversion errors of 1.56 and 3.02 LSB at typical and fast_hot against 0.26 and 2.65 with
-   w=4, so w=4 stays. Open at fast_hot, where the codes still rise by about 23 ps against a
-   trimmed 21.4 ps.
+   charge does not track over the corners. With the unsteered tap-path delay stage, ibias rose
+   5.7, 6.6 and 3.1 mV at typical, slow_cold and fast_hot in the first 10 ns with a device of
+   w=0.42, 3.2, 4.4 and 0.2 mV with w=2, and 0.3, 1.8 and -3.2 mV with w=4 (own decks of the core
+   alone at the trimmed code). w=3.5 holds the worst corner near 2.5 mV.
 
 Mismatch of the ring current
    The first-edge skew budget of 4 ps a ring needs the ring's period to match within about

@@ -66,10 +66,11 @@ xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.87 l=0.5 ad=0.25 as=0.25 pd
 
 * charge balance for the bias
 * the starving sources sit nearer saturation while the ring runs and give back gate charge,
-* which raised ibias 3.7 mV at each start and took some 100 ns to settle, so the periods drifted
-* 2% through a conversion; this device goes from saturation into triode as the ring starts and
-* takes that charge back
-xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* which raised ibias 3 to 7 mV at each start and took some 100 ns to settle, so the periods
+* drifted by 2% through a conversion; this device goes from saturation into triode as the ring
+* starts and takes that charge back; its own charge grows at fast_hot while the sources' falls,
+* so it is sized for the smallest worst case over the corners, about 2.5 mV
+xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * estimated wire loads
 cw1 tap vss 2f
