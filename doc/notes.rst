@@ -939,6 +939,12 @@ Extracted rings with three supplies
    must be reworked for their wire before the benches take the layout, and the slow ring's extra
    wire, about 40 to 60 ps of period, must be found.
 
+Core over its area budget
+   With three followers, the detectors' dummy sinks, the preamp detector and the level-ups' own
+   inverters the core draws 219.6 by 187.7 um, 41,225 um2 against the 40,000 um2 of the plan
+   (``make layout``). The widest rows are the detectors with the tap drivers (188 um) and the
+   starving sources (184 um), and the columns at the sides add about 35 um. Open.
+
 CPU time of the extraction
    Magic's extraction of the core takes 2.1 s of CPU time and writes about 1,250 capacitors.
    The 100 ns run of both rings in ``benches/rings.sp`` takes 24.8 s of CPU time on the extracted

@@ -29,39 +29,38 @@ STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF   
 ## Results
 
 Every figure below comes from one whole sign-off run of the schematic (`signoff run
-signoff/cuyver.toml`, then `signoff/core.toml`) on the current-steering ring and the pulsed
-detector. The whole-converter benches run the controller's synthesised netlist in Icarus through
+signoff/cuyver.toml`) on the current-steering ring, the pfet-preamp detector and three local
+supplies. The whole-converter benches run the controller's synthesised netlist in Icarus through
 ngspice's d_cosim, with the interface cells as transistors; the power deck simulates the whole
-controller as sky130_fd_sc_hd transistors. The core is drawn and checked (DRC clean, 35,582 um2,
-LVS matched against the netlists without their estimated wire loads), and its own configuration
-runs the supply bench on the extracted core, but the whole-converter rows below are still on the
-schematic. The CI log of each landing prints the figures of that commit's own run.
+controller as sky130_fd_sc_hd transistors. The core is drawn and checked by `signoff run
+signoff/core.toml` (DRC clean, 41,225 um2, LVS matched against the netlists without their
+estimated wire loads, the supply bench met on the extracted core), but the rows below are on
+the schematic. The CI log of each landing prints the figures of that commit's own run.
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| LSB after trim, ps | 18 to 22 | 19.9 | 19.8 | 19.3 | yes, schematic |
-| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 18.1 to 20.8 in 7; 46.2, 106.9, no code in 3 | | | no |
-| LSB change 1.71 to 1.98 V, % | 5 | 2.85 | 2.76 | 0.18 | yes, schematic |
-| LSB change -20 to 85 C, % (stretch row) | 10 | 8.8 | 5.5 | 6.2 | yes, schematic |
-| trim step, ps | 3 | 4.63 | 2.70 | 6.47 | no |
-| trim range, ps | 60 | 91.9 | 55.4 | 118.2 | no |
-| fast-ring period, ns | 3 | 2.32 | 2.63 | 2.28 | yes, schematic |
-| period sensitivity to the ring's bias current (project row) | at least 0.7 | 1.12 | 0.72 | 1.39 | yes, schematic |
-| test-mode count error, counts | 1 | 1.26 | 0.29 | 1.80 | no |
-| skew sigma, 20 samples, ps | 10 | 98.8 (19 samples) | | | no |
-| supply power at 2 MS/s, mW | 0.5 | 0.523 | | | no |
-| vloc with the rings running, V (project rows) | 0.92 to 1.08 | 1.013 | 0.983 | 1.050 | yes, schematic |
-| vloc step at ring start, mV (project row) | 5 | -12.3 | -6.7 | -17.2 | no |
-| conversion error, LSB | 1.5 | 0.9 ns overflows | 0.9 ns overflows | 4.82 | no |
-| zero-interval code (project row) | 2 to 4 | 5 | 19 | overflow | no |
-| detector precharge, fraction of half the short phase | 1 | 0.94 | met | 1.38 | no |
-| detector decision, fraction of half the period | 1 | 0.75 | 1.04 | 0.54 | no |
+| LSB after trim, ps | 18 to 22 | 19.87 | 19.40 | 18.97 | yes, schematic |
+| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 19.3 to 21.0 in 7; 45.7 in one; no code in 2 | | | no |
+| LSB change 1.71 to 1.98 V, % | 5 | 4.84 | 3.67 to 4.84 over the corners | | yes, schematic |
+| LSB change -20 to 85 C, % (stretch row) | 10 | 7.7 to 33.2 over the corners | | | no (stretch) |
+| trim step, ps | 3 | | 1.88 | 5.52 | no |
+| trim range, ps | 60 | | 48.4 | up to 111 | no |
+| fast-ring period, ns | 3 | | 2.39 | | yes, schematic |
+| period sensitivity to the ring's bias current (project row) | at least 0.7 | | 0.66 | 1.40 | no |
+| test-mode count error, counts | 1 | 0.42 at worst | | | yes, schematic |
+| ripple code change, LSB | 1 | 1 at worst | | | yes, schematic |
+| skew sigma, 20 samples, ps | 10 | 138.6 (15 samples) | | | no |
+| supply power at 2 MS/s, mW | 0.5 | 0.755 | | | no |
+| vloc with the rings running, V (project rows) | 0.92 to 1.08 | 0.981 to 1.071 over the corners | | | yes, schematic |
+| vloc step at ring start, mV (project row) | 5 | -0.9 to 2.8 over the corners | | | yes, schematic |
+| conversion error, LSB | 1.5 | 1.10 | 0.46 | 2.09 | typical and slow_cold, schematic |
+| zero-interval code (project row) | 2 to 4 | 1 | overflow | 8 | no |
+| detector precharge and decision (project rows) | 1 | met | met | met | yes, schematic |
+| detector offset, 10 samples, mV | 15 | -24.6 to 45.7 | | | no |
 | INL, DNL, model agreement | 1, 0.5, 1 LSB | | | | not built |
 
 The conversion figure is code_error_lsb: the codes at 0.5 and 0.9 ns less the code at 0.2 ns,
-against the interval over the LSB measured at the trimmed code in the same bench. The first
-circuit met the conversion row at typical (1.16 LSB) but no other corner; the reworked ring and
-detector convert at fast_hot and overflow at 0.9 ns at typical and slow_cold. Open rows and
+against the interval over the LSB measured at the trimmed code in the same bench. Open rows and
 their reasons are listed in `signoff/pending`; design failures are in `doc/notes.rst`, recorded
 attempts at rows still missed in `doc/attempts/`, and the reviews in `doc/design_review.rst`.
 
@@ -90,10 +89,10 @@ the pending item that it waits for.
 
 | Folder | Holds |
 |---|---|
-| spice/ | one block a file: receiver, supply, trim, ring, saff, levelup, core, top level |
+| spice/ | one block a file: receiver, supply, sink, trim, ring, saff, levelup, core, top level |
 | rtl/ | the controller in SystemVerilog and its make fragment |
 | flow/ | the Yosys script, the generator of the controller's kit-cell netlist and that of its d_cosim subcircuit |
-| benches/ | plain ngspice decks: supply, power, block benches |
+| benches/ | plain ngspice decks: supply, rings of the drawn core, power, block benches |
 | cuyver/ | trim, measurements, the ngspice runner and the command benches |
 | signoff/ | the configurations (whole converter, drawn core), the locked limits and the pending list |
 | layout/ | the core's layout script and its picture |
