@@ -139,16 +139,19 @@ the plan's changes after it added the D findings.
      - A current-steering stage. Each stage's starving source feeds a source-coupled pair, so
        its drain node never swings and the starved falling ramp carries most of the delay.
      - ``ring`` bench at every corner (project row ``ring_sensitivity``, at least 0.7); ``trim``
-       bench at every corner (``trim_step``, ``trim_range``, ``fast_period``). S is 0.72 to 1.39;
-       open: trim step and range, since S*T still spreads about 1.7 to 1.
+       bench at every corner (``trim_step``, ``trim_range``, ``fast_period``). S is 0.66 to 1.40
+       (whole run, schematic); open: S at slow_cold, and trim step and range, since S*T still
+       spreads about 1.7 to 1.
    * - C2
      - The dummy sinks followed the bias while the rings followed their frequency, so vloc
        stepped by up to 28 mV when the rings started.
      - serious
-     - The steering stages draw their current whether the ring runs or not, and the dummy sink
-       draws the rest of the running current from the ring's own bias.
-     - ``supply`` bench at every corner (``vloc_step``, ``vloc_budget``); ``power`` deck. Open:
-       the step is -6.7 to -17.2 mV and power 0.523 mW.
+     - The steering stages draw their current whether the ring runs or not. Each ring, and the
+       detectors with the tap drivers, draw on their own follower, and each follower's dummy
+       sink is a short lvt device gated by its supply, cut while its ring runs and kept off the
+       bias diode.
+     - ``supply`` bench at every corner (``vloc_step``, ``vloc_budget``), met: the step is -0.9
+       to 2.8 mV (whole run, schematic). ``power`` deck: open at 0.755 mW.
    * - C3
      - The detector could not precharge in the ring clock's short low phase at slow_cold, so
        every conversion overflowed there and at fast_hot.
@@ -156,8 +159,9 @@ the plan's changes after it added the D findings.
      - The latch evaluates in a self-timed pulse from the clock's rise and precharges when that
        pulse ends, so the ring's duty cycle no longer bounds it.
      - ``detector`` bench at every corner on the fast ring's own clock and running vloc (rows
-       ``detector_precharge``, ``detector_decision``); ``conversion`` at every corner. Open:
-       precharge at fast_hot (1.38), decision at slow_cold (1.04), and the conversions.
+       ``detector_precharge``, ``detector_decision``), met at every corner (whole run,
+       schematic); ``conversion`` at every corner, met at typical (1.10 LSB) and slow_cold
+       (0.46), open at fast_hot (2.09).
    * - C4
      - The stop-path offset came from the trip points of two unlike inverters.
      - serious
@@ -165,7 +169,8 @@ the plan's changes after it added the D findings.
        times the ring current, and a fast detector clock, so both rings carry the same stop-path
        delay.
      - ``range`` bench at every corner (row ``range_zero_code``, 2 to 4); ``skew`` samples.
-       Open: the detector's aperture spreads the offset (5 at typical, 19 at slow_cold).
+       Open: the offset spreads over the corners (1 at typical, overflow at slow_cold, 8 at
+       fast_hot, whole run).
    * - C5
      - Rows passed on two overflows.
      - serious
@@ -212,4 +217,5 @@ the plan's changes after it added the D findings.
      - IREF's 1 Mohm takes half of the supply row.
      - moderate
      - The supply budget gives it 2.4% and holds the rest to 1.6%. The bench keeps the 1 Mohm.
-     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``), met (2.85% at most).
+     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``), met (4.84% at most,
+       whole run, schematic).

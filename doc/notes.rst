@@ -484,6 +484,13 @@ CPU time of the benches
    code about 9 s. The controller's kit cells are most of the cost. The CPU time of a whole CI
    run is printed at the end of ``.ci/run``.
 
+CPU time with three supplies and the preamp detector
+   The whole run of ``signoff/cuyver.toml`` on the schematic with three followers, the preamp
+   detector and its clock-path stage took 27.0 minutes of wall time and 148.6 CPU minutes, and
+   that of ``signoff/core.toml`` with the extraction 1.6 minutes. The table below is from the
+   run before these changes; the benches cost about the same a run, the detector bench a little
+   more for its longer clock path.
+
 CPU time a bench, reworked ring and detector
    From the whole sign-off run of both configurations on the schematic (``signoff run
    signoff/cuyver.toml``, then ``signoff/core.toml``), one ngspice thread a run, eight runs
