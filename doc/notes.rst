@@ -487,7 +487,7 @@ CPU time of the benches
 CPU time with three supplies and the preamp detector
    The whole run of ``signoff/cuyver.toml`` on the schematic with three followers, the preamp
    detector and its clock-path stage took 27.0 minutes of wall time and 148.6 CPU minutes, and
-   that of ``signoff/core.toml`` with the extraction 1.6 minutes. The table below is from the
+   that of ``signoff/core.toml`` with the extraction 0.8 minutes. The table below is from the
    run before these changes; the benches cost about the same a run, the detector bench a little
    more for its longer clock path.
 
