@@ -217,11 +217,10 @@ def mosfet_fingers(width, finger_max, even=False):
 def mosfet(device, finger_max=None):
     """One strip, or several side by side where one would run past the reach of its taps."""
     drain, gate, source, body = device["nets"]
+    short = finger_max is None and device["l"] < 0.5
     if finger_max is None:
-        finger_max = FINGER_MAX if device["l"] >= 0.5 else SHORT_FINGER_MAX
-        if device["l"] >= LONG:
-            finger_max = LONG_FINGER_MAX
-    count, finger = mosfet_fingers(device["w"], finger_max, even=finger_max == SHORT_FINGER_MAX)
+        finger_max = SHORT_FINGER_MAX if short else LONG_FINGER_MAX if device["l"] >= LONG else FINGER_MAX
+    count, finger = mosfet_fingers(device["w"], finger_max, even=short)
     per_strip = max(1, int(STRIP_MAX / (device["l"] + contact_row(device["model"], device["l"]))))
     strips = []
     for first in range(0, count, per_strip):
