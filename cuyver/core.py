@@ -34,7 +34,7 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
-def bias_sources(vdd="vsup", ripple=None):
+def bias_sources(vdd="vsup", ripple=None, vref=VREF):
     """Supply behind 1 ohm, vref behind 1 kohm, iref from vdd with 1 Mohm beside it."""
     if ripple:
         amplitude, frequency, delay = ripple
@@ -44,7 +44,7 @@ def bias_sources(vdd="vsup", ripple=None):
     return "\n".join([
         supply,
         "rsup vsrc vdd 1",
-        f"vref vrefs 0 {VREF}",
+        f"vref vrefs 0 {vref}",
         "rref vrefs vref 1k",
         f"iref vdd iref {IREF}",
         "riref vdd iref 1meg",
@@ -75,14 +75,19 @@ def trim_sources(code, vdd="vsup"):
     return "\n".join(lines)
 
 
-def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_NS):
-    """Core alone, both rings started through 1 kohm, periods over `cycles` rising edges."""
+def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_NS, vref=VREF,
+                 vloc=False):
+    """Core alone, both rings started through 1 kohm, periods over `cycles` rising edges.
+
+    With vloc, the rings' supplies are averaged over the same cycles too.
+    """
     stop = 5 + (cycles + 6) * longest_ns
     lines = [f".param vsup={vdd}"]
     if temp is not None:
         lines.append(f".temp {temp}")
+    saves = "v(clk_slow) v(clk_fast)" + (" v(vloc_slow) v(vloc_fast)" if vloc else "")
     lines += [
-        bias_sources(),
+        bias_sources(vref=vref),
         trim_sources(code),
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
         "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
@@ -94,7 +99,7 @@ def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_
         "cload_fast clk_fast 0 10f",
         ".control",
         "set num_threads=1",
-        "save v(clk_slow) v(clk_fast)",
+        f"save {saves}",
         f"tran 50p {stop:.1f}n",
         f"meas tran s_first when v(clk_slow)={vdd / 2:.4f} rise=4",
         f"meas tran s_last when v(clk_slow)={vdd / 2:.4f} rise={4 + cycles}",
@@ -103,8 +108,13 @@ def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_
         f"let tslow_ns = (s_last - s_first) / {cycles} * 1e9",
         f"let tfast_ns = (f_last - f_first) / {cycles} * 1e9",
         "print tslow_ns tfast_ns",
-        ".endc",
     ]
+    if vloc:
+        lines += [
+            "meas tran vloc_slow_v avg v(vloc_slow) from=s_first to=s_last",
+            "meas tran vloc_fast_v avg v(vloc_fast) from=f_first to=f_last",
+        ]
+    lines += [".endc"]
     return "\n".join(lines) + "\n"
 
 

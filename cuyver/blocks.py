@@ -1,0 +1,270 @@
+"""Block parameters of the real-number model, from ngspice runs at the bench's corner."""
+
+import math
+from pathlib import Path
+
+from cuyver import bench_detector, core, measure, spice, trim
+
+START_NS = 20.0
+CLEAR_NS = 10.0
+# long enough for the deciding read of this interval and 24 settled cycles
+INTERVAL_NS = 0.3
+SKIP = 4
+CYCLES = 24
+LONGEST_PERIOD_NS = 3.4
+VREF_STEP = 0.01
+LOAD_STEP = 5e-6
+LOAD_STEP_NS = 5.0
+FAST_CODE = 41
+RINGS = ("slow", "fast")
+# the detector reads the slow taps, tapb against tap, and the dummy the fast ones
+TAPS = {"slow": ("xcore.stapb", "xcore.stap", "xcore.sdtap"),
+        "fast": ("xcore.ftapb", "xcore.ftap", "xcore.fdtap")}
+TIMING_NODES = ["start", "stop", "en_slow", "en_fast", "clk_slow", "clk_fast", "hit",
+                "vloc_slow", "vloc_fast", "vloc_det"] + [node for ring in RINGS for node in TAPS[ring]]
+
+
+class BlockError(spice.SpiceError):
+    pass
+
+
+def timing_body(code, vdd, interval_ns=INTERVAL_NS):
+    """Receivers and core, START then STOP after interval_ns, clr low from CLEAR_NS."""
+    stop_ns = START_NS + (SKIP + CYCLES + 4) * LONGEST_PERIOD_NS
+    saves = " ".join(f"v({node})" for node in TIMING_NODES)
+    lines = [
+        f".param vsup={vdd}",
+        core.bias_sources(),
+        core.trim_sources(code),
+        "xstart start clr en_slow vdd 0 cuyver_receiver",
+        "xstop stop clr en_fast vdd 0 cuyver_receiver",
+        "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
+        f"vstart starts 0 {core.pulse_pwl([(START_NS, 1.0)])}",
+        "rstart starts start 1k",
+        f"vstop stops 0 {core.pulse_pwl([(START_NS + interval_ns, 1.0)])}",
+        "rstop stops stop 1k",
+        f"vclr clrs 0 pwl(0 {{vsup}} {CLEAR_NS}n {{vsup}} {CLEAR_NS + 0.1}n 0)",
+        "rclr clrs clr 1k",
+        # the controller's clock inputs and its hit flop
+        "cload_slow clk_slow 0 10f",
+        "cload_fast clk_fast 0 10f",
+        "cload_hit hit 0 10f",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saves}",
+        f"tran 20p {stop_ns:.1f}n",
+        f"wrdata timing.txt {saves}",
+        "echo timing_done = 1",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def average(t, v, start, stop):
+    inside = [value for time, value in zip(t, v) if start <= time <= stop]
+    if not inside:
+        raise BlockError(f"no samples from {start:g} to {stop:g} s")
+    return sum(inside) / len(inside)
+
+
+def first_after(times, after, what):
+    later = [time for time in times if time > after]
+    if not later:
+        raise BlockError(f"no {what} after {after:g} s")
+    return later[0]
+
+
+def ring_timing(columns, ring, enable, level, detector_level):
+    """Return the ring's period, first edges from its enable, and settled high times, in ps."""
+    t = columns["time"]
+    clock = columns[f"v(clk_{ring})"]
+    rises = [time for time in measure.crossings(t, clock, level, "rise") if time > enable]
+    falls = [time for time in measure.crossings(t, clock, level, "fall") if time > enable]
+    if len(rises) < SKIP + CYCLES + 1:
+        raise BlockError(f"{ring} ring: {len(rises)} clock rises, need {SKIP + CYCLES + 1}")
+    settled = rises[SKIP:SKIP + CYCLES + 1]
+    period = (settled[-1] - settled[0]) / CYCLES
+    first_fall = first_after(falls, enable, f"{ring} clock fall")
+    first_rise = first_after(rises, first_fall, f"{ring} clock rise")
+    highs = [first_after(falls, rise, f"{ring} clock fall") - rise for rise in settled[:-1]]
+
+    plus, minus, dtap = (columns[f"v({node})"] for node in TAPS[ring])
+    difference = [a - b for a, b in zip(plus, minus)]
+    tap_rises = [time for time in measure.crossings(t, difference, 0.0, "rise") if time > enable]
+    tap_falls = [time for time in measure.crossings(t, difference, 0.0, "fall") if time > enable]
+    if len(tap_rises) < SKIP + CYCLES + 1:
+        raise BlockError(f"{ring} ring: the taps cross {len(tap_rises)} times, need {SKIP + CYCLES + 1}")
+    tap_highs = [first_after(tap_falls, rise, f"{ring} tap fall") - rise
+                 for rise in tap_rises[SKIP:SKIP + CYCLES]]
+    dtap_falls = [time for time in measure.crossings(t, dtap, detector_level, "fall") if time > enable]
+    if not dtap_falls:
+        raise BlockError(f"{ring} ring: the detector clock never falls")
+
+    return {
+        "period_ps": period * 1e12,
+        "clock_fall_ps": (first_fall - enable) * 1e12,
+        "clock_rise_ps": (first_rise - enable) * 1e12,
+        "clock_high_ps": sum(highs) / len(highs) * 1e12,
+        "dtap_fall_ps": (dtap_falls[0] - enable) * 1e12,
+        "tap_rise_ps": (tap_rises[0] - enable) * 1e12,
+        "tap_high_ps": sum(tap_highs) / len(tap_highs) * 1e12,
+        "settled_ns": (settled[0], settled[-1]),
+        "dtap_falls": dtap_falls,
+    }
+
+
+def timing_parameters(columns, vdd, start_ns=START_NS, interval_ns=INTERVAL_NS):
+    """Return the receivers', rings' and detector's timing from one receivers and core run."""
+    t = columns["time"]
+    level = vdd / 2
+    enables = {}
+    for ring, pin, pin_ns in (("slow", "start", start_ns), ("fast", "stop", start_ns + interval_ns)):
+        rises = measure.crossings(t, columns[f"v(en_{ring})"], level, "rise")
+        if not rises:
+            raise BlockError(f"en_{ring} never rises")
+        enables[ring] = rises[0]
+        # the source's edge takes 100 ps, so the pin's time is its midpoint
+        enables[pin] = (rises[0] - (pin_ns + 0.05) * 1e-9) * 1e12
+
+    late = [time for time in t if time > enables["fast"] + 10e-9]
+    if not late:
+        raise BlockError("the run ends before the rings settle")
+    detector_level = average(t, columns["v(vloc_det)"], late[0], t[-1]) / 2
+
+    parameters = {"start_delay_ps": enables["start"], "stop_delay_ps": enables["stop"]}
+    rings = {}
+    for ring in RINGS:
+        timing = ring_timing(columns, ring, enables[ring], level, detector_level)
+        rings[ring] = timing
+        for name in ("period_ps", "clock_fall_ps", "clock_rise_ps", "clock_high_ps",
+                     "dtap_fall_ps", "tap_rise_ps", "tap_high_ps"):
+            parameters[f"{ring}_{name}"] = timing[name]
+
+        vloc = columns[f"v(vloc_{ring})"]
+        stopped = average(t, vloc, (CLEAR_NS + 2) * 1e-9, start_ns * 1e-9)
+        running = average(t, vloc, *timing["settled_ns"])
+        parameters[f"{ring}_vloc_running_v"] = running
+        parameters[f"{ring}_vloc_step_mv"] = (running - stopped) * 1e3
+
+    # the deciding read: hit rises to "leads" after the fast clock's last fall before it
+    hits = [time for time in measure.crossings(t, columns["v(hit)"], level, "rise")
+            if time > enables["fast"]]
+    if not hits:
+        raise BlockError(f"hit never reads 'leads' after {interval_ns} ns")
+    reads = [time for time in rings["fast"]["dtap_falls"] if time < hits[0]]
+    if not reads:
+        raise BlockError("hit rises before the fast detector clock first falls")
+    parameters["detector_decision_ps"] = (hits[0] - reads[-1]) * 1e12
+    return parameters
+
+
+def run_timing(env, folder, code):
+    spice.run(folder, f"cuyver receivers and core timing at trim code {code}", str(env.header),
+              str(env.netlist), timing_body(code, env.vdd), expect=("timing_done",), name="timing")
+    columns = measure.read_wrdata(Path(folder) / "timing.txt",
+                                  names=[f"v({node})" for node in TIMING_NODES], single_scale=True)
+    return timing_parameters(columns, env.vdd)
+
+
+def tau_body(vdd):
+    """Core with both rings stopped, a small current step drawn from each ring's supply."""
+    stop_ns = LOAD_STEP_NS + 60.0
+    lines = [
+        f".param vsup={vdd}",
+        core.bias_sources(),
+        core.trim_sources(32),
+        "xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
+        "ven en 0 0",
+        "vclr clr 0 0",
+        f"islow vloc_slow 0 pwl(0 0 {LOAD_STEP_NS}n 0 {LOAD_STEP_NS + 0.01}n {LOAD_STEP})",
+        f"ifast vloc_fast 0 pwl(0 0 {LOAD_STEP_NS}n 0 {LOAD_STEP_NS + 0.01}n {LOAD_STEP})",
+        ".control",
+        "set num_threads=1",
+        "save v(vloc_slow) v(vloc_fast)",
+        f"tran 50p {stop_ns:.1f}n",
+    ]
+    for ring in RINGS:
+        lines += [
+            f"meas tran {ring}_before find v(vloc_{ring}) at={LOAD_STEP_NS - 0.5}n",
+            f"meas tran {ring}_after avg v(vloc_{ring}) from={stop_ns - 10:.1f}n to={stop_ns:.1f}n",
+            f"let {ring}_target = {ring}_before - 0.632 * ({ring}_before - {ring}_after)",
+            f"meas tran {ring}_reached when v(vloc_{ring})={ring}_target fall=1",
+            f"let {ring}_tau_ps = ({ring}_reached - {LOAD_STEP_NS}e-9) * 1e12",
+            f"let {ring}_drop_mv = ({ring}_before - {ring}_after) * 1e3",
+        ]
+    lines += ["print " + " ".join(f"{ring}_tau_ps {ring}_drop_mv" for ring in RINGS), ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def supply_tau(env, folder):
+    """Return {ring: settling time constant of its supply, ps}."""
+    expect = [f"{ring}_{name}" for ring in RINGS for name in ("tau_ps", "drop_mv")]
+    _, figures = spice.run(folder, "cuyver ring supplies after a load step", str(env.header),
+                           str(env.netlist), tau_body(env.vdd), expect=expect, name="tau")
+    for ring in RINGS:
+        if not figures[f"{ring}_drop_mv"] > 0 or not figures[f"{ring}_tau_ps"] > 0:
+            raise BlockError(f"{ring} supply: no settling seen after the load step")
+    return {ring: figures[f"{ring}_tau_ps"] for ring in RINGS}
+
+
+def supply_sensitivity(env, folder, code):
+    """Return {ring: d(ln T)/d(vloc) in 1/V}, from periods with vref stepped both ways."""
+    runs = []
+    for sign, name in ((-1, "low"), (1, "high")):
+        vref = core.VREF + sign * VREF_STEP
+        _, figures = spice.run(folder, f"cuyver core periods at vref {vref:.3f} V", str(env.header),
+                               str(env.netlist), core.periods_body(code, env.vdd, vref=vref, vloc=True),
+                               expect=("tslow_ns", "tfast_ns", "vloc_slow_v", "vloc_fast_v"),
+                               name=f"vref_{name}")
+        runs.append(figures)
+    low, high = runs
+    result = {}
+    for ring in RINGS:
+        change = high[f"vloc_{ring}_v"] - low[f"vloc_{ring}_v"]
+        if abs(change) < 1e-3:
+            raise BlockError(f"{ring} supply moved {change * 1e3:.3f} mV with vref")
+        result[ring] = math.log(high[f"t{ring}_ns"] / low[f"t{ring}_ns"]) / change
+    return result
+
+
+def slow_unit(table, code):
+    """Return the slow DAC's step as a fraction of 1/T at code, from the trim search's periods."""
+    fit = trim.fit_slow(trim.periods(trim.read_table(table), table).slow_ns)
+    if fit.from_slope:
+        raise BlockError(f"{table}: one code only, no measured DAC slope")
+    return fit.b / (fit.a + fit.b * code)
+
+
+def detector_parameters(env, folder):
+    """Return the detector's aperture, offset and tap slope from the detector bench's runs."""
+    shape = bench_detector.core_shape(env)
+    figures = bench_detector.judge_offset(env, shape)
+    return {"detector_aperture_ps": figures["aperture_ps"],
+            "detector_offset_mv": figures["offset_mv"],
+            "detector_slope_mv_per_ps": figures["tap_slope_mv_per_ps"]}
+
+
+def model_parameters(env, folder):
+    """Trim search, then every block parameter of the model at the chosen code.
+
+    Returns (trimmed, parameters): the trim search's result and the model's parameters by name.
+    """
+    folder = Path(folder)
+    trimmed = core.trim_search(env, folder)
+    code = trimmed["code"]
+    parameters = run_timing(env, folder, code)
+    unit = slow_unit(folder / "search.csv", code)
+    tau = supply_tau(env, folder)
+    sensitivity = supply_sensitivity(env, folder, code)
+    for ring, reference in (("slow", code), ("fast", FAST_CODE)):
+        parameters[f"{ring}_period_code"] = reference
+        # the two dacs are one design, so the fast ring's step is the slow ring's
+        parameters[f"{ring}_unit"] = unit
+        parameters[f"{ring}_vloc_tau_ps"] = tau[ring]
+        parameters[f"{ring}_sensitivity_per_v"] = sensitivity[ring]
+    parameters.update(detector_parameters(env, folder))
+    return trimmed, parameters
