@@ -5,9 +5,18 @@ PYTHON_EXE ?= python3
 
 include rtl/ctrl.mk
 
-.PHONY: all typ corners tester test crossings layout lvs datasheet clean
+.PHONY: all tools typ corners tester test crossings layout lvs datasheet clean
 
 all: ctrl
+
+# tools that this machine kind provides, and the kit; none of them can be installed from here
+tools:
+	@for tool in $(SIGNOFF) ngspice yosys iverilog vvp $(PYTHON); do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT ('$(PDK_ROOT)')"; exit 1; }
+
+ctrl: tools
 
 # whole converter at typical: trim search, then codes for 0.9, 0.2 and 0.5 ns
 typ: ctrl
@@ -17,13 +26,19 @@ typ: ctrl
 corners: ctrl
 	$(SIGNOFF) run $(CONFIG)
 
-# test-mode counts of each ring, then the trim code from them
+# test-mode counts of the fast ring and of the slow ring at two codes, then the trim code from them
+tester: SHELL := /bin/bash
+tester: .SHELLFLAGS := -o pipefail -c
 tester: ctrl
-	$(SIGNOFF) sim $(CONFIG) tester --corner typical --at ring_sel=0,1 | tee build/tester.log
+	$(SIGNOFF) sim $(CONFIG) tester --corner typical --at ring_sel=0 | tee build/tester.log
+	$(SIGNOFF) sim $(CONFIG) tester --corner typical --at ring_sel=1 --at trim_code=16,48 \
+		| tee -a build/tester.log
 	$(PYTHON) -m cuyver.counts build/tester.log build/counts.csv
 	$(PYTHON) -m cuyver.trim build/counts.csv
 
 test: ctrl
+	@$(PYTHON) -c "import pytest" 2>/dev/null || \
+		PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci;

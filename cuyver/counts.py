@@ -6,53 +6,74 @@ import sys
 
 from cuyver import trim
 
-LINE = re.compile(r"^tester \S+ .*ring_sel=(?P<sel>[01])\b.*:(?P<figures>.*)$")
+LINE = re.compile(r"^tester \S+ (?P<conditions>[^:]*):(?P<figures>.*)$")
+SELECT = re.compile(r"\bring_sel=(?P<sel>\S+)")
 FIGURE = re.compile(r"(\w+)=([^,\s]+)")
-KINDS = {"0": "count_fast", "1": "count_slow"}
+KINDS = {0: "count_fast", 1: "count_slow"}
 WINDOW_NS = 200.0
-TRIM_CODE = 32
 
 
 class CountsError(ValueError):
     pass
 
 
+def _whole(figures, name, path, number):
+    if name not in figures:
+        raise CountsError(f"{path}:{number}: no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise CountsError(f"{path}:{number}: {name} is not a number: {figures[name]!r}") from None
+    if value != int(value):
+        raise CountsError(f"{path}:{number}: {name} is not a whole number: {figures[name]}")
+    return int(value)
+
+
 def read_counts(path):
-    """Return {ring_sel: count} from the lines that signoff sim prints for the tester bench."""
+    """Return (ring_sel, trim_code, count) for each tester line that signoff sim printed, in file order."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise CountsError(f"{path}: cannot read: {error}") from None
 
-    counts = {}
+    readings = []
     for number, line in enumerate(lines, 1):
         match = LINE.match(line)
         if not match:
             continue
-        figures = dict(FIGURE.findall(match.group("figures")))
-        if "count" not in figures:
-            raise CountsError(f"{path}:{number}: no count in {line.strip()!r}")
+        select = SELECT.search(match.group("conditions"))
+        if not select:
+            raise CountsError(f"{path}:{number}: no ring_sel in {line.strip()!r}")
         try:
-            count = float(figures["count"])
+            sel = float(select.group("sel"))
         except ValueError:
-            raise CountsError(f"{path}:{number}: count is not a number: {figures['count']!r}") from None
-        if count <= 0 or count != int(count):
-            raise CountsError(f"{path}:{number}: count is not a positive whole number: {count}")
-        counts[match.group("sel")] = int(count)
+            sel = None
+        if sel not in KINDS:
+            raise CountsError(f"{path}:{number}: ring_sel must be 0 or 1, not {select.group('sel')!r}")
 
-    missing = [sel for sel in KINDS if sel not in counts]
+        # a failed run prints its fault in place of the figures
+        figures = dict(FIGURE.findall(match.group("figures")))
+        count = _whole(figures, "count", path, number)
+        code = _whole(figures, "trim_code", path, number)
+        if count <= 0:
+            raise CountsError(f"{path}:{number}: count is not positive: {count}")
+        if code not in trim.CODES:
+            raise CountsError(f"{path}:{number}: trim_code must be from 0 to 63, not {code}")
+        readings.append((int(sel), code, count))
+
+    missing = [str(sel) for sel in KINDS if sel not in {reading[0] for reading in readings}]
     if missing:
         raise CountsError(f"{path}: no tester count for ring_sel {', '.join(missing)}")
-    return counts
+    return readings
 
 
-def write_table(counts, path):
+def write_table(readings, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(trim.HEADER)
-        for sel, kind in KINDS.items():
-            writer.writerow([kind, TRIM_CODE, f"{WINDOW_NS:g}", counts[sel]])
+        for sel, code, count in readings:
+            writer.writerow([KINDS[sel], code, f"{WINDOW_NS:g}", count])
 
 
 def main(argv=None):

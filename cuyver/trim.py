@@ -10,6 +10,7 @@ HEADER = ["kind", "trim", "window_ns", "value"]
 KINDS = ("count_fast", "count_slow", "period_fast_ns", "period_slow_ns", "zero_code")
 CODES = range(64)
 MID_CODE = 32
+COUNT_TOLERANCE = 1
 
 # one DAC step as a fraction of 1/T at mid code, from the typical periods at codes 0, 32 and 63
 # (the current step is 0.4%, but only about a fifth of the period follows the current)
@@ -122,6 +123,8 @@ def read_table(path):
                 raise TrimError("count is zero", path, number)
             if value < 0:
                 raise TrimError("count is negative", path, number)
+            if value != int(value):
+                raise TrimError(f"count is not a whole number: {value:g}", path, number)
         elif kind.startswith("period_"):
             if value <= 0:
                 raise TrimError("period must be positive", path, number)
@@ -130,7 +133,23 @@ def read_table(path):
         if kind in ("count_slow", "period_slow_ns") and trim is None:
             raise TrimError("a slow-ring row needs its trim code", path, number)
         rows.append(Row(kind, trim, window, value, number))
+
+    _check_repeats(rows, path)
     return rows
+
+
+def _check_repeats(rows, path):
+    # a count is good to one cycle, so two counts of one ring that differ by more cannot both hold
+    first = {}
+    for row in rows:
+        if not row.kind.startswith("count_"):
+            continue
+        key = (row.kind, row.trim, row.window_ns)
+        earlier = first.setdefault(key, row)
+        if abs(row.value - earlier.value) > COUNT_TOLERANCE:
+            code = "no trim code" if row.trim is None else f"trim {row.trim}"
+            raise TrimError(f"{row.kind} at {code} over {row.window_ns:g} ns is {row.value:g} here "
+                            f"but {earlier.value:g} on line {earlier.line}", path, row.line)
 
 
 def periods(rows, path=""):
@@ -217,7 +236,8 @@ def trim(path, target_ps=20.0):
     """Return the figures for a counts file as an ordered dict.
 
     tslow_ns and lsb_ps are measured, at the measured code nearest the chosen
-    one; lsb_at_code_ps and step_ps are predicted from the fit.
+    one; lsb_at_code_ps and step_ps are predicted from the fit. slope is
+    "fitted" with two or more slow-ring codes, else "nominal" (UNIT_FRACTION).
     """
     table = periods(read_table(path), path)
     fit = fit_slow(table.slow_ns)
@@ -226,6 +246,9 @@ def trim(path, target_ps=20.0):
         code, clamped = choose_code(fit, tfast, target_ps)
     except TrimError as error:
         raise TrimError(str(error), path) from None
+    if fit.from_slope:
+        print(f"cuyver.trim: {path}: warning: one slow-ring code, so the nominal DAC slope is used",
+              file=sys.stderr)
     if fit.b <= 0:
         print(f"cuyver.trim: {path}: warning: Tslow does not fall as the code rises", file=sys.stderr)
     if clamped:
@@ -239,6 +262,7 @@ def trim(path, target_ps=20.0):
         "tfast_ns": tfast,
         "lsb_ps": (tslow - tfast) * 1e3,
         "trim_code": code,
+        "slope": "nominal" if fit.from_slope else "fitted",
         "lsb_at_code_ps": lsb_ps(fit, tfast, code),
         "step_ps": largest_step_ps(fit),
     }
@@ -261,7 +285,7 @@ def main(argv=None):
         return 2
 
     for name, value in figures.items():
-        text = str(value) if isinstance(value, int) else f"{value:.7g}"
+        text = f"{value:.7g}" if isinstance(value, float) else str(value)
         print(f"{name} = {text}")
     return 0
 

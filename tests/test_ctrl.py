@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -8,12 +9,26 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [
     ROOT / "rtl" / "cuyver_ctrl.sv",
-    ROOT / "tests" / "cases" / "sky130_fd_sc_hd__dlclkp_1.v",
     ROOT / "tests" / "ctrl_tb.sv",
 ]
 
 LSB_RINGS = ["+fast_ps=2100", "+slow_ps=2120"]
 TEST_RINGS = ["+fast_ps=2100", "+slow_ps=2900", "+refclk_ps=200000"]
+
+
+def kit_models():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the kit for the controller tests"
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for model in models:
+        assert model.is_file(), f"no kit model {model}"
+    return models
+
+
+def unit_delay():
+    found = re.search(r"^CTRL_UNIT_DELAY\s*:=\s*(\S+)", (ROOT / "rtl" / "ctrl.mk").read_text(), re.MULTILINE)
+    assert found, "rtl/ctrl.mk sets no CTRL_UNIT_DELAY"
+    return found.group(1)
 
 
 @pytest.fixture(scope="module")
@@ -22,12 +37,18 @@ def bench(tmp_path_factory):
     assert shutil.which("vvp"), "vvp is required for the controller tests"
     image = tmp_path_factory.mktemp("ctrl") / "ctrl_tb.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-s", "ctrl_tb", "-o", str(image)] + [str(s) for s in SOURCES],
+        ["iverilog", "-g2012", "-DFUNCTIONAL", f"-DUNIT_DELAY=#{unit_delay()}", "-s", "ctrl_tb",
+         "-o", str(image)] + [str(s) for s in kit_models() + SOURCES],
         check=True,
         capture_output=True,
         text=True,
     )
     return image
+
+
+def test_clock_gate_is_the_kit_model(bench):
+    # kit clock gate, not a behavioural model
+    assert "sky130_fd_sc_hd__udp_dlatch$P" in bench.read_text()
 
 
 def run_case(image, name, *options):

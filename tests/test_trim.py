@@ -22,7 +22,7 @@ def parse(stdout):
     figures = {}
     for line in stdout.splitlines():
         name, _, value = line.partition(" = ")
-        figures[name] = float(value)
+        figures[name] = value if name == "slope" else float(value)
     return figures
 
 
@@ -38,6 +38,7 @@ def test_one_code_known_answer():
     assert figures["lsb_at_code_ps"] == pytest.approx(19.82, abs=0.05)
     assert figures["step_ps"] == pytest.approx(1.79, abs=0.02)
     assert figures["zero_code"] == 4
+    assert figures["slope"] == "nominal"
 
 
 def test_row_order_does_not_matter():
@@ -57,6 +58,7 @@ def test_two_codes_use_the_fitted_slope():
     # the rows follow a 0.2% unit, far from the nominal slope
     figures = trim.trim(CASES / "trim_two_code.csv")
     assert figures["trim_code"] == 34
+    assert figures["slope"] == "fitted"
     assert figures["lsb_at_code_ps"] == pytest.approx(21.51, abs=0.05)
     assert figures["tslow_ns"] == pytest.approx(2.0801, abs=1e-4)
     assert "zero_code" not in figures
@@ -124,6 +126,9 @@ def test_choose_code_fails_when_slow_is_faster():
     ("trim_no_fast.csv", r"trim_no_fast\.csv: no fast-ring row"),
     ("trim_no_slow.csv", r"trim_no_slow\.csv: no slow-ring row"),
     ("trim_slow_below_fast.csv", r"trim_slow_below_fast\.csv: Tslow is not above Tfast"),
+    ("trim_fractional_count.csv", r"trim_fractional_count\.csv:2: count is not a whole number: 47619\.5"),
+    ("trim_repeat_conflict.csv",
+     r"trim_repeat_conflict\.csv:5: count_slow at trim 16 over 100000 ns is 45830 here but 45822 on line 3"),
 ])
 def test_bad_input_fails(name, message):
     with pytest.raises(trim.TrimError, match=message):
@@ -135,6 +140,20 @@ def test_bad_input_fails(name, message):
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1
     assert re.search(message, lines[0])
+
+
+def test_repeat_within_one_count_is_kept():
+    rows = trim.read_table(CASES / "trim_repeat_within_one.csv")
+    table = trim.periods(rows)
+    assert table.fast_ns == pytest.approx([100000 / 47619, 100000 / 47620])
+    assert table.slow_ns[16] == pytest.approx([100000 / 45822, 100000 / 45821])
+
+
+def test_repeat_in_another_window_is_not_compared(tmp_path):
+    path = tmp_path / "counts.csv"
+    path.write_text("kind,trim,window_ns,value\ncount_fast,32,100000,47619\n"
+                    "count_fast,32,200000,95238\ncount_slow,32,100000,46948\n")
+    assert len(trim.read_table(path)) == 3
 
 
 def test_slow_row_without_code_fails(tmp_path):
@@ -150,7 +169,7 @@ def test_cli_prints_figures():
     result = run_cli(CASES / "trim_one_code.csv", "--target-ps", "20")
     assert result.returncode == 0, result.stderr
     figures = parse(result.stdout)
-    assert list(figures) == ["tslow_ns", "tfast_ns", "lsb_ps", "trim_code",
+    assert list(figures) == ["tslow_ns", "tfast_ns", "lsb_ps", "trim_code", "slope",
                              "lsb_at_code_ps", "step_ps", "zero_code"]
     assert figures["trim_code"] == 38
     assert figures["tfast_ns"] == pytest.approx(2.1, abs=1e-4)
@@ -161,3 +180,17 @@ def test_cli_warns_when_clamped():
     assert result.returncode == 0
     assert "clamped to code 63" in result.stderr
     assert parse(result.stdout)["trim_code"] == 63
+
+
+def test_cli_says_when_slope_is_nominal():
+    result = run_cli(CASES / "trim_one_code.csv")
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["slope"] == "nominal"
+    assert "warning: one slow-ring code, so the nominal DAC slope is used" in result.stderr
+
+
+def test_cli_says_when_slope_is_fitted():
+    result = run_cli(CASES / "trim_two_code.csv")
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["slope"] == "fitted"
+    assert result.stderr == ""

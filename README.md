@@ -71,17 +71,20 @@ The project needs `signoff`, the sign-off command installed on the chip machines
 `signoff/cuyver.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While a
 row is open it stands in `signoff/pending` with its best figure, and the run ends SIGNOFF OPEN.
 
-On a fresh machine of this kind (ngspice, Yosys, Icarus and sky130A under `$PDK_ROOT`):
+On a fresh machine of this kind (ngspice, Yosys, Icarus and sky130A under `$PDK_ROOT`), these
+two commands build and install what they need:
 
-    python3 -m pip install pytest
     make typ      # whole converter at typical: trim search, codes for 0.9, 0.2 and 0.5 ns
     make test     # the project's tests (pytest), after building the controller netlist
 
-`make corners` runs the whole sign-off, `make tester` the test-mode counts followed by
-`python -m cuyver.trim`. `make layout` draws the core (build/gds/cuyver_core.gds) with
-`layout/core.py`, and `make lvs` checks it through `signoff/core.toml`. `make crossings` runs the
-blocks' shortest benches at the corners beyond the sign-off three. `make datasheet` stops with
-the pending item that it waits for.
+Both stop with the name of a missing tool or kit. `make test` installs pytest with pip when it is
+missing. `make corners` runs the whole sign-off. `make tester` counts the fast ring once and the
+slow ring at codes 16 and 48 at typical, writes `build/counts.csv` and runs `python -m cuyver.trim`
+on it. One count is about 1% of the period over the bench's 200 ns window (the fast ring gave 97
+counts in `make tester`), so that code checks the procedure and does not trim the simulated core.
+`make layout` draws the core (build/gds/cuyver_core.gds) with `layout/core.py`, and `make lvs`
+checks it through `signoff/core.toml`. `make crossings` runs the blocks' shortest benches at the
+corners beyond the sign-off three. `make datasheet` stops with the pending item that it waits for.
 
 ![cuyver_core as drawn](doc/cuyver_core_layout.png)
 
