@@ -1,7 +1,9 @@
 """Range bench: intervals at and past full scale, STOP alone, and START tied to STOP.
 
 0.95 and 1.05 ns must convert, 1.4 ns must overflow (past code 63), a STOP with no START must
-overflow, and START tied to STOP gives the zero-interval code, the converter's offset.
+overflow, and START tied to STOP gives the zero-interval code, the converter's offset. An
+interval 0.1 ns longer than the trimmed slow period lies past the range, Tslow less the offset,
+and must read overflow rather than alias to a small code.
 A case that must convert and reads overflow stops the bench with an error, so the overflow
 cases are only ever reported beside a converting 0.95 ns.
 """
@@ -10,7 +12,9 @@ import sys
 
 from cuyver import core, measure, spice
 
-CASES = (("0p95", 0.95), ("1p05", 1.05), ("1p4", 1.4), ("stop_only", None), ("zero", 0.0))
+CASES = (("0p95", 0.95), ("1p05", 1.05), ("1p4", 1.4), ("stop_only", None), ("zero", 0.0),
+         ("alias", "tslow"))
+ALIAS_PAST_TSLOW_NS = 0.1
 MUST_CONVERT = ("0p95", "1p05", "zero")
 FIRST_START_NS = 120.0
 SPACING_NS = 400.0
@@ -23,8 +27,12 @@ def main():
     spice.print_figure("trim_code", trimmed["code"])
     spice.print_figure("lsb_ps", trimmed["lsb_ps"])
 
+    spice.print_figure("alias_interval_ns", trimmed["tslow_ns"] + ALIAS_PAST_TSLOW_NS)
+
     starts, stops = [], []
     for index, (_, interval) in enumerate(CASES):
+        if interval == "tslow":
+            interval = trimmed["tslow_ns"] + ALIAS_PAST_TSLOW_NS
         time = FIRST_START_NS + index * SPACING_NS
         if interval is not None:
             starts.append((time, PULSE_NS))
