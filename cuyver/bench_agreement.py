@@ -27,7 +27,7 @@ def transistor_code(env, code):
 
 def main():
     env = spice.bench_env()
-    trimmed, parameters = blocks.model_parameters(env, env.dir)
+    trimmed, parameters, _ = blocks.model_parameters(env, env.dir)
     code = trimmed["code"]
     spice.print_figure("trim_code", code)
 

@@ -30,10 +30,10 @@ def write_linearity(path, figures):
 
 def main():
     env = spice.bench_env()
-    trimmed, parameters = blocks.model_parameters(env, env.dir)
+    trimmed, parameters, found = blocks.model_parameters(env, env.dir)
     code = trimmed["code"]
     spice.print_figure("trim_code", code)
-    for name, value in sorted(parameters.items()):
+    for name, value in sorted({**parameters, **found}.items()):
         spice.print_figure(name, value)
 
     lsb = parameters["slow_period_ps"] - parameters["fast_period_ps"]

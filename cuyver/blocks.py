@@ -13,6 +13,7 @@ SKIP = 4
 CYCLES = 24
 LONGEST_PERIOD_NS = 3.4
 VREF_STEP = 0.01
+THRESHOLD_STEPS = 5
 LOAD_STEP = 5e-6
 LOAD_STEP_NS = 5.0
 FAST_CODE = 41
@@ -28,10 +29,11 @@ class BlockError(spice.SpiceError):
     pass
 
 
-def timing_body(code, vdd, interval_ns=INTERVAL_NS):
+def timing_body(code, vdd, interval_ns=INTERVAL_NS, stop_ns=None, nodes=TIMING_NODES,
+                name="timing"):
     """Receivers and core, START then STOP after interval_ns, clr low from CLEAR_NS."""
-    stop_ns = START_NS + (SKIP + CYCLES + 4) * LONGEST_PERIOD_NS
-    saves = " ".join(f"v({node})" for node in TIMING_NODES)
+    stop_ns = stop_ns or START_NS + (SKIP + CYCLES + 4) * LONGEST_PERIOD_NS
+    saves = " ".join(f"v({node})" for node in nodes)
     lines = [
         f".param vsup={vdd}",
         core.bias_sources(),
@@ -56,8 +58,8 @@ def timing_body(code, vdd, interval_ns=INTERVAL_NS):
         "set wr_vecnames",
         f"save {saves}",
         f"tran 20p {stop_ns:.1f}n",
-        f"wrdata timing.txt {saves}",
-        "echo timing_done = 1",
+        f"wrdata {name}.txt {saves}",
+        f"echo {name}_done = 1",
         ".endc",
     ]
     return "\n".join(lines) + "\n"
@@ -149,16 +151,67 @@ def timing_parameters(columns, vdd, start_ns=START_NS, interval_ns=INTERVAL_NS):
         parameters[f"{ring}_vloc_running_v"] = running
         parameters[f"{ring}_vloc_step_mv"] = (running - stopped) * 1e3
 
-    # the deciding read: hit rises to "leads" after the fast clock's last fall before it
-    hits = [time for time in measure.crossings(t, columns["v(hit)"], level, "rise")
-            if time > enables["fast"]]
-    if not hits:
-        raise BlockError(f"hit never reads 'leads' after {interval_ns} ns")
-    reads = [time for time in rings["fast"]["dtap_falls"] if time < hits[0]]
-    if not reads:
-        raise BlockError("hit rises before the fast detector clock first falls")
-    parameters["detector_decision_ps"] = (hits[0] - reads[-1]) * 1e12
+    read, hit = deciding_read(t, columns["v(hit)"], rings["fast"]["dtap_falls"], level)
+    parameters["detector_decision_ps"] = (hit - rings["fast"]["dtap_falls"][read]) * 1e12
+    parameters["deciding_read"] = read
     return parameters
+
+
+def deciding_read(t, hit, reads, level):
+    """Return (index of the read that stops the count, time hit rises after it).
+
+    hit rises to "leads" after the fast clock's last fall before it.
+    """
+    rises = [time for time in measure.crossings(t, hit, level, "rise") if time > reads[0]]
+    if not rises:
+        raise BlockError("hit never reads 'leads' after the first read")
+    before = [index for index, time in enumerate(reads) if time < rises[0]]
+    if not before:
+        raise BlockError("hit rises before the fast detector clock first falls")
+    return before[-1], rises[0]
+
+
+def read_gap_ps(parameters, interval_ps, read):
+    """Fast read's clock fall less the slow window's start, both extrapolated from first edges."""
+    fast = parameters["stop_delay_ps"] + parameters["fast_dtap_fall_ps"] + read * parameters["fast_period_ps"]
+    slow = parameters["start_delay_ps"] + parameters["slow_tap_rise_ps"] + read * parameters["slow_period_ps"]
+    return interval_ps + fast - slow
+
+
+def read_threshold(env, folder, code, parameters, steps=THRESHOLD_STEPS):
+    """Return the read gap at which the deciding read turns, in ps, by bisecting the interval.
+
+    The deciding read of the timing run reads "leads"; one LSB later it reads "lags". The gap is
+    taken in the model's own terms, from the first edges and settled periods, so the model turns
+    on the same read at that interval as the circuit does.
+    """
+    read = parameters["deciding_read"]
+    lsb = parameters["slow_period_ps"] - parameters["fast_period_ps"]
+    low, high = INTERVAL_NS * 1e3, INTERVAL_NS * 1e3 + lsb
+    stop_ns = START_NS + INTERVAL_NS + 1 + (read + 3) * parameters["fast_period_ps"] * 1e-3 \
+        + parameters["detector_decision_ps"] * 1e-3
+    nodes = ["en_fast", "hit", "vloc_det", "xcore.fdtap"]
+    for step in range(steps):
+        middle = (low + high) / 2
+        name = f"threshold_{step}"
+        spice.run(folder, f"cuyver deciding read at {middle:.2f} ps", str(env.header), str(env.netlist),
+                  timing_body(code, env.vdd, middle * 1e-3, stop_ns, nodes, name),
+                  expect=(f"{name}_done",), name=name)
+        columns = measure.read_wrdata(Path(folder) / f"{name}.txt", names=[f"v({node})" for node in nodes],
+                                      single_scale=True)
+        t = columns["time"]
+        enable = measure.crossings(t, columns["v(en_fast)"], env.vdd / 2, "rise")[0]
+        level = average(t, columns["v(vloc_det)"], enable + 10e-9, t[-1]) / 2
+        reads = [time for time in measure.crossings(t, columns["v(xcore.fdtap)"], level, "fall")
+                 if time > enable]
+        found, _ = deciding_read(t, columns["v(hit)"], reads, env.vdd / 2)
+        if found == read:
+            low = middle
+        elif found == read + 1:
+            high = middle
+        else:
+            raise BlockError(f"at {middle:.2f} ps the deciding read is {found}, not {read} or {read + 1}")
+    return read_gap_ps(parameters, (low + high) / 2, read)
 
 
 def run_timing(env, folder, code):
@@ -239,19 +292,28 @@ def slow_unit(table, code):
     return fit.b / (fit.a + fit.b * code)
 
 
-def detector_parameters(env, folder):
-    """Return the detector's aperture, offset and tap slope from the detector bench's runs."""
+def detector_parameters(env, folder, threshold_ps):
+    """Return the detector's offset and the taps' slope from the detector bench's runs, and the
+    aperture at which the model reads as the circuit does.
+
+    The model reads "lags" while slope * (gap + aperture) exceeds the offset, so the gap at
+    which the deciding read turns in the core sets the aperture. The lone detector's own
+    aperture is returned too, for comparison.
+    """
     shape = bench_detector.core_shape(env)
     figures = bench_detector.judge_offset(env, shape)
-    return {"detector_aperture_ps": figures["aperture_ps"],
-            "detector_offset_mv": figures["offset_mv"],
-            "detector_slope_mv_per_ps": figures["tap_slope_mv_per_ps"]}
+    slope, offset = figures["tap_slope_mv_per_ps"], figures["offset_mv"]
+    return {"detector_aperture_ps": offset / slope - threshold_ps,
+            "detector_offset_mv": offset,
+            "detector_slope_mv_per_ps": slope,
+            "lone_detector_aperture_ps": figures["aperture_ps"]}
 
 
 def model_parameters(env, folder):
     """Trim search, then every block parameter of the model at the chosen code.
 
-    Returns (trimmed, parameters): the trim search's result and the model's parameters by name.
+    Returns (trimmed, parameters, figures): the trim search's result, the model's parameters by
+    name, and the figures that led to them.
     """
     folder = Path(folder)
     trimmed = core.trim_search(env, folder)
@@ -266,5 +328,8 @@ def model_parameters(env, folder):
         parameters[f"{ring}_unit"] = unit
         parameters[f"{ring}_vloc_tau_ps"] = tau[ring]
         parameters[f"{ring}_sensitivity_per_v"] = sensitivity[ring]
-    parameters.update(detector_parameters(env, folder))
-    return trimmed, parameters
+    threshold = read_threshold(env, folder, code, parameters)
+    parameters.update(detector_parameters(env, folder, threshold))
+    figures = {"read_threshold_ps": threshold, "deciding_read": parameters.pop("deciding_read"),
+               "lone_detector_aperture_ps": parameters.pop("lone_detector_aperture_ps")}
+    return trimmed, parameters, figures
