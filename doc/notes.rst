@@ -581,6 +581,36 @@ Both controllers on one conversion
    so the two counters stopped one edge apart. The cause is the detector's decision time for a
    small difference, which is the detector_decision row. Open until that row is met.
 
+Alias band in the RTL simulation
+   The logic bench (``signoff sim signoff/cuyver.toml logic --corner typical``, the RTL around
+   the model with the parameters of ``tests/cases/model_typical.args``) read codes 0 and 1
+   without overflow from Tslow to Tslow + 20 ps (Tslow 2074.4 ps, LSB 19.9 ps). The model's
+   sweep bench (``benches/model_sweep.sv`` through ``cuyver.model.run``, +sweep_from_ps=2040
+   +sweep_to_ps=2120 +sweep_step_ps=2 +trim=33) placed the band at 2070 to 2098 ps. In that band
+   the first reading already lags, as after a zero interval, so only slow_late can mark it.
+   slow_late compares the second clk_slow rise with the first clk_fast rise, but the slow clock
+   rises 1043.7 ps after its tap and the fast clock 1015.4 ps after the detector reads, so the
+   flag's boundary lay at Tslow + 23.6 ps and the detector's at Tslow - 4.5 ps. On silicon, and
+   in the synthesised netlist, running reaches slow_late one clock-to-output delay after the
+   fast edge (0.3 ns in the kit models), which moves the boundary to about Tslow - 0.28 ns,
+   where the count limit already gives overflow. The logic bench compiled with the synthesised
+   netlist in place of the RTL, with the ring clocks held low for the first 5 ns as in the
+   d_cosim top, had no failure in the alias case. The RTL's own flop had no delay. Fix: running
+   is a kit dfrtp_1 instance in the RTL, so every simulation carries the delay, and the bench
+   passes. The delay must exceed the misalignment of the clocks (28 ps at typical) and stay
+   below about 0.8 ns, where the flag would start to mark codes below 64.
+
+clr released between reset and test mode
+   With test_mode high through a reset, clr fell for half a refclk cycle after the release and
+   rose again one edge later, when the switch into test mode began. START and STOP in that half
+   cycle started both rings in conversion mode, the switch stopped them, and test mode then
+   waited for pins that had already come (logic bench, case reset_test_mode: no valid for the
+   first window). By the same logic a mode input that changes again during a switch opens the
+   same half cycle after it, which no bench has run. Fix: hold, which keeps clr high after reset
+   and after each load, also stays high while a mode change waits for switching to begin. The
+   tester bench on the new netlist (``signoff sim signoff/cuyver.toml tester --corner typical
+   --at ring_sel=0``) then counted 97 against 97.07 simulated cycles.
+
 Whole converter
 ---------------
 

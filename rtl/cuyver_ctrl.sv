@@ -67,9 +67,10 @@ module cuyver_ctrl (
   assign clear = in_reset | (load & !hold);
   assign clr   = done | load | hold | switching;
 
+  // a pending mode change holds clr from the reset release until switching takes over
   always_ff @(negedge refclk or negedge rst_n)
     if (!rst_n) hold <= 1'b1;
-    else        hold <= load | in_reset;
+    else        hold <= load | in_reset | (changed & !switching);
 
   // ring clock select
   // select only changes while clr holds both rings
@@ -79,12 +80,10 @@ module cuyver_ctrl (
   // in test mode armed and hit_q are the two-flop synchroniser of the window
   always_ff @(posedge clk_count or posedge clear)
     if (clear) begin
-      hit_q   <= 1'b1;
-      armed   <= 1'b0;
-      done    <= 1'b0;
-      running <= 1'b0;
+      hit_q <= 1'b1;
+      armed <= 1'b0;
+      done  <= 1'b0;
     end else begin
-      running <= 1'b1;
       if (test) begin
         armed <= window;
         hit_q <= !armed;
@@ -96,6 +95,16 @@ module cuyver_ctrl (
     end
 
   assign gate_enable = test ? !hit_q : !done;
+
+  // running is a kit flop, so that simulations of the RTL carry its clock-to-output delay.
+  // slow_late samples it on clk_slow. The clock edges alone put the alias boundary about 24 ps
+  // above Tslow at typical, inside the aliasing band, and the delay moves it below that band.
+  sky130_fd_sc_hd__dfrtp_1 running_flop (
+      .CLK    (clk_count),
+      .D      (1'b1),
+      .RESET_B(!clear),
+      .Q      (running)
+  );
 
   sky130_fd_sc_hd__dlclkp_1 count_gate (
       .CLK (clk_count),

@@ -64,6 +64,15 @@ against the interval over the LSB measured at the trimmed code in the same bench
 their reasons are listed in `signoff/pending`; design failures are in `doc/notes.rst`, recorded
 attempts at rows still missed in `doc/attempts/`, and the reviews in `doc/design_review.rst`.
 
+The controller's logic bench runs the RTL around the real-number model in Icarus, with the
+block parameters at typical in `tests/cases/model_typical.args`. It converts intervals from 0 to
+code 62 in quarter-LSB steps alone and again at 2 MS/s in a shuffled order, STOP alone, START
+alone, intervals past code 63 and intervals from Tslow - 2 LSB to Tslow + 0.3 ns. It resets in
+mid-conversion and in test mode, counts ten 200 ns windows of each ring, and switches ring_sel
+and test_mode. `signoff sim signoff/cuyver.toml logic --corner typical` gave no failure in 2,410
+checks and no unknown output bit, in 11 s of CPU time. The bench has not yet run in a whole
+sign-off run.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the chip machines (see
@@ -95,7 +104,7 @@ corners beyond the sign-off three. `make datasheet` stops with the pending item 
 | spice/ | one block a file: receiver, supply, sink, trim, ring, saff, levelup, core, top level |
 | rtl/ | the controller in SystemVerilog and its make fragment |
 | flow/ | the Yosys script, the generator of the controller's kit-cell netlist and that of its d_cosim subcircuit |
-| benches/ | plain ngspice decks: supply, rings of the drawn core, power, block benches |
+| benches/ | plain ngspice decks (supply, rings of the drawn core, power, block benches) and the Icarus benches around the model |
 | cuyver/ | trim, measurements, the ngspice runner and the command benches |
 | signoff/ | the configurations (whole converter, drawn core), the locked limits and the pending list |
 | layout/ | the core's layout script and its picture |
