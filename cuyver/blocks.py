@@ -179,7 +179,8 @@ def read_gap_ps(parameters, interval_ps, read):
 
 
 def read_threshold(env, folder, code, parameters, steps=THRESHOLD_STEPS):
-    """Return the read gap at which the deciding read turns, in ps, by bisecting the interval.
+    """Return (read gap, interval) in ps at which the deciding read turns, by bisecting the
+    interval, so that interval lies on a code edge of the circuit.
 
     The deciding read of the timing run reads "leads"; one LSB later it reads "lags". The gap is
     taken in the model's own terms, from the first edges and settled periods, so the model turns
@@ -211,7 +212,8 @@ def read_threshold(env, folder, code, parameters, steps=THRESHOLD_STEPS):
             high = middle
         else:
             raise BlockError(f"at {middle:.2f} ps the deciding read is {found}, not {read} or {read + 1}")
-    return read_gap_ps(parameters, (low + high) / 2, read)
+    edge = (low + high) / 2
+    return read_gap_ps(parameters, edge, read), edge
 
 
 def run_timing(env, folder, code):
@@ -328,8 +330,9 @@ def model_parameters(env, folder):
         parameters[f"{ring}_unit"] = unit
         parameters[f"{ring}_vloc_tau_ps"] = tau[ring]
         parameters[f"{ring}_sensitivity_per_v"] = sensitivity[ring]
-    threshold = read_threshold(env, folder, code, parameters)
+    threshold, edge = read_threshold(env, folder, code, parameters)
     parameters.update(detector_parameters(env, folder, threshold))
-    figures = {"read_threshold_ps": threshold, "deciding_read": parameters.pop("deciding_read"),
+    figures = {"read_threshold_ps": threshold, "code_edge_interval_ps": edge,
+               "deciding_read": parameters.pop("deciding_read"),
                "lone_detector_aperture_ps": parameters.pop("lone_detector_aperture_ps")}
     return trimmed, parameters, figures
