@@ -29,6 +29,9 @@ ch hit 0 10f
 set num_threads=1
 save v(vloc_slow) v(vloc_fast) v(vloc_det)
 tran 50p 120n
+set wr_singlescale
+set wr_vecnames
+wrdata vloc.txt v(vloc_slow) v(vloc_fast) v(vloc_det)
 meas tran slow_stopped avg v(vloc_slow) from=20n to=40n
 meas tran slow_running avg v(vloc_slow) from=80n to=120n
 meas tran fast_stopped avg v(vloc_fast) from=20n to=40n
