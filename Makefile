@@ -68,8 +68,15 @@ lvs: layout
 doc/cuyver_core_layout.png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/cuyver_core.gds $@
 
+# doc/datasheet.rst and its plots from the last whole run
+DATASHEET_RUN := build/signoff/cuyver
+
 datasheet:
-	@echo "datasheet: not written yet (signoff/pending: datasheet)"; exit 1
+	@test -f $(DATASHEET_RUN)/report.json || \
+		{ echo "datasheet: no finished whole run in $(DATASHEET_RUN); run make corners first"; exit 1; }
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+		PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/datasheet.py $(DATASHEET_RUN)
 
 clean:
 	rm -rf build

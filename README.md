@@ -84,7 +84,9 @@ on it. One count is about 1% of the period over the bench's 200 ns window (the f
 counts in `make tester`), so that code checks the procedure and does not trim the simulated core.
 `make layout` draws the core (build/gds/cuyver_core.gds) with `layout/core.py`, and `make lvs`
 checks it through `signoff/core.toml`. `make crossings` runs the blocks' shortest benches at the
-corners beyond the sign-off three. `make datasheet` stops with the pending item that it waits for.
+corners beyond the sign-off three. `make datasheet` writes `doc/datasheet.rst` and its plots
+from the last whole run with `doc/datasheet.py`, so `make corners` must have finished first, and
+installs matplotlib with pip when it is missing.
 
 ![cuyver_core as drawn](doc/cuyver_core_layout.png)
 
@@ -99,5 +101,5 @@ corners beyond the sign-off three. `make datasheet` stops with the pending item 
 | cuyver/ | trim, measurements, the ngspice runner and the command benches |
 | signoff/ | the configurations (whole converter, drawn core), the locked limits and the pending list |
 | layout/ | the core's layout script and its picture |
-| doc/ | design review, design notes, recorded attempts, the layout picture |
+| doc/ | design review, design notes, recorded attempts, the layout picture, the datasheet generator |
 | tests/ | pytest, test cases and the planted faults |
