@@ -687,7 +687,8 @@ def write(run, out, config_path, command):
     lines += heading("Ports", "-")
     lines += paragraph("All signals are 1.8 V CMOS. The ports are those of the top level ``cuyver`` in "
                        "spice/cuyver.sp.")
-    lines += list_table(["Port", "Direction", "Function"], [[escape(a), b, escape(c)] for a, b, c in ports],
+    lines += list_table(["Port", "Direction", "Function"], [[escape(port), direction, escape(function)]
+                                                                  for port, direction, function in ports],
                         [15, 10, 75])
 
     lines += heading("Operating conditions", "-")
