@@ -697,6 +697,33 @@ Codes against the time step
    comparison of the two controllers above. Not rerun on the reworked ring and detector, whose
    0.9 ns conversion overflows at either step. Open.
 
+Model
+-----
+
+Deciding read later than the lone detector gives
+   The first model took its aperture from the detector bench's lone detector (97.4 ps at
+   typical), whose inputs are piecewise-linear copies of the core's tap edge. The agreement bench
+   (``signoff sim signoff/cuyver.toml agreement --corner typical``, schematic, trim code 33) then
+   read 25 from the model at 0.5 ns against 27 from the whole converter. The receivers and core
+   run at 0.3 ns showed the cause. The deciding read was the 18th, and the read before it still
+   read "lags" although by that aperture it sampled 6.9 ps before the slow window opened. In the
+   core the taps also carry the detector's kickback, which the lone detector's 2 kohm stand-in
+   gives only in part. Fix: the model bench bisects the interval in five runs of the receivers
+   and core until the deciding read turns, and sets the model's aperture so that the model turns
+   at the same gap. The lone detector's offset is kept, and its aperture is printed beside the
+   one used. The agreement bench then read 26 against 27 (code_difference_lsb 1, met).
+
+Circuit slips that leave the model's linearity alone
+   Two slips were tried as the planted fault of the model, each on a copy of the project with
+   ``signoff sim signoff/cuyver.toml model --corner typical``. With the slow ring's three
+   decoupling cells moved to vloc_fast, the slow supply stepped 1.0 mV at ring start and settled
+   in 93 ps, and INL and DNL were 0.04 and 0.05 LSB. With the slow ring's detector sink moved
+   from vloc_det to vloc_slow, the slow supply stepped 32 mV (1.56 ns) and the zero-interval code
+   rose to 12, but INL and DNL stayed 0. A step at ring start shifts the ring's phase by a fixed
+   amount once it has settled, and the first code of the range is reached only after that, so
+   the end-point line absorbs it. The planted fault was therefore aimed at the agreement row,
+   with a slip in the top level, which the model's block runs do not contain.
+
 Crossings
 ---------
 
