@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 
 include rtl/ctrl.mk
 
-.PHONY: all typ corners tester test crossings layout lvs datasheet clean
+.PHONY: all typ corners tester test crossings layout lvs flow datasheet clean
 
 all: ctrl
 
@@ -49,6 +49,10 @@ layout:
 
 lvs: layout
 	$(SIGNOFF) run signoff/core.toml --only drc,lvs
+
+# controller through the kit's stock OpenROAD flow, then timed at the slow and fast corner
+flow:
+	$(PYTHON) -m cuyver.bench_flow
 
 doc/cuyver_core_layout.png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/cuyver_core.gds $@

@@ -48,7 +48,9 @@ stands in ``signoff/pending``.
      - serious
      - Ripple counter: only the kit clock gate and bit 0 run at the ring rate, and the count is
        read after the closing event has crossed two refclk flops.
-     - Flow bench (setup slack at 1.6 ns, slow and fast Liberty): not built yet, pending.
+     - ``flow`` bench (``make flow``): the ripple stages are timed as generated clocks at the slow
+       and fast Liberty and meet. Open: the ring clock's own registers miss setup at the slow
+       corner by up to 0.23 ns (row ``flow_setup``).
    * - R5
      - Trim step and range leave no margin over the ring period spread.
      - serious

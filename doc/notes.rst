@@ -581,6 +581,68 @@ Both controllers on one conversion
    so the two counters stopped one edge apart. The cause is the detector's decision time for a
    small difference, which is the detector_decision row. Open until that row is met.
 
+Controller flow
+---------------
+
+``make flow`` runs ``python3 -m cuyver.bench_flow``: the kit's stock OpenROAD-flow-scripts flow
+on cuyver_ctrl (flow/config.mk and flow/cuyver_ctrl.sdc, two cores, in build/flow), then one
+OpenROAD session for each corner on the routed design and the flow's extracted parasitics
+(flow/timing.tcl). The sign-off bench runs the same command. ``signoff sim signoff/cuyver.toml
+flow --corner typical`` gave the figures below in 3.5 CPU minutes, with no router or antenna
+violations (``violations`` counts both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - setup slack, ns
+     - hold slack, ns
+     - pulse width violations
+   * - ss_100C_1v60
+     - -0.225
+     - 0.153
+     - 8
+   * - ff_n40C_1v95
+     - 0.637
+     - 0.052
+     - 0
+
+The traps that ``signoff help closing`` lists for the stock flow were taken as given: both
+corners with a hold margin, the SDC read again after the tree, no metrics reports, the mux's two
+ring clocks made only once the tree is built, each ripple stage's clock on a buffer after its
+register, and the gate's output as a combinational master. With both corners in one session the
+flow's repair reported a removal miss of 0.40 ns at count[0]'s reset that neither corner shows
+alone (0.29 ns at ss, 0.09 ns at ff).
+
+Set flops at the slow corner
+   hit_q and hold were mapped to dfstp, which takes about 1.2 ns from clock to a rising output at
+   ss_100C_1v60, and hit_q's paths to the gate's enable, done and armed missed setup by 0.4 to
+   0.5 ns. Fix: the set flops are dont_use, so synthesis maps both registers to dfrtp with
+   inverters.
+
+Clock tree behind the mux
+   The tree builder took the clock gate for a macro sink, put three levels of clkbuf_16 (0.7 ns
+   at ss) between the mux and the ring registers, and added four delay buffers on clk_slow to
+   match them. hit then missed hold by 0.46 ns at ss. Fix: the tree is built for refclk alone,
+   and the mux drives the ring clock's six sinks directly.
+
+Ripple buffers removed
+   The buffers that carry the ripple stages' clocks were first added after synthesis, and global
+   placement removed them with every other buffer, so the SDC found no ripple_clock_0 after the
+   tree. Marked dont-touch, they were left out of the power connections. Fix:
+   flow/clock_cells.tcl adds them just before the tree.
+
+Ring registers at the slow corner
+   done, armed and hit_q miss setup at ss_100C_1v60 by 0.23, 0.14 and 0.07 ns. There dfrtp takes
+   0.90 ns from clock to output and 0.24 to 0.27 ns of setup, which with the 5% derate and
+   0.05 ns of uncertainty leaves about 0.4 ns of the 1.6 ns period for logic, and their
+   next-state logic takes 0.44 to 0.63 ns. The flow's repair did not close it, and synthesis
+   against the slow Liberty (the same command with LIB_FILES set to it) gave -0.23 ns. At these
+   registers the ring clock's low phase is also 0.53 ns at ss against the 0.70 ns that dfrtp
+   needs, because the mux's output falls about 0.25 ns later than it rises. Both are limits of a
+   1.6 ns period at the slow Liberty, which the fast corner meets with 0.64 ns to spare. Open:
+   flow_setup.
+
 Whole converter
 ---------------
 

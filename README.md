@@ -59,6 +59,10 @@ the schematic. The CI log of each landing prints the figures of that commit's ow
 | detector offset, 10 samples, mV | 15 | -24.6 to 45.7 | | | no |
 | INL, DNL, model agreement | 1, 0.5, 1 LSB | | | | not built |
 
+The controller's OpenROAD flow (`make flow`, run as `signoff sim signoff/cuyver.toml flow
+--corner typical`) gives a setup slack of -0.225 ns at the slow Liberty and 0.637 ns at the fast
+one, a hold slack of 0.052 ns and no router or antenna violations; the setup row is open.
+
 The conversion figure is code_error_lsb: the codes at 0.5 and 0.9 ns less the code at 0.2 ns,
 against the interval over the LSB measured at the trimmed code in the same bench. Open rows and
 their reasons are listed in `signoff/pending`; design failures are in `doc/notes.rst`, recorded
@@ -77,7 +81,8 @@ On a fresh machine of this kind (ngspice, Yosys, Icarus and sky130A under `$PDK_
     make typ      # whole converter at typical: trim search, codes for 0.9, 0.2 and 0.5 ns
     make test     # the project's tests (pytest), after building the controller netlist
 
-`make corners` runs the whole sign-off, `make tester` the test-mode counts followed by
+`make corners` runs the whole sign-off, `make flow` the controller's OpenROAD flow (with
+OpenROAD-flow-scripts under `$FLOW_HOME`), `make tester` the test-mode counts followed by
 `python -m cuyver.trim`. `make layout` draws the core (build/gds/cuyver_core.gds) with
 `layout/core.py`, and `make lvs` checks it through `signoff/core.toml`. `make crossings` runs the
 blocks' shortest benches at the corners beyond the sign-off three. `make datasheet` stops with
@@ -91,7 +96,7 @@ the pending item that it waits for.
 |---|---|
 | spice/ | one block a file: receiver, supply, sink, trim, ring, saff, levelup, core, top level |
 | rtl/ | the controller in SystemVerilog and its make fragment |
-| flow/ | the Yosys script, the generator of the controller's kit-cell netlist and that of its d_cosim subcircuit |
+| flow/ | the Yosys script, the generators of the controller's kit-cell netlist and its d_cosim subcircuit, and the OpenROAD flow's configuration, constraints and scripts |
 | benches/ | plain ngspice decks: supply, rings of the drawn core, power, block benches |
 | cuyver/ | trim, measurements, the ngspice runner and the command benches |
 | signoff/ | the configurations (whole converter, drawn core), the locked limits and the pending list |
