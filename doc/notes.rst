@@ -588,8 +588,8 @@ Controller flow
 on cuyver_ctrl (flow/config.mk and flow/cuyver_ctrl.sdc, two cores, in build/flow), then one
 OpenROAD session for each corner on the routed design and the flow's extracted parasitics
 (flow/timing.tcl). The sign-off bench runs the same command. ``signoff sim signoff/cuyver.toml
-flow --corner typical`` gave the figures below in 3.5 CPU minutes, with no router or antenna
-violations (``violations`` counts both).
+flow --corner typical`` gave the figures below in two runs of 3.4 and 3.5 CPU minutes, with no
+router or antenna violations (``violations`` counts both).
 
 .. list-table::
    :header-rows: 1
