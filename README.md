@@ -59,6 +59,10 @@ the schematic. The CI log of each landing prints the figures of that commit's ow
 | detector offset, 10 samples, mV | 15 | -24.6 to 45.7 | | | no |
 | INL, DNL, model agreement | 1, 0.5, 1 LSB | | | | not built |
 
+The controller's OpenROAD flow (`make flow`, run as `signoff sim signoff/cuyver.toml flow
+--corner typical`) gives a setup slack of -0.225 ns at the slow Liberty and 0.637 ns at the fast
+one, a hold slack of 0.052 ns and no router or antenna violations; the setup row is open.
+
 The conversion figure is code_error_lsb: the codes at 0.5 and 0.9 ns less the code at 0.2 ns,
 against the interval over the LSB measured at the trimmed code in the same bench. Open rows and
 their reasons are listed in `signoff/pending`; design failures are in `doc/notes.rst`, recorded
@@ -87,7 +91,8 @@ two commands build and install what they need:
     make test     # the project's tests (pytest), after building the controller netlist
 
 Both stop with the name of a missing tool or kit. `make test` installs pytest with pip when it is
-missing. `make corners` runs the whole sign-off. `make tester` counts the fast ring once and the
+missing. `make corners` runs the whole sign-off, `make flow` the controller's OpenROAD flow (with
+OpenROAD-flow-scripts under `$FLOW_HOME`). `make tester` counts the fast ring once and the
 slow ring at codes 16 and 48 at typical, writes `build/counts.csv` and runs `python -m cuyver.trim`
 on it. One count is about 1% of the period over the bench's 200 ns window (the fast ring gave 97
 counts in `make tester`), so that code checks the procedure and does not trim the simulated core.
@@ -105,7 +110,7 @@ installs matplotlib with pip when it is missing.
 |---|---|
 | spice/ | one block a file: receiver, supply, sink, trim, ring, saff, levelup, core, top level |
 | rtl/ | the controller in SystemVerilog and its make fragment |
-| flow/ | the Yosys script, the generator of the controller's kit-cell netlist and that of its d_cosim subcircuit |
+| flow/ | the Yosys script, the generators of the controller's kit-cell netlist and its d_cosim subcircuit, and the OpenROAD flow's configuration, constraints and scripts |
 | benches/ | plain ngspice decks (supply, rings of the drawn core, power, block benches) and the Icarus benches around the model |
 | cuyver/ | trim, measurements, the ngspice runner and the command benches |
 | signoff/ | the configurations (whole converter, drawn core), the locked limits and the pending list |
