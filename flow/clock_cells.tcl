@@ -1,8 +1,9 @@
-# ring clock mux under a name that the constraints can use
+# the constraints name the ring clock's driver
 set select_out [get_pins -of_objects [get_nets clk_count] -filter "direction == output"]
-if {[llength $select_out] != 1} { error "clk_count has no single driver" }
+if {[llength $select_out] != 1 || [get_full_name [get_cells -of_objects $select_out]] ne "clock_select"} {
+    error "clk_count is not driven by clock_select alone"
+}
 set block [ord::get_db_block]
-[$block findInst [get_full_name [get_cells -of_objects $select_out]]] rename clock_select
 
 # ripple stage clocks
 # each stage's clock pin gets a buffer of its own, which carries the stage's generated clock.

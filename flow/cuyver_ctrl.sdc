@@ -34,7 +34,7 @@ create_clock -name refclk -period 20 [get_ports refclk]
 # two generated clocks on the mux output stop the tree builder (CTS-0114), so they and every clock
 # below them are made only once the tree is built. Before it, both ring clocks pass the mux.
 if {$built} {
-    set select_out [get_pins clock_select/X]
+    set select_out [get_pins clock_select/Y]
     set gate_out [get_pins count_gate/GCLK]
 
     # selected ring clock
@@ -118,9 +118,16 @@ set_load 0.01 [all_outputs]
 # synchronisers
 # each first stage below is the start of a two-register synchroniser, so the path into it is not
 # timed.
-set_false_path -from [registers window] -to [registers armed]
-set_false_path -from [registers done hit_q] -to [registers closed_meta]
-set_false_path -from [registers running slow_running] -to [registers run_sync\[0\]]
+set_false_path -from [registers window] -to [registers window_meta]
+set_false_path -from [concat [get_cells done_flop] [registers window_ring]] \
+    -to [registers closed_meta]
+set_false_path -from [concat [get_cells running_flop] [registers slow_running]] \
+    -to [registers run_sync\[0\]]
+
+# ring clock select
+# select enables one ring clock at each of the mux's nand gates, where the timer infers a clock
+# gating check; it changes only while clr holds both rings, so neither clock toggles then.
+set_false_path -from [registers select] -to [get_pins {clock_fast_gate/B clock_slow_gate/B}]
 
 # mode and clear into the ring clocks
 # test, the clear (from reset_sync, load and hold) and the mux select change only while clr holds
@@ -128,32 +135,43 @@ set_false_path -from [registers running slow_running] -to [registers run_sync\[0
 set_false_path -from [registers test select reset_sync\[1\] load hold] -to $ring_clocks
 
 # ring results into refclk
-# the count and carry are read after the gate has stopped the counter and done or hit_q has
+# the count and carry are read after the gate has stopped the counter and done or window_ring has
 # crossed closed_meta. In a conversion that is 1.5 refclk periods later, with at most seven bits
 # rippling, and in test mode half a refclk period later, with refclk at 100 us on silicon.
 set_false_path -from [concat $counter [registers carry]] -to [get_clocks refclk]
 
 # done stops the rings through clr, while the gate has already stopped the counter at that edge,
 # so the delay from done to clr moves no code.
-set_false_path -from [registers done] -to [get_ports clr]
+set_false_path -from [get_cells done_flop] -to [get_ports clr]
 
 # slow ring flag
 # slow_late samples running on the slow ring's edges to find a slow edge ahead of the first fast
 # one, so the two rings' edges are the measurement. It can change only before the fast ring's
 # first edge, and refclk reads it at the end of the conversion.
-set_false_path -from [registers running] -to [registers slow_late]
+set_false_path -from [get_cells running_flop] -to [registers slow_late]
 set_false_path -from [registers slow_late] -to [get_clocks refclk]
+
+# armed and done hold once set
+# each one's next state is high whenever it is, so neither falls at a ring edge, only through the
+# clear; the rise of its inverted output cannot start a path from a clock edge.
+set_false_path -rise_through [get_pins armed_flop/Q_N] -to [get_cells armed_flop]
+set_false_path -rise_through [get_pins done_flop/Q_N] -to [get_cells done_flop]
 
 # count limit
 # limit (count[6] and count[2]) rises glitch-free at count 68, two past the largest code, and
 # stays high until done takes it, so done sampling it one ring cycle late changes no code.
-set_false_path -from [registers count\[2\] count\[6\]] -to [registers done]
+set_false_path -from [registers count\[2\] count\[6\]] -to [get_cells done_flop]
 
 # test-mode clear of the higher bits
-# armed and hit_q clear the counter for one ring cycle in test mode. Bit 0 is timed, but the bits
-# above it clock only on a fall of the bit below, which cannot come until two ring cycles after
-# the clear releases.
-set_false_path -from [registers armed hit_q] -to [concat [lrange $counter 1 end] [registers carry]]
+# window_meta and window_ring clear the counter for one ring cycle in test mode. Bit 0 is timed,
+# but the bits above it clock only on a fall of the bit below, which cannot come until two ring
+# cycles after the clear releases.
+set_false_path -from [registers window_meta window_ring] \
+    -to [concat [lrange $counter 1 end] [registers carry]]
+
+# the clear of bit 0 releases as window_ring rises, at a ring edge that the gate, still closed by
+# window_ring, keeps from bit 0, whose next clock comes a ring period later
+set_false_path -from [registers window_meta window_ring] -to [lindex $counter 0]
 
 # hit in test mode
 # hit is ignored in test mode, the only mode that counts the slow ring.

@@ -35,10 +35,16 @@ module cuyver_ctrl (
   logic [1:0]  run_sync;
 
   logic        clk_count;
+  logic        clk_fast_n;
+  logic        clk_slow_n;
   logic        count_clock;
   logic        gate_enable;
-  logic        hit_q;
+  logic        lags;
+  logic        lags_n;
   logic        armed;
+  logic        armed_n;
+  logic        window_meta;
+  logic        window_ring;
   logic        done;
   logic        running;
   logic        slow_running;
@@ -49,7 +55,10 @@ module cuyver_ctrl (
   logic        in_reset;
   logic        clear;
   logic        count_clear;
-  logic        limit;
+  logic        limit_n;
+  logic        no_stop;
+  logic        done_next;
+  logic        done_n;
   logic        changed;
   logic        timeout;
   logic        finish;
@@ -65,7 +74,7 @@ module cuyver_ctrl (
 
   // clear pulse covers the first half of the load cycle, clr the rest of it and half a cycle more
   assign clear = in_reset | (load & !hold);
-  assign clr   = done | load | hold | switching;
+  assign clr   = (done & !test) | load | hold | switching;
 
   // a pending mode change holds clr from the reset release until switching takes over
   always_ff @(negedge refclk or negedge rst_n)
@@ -74,27 +83,81 @@ module cuyver_ctrl (
 
   // ring clock select
   // select only changes while clr holds both rings
-  assign clk_count = select ? clk_slow : clk_fast;
+  // a mux of nand gates, whose edges match: a mux2 fell 0.25 ns later than it rose at the slow
+  // corner, which took the ring registers' low phase below their minimum width
+  sky130_fd_sc_hd__nand2_1 clock_fast_gate (
+      .A(clk_fast),
+      .B(!select),
+      .Y(clk_fast_n)
+  );
+
+  sky130_fd_sc_hd__nand2_1 clock_slow_gate (
+      .A(clk_slow),
+      .B(select),
+      .Y(clk_slow_n)
+  );
+
+  sky130_fd_sc_hd__nand2_2 clock_select (
+      .A(clk_fast_n),
+      .B(clk_slow_n),
+      .Y(clk_count)
+  );
 
   // ring domain
-  // in test mode armed and hit_q are the two-flop synchroniser of the window
+  // each next state is one or two gates deep, for a 1.6 ns ring period at the slow corner, so
+  // test mode does not enter it: done may rise in test mode, where clr and the gate ignore it.
+  // lags, armed and done are kit flops with both outputs, and their next states nands of them:
+  // an or2 on armed was 0.5 ns at the slow corner, and synthesis merged done's terms into an
+  // a221o of 0.6 ns.
+  sky130_fd_sc_hd__dfrbp_1 lags_flop (
+      .CLK    (clk_count),
+      .D      (!hit),
+      .RESET_B(!clear),
+      .Q      (lags),
+      .Q_N    (lags_n)
+  );
+
+  sky130_fd_sc_hd__dfrbp_1 armed_flop (
+      .CLK    (clk_count),
+      .D      (!(armed_n & lags_n)),
+      .RESET_B(!clear),
+      .Q      (armed),
+      .Q_N    (armed_n)
+  );
+
+  // done = done | (armed & !lags) | limit, as nands of the flops' inverted outputs
+  sky130_fd_sc_hd__dfrbp_1 done_flop (
+      .CLK    (clk_count),
+      .D      (done_next),
+      .RESET_B(!clear),
+      .Q      (done),
+      .Q_N    (done_n)
+  );
+
+  sky130_fd_sc_hd__nand2_1 stop_read (
+      .A(armed),
+      .B(lags_n),
+      .Y(no_stop)
+  );
+
+  sky130_fd_sc_hd__nand3_1 done_gate (
+      .A(done_n),
+      .B(no_stop),
+      .C(limit_n),
+      .Y(done_next)
+  );
+
+  // test-mode window, two-flop synchroniser
   always_ff @(posedge clk_count or posedge clear)
     if (clear) begin
-      hit_q <= 1'b1;
-      armed <= 1'b0;
-      done  <= 1'b0;
+      window_meta <= 1'b0;
+      window_ring <= 1'b0;
     end else begin
-      if (test) begin
-        armed <= window;
-        hit_q <= !armed;
-      end else begin
-        hit_q <= hit;
-        armed <= armed | !hit_q;
-        done  <= done | (armed & hit_q) | limit;
-      end
+      window_meta <= window;
+      window_ring <= window_meta;
     end
 
-  assign gate_enable = test ? !hit_q : !done;
+  assign gate_enable = test ? window_ring : !done;
 
   // running is a kit flop, so that simulations of the RTL carry its clock-to-output delay.
   // slow_late samples it on clk_slow. The clock edges alone put the alias boundary about 24 ps
@@ -113,8 +176,8 @@ module cuyver_ctrl (
   );
 
   // ripple counter
-  // in test mode the counter is also cleared for one ring cycle as the window reaches armed
-  assign count_clear = clear | (test & armed & hit_q);
+  // in test mode the counter is also cleared for one ring cycle as the window opens
+  assign count_clear = clear | (test & window_meta & !window_ring);
 
   always_ff @(posedge count_clock or posedge count_clear)
     if (count_clear) count[0] <= 1'b0;
@@ -133,7 +196,7 @@ module cuyver_ctrl (
   // count limit
   // bit 6 with bit 2 is a count of 68, past CodeMax + Latency.
   // done samples it without a synchroniser because it only rises while the ring runs.
-  assign limit = !test & count[6] & count[2];
+  assign limit_n = !(count[6] & count[2]);
 
   // slow ring flags
   always_ff @(posedge clk_slow or posedge clear)
@@ -148,7 +211,7 @@ module cuyver_ctrl (
   // ring status into refclk
   always_ff @(negedge refclk or posedge clear)
     if (clear) closed_meta <= 1'b0;
-    else       closed_meta <= test ? hit_q : done;
+    else       closed_meta <= test ? !window_ring : done;
 
   always_ff @(posedge refclk or posedge clear)
     if (clear) begin
