@@ -24,8 +24,10 @@ stands in ``signoff/pending``.
        A stop-path offset makes a zero interval read "lags". The range becomes Tslow less the
        offset.
      - ``range`` bench at every corner: 0.95 and 1.05 ns convert, 1.4 ns and STOP alone read
-       overflow (project rows ``range_*``). Open: the offset is negative at fast_hot, so a zero
-       interval never arms there. The model sweep to 1.5 ns is not built yet.
+       overflow (project rows ``range_*``). Open: the zero-interval offset leaves the window at
+       slow_cold and fast_hot. ``model`` bench at every corner: the model, with the corner's
+       block parameters, swept from 0 to 1.5 ns at 20 points a LSB, reads overflow from the end
+       of the range to 1.5 ns with no aliased code (project row ``model_no_alias``).
    * - R2
      - The detector latch keeps the last "leads" decision, so every conversion after the first
        stops at code 0.
@@ -48,9 +50,10 @@ stands in ``signoff/pending``.
      - serious
      - Ripple counter: only the kit clock gate and bit 0 run at the ring rate, and the count is
        read after the closing event has crossed two refclk flops.
-     - ``flow`` bench (``make flow``): the ripple stages are timed as generated clocks at the slow
-       and fast Liberty and meet. Open: the ring clock's own registers miss setup at the slow
-       corner by up to 0.23 ns (row ``flow_setup``).
+     - ``flow`` bench (``make flow``): the stock OpenROAD flow with the ring clocks at 1.6 ns,
+       the ripple stages as generated clocks and refclk at 20 ns, at ss_100C_1v60 and
+       ff_n40C_1v95 with a 5% derate (rows ``flow_setup``, ``flow_hold``, ``flow_violations``).
+       The ring clock's own registers are one or two nands deep for it.
    * - R5
      - Trim step and range leave no margin over the ring period spread.
      - serious
@@ -77,7 +80,9 @@ stands in ``signoff/pending``.
      - moderate
      - The reading passes one clk_fast flop before it gates the clock; the ripple counter
        changes only through its clock gate.
-     - Slow-corner run at a code edge: not built yet, pending.
+     - ``code_edge`` bench at slow_cold: the interval at which the core's deciding read turns,
+       found by bisection in receivers and core runs, converted by the whole converter and by
+       the model (project row ``code_edge``, at most 1 LSB apart).
    * - R9
      - Regular PMOS have no headroom on vloc at the slow, cold corner.
      - moderate
@@ -193,6 +198,18 @@ the plan's changes after it added the D findings.
        25 ps.
      - ``conversion_half_step`` in ``benches/both_ways.toml``, recorded in ``doc/notes.rst``.
        Open: on the first circuit two codes moved by one.
+   * - C8
+     - The Icarus tests used a hand-written stand-in for the kit's clock gate.
+     - minor
+     - The tests, the model and logic benches and d_cosim compile the kit's own Verilog models
+       of the cells, and the stand-in is gone.
+     - ``make test`` (``tests/test_ctrl.py`` checks that the kit's latch is compiled); ``logic``
+       bench.
+   * - C9
+     - cuyver.trim took a fractional count.
+     - minor
+     - A count that is not a whole number is refused with the file and line.
+     - ``tests/test_trim.py`` on ``tests/cases/trim_fractional_count.csv``.
    * - D1
      - A period-spread row bounded the wrong quantity.
      - serious
@@ -215,6 +232,17 @@ the plan's changes after it added the D findings.
      - No point runs twice, project rows run where they can fail, the trim sweep measures 20
        cycles a code.
      - CI wall time printed by ``.ci/run``; CPU of each bench in ``doc/notes.rst``.
+   * - D5
+     - Intervals just past the range alias to a small code before the second slow edge can flag
+       them.
+     - moderate
+     - slow_late is set when the second clk_slow edge comes before the first clk_fast edge. The
+       clocks' own edges put that boundary about 24 ps past Tslow, inside the aliasing band, so
+       the flop that tells slow_late that the fast ring runs is a kit cell, whose delay moves the
+       boundary below the band.
+     - ``range`` bench at every corner: Tslow + 0.1 ns reads overflow (project row
+       ``range_alias_overflows``); ``logic`` bench: every quarter LSB from Tslow - 2 LSB to
+       Tslow + 0.3 ns reads overflow; planted fault ``alias_flag_dropped``.
    * - D6
      - IREF's 1 Mohm takes half of the supply row.
      - moderate

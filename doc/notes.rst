@@ -617,8 +617,8 @@ Controller flow
 ``make flow`` runs ``python3 -m cuyver.bench_flow``: the kit's stock OpenROAD-flow-scripts flow
 on cuyver_ctrl (flow/config.mk and flow/cuyver_ctrl.sdc, two cores, in build/flow), then one
 OpenROAD session for each corner on the routed design and the flow's extracted parasitics
-(flow/timing.tcl). The sign-off bench runs the same command. ``signoff sim signoff/cuyver.toml
-flow --corner typical`` gave the figures below in two runs of 3.4 and 3.5 CPU minutes, with no
+(flow/timing.tcl). The sign-off bench runs the same command. ``make flow`` on the controller
+with its ring registers mapped by hand (below) gave the figures below in 3.4 CPU minutes, with no
 router or antenna violations (``violations`` counts both).
 
 .. list-table::
@@ -629,12 +629,12 @@ router or antenna violations (``violations`` counts both).
      - hold slack, ns
      - pulse width violations
    * - ss_100C_1v60
-     - -0.225
-     - 0.153
-     - 8
+     - 0.058
+     - 0.107
+     - 0
    * - ff_n40C_1v95
-     - 0.637
-     - 0.052
+     - 0.651
+     - 0.051
      - 0
 
 The traps that ``signoff help closing`` lists for the stock flow were taken as given: both
@@ -663,15 +663,25 @@ Ripple buffers removed
    flow/clock_cells.tcl adds them just before the tree.
 
 Ring registers at the slow corner
-   done, armed and hit_q miss setup at ss_100C_1v60 by 0.23, 0.14 and 0.07 ns. There dfrtp takes
-   0.90 ns from clock to output and 0.24 to 0.27 ns of setup, which with the 5% derate and
-   0.05 ns of uncertainty leaves about 0.4 ns of the 1.6 ns period for logic, and their
-   next-state logic takes 0.44 to 0.63 ns. The flow's repair did not close it, and synthesis
-   against the slow Liberty (the same command with LIB_FILES set to it) gave -0.23 ns. At these
-   registers the ring clock's low phase is also 0.53 ns at ss against the 0.70 ns that dfrtp
-   needs, because the mux's output falls about 0.25 ns later than it rises. Both are limits of a
-   1.6 ns period at the slow Liberty, which the fast corner meets with 0.64 ns to spare. Open:
-   flow_setup.
+   done, armed and hit_q missed setup at ss_100C_1v60 by 0.23, 0.14 and 0.07 ns (``make flow``).
+   There dfrtp takes 0.90 ns from clock to output and 0.24 to 0.27 ns of setup, which with the 5%
+   derate and 0.05 ns of uncertainty leaves about 0.4 ns of the 1.6 ns period for logic, and the
+   test-mode window, which shared these registers, put a mux into every next state. Synthesis
+   against the slow Liberty gave -0.23 ns. Fix, in three steps on the same flow: the test-mode
+   window got its own two flops (-0.05 ns, with an or2 on armed at 0.5 ns), then lags, armed and
+   done became kit dfrbp flops whose next states are nands of their inverted outputs, since
+   synthesis at the typical Liberty had merged done's terms into an a221o of 0.6 ns (-0.05 ns,
+   armed's and done's own loops through the slow rise of Q_N), then the rise of those inverted
+   outputs, which no ring edge can cause because both registers only ever set, was taken out of
+   their own loops (+0.058 ns). done may now rise in test mode, where clr and the gate ignore it.
+
+Ring clock low phase at the slow corner
+   At the ring registers the clock's low phase was 0.53 ns at ss against the 0.69 ns that dfrtp
+   needs, because the synthesised mux2 fell about 0.25 ns later than it rose (eight pulse width
+   violations). An inverting mux with a clock inverter was taken apart by the tree step's
+   inverter repair. Fix: the mux is three nand2 cells, whose edges match, and the select pins'
+   gating checks are false paths, since select changes only while clr holds both rings. No
+   pulse width violation remains at either corner.
 
 Whole converter
 ---------------
