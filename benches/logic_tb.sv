@@ -2,6 +2,8 @@
 
 module logic_tb;
 
+  import cuyver_model_pkg::required;
+
   localparam real ConversionRefclkPs = 20000.0;
   localparam real TestRefclkPs = 200000.0;
   localparam real AloneSlotPs = 2000000.0;
@@ -61,12 +63,6 @@ module logic_tb;
   real slow_ps;
   real lsb_ps;
 
-  function automatic real required(input string name);
-    real value;
-    if (!$value$plusargs($sformatf("%s=%%f", name), value))
-      $fatal(1, "logic_tb: model parameter +%s is missing", name);
-    return value;
-  endfunction
 
   function automatic real slow_period(input int code_in);
     return slow_period_ps / (1.0 + slow_unit * (code_in - slow_period_code));

@@ -66,6 +66,26 @@ def started_core(start_ns, supply="vdd"):
     ]
 
 
+def receivers_and_core(start_ns, stop_ns, clear_ns):
+    """Both receivers and the core, START and STOP pulses through 1 kohm, clr released at
+    clear_ns, and the controller's loads on the clocks and hit."""
+    return [
+        "xstart start clr en_slow vdd 0 cuyver_receiver",
+        "xstop stop clr en_fast vdd 0 cuyver_receiver",
+        "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
+        f"vstart starts 0 {pulse_pwl([(start_ns, 1.0)])}",
+        "rstart starts start 1k",
+        f"vstop stops 0 {pulse_pwl([(stop_ns, 1.0)])}",
+        "rstop stops stop 1k",
+        f"vclr clrs 0 pwl(0 {{vsup}} {clear_ns:g}n {{vsup}} {clear_ns + 0.1:g}n 0)",
+        "rclr clrs clr 1k",
+        "cload_slow clk_slow 0 10f",
+        "cload_fast clk_fast 0 10f",
+        "cload_hit hit 0 10f",
+    ]
+
+
 def trim_sources(code, vdd="vsup"):
     lines = []
     for bit, level in enumerate(trim_bits(code)):

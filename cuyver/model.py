@@ -9,7 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
     "sky130_fd_sc_hd" / "verilog"
-SOURCES = [ROOT / "rtl" / "cuyver_ctrl.sv"] + sorted((ROOT / "model").glob("*.sv"))
+# the package of the model's parameters comes before the blocks that import it
+PACKAGE = ROOT / "model" / "cuyver_model_pkg.sv"
+SOURCES = [ROOT / "rtl" / "cuyver_ctrl.sv", PACKAGE] + sorted(
+    path for path in (ROOT / "model").glob("*.sv") if path != PACKAGE)
 SWEEP = ROOT / "benches" / "model_sweep.sv"
 # flop clock to output of the tt Liberty at light load, as in the controller's d_cosim build
 UNIT_DELAY = "#0.3"

@@ -1,6 +1,8 @@
 `timescale 1ps / 1fs
 
-module cuyver_detector_model (
+module cuyver_detector_model
+  import cuyver_model_pkg::required;
+(
     input  logic clk,
     input  logic clr,
     input  logic tap,
@@ -14,18 +16,11 @@ module cuyver_detector_model (
   real slope_mv_per_ps;
   real decision_ps;
 
-  function automatic real required(input string name);
-    real value;
-    if (!$value$plusargs($sformatf("detector_%s=%%f", name), value))
-      $fatal(1, "model parameter +detector_%s is missing", name);
-    return value;
-  endfunction
-
   initial begin
-    aperture_ps     = required("aperture_ps");
-    offset_mv       = required("offset_mv");
-    slope_mv_per_ps = required("slope_mv_per_ps");
-    decision_ps     = required("decision_ps");
+    aperture_ps     = required("detector_aperture_ps");
+    offset_mv       = required("detector_offset_mv");
+    slope_mv_per_ps = required("detector_slope_mv_per_ps");
+    decision_ps     = required("detector_decision_ps");
     if (aperture_ps < 0.0 || decision_ps < aperture_ps || slope_mv_per_ps <= 0.0)
       $fatal(1, "detector: needs 0 <= aperture (%g ps) <= decision (%g ps) and a positive slope",
              aperture_ps, decision_ps);

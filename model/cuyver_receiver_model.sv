@@ -1,6 +1,8 @@
 `timescale 1ps / 1fs
 
-module cuyver_receiver_model #(
+module cuyver_receiver_model
+  import cuyver_model_pkg::required;
+#(
     parameter Name = "start"
 ) (
     input  logic pin,
@@ -11,8 +13,7 @@ module cuyver_receiver_model #(
   real delay_ps;
 
   initial begin
-    if (!$value$plusargs({Name, "_delay_ps=%f"}, delay_ps))
-      $fatal(1, "model parameter +%s_delay_ps is missing", Name);
+    delay_ps = required($sformatf("%s_delay_ps", Name));
     en = 1'b0;
   end
 

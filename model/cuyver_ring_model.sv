@@ -1,6 +1,8 @@
 `timescale 1ps / 1fs
 
-module cuyver_ring_model #(
+module cuyver_ring_model
+  import cuyver_model_pkg::required;
+#(
     parameter Name = "slow"
 ) (
     input  logic       en,
@@ -30,24 +32,21 @@ module cuyver_ring_model #(
 
   cuyver_supply_model #(.Name(Name)) supply ();
 
-  function automatic real required(input string field);
-    real value;
-    if (!$value$plusargs($sformatf("%s_%s=%%f", Name, field), value))
-      $fatal(1, "model parameter +%s_%s is missing", Name, field);
-    return value;
+  function automatic real own(input string field);
+    return required($sformatf("%s_%s", Name, field));
   endfunction
 
   initial begin
-    period_ps     = required("period_ps");
-    period_code   = required("period_code");
-    unit          = required("unit");
-    sensitivity   = required("sensitivity_per_v");
-    clock_fall_ps = required("clock_fall_ps");
-    clock_rise_ps = required("clock_rise_ps");
-    clock_high_ps = required("clock_high_ps");
-    dtap_fall_ps  = required("dtap_fall_ps");
-    tap_rise_ps   = required("tap_rise_ps");
-    tap_high_ps   = required("tap_high_ps");
+    period_ps     = own("period_ps");
+    period_code   = own("period_code");
+    unit          = own("unit");
+    sensitivity   = own("sensitivity_per_v");
+    clock_fall_ps = own("clock_fall_ps");
+    clock_rise_ps = own("clock_rise_ps");
+    clock_high_ps = own("clock_high_ps");
+    dtap_fall_ps  = own("dtap_fall_ps");
+    tap_rise_ps   = own("tap_rise_ps");
+    tap_high_ps   = own("tap_high_ps");
     if (!(clock_fall_ps < clock_rise_ps))
       $fatal(1, "%s ring: the clock must fall before it first rises", Name);
 

@@ -1,6 +1,8 @@
 `timescale 1ps / 1fs
 
-module cuyver_supply_model #(
+module cuyver_supply_model
+  import cuyver_model_pkg::required;
+#(
     parameter Name = "slow"
 ) ();
 
@@ -10,12 +12,10 @@ module cuyver_supply_model #(
   real tau_ps;
 
   initial begin
-    if (!$value$plusargs({Name, "_vloc_running_v=%f"}, running_v))
-      $fatal(1, "model parameter +%s_vloc_running_v is missing", Name);
-    if (!$value$plusargs({Name, "_vloc_step_mv=%f"}, step_mv))
-      $fatal(1, "model parameter +%s_vloc_step_mv is missing", Name);
-    if (!$value$plusargs({Name, "_vloc_tau_ps=%f"}, tau_ps) || tau_ps <= 0.0)
-      $fatal(1, "model parameter +%s_vloc_tau_ps is missing or not positive", Name);
+    running_v = required($sformatf("%s_vloc_running_v", Name));
+    step_mv   = required($sformatf("%s_vloc_step_mv", Name));
+    tau_ps    = required($sformatf("%s_vloc_tau_ps", Name));
+    if (tau_ps <= 0.0) $fatal(1, "%s supply: vloc_tau_ps must be positive", Name);
   end
 
   function automatic real vloc(input real elapsed_ps);

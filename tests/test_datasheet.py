@@ -2,12 +2,13 @@ import importlib.util
 import json
 import os
 import shutil
-import stat
 import struct
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from make_runs import fake_python, make
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "datasheet"
@@ -278,27 +279,6 @@ def test_missing_run_fails(tmp_path, capsys):
 
 # make datasheet
 
-def make(*arguments):
-    environment = {name: value for name, value in os.environ.items()
-                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-    return subprocess.run(["make", "--no-print-directory", "-s", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def fake_python(folder, has_matplotlib):
-    log = folder / "calls.txt"
-    script = folder / "python"
-    script.write_text(f"""#!/bin/sh
-echo "$*" >> {log}
-case "$*" in
-    "-c import matplotlib") exit {0 if has_matplotlib else 1} ;;
-esac
-exit 0
-""")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return script, log
-
-
 def test_make_datasheet_needs_a_whole_run(tmp_path):
     result = make("datasheet", f"DATASHEET_RUN={tmp_path / 'nothing'}")
     assert result.returncode != 0
@@ -307,7 +287,7 @@ def test_make_datasheet_needs_a_whole_run(tmp_path):
 
 
 def test_make_datasheet_installs_matplotlib_when_missing(tmp_path):
-    python, log = fake_python(tmp_path, has_matplotlib=False)
+    python, log = fake_python(tmp_path, "matplotlib", present=False)
     result = make("datasheet", f"PYTHON={python}", f"DATASHEET_RUN={CASE / 'run'}")
     assert result.returncode == 0, result.stdout + result.stderr
     calls = log.read_text().splitlines()
@@ -318,7 +298,7 @@ def test_make_datasheet_installs_matplotlib_when_missing(tmp_path):
 
 
 def test_make_datasheet_leaves_matplotlib_alone_when_present(tmp_path):
-    python, log = fake_python(tmp_path, has_matplotlib=True)
+    python, log = fake_python(tmp_path, "matplotlib", present=True)
     result = make("datasheet", f"PYTHON={python}", f"DATASHEET_RUN={CASE / 'run'}")
     assert result.returncode == 0, result.stdout + result.stderr
     assert log.read_text().splitlines() == ["-c import matplotlib", f"doc/datasheet.py {CASE / 'run'}"]

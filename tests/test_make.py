@@ -1,36 +1,8 @@
-import os
-import stat
-import subprocess
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def make(*arguments):
-    # the flags of a make that runs these tests must not reach the one under test
-    environment = {name: value for name, value in os.environ.items()
-                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-    return subprocess.run(["make", "--no-print-directory", "-s", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def fake_python(folder, has_pytest):
-    # records each call and answers "import pytest" as an interpreter with or without it would
-    log = folder / "calls.txt"
-    script = folder / "python"
-    script.write_text(f"""#!/bin/sh
-echo "$*" >> {log}
-case "$*" in
-    "-c import pytest") exit {0 if has_pytest else 1} ;;
-esac
-exit 0
-""")
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    return script, log
+from make_runs import fake_python, make
 
 
 def test_test_installs_pytest_when_missing(tmp_path):
-    python, log = fake_python(tmp_path, has_pytest=False)
+    python, log = fake_python(tmp_path, "pytest", present=False)
     result = make("-o", "ctrl", "test", f"PYTHON={python}")
     assert result.returncode == 0, result.stdout + result.stderr
     calls = log.read_text().splitlines()
@@ -41,7 +13,7 @@ def test_test_installs_pytest_when_missing(tmp_path):
 
 
 def test_test_leaves_pytest_alone_when_present(tmp_path):
-    python, log = fake_python(tmp_path, has_pytest=True)
+    python, log = fake_python(tmp_path, "pytest", present=True)
     result = make("-o", "ctrl", "test", f"PYTHON={python}")
     assert result.returncode == 0, result.stdout + result.stderr
     calls = log.read_text().splitlines()
