@@ -423,7 +423,26 @@ def limit_of(row):
     return "none"
 
 
-def results(config, report, values):
+def finished_figure(run, row, corner):
+    """The row's figure from one corner's own run, when that run finished, else None.
+
+    A row that some corner left unmeasured has no values at all in values.csv, so the other
+    corners' figures are read from their bench logs. A log whose last line is not a figure ends on
+    the bench's error, and gives nothing.
+    """
+    if "samples" in row or "at" in row:
+        return None
+    bench, figure = row["figure"].split(".", 1)
+    path = run / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        return None
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or not FIGURE_LINE.match(lines[-1]):
+        return None
+    return read_figures(path).get(figure)
+
+
+def results(config, report, values, run=None):
     names = [corner["name"] for corner in config["corners"]]
     table = []
     for row in config["rows"]:
@@ -439,8 +458,13 @@ def results(config, report, values):
             elif row["name"] in values:
                 raise DatasheetError(f"values.csv: {row['name']} has values, but none at {corner}")
             else:
-                cells.append("not measured")
-        table.append({"row": row, "cells": cells, "source": source_of(row, values, config), **state})
+                found = finished_figure(run, row, corner) if run is not None else None
+                cells.append("not measured" if found is None else f"{number(found)} (own run)")
+        source = source_of(row, values, config)
+        bench = row["figure"].split(".")[0]
+        if source == "n/a" and any(cell.endswith("(own run)") for cell in cells) and not config["drawn"]:
+            source = SOURCES.get(bench, "schematic")
+        table.append({"row": row, "cells": cells, "source": source, **state})
     return table
 
 
@@ -657,7 +681,7 @@ def write(run, out, config_path, command):
     report = read_report(run)
     config = read_config(config_path)
     values = read_values(run, config)
-    table = results(config, report, values)
+    table = results(config, report, values, run)
     corners = [corner["name"] for corner in config["corners"]]
     ports = ports_of(TOP)
     if not LAYOUT_PICTURE.is_file():
@@ -706,8 +730,10 @@ def write(run, out, config_path, command):
         f"report ({shown(run / 'report.json')}) is dated {report['date']} and ends SIGNOFF "
         f"{escape(report['verdict'])}. The datasheet "
         f"was generated at commit {commit()}. The Source column says whether a figure comes from the "
-        "model, the schematic or an extracted layout. A row that the run did not measure is marked so, "
-        "and n/a marks a corner at which a row is not judged.")
+        "model, the schematic or an extracted layout. A row that the run did not measure is marked so. "
+        "Where such a row's bench finished at some corners, their figures are shown marked (own run), "
+        "although signoff judges the row only when every corner gave one. n/a marks a corner at which "
+        "a row is not judged.")
     lines += list_table(
         ["Row", "Limit", "Unit", *corners, "Status", "Source"],
         [[f"``{entry['row']['name']}``", limit_of(entry["row"]), escape(entry["row"].get("unit", "")),

@@ -518,6 +518,29 @@ CPU time a bench, reworked ring and detector
    largest share of the CPU. The whole CI run, with the build and the tests, is printed at the
    end of ``.ci/run``.
 
+CPU time with the model, logic and flow benches
+   The whole run of ``.ci/run`` on a clean clone at commit 0d0a824 (schematic) took 2156 s of
+   wall time: 1832 s for the rows of ``signoff/cuyver.toml`` and 270 s for its three planted
+   faults. Each new bench's run took, in seconds of wall time with eight runs side by side:
+
+   ==========================  =========  =========  =========
+   Bench                       typical    slow_cold  fast_hot
+   ==========================  =========  =========  =========
+   model                       321        258        312
+   agreement                   299
+   code_edge                              263
+   logic (Icarus)              7
+   flow (two cores)            103
+   range, with the alias slot  283        293        308
+   power (transistor ctrl)     1029
+   ==========================  =========  =========  =========
+
+   The model and agreement benches each spend about 50 s on the trim search, 30 s on the timing
+   run, 60 s on the five runs of the threshold bisection, 80 s on the detector bench's offset, and
+   under 10 s on the Icarus sweep. signoff starts the benches in the order of the rows, so the
+   power deck, whose row is the eleventh, starts after about 12 minutes and ends the run: the
+   rows take 30.5 minutes, over the 30-minute aim, and the faults add 4.5.
+
 Thresholds in control blocks
    ``{vsup/2}`` inside ``.control`` is not a parameter expression there and failed every
    measure. Fix: the benches write the threshold as a number.

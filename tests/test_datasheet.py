@@ -127,7 +127,8 @@ def test_unmeasured_row_is_written_so(run, tmp_path):
     assert generate(run, out) == 0
     text = (out / "datasheet.rst").read_text()
     rows = table_rows(text, "Row", "Limit")
-    assert rows["``inl``"][3:] == ["not measured", "not measured", "not measured", "n/a"]
+    # typical's own run finished, slow_cold's stopped on its error
+    assert rows["``inl``"][3:] == ["0.5 (own run)", "not measured", "not measured", "model"]
     assert rows["``logic_reset``"][3:] == ["not measured", "n/a", "not measured", "n/a"]
     flat = " ".join(text.split())
     assert ("``inl`` Not measured. The run reports: 1 of 2 runs gave no value: at slow_cold, the command "

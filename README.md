@@ -28,54 +28,73 @@ STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF   
 
 ## Results
 
-Every figure below comes from one whole sign-off run of the schematic (`signoff run
-signoff/cuyver.toml`) on the current-steering ring, the pfet-preamp detector and three local
-supplies. The whole-converter benches run the controller's synthesised netlist in Icarus through
-ngspice's d_cosim, with the interface cells as transistors; the power deck simulates the whole
-controller as sky130_fd_sc_hd transistors. The core is drawn and checked by `signoff run
-signoff/core.toml` (DRC clean, 41,225 um2, LVS matched against the netlists without their
-estimated wire loads, the supply bench met on the extracted core), but the rows below are on
-the schematic. The CI log of each landing prints the figures of that commit's own run.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its figure at each
+corner, the model's transfer and linearity, the jitter estimate, the trim procedure and the plots.
+It is written by `make datasheet` from the whole sign-off run of commit 0d0a824 (`signoff run
+signoff/cuyver.toml` in `.ci/run` on a clean clone, 2026-12-23, SIGNOFF OPEN), and the table below
+comes from the same run. Every circuit figure is on the schematic: the core is drawn and checked
+by `signoff run signoff/core.toml` (DRC clean, 41,225 um2, LVS matched against the netlists
+without their estimated wire loads), but `signoff/cuyver.toml` does not yet simulate the extracted
+core. The whole-converter benches run the controller's synthesised netlist in Icarus through
+ngspice's d_cosim, with the interface cells as transistors, and the power deck simulates the
+controller as sky130_fd_sc_hd transistors. The CI log of each landing prints the figures of that
+commit's own run.
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
 | LSB after trim, ps | 18 to 22 | 19.87 | 19.40 | 18.97 | yes, schematic |
-| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 19.3 to 21.0 in 7; 45.7 in one; no code in 2 | | | no |
-| LSB change 1.71 to 1.98 V, % | 5 | 4.84 | 3.67 to 4.84 over the corners | | yes, schematic |
-| LSB change -20 to 85 C, % (stretch row) | 10 | 7.7 to 33.2 over the corners | | | no (stretch) |
-| trim step, ps | 3 | | 1.88 | 5.52 | no |
-| trim range, ps | 60 | | 48.4 | up to 111 | no |
-| fast-ring period, ns | 3 | | 2.39 | | yes, schematic |
-| period sensitivity to the ring's bias current (project row) | at least 0.7 | | 0.66 | 1.40 | no |
-| test-mode count error, counts | 1 | 0.42 at worst | | | yes, schematic |
-| ripple code change, LSB | 1 | 1 at worst | | | yes, schematic |
-| skew sigma, 20 samples, ps | 10 | 138.6 (15 samples) | | | no |
-| supply power at 2 MS/s, mW | 0.5 | 0.755 | | | no |
-| vloc with the rings running, V (project rows) | 0.92 to 1.08 | 0.981 to 1.071 over the corners | | | yes, schematic |
-| vloc step at ring start, mV (project row) | 5 | -0.9 to 2.8 over the corners | | | yes, schematic |
+| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 8 of 10 samples trim | | | no |
+| LSB change 1.71 to 1.98 V, % | 5 | 4.84 | 3.67 | 3.99 | yes, schematic |
+| LSB change -20 to 85 C, % (stretch row) | 10 | 7.69 | 9.13 | 33.2 | no (stretch) |
+| trim step, ps | 3 | 3.11 | 1.88 | 5.52 | no |
+| trim range, ps | 60 | 73.4 | 48.4 | 111 | no |
+| fast-ring period, ns | 3 | 2.06 | 2.39 | 2.03 | yes, schematic |
+| period sensitivity to the ring's bias current (project row) | at least 0.7 | 1.01 | 0.66 | 1.40 | no |
+| test-mode count error, counts | 1 | 0.07 | 0.42 | 0.32 | yes, schematic |
+| ripple code change, LSB | 1 | 0 | 1 | 1 | yes, schematic |
+| skew sigma, 20 samples, ps | 10 | 5 samples never flip | | | no |
+| supply power at 2 MS/s, mW | 0.5 | 0.758 | | | no |
+| vloc step at ring start, mV (project row) | 5 | 0.51 | -0.89 | 2.84 | yes, schematic |
 | conversion error, LSB | 1.5 | 1.10 | 0.46 | 2.09 | typical and slow_cold, schematic |
-| zero-interval code (project row) | 2 to 4 | 1 | overflow | 8 | no |
-| detector precharge and decision (project rows) | 1 | met | met | met | yes, schematic |
+| zero-interval code (project row) | 2 to 4 | 1 | overflow | 7 | no |
 | detector offset, 10 samples, mV | 15 | -24.6 to 45.7 | | | no |
-| INL, DNL, model agreement | 1, 0.5, 1 LSB | | | | not built |
-
-The controller's OpenROAD flow (`make flow`, run as `signoff sim signoff/cuyver.toml flow
---corner typical`) gives a setup slack of -0.225 ns at the slow Liberty and 0.637 ns at the fast
-one, a hold slack of 0.052 ns and no router or antenna violations; the setup row is open.
+| INL, LSB | 1 | 0 | not measured | 0.048 | model; no at slow_cold |
+| DNL, LSB | 0.5 | 0 | not measured | 0.049 | model; no at slow_cold |
+| model against transistors at 0.5 ns, LSB | 1 | 1 (codes 26 and 27) | | | yes, model and schematic |
+| code at a code edge against the model, LSB (project row) | 1 | | 0 | | yes, model and schematic |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | yes, RTL in Icarus |
+| controller setup and hold slack, ns; router violations | 0, 0; 0 | 0.058, 0.051; 0 | | | yes, routed controller |
 
 The conversion figure is code_error_lsb: the codes at 0.5 and 0.9 ns less the code at 0.2 ns,
-against the interval over the LSB measured at the trimmed code in the same bench. Open rows and
-their reasons are listed in `signoff/pending`; design failures are in `doc/notes.rst`, recorded
-attempts at rows still missed in `doc/attempts/`, and the reviews in `doc/design_review.rst`.
+against the interval over the LSB measured at the trimmed code in the same bench. INL and DNL are
+not measured at slow_cold because the model there, as the whole converter, reads overflow below
+0.12 ns (the zero-interval code). Open rows and their reasons are listed in `signoff/pending`;
+design failures are in `doc/notes.rst`, recorded attempts at rows still missed in `doc/attempts/`,
+and the reviews in `doc/design_review.rst`.
 
-The controller's logic bench runs the RTL around the real-number model in Icarus, with the
-block parameters at typical in `tests/cases/model_typical.args`. It converts intervals from 0 to
-code 62 in quarter-LSB steps alone and again at 2 MS/s in a shuffled order, STOP alone, START
-alone, intervals past code 63 and intervals from Tslow - 2 LSB to Tslow + 0.3 ns. It resets in
-mid-conversion and in test mode, counts ten 200 ns windows of each ring, and switches ring_sel
-and test_mode. `signoff sim signoff/cuyver.toml logic --corner typical` gave no failure in 2,410
-checks and no unknown output bit, in 11 s of CPU time. The bench has not yet run in a whole
-sign-off run.
+## Model
+
+model/ holds a real-number SystemVerilog model of the receivers, rings, detector and local
+supplies around the controller's RTL (cuyver_model). Each ring is a phase that advances one
+settled period a cycle from its measured first edges, slowed or sped by its supply's step at ring
+start. The detector reads the slow taps' difference an aperture after the fast detector clock
+falls and reads "lags" above its offset. The model bench (`python3 -m cuyver.bench_model`, bench
+`model`) takes every parameter from block simulations at its corner in the same run: the trim
+search, a run of the receivers and core for the first edges, periods, tap window and decision
+time, a bisection of the interval at which the core's deciding read turns, a load step and a vref
+step on the ring supplies, and the detector bench's offset. It then sweeps the model from 0 to
+1.5 ns at 20 points a LSB, prints inl_lsb and dnl_lsb over 0 to 1 ns, writes the transfer for
+the datasheet, and prints an accumulated-jitter estimate scaled from one ring stage's .noise
+(figures named jitter_estimate_*). The agreement bench converts 0.5 ns in the model and in the
+whole converter, and the code_edge bench does so at slow_cold at the interval of a code edge.
+
+The controller's logic bench (`benches/logic_tb.sv`, bench `logic`) runs the RTL around the model
+in Icarus with the block parameters at typical in `tests/cases/model_typical.args`. It converts
+intervals from 0 to code 62 in quarter-LSB steps alone and again at 2 MS/s in a shuffled order,
+STOP alone, START alone, intervals past code 63 and intervals from Tslow - 2 LSB to Tslow + 0.3 ns.
+It resets in mid-conversion and in test mode, counts ten 200 ns windows of each ring, and switches
+ring_sel and test_mode, and it fails on any unknown output after reset. The controller goes
+through the kit's stock OpenROAD flow with `make flow` (bench `flow`).
 
 ## Sign-off
 
@@ -110,10 +129,11 @@ installs matplotlib with pip when it is missing.
 |---|---|
 | spice/ | one block a file: receiver, supply, sink, trim, ring, saff, levelup, core, top level |
 | rtl/ | the controller in SystemVerilog and its make fragment |
+| model/ | the real-number model of the analog blocks around the controller |
 | flow/ | the Yosys script, the generators of the controller's kit-cell netlist and its d_cosim subcircuit, and the OpenROAD flow's configuration, constraints and scripts |
 | benches/ | plain ngspice decks (supply, rings of the drawn core, power, block benches) and the Icarus benches around the model |
-| cuyver/ | trim, measurements, the ngspice runner and the command benches |
+| cuyver/ | trim, measurements, the ngspice and Icarus runners, the model's block parameters and the command benches |
 | signoff/ | the configurations (whole converter, drawn core), the locked limits and the pending list |
 | layout/ | the core's layout script and its picture |
-| doc/ | design review, design notes, recorded attempts, the layout picture, the datasheet generator |
+| doc/ | datasheet and its generator and plots, design review, design notes, recorded attempts, the layout picture |
 | tests/ | pytest, test cases and the planted faults |
