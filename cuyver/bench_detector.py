@@ -328,18 +328,6 @@ def crossing_slope(edge):
             measure.value_at(times, values, -SLOPE_SPAN_S)) / (2 * SLOPE_SPAN_S)
 
 
-def average(t, v, start, stop):
-    """Return the time average of v from start to stop (trapezoids on the samples)."""
-    if not start < stop:
-        raise DetectorError(f"empty averaging window {start:g} to {stop:g}")
-    total = 0.0
-    for index in range(len(t) - 1):
-        left, right = max(t[index], start), min(t[index + 1], stop)
-        if right > left:
-            total += (right - left) * (measure.value_at(t, v, left) + measure.value_at(t, v, right)) / 2
-    return total / (stop - start)
-
-
 def tap_edge(t, tap, tapb, after):
     """Return the slow taps' edge as the detector sees it (inp = tapb, inn = tap), oriented so
     that inp - inn rises through zero, with the level at which the taps cross.
@@ -391,7 +379,7 @@ def shape_from_core(path):
     level = sum(vloc[index] for index in late) / len(late)
     clock = [level - value for value in raw]
     timing = clock_timing(t, clock, level / 2, SETTLE_CYCLES)
-    running = average(t, vloc, timing["rises"][0], timing["rises"][-1])
+    running = measure.average(t, vloc, timing["rises"][0], timing["rises"][-1])
     clock = [running - value for value in raw]
     timing = clock_timing(t, clock, running / 2, SETTLE_CYCLES)
 

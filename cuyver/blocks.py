@@ -52,13 +52,6 @@ def timing_body(code, vdd, interval_ns=INTERVAL_NS, stop_ns=None, nodes=TIMING_N
     return "\n".join(lines) + "\n"
 
 
-def average(t, v, start, stop):
-    inside = [value for time, value in zip(t, v) if start <= time <= stop]
-    if not inside:
-        raise BlockError(f"no samples from {start:g} to {stop:g} s")
-    return sum(inside) / len(inside)
-
-
 def first_after(times, after, what):
     later = [time for time in times if time > after]
     if not later:
@@ -121,7 +114,7 @@ def timing_parameters(columns, vdd, start_ns=START_NS, interval_ns=INTERVAL_NS):
     late = [time for time in t if time > enables["fast"] + 10e-9]
     if not late:
         raise BlockError("the run ends before the rings settle")
-    detector_level = average(t, columns["v(vloc_det)"], late[0], t[-1]) / 2
+    detector_level = measure.average(t, columns["v(vloc_det)"], late[0], t[-1]) / 2
 
     parameters = {"start_delay_ps": enables["start"], "stop_delay_ps": enables["stop"]}
     rings = {}
@@ -133,8 +126,8 @@ def timing_parameters(columns, vdd, start_ns=START_NS, interval_ns=INTERVAL_NS):
             parameters[f"{ring}_{name}"] = timing[name]
 
         vloc = columns[f"v(vloc_{ring})"]
-        stopped = average(t, vloc, (CLEAR_NS + 2) * 1e-9, start_ns * 1e-9)
-        running = average(t, vloc, *timing["settled_ns"])
+        stopped = measure.average(t, vloc, (CLEAR_NS + 2) * 1e-9, start_ns * 1e-9)
+        running = measure.average(t, vloc, *timing["settled_ns"])
         parameters[f"{ring}_vloc_running_v"] = running
         parameters[f"{ring}_vloc_step_mv"] = (running - stopped) * 1e3
 
@@ -189,7 +182,7 @@ def read_threshold(env, folder, code, parameters, steps=THRESHOLD_STEPS):
                                       single_scale=True)
         t = columns["time"]
         enable = measure.crossings(t, columns["v(en_fast)"], env.vdd / 2, "rise")[0]
-        level = average(t, columns["v(vloc_det)"], enable + 10e-9, t[-1]) / 2
+        level = measure.average(t, columns["v(vloc_det)"], enable + 10e-9, t[-1]) / 2
         reads = [time for time in measure.crossings(t, columns["v(xcore.fdtap)"], level, "fall")
                  if time > enable]
         found, _ = deciding_read(t, columns["v(hit)"], reads, env.vdd / 2)

@@ -122,6 +122,22 @@ def value_at(t, v, time):
     return v[low] + fraction * (v[high] - v[low])
 
 
+def average(t, v, start, stop):
+    """Return the time average of v from start to stop (trapezoids on the samples)."""
+    if not start < stop:
+        raise MeasureError(f"empty averaging window {start:g} to {stop:g}")
+    total = 0.0
+    for index in range(len(t) - 1):
+        left, right = max(t[index], start), min(t[index + 1], stop)
+        if right > left:
+            low = v[index] if left == t[index] else value_at(t, v, left)
+            high = v[index + 1] if right == t[index + 1] else value_at(t, v, right)
+            total += (right - left) * (low + high) / 2
+    if not t or t[0] > start or t[-1] < stop:
+        raise MeasureError(f"averaging window {start:g} to {stop:g} is outside the waveform")
+    return total / (stop - start)
+
+
 def code_at_valid(t, bits, valid, vdd):
     """Return [(time, code)] with the bus (bits LSB first) read mid-way through each valid pulse.
 

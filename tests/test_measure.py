@@ -182,3 +182,23 @@ def test_code_error_lsb():
 def test_code_error_needs_positive_lsb():
     with pytest.raises(measure.MeasureError):
         measure.code_error_lsb(10, 25, 45, 0.0)
+
+
+def test_average_weights_by_time():
+    # 1 V for 1 ns and 3 V for 3 ns on unequal steps; a plain mean of the samples would give 2
+    t = [0.0, 1e-9, 1e-9 + 1e-15, 4e-9]
+    v = [1.0, 1.0, 3.0, 3.0]
+    assert measure.average(t, v, 0.0, 4e-9) == pytest.approx(2.5, rel=1e-5)
+
+
+def test_average_interpolates_the_window_ends():
+    t, v = [0.0, 2.0], [0.0, 2.0]
+    assert measure.average(t, v, 0.5, 1.5) == pytest.approx(1.0)
+    assert measure.average(t, v, 1.0, 2.0) == pytest.approx(1.5)
+
+
+def test_average_refuses_empty_or_outside_windows():
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 0.5)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
