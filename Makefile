@@ -26,11 +26,12 @@ typ: ctrl
 corners: ctrl
 	$(SIGNOFF) run $(CONFIG)
 
-# test-mode counts of the fast ring and of the slow ring at two codes, then the trim code from them
+# test-mode counts of the fast ring at two coarse codes and of the slow ring at two codes, then both codes from them
 tester: SHELL := /bin/bash
 tester: .SHELLFLAGS := -o pipefail -c
 tester: ctrl
-	$(SIGNOFF) sim $(CONFIG) tester --corner typical --at ring_sel=0 | tee build/tester.log
+	$(SIGNOFF) sim $(CONFIG) tester --corner typical --at ring_sel=0 --at trim_fast_code=3,5 \
+		| tee build/tester.log
 	$(SIGNOFF) sim $(CONFIG) tester --corner typical --at ring_sel=1 --at trim_code=16,48 \
 		| tee -a build/tester.log
 	$(PYTHON) -m cuyver.counts build/tester.log build/counts.csv

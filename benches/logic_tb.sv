@@ -29,6 +29,7 @@ module logic_tb;
   logic       test_mode = 1'b0;
   logic       ring_sel = 1'b0;
   logic [5:0] trim = 6'd0;
+  logic [2:0] trim_fast = 3'd0;
   wire [16:0] code;
   wire        valid;
   wire        overflow;
@@ -41,6 +42,7 @@ module logic_tb;
       .test_mode(test_mode),
       .ring_sel (ring_sel),
       .trim     (trim),
+      .trim_fast(trim_fast),
       .code     (code),
       .valid    (valid),
       .overflow (overflow)
@@ -58,6 +60,7 @@ module logic_tb;
   real fast_period_code;
   real fast_unit;
   int  trim_code;
+  int  coarse_code;
   int  other_code;
   real fast_ps;
   real slow_ps;
@@ -386,12 +389,16 @@ module logic_tb;
     fast_period_code = required("fast_period_code");
     fast_unit        = required("fast_unit");
 
-    // the slow ring at its measured code, the fast ring at its tied code 41
+    // both rings at their measured codes
     trim_code = $rtoi(slow_period_code + 0.5);
     if (magnitude(trim_code - slow_period_code) > 1e-6 || trim_code < 0 || trim_code > 63)
       $fatal(1, "logic_tb: slow_period_code %g is not a trim code", slow_period_code);
-    trim    = 6'(trim_code);
-    fast_ps = fast_period_ps / (1.0 + fast_unit * (41 - fast_period_code));
+    coarse_code = $rtoi(fast_period_code + 0.5);
+    if (magnitude(coarse_code - fast_period_code) > 1e-6 || coarse_code < 0 || coarse_code > 7)
+      $fatal(1, "logic_tb: fast_period_code %g is not a coarse code", fast_period_code);
+    trim      = 6'(trim_code);
+    trim_fast = 3'(coarse_code);
+    fast_ps   = fast_period_ps;
     slow_ps = slow_period(trim_code);
     lsb_ps  = slow_ps - fast_ps;
     if (!(lsb_ps > 0.0)) $fatal(1, "logic_tb: the slow ring is not slower (%g ps)", lsb_ps);

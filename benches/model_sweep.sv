@@ -8,11 +8,13 @@ module model_sweep;
 
   logic start = 0, stop = 0, refclk = 0, rst_n = 0;
   logic [5:0] trim;
+  logic [2:0] trim_fast;
   wire [16:0] code;
   wire valid, overflow;
 
   real from_ps, to_ps, step_ps;
   int trim_code;
+  int coarse_code;
 
   cuyver_model dut (
       .start    (start),
@@ -22,6 +24,7 @@ module model_sweep;
       .test_mode(1'b0),
       .ring_sel (1'b0),
       .trim     (trim),
+      .trim_fast(trim_fast),
       .code     (code),
       .valid    (valid),
       .overflow (overflow)
@@ -52,11 +55,15 @@ module model_sweep;
     real interval;
     real slot;
     if (!$value$plusargs("sweep_from_ps=%f", from_ps) || !$value$plusargs("sweep_to_ps=%f", to_ps)
-        || !$value$plusargs("sweep_step_ps=%f", step_ps) || !$value$plusargs("trim=%d", trim_code))
-      $fatal(1, "needs +sweep_from_ps, +sweep_to_ps, +sweep_step_ps and +trim");
-    if (step_ps <= 0.0 || to_ps < from_ps || trim_code < 0 || trim_code > 63)
-      $fatal(1, "bad sweep: %g to %g ps by %g ps at trim %0d", from_ps, to_ps, step_ps, trim_code);
+        || !$value$plusargs("sweep_step_ps=%f", step_ps) || !$value$plusargs("trim=%d", trim_code)
+        || !$value$plusargs("trim_fast=%d", coarse_code))
+      $fatal(1, "needs +sweep_from_ps, +sweep_to_ps, +sweep_step_ps, +trim and +trim_fast");
+    if (step_ps <= 0.0 || to_ps < from_ps || trim_code < 0 || trim_code > 63 || coarse_code < 0
+        || coarse_code > 7)
+      $fatal(1, "bad sweep: %g to %g ps by %g ps at trim %0d, trim_fast %0d", from_ps, to_ps, step_ps,
+             trim_code, coarse_code);
     trim = trim_code[5:0];
+    trim_fast = coarse_code[2:0];
 
     #(3 * RefclkPs) rst_n = 1;
     slot = 10 * RefclkPs;

@@ -20,7 +20,14 @@ vtrim4 trim4 0 0
 vtrim5 trims5 0 {vdd}
 rtrim5 trims5 trim5 1k
 
-xdut start stop refclk rst_n test_mode ring_sel trim0 trim1 trim2 trim3 trim4 trim5 vref iref
+* mid coarse code of the fast ring
+vtrimf0 trim_fast0 0 0
+vtrimf1 trim_fast1 0 0
+vtrimf2 trimfs2 0 {vdd}
+rtrimf2 trimfs2 trim_fast2 1k
+
+xdut start stop refclk rst_n test_mode ring_sel trim0 trim1 trim2 trim3 trim4 trim5
++ trim_fast0 trim_fast1 trim_fast2 vref iref
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16
 + valid overflow vdd 0 cuyver
 

@@ -1,5 +1,5 @@
 cuyver local supplies with both rings stopped and running, and their steps
-xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core
+xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 trim_fast0 trim_fast1 trim_fast2 clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core
 
 vsrc vsrc 0 {vdd}
 rsup vsrc vdd 1
@@ -16,6 +16,12 @@ vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 vtrim5 trims5 0 {vdd}
 rtrim5 trims5 trim5 1k
+
+* mid coarse code of the fast ring
+vtrimf0 trim_fast0 0 0
+vtrimf1 trim_fast1 0 0
+vtrimf2 trimfs2 0 {vdd}
+rtrimf2 trimfs2 trim_fast2 1k
 
 * both rings start at 40 ns
 ven ens 0 pwl(0 0 40n 0 40.1n {vdd})

@@ -14,12 +14,12 @@ START_NS = 120.0
 PULSE_NS = 1.0
 
 
-def transistor_code(env, code, interval_ns):
+def transistor_code(env, code, coarse, interval_ns):
     """One conversion of the whole converter, controller in Icarus; return its code."""
     starts = [(START_NS, PULSE_NS)]
     stops = [(START_NS + interval_ns, PULSE_NS)]
     stop_ns = START_NS + 300.0
-    body = core.converter_body(code, starts, stops, stop_ns, env.vdd)
+    body = core.converter_body(code, starts, stops, stop_ns, env.vdd, coarse=coarse)
     readings = [reading for reading in core.codes(core.run_converter(env, env.dir, "agreement", body),
                                                   env.vdd) if reading[0] > START_NS * 1e-9]
     if len(readings) != 1:
@@ -35,16 +35,17 @@ def main(argv):
         raise spice.SpiceError(f"unknown arguments: {' '.join(argv)}")
     env = spice.bench_env()
     trimmed, parameters, figures = blocks.model_parameters(env, env.dir)
-    code = trimmed["code"]
+    code, coarse = trimmed["code"], trimmed["coarse"]
     interval_ps = figures["code_edge_interval_ps"] if argv else INTERVAL_NS * 1e3
+    spice.print_figure("trim_fast_code", coarse)
     spice.print_figure("trim_code", code)
     spice.print_figure("interval_ps", interval_ps)
 
-    found = model.sweep(env.dir, parameters, code, interval_ps, interval_ps, 1.0)
+    found = model.sweep(env.dir, parameters, code, interval_ps, interval_ps, 1.0, coarse)
     if len(found) != 1 or found[0][1] is None or found[0][2]:
         raise model.ModelError(f"the model gives no code at {interval_ps:.2f} ps: {found}")
     modelled = found[0][1]
-    converted = transistor_code(env, code, interval_ps * 1e-3)
+    converted = transistor_code(env, code, coarse, interval_ps * 1e-3)
     spice.print_figure("code_model", modelled)
     spice.print_figure("code_transistors", converted)
     spice.print_figure("code_difference_lsb", abs(modelled - converted))

@@ -27,13 +27,15 @@ def main(argv):
     env = spice.bench_env()
     trimmed = core.trim_search(env, env.dir)
     lsb = trimmed["lsb_ps"]
+    spice.print_figure("trim_fast_code", trimmed["coarse"])
     spice.print_figure("trim_code", trimmed["code"])
     spice.print_figure("lsb_ps", lsb)
 
     starts = [(FIRST_START_NS + index * SPACING_NS, PULSE_NS) for index in range(len(INTERVALS_NS))]
     stops = [(start + interval, PULSE_NS) for (start, _), interval in zip(starts, INTERVALS_NS)]
     stop_ns = starts[-1][0] + 300.0
-    body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd, step_ps=step_ps)
+    body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd, step_ps=step_ps,
+                               coarse=trimmed["coarse"])
     columns = core.run_converter(env, env.dir, "conversion", body, controller=controller)
     readings = core.codes(columns, env.vdd)
 

@@ -1,4 +1,4 @@
-"""LSB bench: trim search, then periods at the chosen code at both supply and temperature ends."""
+"""LSB bench: trim search, then periods at the chosen codes at both supply and temperature ends."""
 
 import sys
 
@@ -11,14 +11,16 @@ TEMPERATURE_ENDS = (-20.0, 85.0)
 def main():
     env = spice.bench_env()
     trimmed = core.trim_search(env, env.dir)
-    code, lsb = trimmed["code"], trimmed["lsb_ps"]
+    code, coarse, lsb = trimmed["code"], trimmed["coarse"], trimmed["lsb_ps"]
+    spice.print_figure("trim_fast_code", coarse)
     spice.print_figure("trim_code", code)
     spice.print_figure("tslow_ns", trimmed["tslow_ns"])
     spice.print_figure("tfast_ns", trimmed["tfast_ns"])
     spice.print_figure("lsb_ps", lsb)
 
     def lsb_at(name, vdd=None, temp=None):
-        tslow, tfast = core.measure_periods(env, env.dir, code, vdd=vdd, temp=temp, name=name)
+        tslow, tfast = core.measure_periods(env, env.dir, code, vdd=vdd, temp=temp, name=name,
+                                           coarse=coarse)
         value = (tslow - tfast) * 1e3
         spice.print_figure(f"lsb_{name}_ps", value)
         return value

@@ -31,7 +31,8 @@ def write_linearity(path, figures):
 def main():
     env = spice.bench_env()
     trimmed, parameters, found = blocks.model_parameters(env, env.dir)
-    code = trimmed["code"]
+    code, coarse = trimmed["code"], trimmed["coarse"]
+    spice.print_figure("trim_fast_code", coarse)
     spice.print_figure("trim_code", code)
     for name, value in sorted({**parameters, **found}.items()):
         spice.print_figure(name, value)
@@ -40,7 +41,7 @@ def main():
     if not lsb > 0:
         raise spice.SpiceError(f"the slow ring is not slower at code {code}: {lsb:.2f} ps")
     step = round(lsb / POINTS_PER_LSB, 3)
-    transfer = model.sweep(env.dir, parameters, code, RANGE_PS[0], SWEEP_TO_PS, step)
+    transfer = model.sweep(env.dir, parameters, code, RANGE_PS[0], SWEEP_TO_PS, step, coarse)
     write_transfer(env.dir / "transfer.csv", transfer)
     spice.print_figure("sweep_step_ps", step)
     spice.print_figure("sweep_points", len(transfer))

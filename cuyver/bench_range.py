@@ -24,6 +24,7 @@ PULSE_NS = 1.0
 def main():
     env = spice.bench_env()
     trimmed = core.trim_search(env, env.dir)
+    spice.print_figure("trim_fast_code", trimmed["coarse"])
     spice.print_figure("trim_code", trimmed["code"])
     spice.print_figure("lsb_ps", trimmed["lsb_ps"])
 
@@ -38,7 +39,8 @@ def main():
             starts.append((time, PULSE_NS))
         stops.append((time + (interval or 0.0), PULSE_NS))
     stop_ns = FIRST_START_NS + len(CASES) * SPACING_NS
-    body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd)
+    body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd,
+                               coarse=trimmed["coarse"])
     readings = core.codes(core.run_converter(env, env.dir, "range", body), env.vdd)
 
     failed = []

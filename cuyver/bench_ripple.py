@@ -21,6 +21,7 @@ PULSE_NS = 1.0
 def main():
     env = spice.bench_env()
     trimmed = core.trim_search(env, env.dir)
+    spice.print_figure("trim_fast_code", trimmed["coarse"])
     spice.print_figure("trim_code", trimmed["code"])
     spice.print_figure("lsb_ps", trimmed["lsb_ps"])
 
@@ -31,7 +32,8 @@ def main():
     stops = [(start + INTERVAL_NS, width) for start, width in starts]
     stop_ns = starts[-1][0] + 300.0
     ripple = (AMPLITUDE_V, FREQUENCY_HZ, f"{ripple_on_ns}n")
-    body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd, ripple=ripple)
+    body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd, ripple=ripple,
+                               coarse=trimmed["coarse"])
     readings = core.codes(core.run_converter(env, env.dir, "ripple", body), env.vdd)
     if len(readings) != len(starts):
         raise spice.SpiceError(f"{len(readings)} valid pulses for {len(starts)} conversions")

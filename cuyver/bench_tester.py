@@ -5,7 +5,8 @@ mode, and one period of 200 ns is the counting window. The window opens two refc
 the first edge that sees the selected ring running, so START and STOP come just after a refclk
 edge and the long period follows the third edge after them. The count is compared with the
 ring's simulated cycles over that period, from its own clock waveform. The slow ring's DAC is
-set from SIGNOFF_TRIM_CODE, or to code 32 when no trim_code is given.
+set from SIGNOFF_TRIM_CODE (code 32 when no trim_code is given) and the fast ring's coarse code
+from SIGNOFF_TRIM_FAST_CODE (code 4 when no trim_fast_code is given).
 """
 
 import math
@@ -20,6 +21,7 @@ START_NS = 211.0
 FIRST_EDGE_NS = 10.0
 PULSE_NS = 1.0
 DEFAULT_CODE = 32
+DEFAULT_COARSE = 4
 
 
 def refclk_rises():
@@ -32,15 +34,23 @@ def refclk_rises():
     return rises, open_edge, close_edge
 
 
-def slow_code(environ):
-    text = environ.get("SIGNOFF_TRIM_CODE", str(DEFAULT_CODE))
+def _whole(environ, name, default, highest):
+    text = environ.get(name, str(default))
     try:
         code = float(text)
     except ValueError:
         code = math.nan
-    if not (code.is_integer() and 0 <= code <= 63):
-        raise spice.SpiceError(f"SIGNOFF_TRIM_CODE must be a whole number from 0 to 63, not {text!r}")
+    if not (code.is_integer() and 0 <= code <= highest):
+        raise spice.SpiceError(f"{name} must be a whole number from 0 to {highest}, not {text!r}")
     return int(code)
+
+
+def slow_code(environ):
+    return _whole(environ, "SIGNOFF_TRIM_CODE", DEFAULT_CODE, 63)
+
+
+def coarse_code(environ):
+    return _whole(environ, "SIGNOFF_TRIM_FAST_CODE", DEFAULT_COARSE, 7)
 
 
 def main():
@@ -50,13 +60,15 @@ def main():
         raise spice.SpiceError("SIGNOFF_RING_SEL must be 0 or 1")
     ring = "clk_slow" if ring_sel else "clk_fast"
     code = slow_code(os.environ)
+    coarse = coarse_code(os.environ)
 
     rises, open_edge, close_edge = refclk_rises()
     stop_ns = rises[-1] + 5.0
     pulses = [(START_NS, PULSE_NS)]
     probe = f"xdut.{ring}"
     body = core.converter_body(code, pulses, pulses, stop_ns, env.vdd, test_mode=1,
-                               ring_sel=ring_sel, refclk_rises=rises, extra_save=(probe,))
+                               ring_sel=ring_sel, refclk_rises=rises, extra_save=(probe,),
+                               coarse=coarse)
     columns = core.run_converter(env, env.dir, f"tester_{ring_sel}", body, extra_save=(probe,))
     readings = [reading for reading in core.codes(columns, env.vdd) if reading[0] > close_edge * 1e-9]
     if not readings:
@@ -66,6 +78,7 @@ def main():
     time, clock = columns["time"], columns[f"v({probe})"]
     period = measure.period(time, clock, env.vdd / 2, cycles_min=20)
     cycles = WINDOW_NS * 1e-9 / period
+    spice.print_figure("trim_fast_code", coarse)
     spice.print_figure("trim_code", code)
     spice.print_figure("ring_period_ns", period * 1e9)
     spice.print_figure("count", count)

@@ -16,7 +16,6 @@ VREF_STEP = 0.01
 THRESHOLD_STEPS = 5
 LOAD_STEP = 5e-6
 LOAD_STEP_NS = 5.0
-FAST_CODE = 41
 RINGS = ("slow", "fast")
 # the detector reads the slow taps, tapb against tap, and the dummy the fast ones
 TAPS = {"slow": ("xcore.stapb", "xcore.stap", "xcore.sdtap"),
@@ -30,14 +29,14 @@ class BlockError(spice.SpiceError):
 
 
 def timing_body(code, vdd, interval_ns=INTERVAL_NS, stop_ns=None, nodes=TIMING_NODES,
-                name="timing"):
+                name="timing", coarse=trim.MID_COARSE):
     """Receivers and core, START then STOP after interval_ns, clr low from CLEAR_NS."""
     stop_ns = stop_ns or START_NS + (SKIP + CYCLES + 4) * LONGEST_PERIOD_NS
     saves = " ".join(f"v({node})" for node in nodes)
     lines = [
         f".param vsup={vdd}",
         core.bias_sources(),
-        core.trim_sources(code),
+        core.trim_sources(code, coarse=coarse),
         *core.receivers_and_core(START_NS, START_NS + interval_ns, CLEAR_NS),
         ".control",
         "set num_threads=1",
@@ -158,7 +157,7 @@ def read_gap_ps(parameters, interval_ps, read):
     return interval_ps + fast - slow
 
 
-def read_threshold(env, folder, code, parameters, steps=THRESHOLD_STEPS):
+def read_threshold(env, folder, code, parameters, steps=THRESHOLD_STEPS, coarse=trim.MID_COARSE):
     """Return (read gap, interval) in ps at which the deciding read turns, by bisecting the
     interval, so that interval lies on a code edge of the circuit.
 
@@ -176,7 +175,7 @@ def read_threshold(env, folder, code, parameters, steps=THRESHOLD_STEPS):
         middle = (low + high) / 2
         name = f"threshold_{step}"
         spice.run(folder, f"cuyver deciding read at {middle:.2f} ps", str(env.header), str(env.netlist),
-                  timing_body(code, env.vdd, middle * 1e-3, stop_ns, nodes, name),
+                  timing_body(code, env.vdd, middle * 1e-3, stop_ns, nodes, name, coarse),
                   expect=(f"{name}_done",), name=name)
         columns = measure.read_wrdata(Path(folder) / f"{name}.txt", names=[f"v({node})" for node in nodes],
                                       single_scale=True)
@@ -196,9 +195,10 @@ def read_threshold(env, folder, code, parameters, steps=THRESHOLD_STEPS):
     return read_gap_ps(parameters, edge, read), edge
 
 
-def run_timing(env, folder, code):
-    spice.run(folder, f"cuyver receivers and core timing at trim code {code}", str(env.header),
-              str(env.netlist), timing_body(code, env.vdd), expect=("timing_done",), name="timing")
+def run_timing(env, folder, code, coarse=trim.MID_COARSE):
+    spice.run(folder, f"cuyver receivers and core timing at trim code {code}, coarse code {coarse}",
+              str(env.header), str(env.netlist), timing_body(code, env.vdd, coarse=coarse),
+              expect=("timing_done",), name="timing")
     columns = measure.read_wrdata(Path(folder) / "timing.txt",
                                   names=[f"v({node})" for node in TIMING_NODES], single_scale=True)
     return timing_parameters(columns, env.vdd)
@@ -211,7 +211,7 @@ def tau_body(vdd):
         f".param vsup={vdd}",
         core.bias_sources(),
         core.trim_sources(32),
-        "xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 trim_fast0 trim_fast1 trim_fast2 "
         "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
         "ven en 0 0",
         "vclr clr 0 0",
@@ -246,13 +246,14 @@ def supply_tau(env, folder):
     return {ring: figures[f"{ring}_tau_ps"] for ring in RINGS}
 
 
-def supply_sensitivity(env, folder, code):
+def supply_sensitivity(env, folder, code, coarse=trim.MID_COARSE):
     """Return {ring: d(ln T)/d(vloc) in 1/V}, from periods with vref stepped both ways."""
     runs = []
     for sign, name in ((-1, "low"), (1, "high")):
         vref = core.VREF + sign * VREF_STEP
         _, figures = spice.run(folder, f"cuyver core periods at vref {vref:.3f} V", str(env.header),
-                               str(env.netlist), core.periods_body(code, env.vdd, vref=vref, vloc=True),
+                               str(env.netlist), core.periods_body(code, env.vdd, vref=vref, vloc=True,
+                                                                   coarse=coarse),
                                expect=("tslow_ns", "tfast_ns", "vloc_slow_v", "vloc_fast_v"),
                                name=f"vref_{name}")
         runs.append(figures)
@@ -299,18 +300,18 @@ def model_parameters(env, folder):
     """
     folder = Path(folder)
     trimmed = core.trim_search(env, folder)
-    code = trimmed["code"]
-    parameters = run_timing(env, folder, code)
+    code, coarse = trimmed["code"], trimmed["coarse"]
+    parameters = run_timing(env, folder, code, coarse)
     unit = slow_unit(folder / "search.csv", code)
     tau = supply_tau(env, folder)
-    sensitivity = supply_sensitivity(env, folder, code)
-    for ring, reference in (("slow", code), ("fast", FAST_CODE)):
+    sensitivity = supply_sensitivity(env, folder, code, coarse)
+    # the two dacs are one design, so a coarse step is COARSE_UNITS slow steps
+    for ring, reference, step in (("slow", code, unit), ("fast", coarse, unit * trim.COARSE_UNITS)):
         parameters[f"{ring}_period_code"] = reference
-        # the two dacs are one design, so the fast ring's step is the slow ring's
-        parameters[f"{ring}_unit"] = unit
+        parameters[f"{ring}_unit"] = step
         parameters[f"{ring}_vloc_tau_ps"] = tau[ring]
         parameters[f"{ring}_sensitivity_per_v"] = sensitivity[ring]
-    threshold, edge = read_threshold(env, folder, code, parameters)
+    threshold, edge = read_threshold(env, folder, code, parameters, coarse=coarse)
     parameters.update(detector_parameters(env, folder, threshold))
     figures = {"read_threshold_ps": threshold, "code_edge_interval_ps": edge,
                "deciding_read": parameters.pop("deciding_read"),

@@ -17,7 +17,8 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref
 
 VREF = 1.605
 IREF = 10e-6
-SEARCH_CODES = (16, 48)
+# (slow code, coarse code) of the first two runs
+SEARCH_PAIRS = ((16, 3), (48, 5))
 TARGET_PS = 20.0
 REFINEMENTS = 3
 CYCLES = 24
@@ -55,6 +56,7 @@ def started_core(start_ns, supply="vdd"):
     """The core with both rings started together through 1 kohm, clr low, light clock loads."""
     return [
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "trim_fast0 trim_fast1 trim_fast2 "
         f"clk_slow clk_fast hit vloc_slow vloc_fast vloc_det {supply} 0 cuyver_core",
         f"ven ens 0 pwl(0 0 {start_ns}n 0 {start_ns + 0.1}n {{vsup}})",
         "rens ens en_slow 1k",
@@ -73,6 +75,7 @@ def receivers_and_core(start_ns, stop_ns, clear_ns):
         "xstart start clr en_slow vdd 0 cuyver_receiver",
         "xstop stop clr en_fast vdd 0 cuyver_receiver",
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "trim_fast0 trim_fast1 trim_fast2 "
         "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
         f"vstart starts 0 {pulse_pwl([(start_ns, 1.0)])}",
         "rstart starts start 1k",
@@ -86,17 +89,26 @@ def receivers_and_core(start_ns, stop_ns, clear_ns):
     ]
 
 
-def trim_sources(code, vdd="vsup"):
+def coarse_bits(coarse):
+    if coarse not in trim.COARSE_CODES:
+        raise ValueError(f"coarse code out of range: {coarse}")
+    return [(coarse >> bit) & 1 for bit in range(trim.COARSE_BITS)]
+
+
+def trim_sources(code, vdd="vsup", coarse=trim.MID_COARSE):
+    """The slow ring's code on trim[5:0] and the fast ring's coarse code on trim_fast."""
     lines = []
-    for bit, level in enumerate(trim_bits(code)):
+    pins = [(f"trim{bit}", level) for bit, level in enumerate(trim_bits(code))]
+    pins += [(f"trim_fast{bit}", level) for bit, level in enumerate(coarse_bits(coarse))]
+    for pin, level in pins:
         value = f"{{{vdd}}}" if level else "0"
-        lines.append(f"vtrim{bit} trims{bit} 0 {value}")
-        lines.append(f"rtrim{bit} trims{bit} trim{bit} 1k")
+        lines.append(f"v{pin} {pin}s 0 {value}")
+        lines.append(f"r{pin} {pin}s {pin} 1k")
     return "\n".join(lines)
 
 
 def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_NS, vref=VREF,
-                 vloc=False):
+                 vloc=False, coarse=trim.MID_COARSE):
     """Core alone, both rings started through 1 kohm, periods over `cycles` rising edges.
 
     With vloc, the rings' supplies are averaged over the same cycles too.
@@ -108,8 +120,9 @@ def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_
     saves = "v(clk_slow) v(clk_fast)" + (" v(vloc_slow) v(vloc_fast)" if vloc else "")
     lines += [
         bias_sources(vref=vref),
-        trim_sources(code),
+        trim_sources(code, coarse=coarse),
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "trim_fast0 trim_fast1 trim_fast2 "
         "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
         "ven ens 0 pwl(0 0 5n 0 5.1n {vsup})",
         "rens ens en_slow 1k",
@@ -139,49 +152,70 @@ def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_
 
 
 def measure_periods(env, folder, code, vdd=None, temp=None, name=None,
-                    longest_ns=LONGEST_PERIOD_NS):
-    """Return (tslow_ns, tfast_ns) of the core at one trim code."""
+                    longest_ns=LONGEST_PERIOD_NS, coarse=trim.MID_COARSE):
+    """Return (tslow_ns, tfast_ns) of the core at one trim code and coarse code."""
     vdd = env.vdd if vdd is None else vdd
-    name = name or f"periods_{code}"
-    _, figures = spice.run(folder, f"cuyver core periods at trim code {code}", str(env.header),
-                           str(env.netlist), periods_body(code, vdd, temp, longest_ns=longest_ns),
+    name = name or f"periods_{code}_{coarse}"
+    _, figures = spice.run(folder, f"cuyver core periods at trim code {code}, coarse code {coarse}",
+                           str(env.header), str(env.netlist),
+                           periods_body(code, vdd, temp, longest_ns=longest_ns, coarse=coarse),
                            expect=("tslow_ns", "tfast_ns"), name=name)
     return figures["tslow_ns"], figures["tfast_ns"]
 
 
 def write_periods_csv(path, rows):
-    """rows: (code, tslow_ns, tfast_ns); writes the cuyver.trim table of measured periods."""
+    """rows: (code, coarse, tslow_ns, tfast_ns); writes the cuyver.trim table of measured periods."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(trim.HEADER)
-        for code, tslow, tfast in rows:
-            writer.writerow(["period_fast_ns", code, "", f"{tfast:.6f}"])
-            writer.writerow(["period_slow_ns", code, "", f"{tslow:.6f}"])
+        for code, coarse, tslow, tfast in rows:
+            if tfast is not None:
+                writer.writerow(["period_fast_ns", coarse, "", f"{tfast:.6f}"])
+            if tslow is not None:
+                writer.writerow(["period_slow_ns", code, "", f"{tslow:.6f}"])
 
 
 def trim_search(env, folder):
-    """Measure two codes, let cuyver.trim choose, and measure until the choice is measured.
+    """Measure two code pairs, let cuyver.trim choose both codes, and measure until the choice
+    is measured.
 
-    Returns a dict with code, tslow_ns, tfast_ns and lsb_ps at the chosen code.
+    Returns a dict with code, coarse, tslow_ns, tfast_ns and lsb_ps at the chosen pair.
     """
     folder = Path(folder)
-    measured = {code: measure_periods(env, folder, code) for code in SEARCH_CODES}
+    measured = {pair: measure_periods(env, folder, pair[0], coarse=pair[1]) for pair in SEARCH_PAIRS}
     table = folder / "search.csv"
 
-    # the period is not exactly 1/I, so each pass refits on the two codes nearest the target
-    for _ in range(REFINEMENTS):
-        nearest = sorted(measured, key=lambda c: abs((measured[c][0] - measured[c][1]) * 1e3
-                                                     - TARGET_PS))[:2]
-        write_periods_csv(table, [(c, *measured[c]) for c in sorted(nearest)])
-        code = int(trim.trim(table)["trim_code"])
-        if code in measured:
-            break
-        measured[code] = measure_periods(env, folder, code)
+    def lsb(pair):
+        return (measured[pair][0] - measured[pair][1]) * 1e3
 
-    write_periods_csv(table, [(c, *measured[c]) for c in sorted(measured)])
-    code = min(measured, key=lambda c: (abs((measured[c][0] - measured[c][1]) * 1e3 - TARGET_PS), c))
-    tslow, tfast = measured[code]
-    return {"code": code, "tslow_ns": tslow, "tfast_ns": tfast, "lsb_ps": (tslow - tfast) * 1e3}
+    # the period is not exactly 1/I, so each pass refits the slow ring on the two measured codes
+    # nearest the last choice; the fast ring is taken as measured wherever it was
+    chosen = trim.MID_CODE
+    for _ in range(REFINEMENTS):
+        slow_codes = sorted({code for code, _ in measured}, key=lambda c: (abs(c - chosen), c))[:2]
+        rows = [(code, coarse, tslow if code in slow_codes else None, tfast)
+                for (code, coarse), (tslow, tfast) in sorted(measured.items())]
+        write_periods_csv(table, rows)
+        try:
+            figures = trim.trim(table)
+            pair = (int(figures["trim_code"]), int(figures["trim_fast_code"]))
+        except trim.TrimError as error:
+            # no pair reaches a positive lsb: the slowest slow ring against the fastest fast
+            # ring is measured, so the bench reports how far out of range the die is
+            if "not above" not in str(error):
+                raise
+            pair = (trim.CODES[0], trim.COARSE_CODES[-1])
+        chosen = pair[0]
+        if pair in measured:
+            break
+        measured[pair] = measure_periods(env, folder, pair[0], coarse=pair[1])
+
+    write_periods_csv(table, [(code, coarse, *measured[(code, coarse)])
+                              for code, coarse in sorted(measured)])
+    pair = min(measured, key=lambda p: (abs(lsb(p) - TARGET_PS), abs(p[0] - trim.MID_CODE), p))
+    tslow, tfast = measured[pair]
+    return {"code": pair[0], "coarse": pair[1], "tslow_ns": tslow, "tfast_ns": tfast,
+            "lsb_ps": lsb(pair)}
 
 
 def converter_includes(env, controller="icarus"):
@@ -218,7 +252,8 @@ def clock_pwl(rises, vdd="vsup", rise_ps=100):
 
 
 def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, ripple=None,
-                   extra_save=(), refclk_ns=20.0, reset_ns=45.0, refclk_rises=None, step_ps=50):
+                   extra_save=(), refclk_ns=20.0, reset_ns=45.0, refclk_rises=None, step_ps=50,
+                   coarse=trim.MID_COARSE):
     """The whole converter, its controller in Icarus behind kit-cell loads and clr buffer.
 
     starts and stops are (time_ns, width_ns) pulses. The bus, valid and overflow go to out.txt.
@@ -227,8 +262,9 @@ def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, r
     lines = [
         f".param vsup={vdd}",
         bias_sources(ripple=ripple),
-        trim_sources(code),
-        "xdut start stop refclk rst_n test_mode ring_sel trim0 trim1 trim2 trim3 trim4 trim5 vref iref "
+        trim_sources(code, coarse=coarse),
+        "xdut start stop refclk rst_n test_mode ring_sel trim0 trim1 trim2 trim3 trim4 trim5 "
+        "trim_fast0 trim_fast1 trim_fast2 vref iref "
         + " ".join(outputs) + " vdd 0 cuyver",
         f"vstart starts 0 {pulse_pwl(starts)}" if starts else "vstart starts 0 0",
         "rstart starts start 1k",

@@ -1,4 +1,7 @@
-"""Turn the tester bench output into the counts table that cuyver.trim reads."""
+"""Turn the tester bench output into the counts table that cuyver.trim reads.
+
+A fast-ring count carries the coarse code it was taken at, a slow-ring count its trim code.
+"""
 
 import csv
 import re
@@ -30,7 +33,8 @@ def _whole(figures, name, path, number):
 
 
 def read_counts(path):
-    """Return (ring_sel, trim_code, count) for each tester line that signoff sim printed, in file order."""
+    """Return (ring_sel, code, count) for each tester line that signoff sim printed, in file order;
+    code is the coarse code for the fast ring (ring_sel 0) and the trim code for the slow ring."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -55,11 +59,13 @@ def read_counts(path):
         # a failed run prints its fault in place of the figures
         figures = dict(FIGURE.findall(match.group("figures")))
         count = _whole(figures, "count", path, number)
-        code = _whole(figures, "trim_code", path, number)
+        name, codes = ("trim_code", trim.CODES) if sel else ("trim_fast_code", trim.COARSE_CODES)
+        code = _whole(figures, name, path, number)
         if count <= 0:
             raise CountsError(f"{path}:{number}: count is not positive: {count}")
-        if code not in trim.CODES:
-            raise CountsError(f"{path}:{number}: trim_code must be from 0 to 63, not {code}")
+        if code not in codes:
+            raise CountsError(f"{path}:{number}: {name} must be from {codes[0]} to {codes[-1]}, "
+                              f"not {code}")
         readings.append((int(sel), code, count))
 
     missing = [str(sel) for sel in KINDS if sel not in {reading[0] for reading in readings}]

@@ -24,7 +24,7 @@ def noise_body(vdd, code):
         f".param vsup={vdd}",
         core.bias_sources(),
         core.trim_sources(code),
-        "xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
+        "xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 trim_fast0 trim_fast1 trim_fast2 "
         "clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core",
         "ven en 0 0",
         "vclr clr 0 0",

@@ -113,13 +113,14 @@ def conversions(output):
     return found
 
 
-def sweep(folder, parameters, trim_code, from_ps, to_ps, step_ps):
+def sweep(folder, parameters, trim_code, from_ps, to_ps, step_ps, coarse_code):
     """Run the model over intervals from_ps to to_ps; return its conversions."""
     folder = Path(folder)
     image = build(folder)
     parameter_file = folder / "model.args"
     write_parameters(parameter_file, parameters)
     output = run(image, parameter_file, [f"+sweep_from_ps={from_ps:g}", f"+sweep_to_ps={to_ps:g}",
-                                         f"+sweep_step_ps={step_ps:g}", f"+trim={trim_code}"],
+                                         f"+sweep_step_ps={step_ps:g}", f"+trim={trim_code}",
+                                         f"+trim_fast={coarse_code}"],
                  folder / "model_sweep.log")
     return conversions(output)

@@ -1,4 +1,8 @@
-"""Slow-ring trim code from test-mode counts or measured periods."""
+"""Fast-ring coarse code and slow-ring trim code from test-mode counts or measured periods.
+
+The trim column of a slow-ring row holds its trim code (0 to 63), and that of a fast-ring row its
+coarse code (0 to 7).
+"""
 
 import argparse
 import csv
@@ -10,11 +14,16 @@ HEADER = ["kind", "trim", "window_ns", "value"]
 KINDS = ("count_fast", "count_slow", "period_fast_ns", "period_slow_ns", "zero_code")
 CODES = range(64)
 MID_CODE = 32
+COARSE_BITS = 3
+COARSE_CODES = range(2 ** COARSE_BITS)
+MID_COARSE = 4
 COUNT_TOLERANCE = 1
 
 # one DAC step as a fraction of 1/T at mid code, from the typical periods at codes 0, 32 and 63
 # (the current step is 0.4%, but only about a fifth of the period follows the current)
 UNIT_FRACTION = 0.0008
+# one coarse step of the fast DAC is this many slow-DAC units
+COARSE_UNITS = 32
 
 
 class TrimError(ValueError):
@@ -38,13 +47,13 @@ class Row:
 
 @dataclass
 class Periods:
-    fast_ns: list = field(default_factory=list)
+    fast_ns: dict = field(default_factory=dict)
     slow_ns: dict = field(default_factory=dict)
     zero_code: int | None = None
 
-    @property
-    def tfast_ns(self):
-        return sum(self.fast_ns) / len(self.fast_ns)
+    def fast_mean_ns(self, coarse):
+        values = self.fast_ns[coarse]
+        return sum(values) / len(values)
 
     def slow_mean_ns(self, code):
         values = self.slow_ns[code]
@@ -53,7 +62,7 @@ class Periods:
 
 @dataclass
 class SlowFit:
-    """1/Tslow = a + b*code, with a and b in 1/ns."""
+    """1/T = a + b*code, with a and b in 1/ns; either ring, against its own code."""
 
     a: float
     b: float
@@ -74,10 +83,11 @@ def _number(text, what, path, line):
     return value
 
 
-def _code(text, path, line):
-    value = _number(text, "trim", path, line)
-    if value != int(value) or int(value) not in CODES:
-        raise TrimError(f"trim must be an integer from 0 to 63, not {text!r}", path, line)
+def _code(text, path, line, codes=CODES, what="trim"):
+    value = _number(text, what, path, line)
+    if value != int(value) or int(value) not in codes:
+        raise TrimError(f"{what} must be an integer from {codes[0]} to {codes[-1]}, not {text!r}",
+                        path, line)
     return int(value)
 
 
@@ -113,7 +123,12 @@ def read_table(path):
             raise TrimError("value is empty", path, number)
 
         value = _number(value, "value", path, number)
-        trim = _code(trim, path, number) if trim else None
+        if kind in ("count_fast", "period_fast_ns"):
+            if not trim:
+                raise TrimError("a fast-ring row needs its coarse code", path, number)
+            trim = _code(trim, path, number, COARSE_CODES, "coarse code")
+        else:
+            trim = _code(trim, path, number) if trim else None
         window = _number(window, "window_ns", path, number) if window else None
 
         if kind.startswith("count_"):
@@ -147,13 +162,16 @@ def _check_repeats(rows, path):
         key = (row.kind, row.trim, row.window_ns)
         earlier = first.setdefault(key, row)
         if abs(row.value - earlier.value) > COUNT_TOLERANCE:
-            code = "no trim code" if row.trim is None else f"trim {row.trim}"
+            if row.kind == "count_fast":
+                code = f"coarse code {row.trim}"
+            else:
+                code = "no trim code" if row.trim is None else f"trim {row.trim}"
             raise TrimError(f"{row.kind} at {code} over {row.window_ns:g} ns is {row.value:g} here "
                             f"but {earlier.value:g} on line {earlier.line}", path, row.line)
 
 
 def periods(rows, path=""):
-    """Return the Periods in ns: every fast row, and the slow rows by trim code."""
+    """Return the Periods in ns: the fast rows by coarse code, the slow rows by trim code."""
     result = Periods()
     for row in rows:
         if row.kind == "zero_code":
@@ -170,7 +188,7 @@ def periods(rows, path=""):
             period = row.value
 
         if row.kind in ("count_fast", "period_fast_ns"):
-            result.fast_ns.append(period)
+            result.fast_ns.setdefault(row.trim, []).append(period)
         else:
             result.slow_ns.setdefault(row.trim, []).append(period)
 
@@ -181,23 +199,23 @@ def periods(rows, path=""):
     return result
 
 
-def fit_slow(slow_ns, unit_fraction=UNIT_FRACTION):
-    """Return the SlowFit of 1/Tslow against code from {code: [periods in ns]}.
+def fit_line(periods_ns, mid, unit_fraction):
+    """Return the SlowFit of 1/T against code from {code: [periods in ns]}.
 
     With two or more codes, a and b are a least-squares fit on 1/T over every
     row. With one code c0 the nominal DAC slope is used. The current, and so
-    1/T, scale as 1 + u*(code - 32) with u = UNIT_FRACTION:
-    1/T(code) = 1/T(c0) * (1 + u*(code - 32)) / (1 + u*(c0 - 32)).
+    1/T, scale as 1 + u*(code - mid):
+    1/T(code) = 1/T(c0) * (1 + u*(code - mid)) / (1 + u*(c0 - mid)).
     """
-    points = [(code, 1.0 / period) for code, values in slow_ns.items() for period in values]
+    points = [(code, 1.0 / period) for code, values in periods_ns.items() for period in values]
     if not points:
-        raise TrimError("no slow-ring period to fit")
+        raise TrimError("no period to fit")
 
-    if len(slow_ns) == 1:
-        (code, values), = slow_ns.items()
+    if len(periods_ns) == 1:
+        (code, values), = periods_ns.items()
         rate = sum(1.0 / period for period in values) / len(values)
-        mid_rate = rate / (1.0 + unit_fraction * (code - MID_CODE))
-        return SlowFit(mid_rate * (1.0 - unit_fraction * MID_CODE), mid_rate * unit_fraction, True)
+        mid_rate = rate / (1.0 + unit_fraction * (code - mid))
+        return SlowFit(mid_rate * (1.0 - unit_fraction * mid), mid_rate * unit_fraction, True)
 
     count = len(points)
     mean_code = sum(code for code, _ in points) / count
@@ -205,6 +223,14 @@ def fit_slow(slow_ns, unit_fraction=UNIT_FRACTION):
     spread = sum((code - mean_code) ** 2 for code, _ in points)
     slope = sum((code - mean_code) * (rate - mean_rate) for code, rate in points) / spread
     return SlowFit(mean_rate - slope * mean_code, slope, False)
+
+
+def fit_slow(slow_ns, unit_fraction=UNIT_FRACTION):
+    return fit_line(slow_ns, MID_CODE, unit_fraction)
+
+
+def fit_fast(fast_ns, unit_fraction=UNIT_FRACTION * COARSE_UNITS):
+    return fit_line(fast_ns, MID_COARSE, unit_fraction)
 
 
 def lsb_ps(fit, tfast_ns, code):
@@ -228,22 +254,58 @@ def choose_code(fit, tfast_ns, target_ps=20.0):
     return code, clamped
 
 
+def fast_periods_ns(table, fast_fit):
+    """Tfast at every coarse code: the measured mean where there is one, else the fit."""
+    return {coarse: table.fast_mean_ns(coarse) if coarse in table.fast_ns
+            else fast_fit.period_ns(coarse) for coarse in COARSE_CODES}
+
+
+def choose_codes(slow_fit, fast_ns, target_ps=20.0):
+    """Return (coarse, code, clamped) from the slow fit and {coarse: Tfast in ns}.
+
+    Of the coarse codes that reach the target, the one whose slow code lies nearest mid code
+    is taken, so the slow DAC keeps range on both sides. Where none reaches it, the pair whose
+    predicted LSB is nearest the target is returned, clamped.
+    """
+    options = []
+    for coarse, tfast in fast_ns.items():
+        if not math.isfinite(tfast):
+            continue
+        try:
+            code, clamped = choose_code(slow_fit, tfast, target_ps)
+        except TrimError:
+            continue
+        miss = abs(lsb_ps(slow_fit, tfast, code) - target_ps)
+        options.append(((clamped, miss if clamped else abs(code - MID_CODE),
+                         abs(coarse - MID_COARSE), coarse), coarse, code, clamped))
+    if not options:
+        raise TrimError("Tslow is not above Tfast at any trim code and coarse code")
+    _, coarse, code, clamped = min(options)
+    return coarse, code, clamped
+
+
 def largest_step_ps(fit):
     return max(abs(fit.period_ns(code) - fit.period_ns(code + 1)) * 1e3 for code in CODES[:-1])
 
 
-def trim(path, target_ps=20.0):
-    """Return the figures for a counts file as an ordered dict.
+def _nearest(codes, code):
+    return min(codes, key=lambda c: (abs(c - code), c))
 
-    tslow_ns and lsb_ps are measured, at the measured code nearest the chosen
-    one; lsb_at_code_ps and step_ps are predicted from the fit. slope is
-    "fitted" with two or more slow-ring codes, else "nominal" (UNIT_FRACTION).
+
+def trim(path, target_ps=20.0):
+    """Return the figures for a counts file as an ordered dict, the coarse code first.
+
+    tslow_ns, tfast_ns and lsb_ps are measured, at the measured codes nearest the chosen
+    ones; lsb_at_code_ps and step_ps are predicted from the fits. slope is "fitted" with two
+    or more slow-ring codes, else "nominal" (UNIT_FRACTION); fast_slope is "measured" when
+    the chosen coarse code was measured, else "fitted" or "nominal" in the same way.
     """
     table = periods(read_table(path), path)
     fit = fit_slow(table.slow_ns)
-    tfast = table.tfast_ns
+    fast_fit = fit_fast(table.fast_ns)
+    fast = fast_periods_ns(table, fast_fit)
     try:
-        code, clamped = choose_code(fit, tfast, target_ps)
+        coarse, code, clamped = choose_codes(fit, fast, target_ps)
     except TrimError as error:
         raise TrimError(str(error), path) from None
     if fit.from_slope:
@@ -251,19 +313,28 @@ def trim(path, target_ps=20.0):
               file=sys.stderr)
     if fit.b <= 0:
         print(f"cuyver.trim: {path}: warning: Tslow does not fall as the code rises", file=sys.stderr)
+    if coarse not in table.fast_ns and fast_fit.from_slope:
+        print(f"cuyver.trim: {path}: warning: coarse code {coarse} was not measured and one "
+              f"coarse code was, so the nominal coarse slope is used", file=sys.stderr)
     if clamped:
-        print(f"cuyver.trim: {path}: warning: {target_ps:g} ps is outside the trim range, "
-              f"clamped to code {code}", file=sys.stderr)
+        print(f"cuyver.trim: {path}: warning: {target_ps:g} ps is outside the trim range at "
+              f"every coarse code, clamped to coarse code {coarse} and code {code}", file=sys.stderr)
 
-    measured = min(table.slow_ns, key=lambda c: (abs(c - code), c))
-    tslow = table.slow_mean_ns(measured)
+    tslow = table.slow_mean_ns(_nearest(table.slow_ns, code))
+    tfast = table.fast_mean_ns(_nearest(table.fast_ns, coarse))
+    if coarse in table.fast_ns:
+        fast_slope = "measured"
+    else:
+        fast_slope = "nominal" if fast_fit.from_slope else "fitted"
     figures = {
+        "trim_fast_code": coarse,
+        "trim_code": code,
         "tslow_ns": tslow,
         "tfast_ns": tfast,
         "lsb_ps": (tslow - tfast) * 1e3,
-        "trim_code": code,
         "slope": "nominal" if fit.from_slope else "fitted",
-        "lsb_at_code_ps": lsb_ps(fit, tfast, code),
+        "fast_slope": fast_slope,
+        "lsb_at_code_ps": lsb_ps(fit, fast[coarse], code),
         "step_ps": largest_step_ps(fit),
     }
     if table.zero_code is not None:
@@ -273,7 +344,7 @@ def trim(path, target_ps=20.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cuyver.trim",
-                                     description="Choose the slow-ring trim code.")
+                                     description="Choose the coarse and the slow trim code.")
     parser.add_argument("counts", help="CSV file with header kind,trim,window_ns,value")
     parser.add_argument("--target-ps", type=float, default=20.0, help="target LSB in ps")
     options = parser.parse_args(argv)

@@ -8,6 +8,7 @@ module cuyver_model (
     input  logic        test_mode,
     input  logic        ring_sel,
     input  logic [5:0]  trim,
+    input  logic [2:0]  trim_fast,
     output logic [16:0] code,
     output logic        valid,
     output logic        overflow
@@ -38,7 +39,6 @@ module cuyver_model (
   );
 
   // rings
-  // the fast dac is tied to code 41 in the core
   cuyver_ring_model #(.Name("slow")) slow_ring (
       .en         (en_slow),
       .code       (trim),
@@ -51,7 +51,7 @@ module cuyver_model (
 
   cuyver_ring_model #(.Name("fast")) fast_ring (
       .en         (en_fast),
-      .code       (6'd41),
+      .code       ({3'd0, trim_fast}),
       .clk        (clk_fast),
       .dtap       (fast_dtap),
       .tap        (),

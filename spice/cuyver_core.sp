@@ -6,7 +6,7 @@
 .include cuyver_saff.sp
 .include cuyver_levelup.sp
 
-.subckt cuyver_core en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd vss
+.subckt cuyver_core en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 trim_fast0 trim_fast1 trim_fast2 clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd vss
 
 * local supplies
 * each ring and the detectors draw on their own follower: on one shared vloc each ring's
@@ -31,8 +31,7 @@ xkds en_slow vloc_det vdd vss cuyver_sink
 xkdf en_fast vloc_det vdd vss cuyver_sink
 
 * bias and trim
-* the fast dac is tied to code 41, nine steps above mid code, which sets the nominal lsb
-xtrim iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss vss vdd vss vdd islow ifast vdd vss cuyver_trim
+xtrim iref trim0 trim1 trim2 trim3 trim4 trim5 trim_fast0 trim_fast1 trim_fast2 islow ifast vdd vss cuyver_trim
 
 * rings, one subcircuit twice
 xslow en_slow islow stap stapb sdtap clk_slow vloc_slow vloc_det vdd vss cuyver_ring

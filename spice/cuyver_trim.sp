@@ -1,5 +1,5 @@
-* ring bias currents: base plus 6-bit binary dac for each ring
-.subckt cuyver_trim iref trim0 trim1 trim2 trim3 trim4 trim5 fix0 fix1 fix2 fix3 fix4 fix5 islow ifast vdd vss
+* ring bias currents: base plus a 6-bit fine and a 3-bit coarse binary dac for each ring
+.subckt cuyver_trim iref trim0 trim1 trim2 trim3 trim4 trim5 trim_fast0 trim_fast1 trim_fast2 islow ifast vdd vss
 
 * reference diode
 * iref arrives at 10 uA; long devices for matching
@@ -22,25 +22,43 @@ xpu2 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.
 xpu3 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xpu4 vpu vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* slow ring, trimmed
-* base about 10.5 uA, so mid code gives about 10.8 uA
-xsb islow vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.3 l=4 ad=4.15 as=4.15 pd=29.18 ps=29.18
-xsdac trim0 trim1 trim2 trim3 trim4 trim5 vpu islow vdd vss cuyver_trim_dac
+* slow ring, fine code trimmed, coarse code held at mid (4)
+* the base gives up the 128 units that coarse code 4 adds, so mid code still gives about 10.8 uA
+xsb islow vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 ad=3.71 as=3.71 pd=26.18 ps=26.18
+xsdac trim0 trim1 trim2 trim3 trim4 trim5 vss vss vdd vpu islow vdd vss cuyver_trim_dac
 
-* fast ring, fixed code
-xfb ifast vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.3 l=4 ad=4.15 as=4.15 pd=29.18 ps=29.18
-xfdac fix0 fix1 fix2 fix3 fix4 fix5 vpu ifast vdd vss cuyver_trim_dac
+* fast ring, coarse code from the tester, fine code held at 41
+* nine units above the slow ring's mid code set the nominal lsb
+xfb ifast vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=4 ad=3.71 as=3.71 pd=26.18 ps=26.18
+xfdac vdd vss vss vdd vss vdd trim_fast0 trim_fast1 trim_fast2 vpu ifast vdd vss cuyver_trim_dac
 .ends cuyver_trim
 
 * binary-weighted dac of identical pmos units, each weight behind one pmos switch
-* one unit size keeps every unit in the same model bin, so the weights stay binary
-.subckt cuyver_trim_dac b0 b1 b2 b3 b4 b5 vpu out vdd vss
+* one unit size keeps every fine unit in the same model bin, so the weights stay binary
+.subckt cuyver_trim_dac b0 b1 b2 b3 b4 b5 c0 c1 c2 vpu out vdd vss
 xi0 n0 b0 vdd vss cuyver_trim_inv
 xi1 n1 b1 vdd vss cuyver_trim_inv
 xi2 n2 b2 vdd vss cuyver_trim_inv
 xi3 n3 b3 vdd vss cuyver_trim_inv
 xi4 n4 b4 vdd vss cuyver_trim_inv
 xi5 n5 b5 vdd vss cuyver_trim_inv
+xj0 m0 c0 vdd vss cuyver_trim_inv
+xj1 m1 c1 vdd vss cuyver_trim_inv
+xj2 m2 c2 vdd vss cuyver_trim_inv
+
+* coarse weights, one coarse unit about 32 fine units
+* only the fast ring's coarse code moves, and the tester measures it, so its units need not
+* match the fine ones
+xt0 out m0 e0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xv0_0 e0 vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xt1 out m1 e1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xv1_0 e1 vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xv1_1 e1 vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xt2 out m2 e2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xv2_0 e2 vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xv2_1 e2 vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xv2_2 e2 vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xv2_3 e2 vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * weight 1
 xs0 out n0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
