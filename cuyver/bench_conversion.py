@@ -11,16 +11,21 @@ PULSE_NS = 1.0
 
 
 def main(argv):
-    # --controller transistors runs the kit-cell netlist instead of Icarus, and --step-ps 25
-    # halves the time step (benches/both_ways.toml)
+    # --controller transistors runs the kit-cell netlist instead of Icarus, --step-ps 25 halves
+    # the time step, and --trtol and --reltol tighten the tolerances (benches/both_ways.toml)
     controller = "icarus"
     step_ps = 50.0
+    trtol = reltol = None
     options = list(argv)
     while options:
         if options[0] == "--controller" and len(options) >= 2:
             controller = options[1]
         elif options[0] == "--step-ps" and len(options) >= 2:
             step_ps = float(options[1])
+        elif options[0] == "--trtol" and len(options) >= 2:
+            trtol = float(options[1])
+        elif options[0] == "--reltol" and len(options) >= 2:
+            reltol = float(options[1])
         else:
             raise spice.SpiceError(f"unknown arguments: {' '.join(argv)}")
         options = options[2:]
@@ -35,8 +40,9 @@ def main(argv):
     stops = [(start + interval, PULSE_NS) for (start, _), interval in zip(starts, INTERVALS_NS)]
     stop_ns = starts[-1][0] + 300.0
     body = core.converter_body(trimmed["code"], starts, stops, stop_ns, env.vdd, step_ps=step_ps,
-                               coarse=trimmed["coarse"])
-    columns = core.run_converter(env, env.dir, "conversion", body, controller=controller)
+                               coarse=trimmed["coarse"], reltol=reltol)
+    columns = core.run_converter(env, env.dir, "conversion", body, controller=controller,
+                                 trtol=trtol)
     readings = core.codes(columns, env.vdd)
 
     # one valid per start, each after its own start

@@ -253,7 +253,7 @@ def clock_pwl(rises, vdd="vsup", rise_ps=100):
 
 def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, ripple=None,
                    extra_save=(), refclk_ns=20.0, reset_ns=45.0, refclk_rises=None, step_ps=50,
-                   coarse=trim.MID_COARSE):
+                   coarse=trim.MID_COARSE, reltol=None):
     """The whole converter, its controller in Icarus behind kit-cell loads and clr buffer.
 
     starts and stops are (time_ns, width_ns) pulses. The bus, valid and overflow go to out.txt.
@@ -285,7 +285,7 @@ def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, r
     saves = " ".join(f"v({name})" for name in outputs + list(extra_save))
     # klu halves the cpu time of these runs; a print step above 50 ps was seen to change codes
     lines += [
-        ".option klu",
+        ".option klu" + (f" reltol={reltol:g}" if reltol else ""),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -299,7 +299,7 @@ def converter_body(code, starts, stops, stop_ns, vdd, test_mode=0, ring_sel=0, r
     return "\n".join(lines) + "\n"
 
 
-def run_converter(env, folder, name, body, extra_save=(), controller="icarus"):
+def run_converter(env, folder, name, body, extra_save=(), controller="icarus", trtol=None):
     """Run a whole-converter deck; return the columns of its out.txt by name, v(node).
 
     controller is "icarus" (the synthesised netlist through d_cosim) or "transistors".
@@ -311,7 +311,8 @@ def run_converter(env, folder, name, body, extra_save=(), controller="icarus"):
     netlist = CONTROLLER if controller == "icarus" else CONTROLLER_TRANSISTORS
     spice.run(folder, f"cuyver whole converter, {name}", includes,
               str(env.netlist), f".include {TOP}\n.include {netlist}\n" + body,
-              expect=("converter_done",), name=name, init=CONVERTER_INIT)
+              expect=("converter_done",), name=name,
+              init=CONVERTER_INIT if trtol is None else spice.INIT + (f"set xtrtol={trtol:g}",))
     output = folder / "out.txt"
     target = folder / f"{name}.txt"
     os.replace(output, target)

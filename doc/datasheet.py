@@ -56,6 +56,8 @@ PORTS = [
     ("test_mode", "in", "test mode: the controller counts one ring over a refclk period"),
     ("ring_sel", "in", "ring counted in test mode (0 fast, 1 slow)"),
     ("trim[5:0]", "in", "slow-ring trim code, held by the readout chip's configuration register"),
+    ("trim_fast[2:0]", "in", "fast-ring coarse code, held by the same register; it brings the "
+     "untrimmed period difference into the slow code's range"),
     ("code[16:0]", "out", "conversion code (0 to 63) or test-mode count"),
     ("valid", "out", "high for one refclk cycle when code is new"),
     ("overflow", "out", "no stop condition by code 63, a STOP with no START, a START with no STOP, "
@@ -78,9 +80,9 @@ converts a START-to-STOP interval of 0 to 1 ns into a code with an LSB trimmed t
 the 1.8 V logic supply of a gaseous-detector readout chip, over -20 to 85 C. A START edge
 launches the slow ring and a STOP edge the fast ring. The two rings are one current-steering
 subcircuit placed twice, in which the bias current and not the thresholds sets the period, and
-each is biased through its own copy of a 6-bit current DAC. The slow DAC takes the trim code and
-the fast DAC is tied to code 41, so the LSB (Tslow - Tfast) is the difference of two matched
-periods. A sense-amplifier flip-flop with a pfet preamp, clocked by the fast ring, reads the
+each is biased through its own copy of a current DAC with a 6-bit fine and a 3-bit coarse
+code. The slow DAC takes the trim code on its fine bits and the fast DAC the coarse code, so the
+LSB (Tslow - Tfast) is the difference of two periods set by the two codes. A sense-amplifier flip-flop with a pfet preamp, clocked by the fast ring, reads the
 slow ring's phase at every fast edge, and the controller's ripple counter counts fast cycles
 until the fast edge overtakes the slow one. Each ring and the detectors run from a local
 nfet_01v8_lvt source follower near 1.0 V, three in all and fed from one reference, which keeps a
@@ -91,13 +93,16 @@ the LSB is trimmed in production."""
 TESTER = """\
 The LSB is trimmed once in production through test mode. The tester asserts test_mode, holds
 refclk at a 100 us period and starts both rings with START and STOP, and the local supplies then
-carry the same load as in a conversion. It reads one count of the fast ring (ring_sel 0) and one count
-of the slow ring (ring_sel 1) at each of the trim codes 16 and 48, and writes the counts, their
-trim codes and the window to a table (columns kind, trim, window_ns, value) that
-``python -m cuyver.trim`` reads. The tool fits 1/Tslow against the trim code, chooses the code
-whose Tslow - Tfast is nearest 20 ps, and prints ``slope = fitted``. Given a single slow-ring
-code it uses the nominal DAC slope and prints ``slope = nominal`` instead. The chosen code goes
-to trim[5:0] through the readout chip's configuration register.
+carry the same load as in a conversion. It reads one count of the fast ring (ring_sel 0) at each
+of the coarse codes 3 and 5 and one count of the slow ring (ring_sel 1) at each of the trim codes
+16 and 48, and writes the counts, their codes and the window to a table (columns kind, trim,
+window_ns, value, with the coarse code in the trim column of a fast-ring row) that
+``python -m cuyver.trim`` reads. The tool fits 1/T of each ring against its own code, and of
+the coarse codes at which some slow code gives a Tslow - Tfast nearest 20 ps it takes the one
+whose slow code lies nearest mid code. It prints the coarse code (trim_fast_code) first, then
+the slow code (trim_code), and ``slope = fitted``. Given a single slow-ring code it uses the
+nominal DAC slope and prints ``slope = nominal`` instead. The two codes go to trim_fast[2:0]
+and trim[5:0] through the readout chip's configuration register.
 
 At ring periods of 2.1 to 2.4 ns one window holds 47,619 to 41,667 counts. An error of one
 count moves the measured period by T^2/window, which is 0.044 ps at 2.1 ns and 0.058 ps at
@@ -641,7 +646,7 @@ def ports_of(path):
     buses = {}
     for pin in pins:
         bus = re.fullmatch(r"([a-z_]+?)(\d+)", pin)
-        if bus and bus.group(1) in ("trim", "code"):
+        if bus and bus.group(1) in ("trim", "trim_fast", "code"):
             buses.setdefault(bus.group(1), []).append(int(bus.group(2)))
         else:
             buses.setdefault(pin, None)

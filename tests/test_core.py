@@ -85,8 +85,8 @@ def test_codes_missing_column():
 def test_periods_table_round_trip(tmp_path):
     from cuyver import trim
     table = tmp_path / "search.csv"
-    core.write_periods_csv(table, [(16, 2.05, 2.00), (48, 1.99, 2.00)])
+    core.write_periods_csv(table, [(16, 4, 2.05, 2.00), (48, 4, 1.99, 2.00)])
     periods = trim.periods(trim.read_table(table), table)
-    assert periods.fast_ns == [2.0, 2.0]
+    assert periods.fast_ns == {4: [2.0, 2.0]}
     assert periods.slow_ns == {16: [2.05], 48: [1.99]}
-    assert measure.spread(periods.fast_ns) == 0
+    assert measure.spread(periods.fast_ns[4]) == 0

@@ -63,7 +63,7 @@ def image(tmp_path_factory):
 
 def test_model_codes_step_with_the_interval(image, tmp_path):
     output = model.run(image, TYPICAL, ["+sweep_from_ps=0", "+sweep_to_ps=400", "+sweep_step_ps=100",
-                                        "+trim=33"], tmp_path / "sweep.log")
+                                        "+trim=33", "+trim_fast=4"], tmp_path / "sweep.log")
     found = model.conversions(output)
     assert [interval for interval, _, _ in found] == [0.0, 100.0, 200.0, 300.0, 400.0]
     assert all(code is not None and not overflow for _, code, overflow in found)
@@ -78,4 +78,4 @@ def test_missing_parameter_stops_the_model(image, tmp_path):
                                if "fast_period_ps" not in line) + "\n")
     with pytest.raises(model.ModelError, match="fast_period_ps"):
         model.run(image, short, ["+sweep_from_ps=0", "+sweep_to_ps=0", "+sweep_step_ps=1",
-                                 "+trim=33"], tmp_path / "sweep.log")
+                                 "+trim=33", "+trim_fast=4"], tmp_path / "sweep.log")

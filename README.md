@@ -6,8 +6,9 @@ logic supply of a gaseous-detector readout chip, from -20 to 85 C. A START edge 
 ring and a STOP edge a fast ring. Each fast cycle gains one LSB (Tslow - Tfast) on the slow ring,
 a sense-amplifier flip-flop clocked by the fast ring reads the slow ring's phase, and the
 controller counts fast cycles until the fast edge overtakes the slow one. The two rings are one
-subcircuit used twice, biased through identical 6-bit current DACs (the fast one tied to code
-41), so the LSB is a difference of two matched periods. Each ring, and the two detectors with
+subcircuit used twice, biased through identical current DACs with a 6-bit fine and a 3-bit
+coarse code. The slow DAC takes the trim code and the fast DAC a coarse code set by the tester,
+which brings the untrimmed period difference of the two rings into the slow code's range. Each ring, and the two detectors with
 the rings' tap drivers, draw on their own lvt source follower from one reference, so that no
 ring's edges and no detector decision reach the other ring's period.
 Each ring stage is current-steering: its starving source feeds a source-coupled pair, so the
@@ -16,7 +17,7 @@ bias current, not the thresholds, sets the period.
 ```
 START -> receiver --en_slow--> +------------------------ cuyver_core ------------------------+
 STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF               |
-             ^ clr             | fast ring <-- trim DAC (code 41)                           |
+             ^ clr             | fast ring <-- trim DAC (trim_fast[2:0], coarse)            |
              |                 | detector (slow taps, fast clock) and mirrored dummy, clr   |
              |                 | level-ups (vloc to vdd): clk_slow, clk_fast, hit           |
              |                 | local supplies: VREF -> poly R, MIM C -> three lvt         |
@@ -25,6 +26,21 @@ STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF   
              +---- cuyver_ctrl (sky130_fd_sc_hd): ripple counter on clk_fast until hit;
                    test mode counts one ring over a refclk window
 ```
+
+| Port | Dir | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V (1.71 to 1.98 V), shared with the readout chip's logic |
+| vref | in | follower gate reference, 1.605 V, high impedance |
+| iref | in | bias current into a diode, 10 uA |
+| start, stop | in | a rising edge starts the slow (start) or the fast (stop) ring |
+| refclk | in | readout and re-arm clock (50 MHz), window clock in test mode |
+| rst_n | in | asynchronous reset, low |
+| test_mode, ring_sel | in | test mode, and the ring it counts (0 fast, 1 slow) |
+| trim[5:0] | in | slow-ring trim code |
+| trim_fast[2:0] | in | fast-ring coarse code |
+| code[16:0] | out | conversion code (0 to 63) or test-mode count |
+| valid | out | high for one refclk cycle when code is new |
+| overflow | out | no stop condition by code 63, a STOP or a START alone, or a test count past 2^17 - 1 |
 
 ## Results
 
@@ -111,9 +127,9 @@ two commands build and install what they need:
 
 Both stop with the name of a missing tool or kit. `make test` installs pytest with pip when it is
 missing. `make corners` runs the whole sign-off, `make flow` the controller's OpenROAD flow (with
-OpenROAD-flow-scripts under `$FLOW_HOME`). `make tester` counts the fast ring once and the
-slow ring at codes 16 and 48 at typical, writes `build/counts.csv` and runs `python -m cuyver.trim`
-on it. One count is about 1% of the period over the bench's 200 ns window (the fast ring gave 97
+OpenROAD-flow-scripts under `$FLOW_HOME`). `make tester` counts the fast ring at coarse codes 3
+and 5 and the slow ring at codes 16 and 48 at typical, writes `build/counts.csv` and runs
+`python -m cuyver.trim` on it, which prints the coarse code and then the slow code. One count is about 1% of the period over the bench's 200 ns window (the fast ring gave 97
 counts in `make tester`), so that code checks the procedure and does not trim the simulated core.
 `make layout` draws the core (build/gds/cuyver_core.gds) with `layout/core.py`, and `make lvs`
 checks it through `signoff/core.toml`. `make crossings` runs the blocks' shortest benches at the
