@@ -46,9 +46,10 @@ First half-period short
    A started ring's first half-period is about 0.35 ns at typical, because the starving nodes
    hold charge while stopped. The detector needs about 0.26 ns to resolve at typical, so the
    first reading can turn while the slow taps swing back. The readings after it are sound, and
-   the controller only arms on a "lags" reading, so conversions are unaffected. The skew bench
-   judges the second reading and takes one measured LSB off it. Open for the multi-phase
-   detector work: a precharge of the starving nodes to their running level.
+   the controller only arms on a "lags" reading, so conversions are unaffected. Fixed by the
+   unstarved launch and the taps from s1 (see Starved edges before the first read): the slow
+   tap now stays low until s1 falls, a starved fall after s2 and s0 have switched, and the skew
+   bench judges the first reading.
 
 Period set by thresholds, not by the bias current
    Both sides of every stage were starved, and at slow_cold the lvt pfet in series with its
@@ -157,6 +158,79 @@ Stop-path offset of the starved ring
    "leads" at a zero interval and overflowed. Most of the offset is therefore in the tap buffers,
    whose tap and tapb cross 190 ps apart, and in the detector's aperture, not in the delay stage.
    Open: a zero-interval code of 2 to 4 at every corner.
+
+Starved edges before the first read
+   The first read passed the starved first fall of s0, the starved fall of s2 and the starved
+   delay stages of the tap and clock paths, each off by about 15 ps over mismatch, so the skew
+   sigma was 138.6 ps and 5 of 20 samples never flipped. Fix: s0 first falls through an
+   unstarved nfet pair gated by en and by enl, en through three inverters on vloc, which falls
+   about 0.22 ns after en at typical (0.30 ns at slow_cold), while s0 must not rise again before
+   about 0.75 ns. The taps and the detector clock come from s1, whose first edge is the
+   unstarved rise that follows, through unstarved gates only: a sense inverter, then two gates
+   to tap (tapb one more) and two to dtap. The delay stages are gone. The skew bench now judges
+   the first reading, read from hit at the fast clock's second fall. Open: the skew sigma is
+   15.1 ps over 20 samples (``signoff sim signoff/cuyver.toml skew --corner typical --samples 20
+   -j 2``, every sample flipping, -94.2 to -42.3 ps), against 10 ps.
+
+Stop-path offset from the tap crossing
+   With the clock and the taps two gates each from the sense inverter, the clock's edge against
+   the crossing of tap and tapb, with the detector's aperture, makes the offset. The nominal
+   flip interval (skew bench, ``--samples 0``) is:
+
+   ==========  ===========
+   Corner      skew_ps
+   ==========  ===========
+   typical     -59.0
+   slow_cold   -111.8
+   fast_hot    -37.1
+   ==========  ===========
+
+   Open: the offset follows gate speed, 37 to 112 ps against 40 to 80 ps; the range bench was
+   not run on this ring.
+
+Sensitivity above 1 at fast_hot
+   vst was 20 kohm under vloc with half the ring current through it, so vst fell as the current
+   rose, the switches took the current earlier in each input's rise, and S reached 1.40 at
+   fast_hot. A drop from a divider alone (an ideal fraction of vloc in own decks of the ring)
+   gave S of 0.71 to 0.77 at typical and fast_hot but 0.48 at slow_cold. Fix: 20 kohm from vloc
+   into a 475 kohm leg to ground, with 0.31 of the ring current mirrored through the 20 kohm.
+   The steering device is w=0.8 l=0.18, the pull-ups w=4.5, and the stage sources w=10 l=8, 5:4
+   on the 8/8 diode, so that the period meets its budget with the wire below. The ring bench
+   gives:
+
+   ==========  =====  ==========  ============  ==============
+   Corner      S      Tfast (ns)  clock high    core current
+   ==========  =====  ==========  ============  ==============
+   typical     0.836  2.20        0.42          390 uA
+   slow_cold   0.641  2.78        0.44          291 uA
+   fast_hot    0.730  1.74        0.20          533 uA
+   ==========  =====  ==========  ============  ==============
+
+   (``signoff sim signoff/cuyver.toml ring --corner CORNER``, schematic; the same bench gave
+   398, 297 and 478 uA for the ring before the rebuild.) Open: S at slow_cold. There the lvt
+   nfets need about 0.8 V of VGS at the ring current, each source drain sits near 0.12 V in
+   triode, and the pull-ups have little overdrive on a 0.99 V vloc, so about 0.95 ns of the
+   period does not follow the current. A longer steering device (w=1 l=0.3) gave S of 0.754 but
+   3.07 ns at slow_cold (attempt 6).
+
+Detector clock high for 10% of the period
+   With an nfet of 0.84 um in the inverter on s1 the detector clock was high for 10% of the
+   period at fast_hot, where s1 swings only from about 0.55 V to vloc. Fix: a 0.6 um nfet, which
+   raises the trip point, gives 20% (ring bench, fast_hot). The sense inverter then conducts
+   through much of the cycle at fast_hot, and the core current there rose from 412 to 533 uA.
+
+Wire on the stage and source nodes
+   Each stage node carries 2.5 fF and each source node 2 fF of estimated wire, the plan's limits
+   for the drawn clusters. With them and the old sizes the fast ring ran at 2.70 ns at typical
+   (own decks of the ring alone with ideal supplies), so the sources were raised to 5:4 as above.
+
+Matching of the rebuilt ring
+   Estimated as in the table above. The bias diode stays 8/8 (0.42% of T) against 0.3%, because
+   diodes and sources at l=12 lowered S to 0.60 to 0.66 at slow_cold and fast_hot in own decks.
+   The sources at 10/8 give about 0.17%. The source-node term, with about 6 fF on each source
+   node and the 0.8/0.18 steering and 3/0.15 switch devices (sigma of the VGS difference near
+   16 mV), is about 6 ps a stage, 0.45% of T. Open: both are over the 0.3% budget, and no
+   mismatch run of the periods was made on this ring.
 
 Trim DAC
 --------

@@ -1,49 +1,58 @@
-* current-steering starved ring with nand start and dummy sink
+* current-steering starved ring with nand start, unstarved launch and dummy sink
 .subckt cuyver_ring en ibias tap tapb dtap clk vloc vdet vdd vss
 
 * bias diode
-* every starving source mirrors it 1:1; long devices, since their mismatch sets the period
-* difference of the two rings
+* the stage sources mirror it 5:4, so that the ring meets its period with the wire of the
+* drawn stages; long devices, since their mismatch sets the period difference of the two rings
 xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * steering bias
-* half the ring current through 20 kohm puts it about 0.1 V under vloc, so it follows vloc over
-* corners: each stage switch takes the current once its input is near the top, and the source
-* drain moves by only that much when the current changes branch
+* vst sits about 0.1 V under vloc, a fixed fraction of vloc from the divider and a part that
+* follows the ring current through xnk. A drop made only from the ring current (20 kohm and half
+* the current) moved vst with the current and pushed S to 1.4 at fast_hot, and a drop made only
+* from the divider gave S of 0.48 at slow_cold
 xrs vloc vst vss sky130_fd_pr__res_high_po_0p35 l=20
-xnk vst ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd vst vss vss sky130_fd_pr__res_high_po_0p35 l=475
+xnk vst ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=8 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * start stage, nand of en and the last stage
 * en cuts the discharge branch, so a stopped ring still draws the stage current through the
 * steering device
-xs0pa s0 en vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xs0pb s0 s2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs0pa s0 en vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xs0pb s0 s2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xs0ne s0 en m0 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs0ni m0 s2 c0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xs0nt vloc vst c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xs0ns c0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs0nt vloc vst c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xs0ns c0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=1.45 as=2.9 pd=10.58 ps=20.58
+
+* launch
+* the first fall of s0 goes through this unstarved pair while en is high and enl, en delayed
+* and inverted by three gates, has not yet fallen; the pulse ends about 0.5 ns before s2 falls
+* and s0 must rise again, so the running cycles stay starved
+xe1 en e1 vloc vss cuyver_ring_buf
+xe2 e1 e2 vloc vss cuyver_ring_buf
+xe3 e2 enl vloc vss cuyver_ring_buf
+xs0nl s0 en ml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs0nm ml enl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * starved stages
 xs1 s0 s1 ibias vst vloc vss cuyver_ring_stage
 xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 
-* taps
-* both taps and the detector clock come from one sense inverter on s2, which rests high, so a
-* stopped ring leaves tap high and dtap high, where the detector idles: a stopped slow ring reads
-* "leads"
-* the taps pass a starved stage at four times the ring current and two inverters, and the clock
-* a starved stage at the ring current and two inverters, so the clock lags the taps by a delay
-* that follows the ring's stage delay; the detector reads the taps on the clock's fall
-xbt1 s2 a vloc vss cuyver_ring_sense
-xbq a q ibias vst vloc vss cuyver_ring_delay
-xbq1 q d vloc vss cuyver_ring_buf
+* taps and detector clock
+* both come from s1 through unstarved gates, and the first edge of s1 is the rise of an
+* unstarved pull-up just after the launch; s1 rests low, so a stopped ring leaves tap high and
+* dtap high, where the detector idles, and a stopped slow ring reads "leads"
+* the clock and the taps take the same number of gates from a, and the clock's lag behind the
+* tap crossing, tapb one gate after tap, with the detector's aperture makes the stop-path offset
+xbs s1 a vloc vss cuyver_ring_sense
+xbt1 a d vloc vss cuyver_ring_inv
 * the tap drivers draw on the detectors' supply: the detector reading this ring's taps is
 * clocked by the other ring, and its kickback, drawn from this ring's vloc, moved this ring's
 * period with the phase between the rings
-xbt2 d tap vdet vss cuyver_ring_drv
-xbt3 tap tapb vdet vss cuyver_ring_buf
-xbc a c ibias vst vloc vss cuyver_ring_clock_delay
-xbr c r vloc vss cuyver_ring_drv
+xbt2 d tap vdet vss cuyver_ring_tap
+xbt3 tap tapb vdet vss cuyver_ring_drv
+xbc a r vloc vss cuyver_ring_inv
 xbd r dtap vloc vss cuyver_ring_clock
 
 * clock to the controller
@@ -68,53 +77,54 @@ xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.87 l=0.5 ad=0.25 as=0.25 pd
 * the starving sources sit nearer saturation while the ring runs and give back gate charge,
 * which raised ibias 3 to 7 mV at each start and took some 100 ns to settle, so the periods
 * drifted by 2% through a conversion; this device goes from saturation into triode as the ring
-* starts and takes that charge back; its own charge grows at fast_hot while the sources' falls,
-* so it is sized for the smallest worst case over the corners, about 2.5 mV
-xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* starts and takes that charge back; it scales with the sources' gate area
+xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * estimated wire loads
 cw1 tap vss 2f
 cw2 tapb vss 2f
 cw3 dtap vss 3f
 cw4 en vss 3f
+cw5 s0 vss 2.5f
+cw6 s1 vss 2.5f
+cw7 s2 vss 2.5f
+cw8 c0 vss 2f
 .ends cuyver_ring
 
+* the source drain is shared by two fingers, so it carries half the junction of its source side
 .subckt cuyver_ring_stage in out vbn vst vloc vss
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends cuyver_ring_stage
+xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=1.45 as=2.9 pd=10.58 ps=20.58
 
-.subckt cuyver_ring_delay in out vbn vst vloc vss
-* no steering device, so the stage draws current only while it switches; its source drain rests
-* at vss, and the narrow input device sets the fall that a steered source held near 0.08 V gave
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-xns1 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xns2 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xns3 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xns4 c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends cuyver_ring_delay
+* estimated wire load
+cw c vss 2f
+.ends cuyver_ring_stage
 
 .subckt cuyver_ring_buf in out vloc vss
 xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cuyver_ring_buf
 
+* strong pfet and weak nfet, so that the inverter on s1 trips near the ring's own pfet threshold:
+* at fast_hot the ring nodes swing only from about 0.45 V to vloc, and with a 0.84 um nfet the
+* detector clock was high for only 10% of the period there
 .subckt cuyver_ring_sense in out vloc vss
-* strong pfet, so it trips near the ring's own pfet threshold: at fast_hot the ring nodes swing
-* only from about 0.5 V to vloc
 xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 .ends cuyver_ring_sense
 
-.subckt cuyver_ring_clock_delay in out vbn vst vloc vss
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends cuyver_ring_clock_delay
+.subckt cuyver_ring_inv in out vloc vss
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends cuyver_ring_inv
+
+* wide nfet for the falling tap, the edge that the first reading compares
+.subckt cuyver_ring_tap in out vloc vss
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends cuyver_ring_tap
 
 .subckt cuyver_ring_clock in out vloc vss
 * the detector evaluates while dtap is low, so the falling edge is the one that counts: a wide
