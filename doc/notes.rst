@@ -185,8 +185,10 @@ Stop-path offset from the tap crossing
    fast_hot    -37.1
    ==========  ===========
 
-   Open: the offset follows gate speed, 37 to 112 ps against 40 to 80 ps; the range bench was
-   not run on this ring.
+   At typical the zero-interval code is 2, and 0.95 and 1.05 ns convert (51 and 57) while 1.4
+   ns, STOP alone and the alias interval overflow (``signoff sim signoff/cuyver.toml range
+   --corner typical``, trim code 32, LSB 19.95 ps). Open: the offset follows gate speed, 37 to
+   112 ps against 40 to 80 ps, and the range bench was not run at slow_cold or fast_hot.
 
 Sensitivity above 1 at fast_hot
    vst was 20 kohm under vloc with half the ring current through it, so vst fell as the current
@@ -211,7 +213,9 @@ Sensitivity above 1 at fast_hot
    nfets need about 0.8 V of VGS at the ring current, each source drain sits near 0.12 V in
    triode, and the pull-ups have little overdrive on a 0.99 V vloc, so about 0.95 ns of the
    period does not follow the current. A longer steering device (w=1 l=0.3) gave S of 0.754 but
-   3.07 ns at slow_cold (attempt 6).
+   3.07 ns at slow_cold (attempt 6). At typical the trim bench gives a largest step of 2.69 ps,
+   a range of 65.9 ps and Tfast of 2.20 ns (``signoff sim signoff/cuyver.toml trim --corner
+   typical``); it was not run at the other corners.
 
 Detector clock high for 10% of the period
    With an nfet of 0.84 um in the inverter on s1 the detector clock was high for 10% of the
