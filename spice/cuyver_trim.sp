@@ -3,9 +3,24 @@
 
 * reference diode
 * iref arrives at 10 uA
-xnr iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 14 copies of the base branch's nmos, so the base takes 3/14 of iref at every corner; a
+* single wide diode against a narrow copy let the ring current run 10.3 to 13.7 uA over the corners
+xnr0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr5 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr6 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr7 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr8 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr9 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr10 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr11 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr12 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnr13 iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 
-* base branch, about 2.3 uA into a diode of five stacks
+* base branch, 3/14 of iref (about 2.2 uA) into a diode of five stacks
 * every current of the block is a number of copies of one pmos stack (lvt, w=2.4, two l=20 in
 * series) or of the fine unit, so that no current ratio crosses a model bin; with narrower
 * coarse units and a dac reference mirrored from iref, the coarse step and the unit drifted 15
@@ -14,7 +29,9 @@ xnr iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * amount that follows its whole width, so multi-finger stacks do not keep their ratios there
 * lvt pmos throughout: a regular pmos diode needed 1.56 V here and left the nmos in triode
 * at 1.71 V, so the ring currents followed vdd
-xnb vpb iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnb0 vpb iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnb1 vpb iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xnb2 vpb iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 xpb0a vpb vpb pb0_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb0b pb0_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb1a vpb vpb pb1_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
