@@ -1,4 +1,4 @@
-cuyver local supplies with both rings stopped and running, and their steps
+cuyver local supplies with both rings stopped and running, their steps, and the detectors' delay change
 xcore en en clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 clk_slow clk_fast hit vloc_slow vloc_fast vloc_det vdd 0 cuyver_core
 
 vsrc vsrc 0 {vdd}
@@ -8,11 +8,12 @@ rref vrefs vref 1k
 iref vdd iref 10u
 riref vdd iref 1meg
 
-* mid trim code
-vtrim0 trim0 0 0
+* mid trim code, then the fast ring's code 41 for the delay run
+.param bit0=0 bit3=0
+vtrim0 trim0 0 {bit0 * vdd}
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
-vtrim3 trim3 0 0
+vtrim3 trim3 0 {bit3 * vdd}
 vtrim4 trim4 0 0
 vtrim5 trims5 0 {vdd}
 rtrim5 trims5 trim5 1k
@@ -27,10 +28,10 @@ ch hit 0 10f
 
 .control
 set num_threads=1
-save v(vloc_slow) v(vloc_fast) v(vloc_det)
-tran 50p 120n
 set wr_singlescale
 set wr_vecnames
+save v(vloc_slow) v(vloc_fast) v(vloc_det)
+tran 50p 120n
 wrdata vloc.txt v(vloc_slow) v(vloc_fast) v(vloc_det)
 meas tran slow_stopped avg v(vloc_slow) from=20n to=40n
 meas tran slow_running avg v(vloc_slow) from=80n to=120n
@@ -52,5 +53,20 @@ let margin = abs(slow_step) - abs(fast_step)
 let slow_larger = (margin + abs(margin)) / (2 * abs(margin) + 1e-12)
 let vloc_step_mv = slow_larger * slow_step + (1 - slow_larger) * fast_step
 print vloc_running_v vloc_running_high_v vloc_step_mv
+
+* the detectors' supply rises while the rings stop, since only its bleed is left
+let vloc_det_high_v = (det_stopped + det_running + abs(det_stopped - det_running)) / 2
+print vloc_det_high_v
+
+* delay run
+* the detector's kickback moves the tap crossing with the phase of the fast clock, so the rings
+* run at equal periods, where that phase stays at the one of a zero interval, and only the
+* supplies' settling is left between the first and the late cycles; bench_supply reads the file
+alterparam bit0=1
+alterparam bit3=1
+reset
+save v(xcore.stap) v(xcore.stapb) v(xcore.fdtap) v(clk_slow) v(clk_fast) v(vloc_fast)
+tran 5p 120n
+wrdata delays.txt v(xcore.stap) v(xcore.stapb) v(xcore.fdtap) v(clk_slow) v(clk_fast) v(vloc_fast)
 .endc
 .end

@@ -258,6 +258,79 @@ Power over budget
    steered stages and their loads or the detectors, whose sinks stand for them. The three
    attempts are in doc/attempts/power_1.md to _3.md.
 
+Detectors' supply drew its running current while stopped
+   The two dummy sinks on vloc_det drew the taps' and detectors' running current whenever a ring
+   stopped, so the core drew about its running current all the time. Fix: the sinks are gone and
+   vloc_det carries a fixed bleed, a res_high_po_0p35 of l=26 (39 uA at typical), so its taps and
+   detectors draw only while the rings run. The taps and the two detectors draw about 118 uA
+   while running, and the follower's vgs follows that current, so vloc_det steps down by 70 to
+   110 mV when the rings start. The follower of vloc_det is 20 um wide, half a ring follower's,
+   so that the bleed alone does not lift vloc_det past 1.08 V. A 40 um follower with a 12 uA
+   bleed left it at 1.13 V stopped, an 8 um follower with 20 uA at 0.875 V running, and a 12 um
+   follower with 30 uA at 0.898 V running, all at typical or slow_cold. The supply bench now
+   gives, stopped and running:
+
+   ==========  ==========  ==========
+   Corner      stopped     running
+   ==========  ==========  ==========
+   typical     1.039 V     0.942 V
+   slow_cold   0.994 V     0.923 V
+   fast_hot    1.075 V     0.967 V
+   ==========  ==========  ==========
+
+   (``signoff sim signoff/cuyver.toml supply --corner CORNER``, schematic). Both ends now sit
+   within 5 mV of the budget, and the lower running level costs the detector its precharge and
+   decision rows at slow_cold (see Detector). Open: less charge in the detectors, which would
+   shrink the step.
+
+Current of each consumer
+   ``signoff sim signoff/cuyver.toml currents --corner typical --schematic`` reads the drain
+   current of each follower, of the rings' sinks, of the tap drivers' pfets and of the level-ups'
+   pfets, averaged over 20 ns before and 60 ns after both rings start at mid trim code. The bleed
+   is scaled from the stopped follower of vloc_det, which carries nothing else, and bias and trim
+   are what is left of the core's vdd pin, with IREF and its 1 Mohm added. Currents in uA at
+   typical, on the core with the bleed:
+
+   ===================================  =======  =======
+   Consumer                             stopped  running
+   ===================================  =======  =======
+   vloc_slow follower                   94.4     92.8
+   of which the ring's sink             50.0     0.0
+   vloc_fast follower                   94.6     93.8
+   of which the ring's sink             50.0     0.0
+   vloc_det follower                    38.8     152.7
+   of which the bleed                   38.8     35.1
+   of which the slow taps' drivers      0.0      15.1
+   of which the fast taps' drivers      0.0      14.4
+   of which the detector and dummy      0.0      88.1
+   level-ups (two clocks, two hits)     0.0      45.4
+   bias and trim                        57.6     42.5
+   whole core                           285.4    427.2
+   ===================================  =======  =======
+
+   With the rings running 14% of the time, as at 2 MS/s with 0.5 ns intervals, the core draws
+   about 305 uA on average, against 195 uA for the rings, taps, detectors, bleed, bias and trim
+   in the plan. The rings with their sinks and level-ups draw about 210 uA against 120, and the
+   detectors' supply about 56 uA against 30. Bias and trim fall by 15 uA when the rings run,
+   which is not explained; since they are taken by difference, that figure is the least sure.
+   The power deck was not run on this core.
+
+Delay change at the deciding read
+   The supply bench prints the change of the tap-to-clock delay at the deciding read
+   (det_delay_change_ps). A second transient starts both rings together with the slow ring at
+   the fast ring's code 41, so the periods are equal and the fast clock stays at the phase of a
+   zero interval. With the periods apart, the detector's kickback moved the slow tap crossing by
+   up to 60 ps as the phase swept, which hid the supply. Each slow cycle's delay runs from the
+   fall of clk_slow to the crossing of the slow taps on which tap falls, and each fast cycle's
+   from the fall of clk_fast to the fall of the detector clock, since each pair comes from one
+   edge of its ring's sense node. The first cycle 5 ns after the start is compared with the mean
+   of the cycles after 90 ns. The bench gives -1.39, 6.70 and -14.86 ps at typical, slow_cold and
+   fast_hot. At fast_hot the clock delay moves by 15.7 ps, and the core with the dummy sinks gave
+   -15.91 ps there (the clock delay from -72.6 to -89.4 ps, the same bench on a clean checkout
+   of 527b928), so that part is the fast ring's own clock path, which settles over some 60 ns.
+   At slow_cold the taps' delay moves 5.2 ps while vloc_det settles from its 71 mV step, and the core with the sinks gave 0.37 ps there. Open,
+   see doc/attempts/det_delay_change_1.md.
+
 Detector
 --------
 
@@ -1110,3 +1183,31 @@ CPU time of the extraction
    core against 15.8 s on the schematic. The supply bench takes 12.9 s on the extracted core
    with the extraction in it (``signoff sim signoff/core.toml supply``) against 9.3 s on the
    schematic, all at typical.
+
+Detector on the bled supply
+   With vloc_det on its bleed it runs at 0.938, 0.922 and 0.966 V at typical, slow_cold and
+   fast_hot with both rings running, against about 1.0 V on the sinks, and the detector bench
+   gives:
+
+   ==========  =========  =========  ============  ==========
+   Corner      precharge  decision   aperture      offset
+   ==========  =========  =========  ============  ==========
+   typical     0.79       0.94       113 ps        1.4 mV
+   slow_cold   1.51       1.25       196 ps        -0.3 mV
+   fast_hot    1.24       0.71       71 ps         1.1 mV
+   ==========  =========  =========  ============  ==========
+
+   (``signoff sim signoff/cuyver.toml detector --corner CORNER --samples 0``, schematic). Open:
+   precharge at slow_cold and fast_hot, decision at slow_cold, and the aperture, which spreads
+   125 ps over the corners. The detector_aperture row holds it between 90 and 120 ps, 30 ps of
+   the 40 ps window of the zero-interval code, about its typical value. The offset row was not
+   rerun over its samples on this supply.
+
+Hold switches and a wider preamp
+   Two ways to make the read follow the clock's edge were tried and taken back. Switches that
+   hold the taps on the input gates read 167 ps before the clock at typical, because 80 fF of
+   gate behind each switch holds the tap as it was one time constant earlier. A preamp with
+   9 um2 input pfets (W 18 um, L 0.5 um) read 321 ps after the clock at typical, and at slow_cold
+   the slow taps no longer switched. Each tap would see about 76 fF of input gate, against about
+   12 fF now, so the tap drivers must be sized with it. See doc/attempts/detector_aperture_1.md
+   and _2.md.

@@ -1,6 +1,5 @@
 * vernier core: local supplies, trim, two rings, detector and its dummy
 .include cuyver_supply.sp
-.include cuyver_sink.sp
 .include cuyver_trim.sp
 .include cuyver_ring.sp
 .include cuyver_saff.sp
@@ -14,7 +13,9 @@
 * between the rings, moved both, so the difference of the periods changed by up to 20%
 xsups vref vloc_slow vdd vss cuyver_supply
 xsupf vref vloc_fast vdd vss cuyver_supply
-xsupd vref vloc_det vdd vss cuyver_supply
+* the detectors' follower is half as wide, since it carries its bleed alone while the rings
+* stop: at the rings' width a 12 uA bleed left vloc_det at 1.13 V
+xsupd vref vloc_det vdd vss cuyver_supply width=20
 
 * decoupling, 25 um cells of 1.25 pF
 xcs1 vloc_slow vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -26,9 +27,10 @@ xcf1 vloc_fast vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2 vloc_fast vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf3 vloc_fast vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* the detectors' dummy sinks, one for each ring
-xkds en_slow vloc_det vdd vss cuyver_sink
-xkdf en_fast vloc_det vdd vss cuyver_sink
+* bleed on the detectors' supply
+* a fixed 40 uA keeps its follower biased while both rings stop, and the taps and detectors draw
+* only while they run; a smaller bleed let vloc_det fall below 0.92 V at slow_cold once they ran
+xbleed vloc_det vss vss sky130_fd_pr__res_high_po_0p35 l=26
 
 * bias and trim
 * the fast dac is tied to code 41, nine steps above mid code, which sets the nominal lsb
