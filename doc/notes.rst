@@ -1200,8 +1200,11 @@ Detector on the bled supply
    (``signoff sim signoff/cuyver.toml detector --corner CORNER --samples 0``, schematic). Open:
    precharge at slow_cold and fast_hot, decision at slow_cold, and the aperture, which spreads
    125 ps over the corners. The detector_aperture row holds it between 90 and 120 ps, 30 ps of
-   the 40 ps window of the zero-interval code, about its typical value. The offset row was not
-   rerun over its samples on this supply.
+   the 40 ps window of the zero-interval code, about its typical value. Ten mismatch samples at
+   typical gave offsets of -5.4, -9.2, 12.5, 9.7, 9.4, -8.0, 6.5, -26.7, -11.2 and 49.7 mV, two
+   outside 15 mV, and apertures of 98 to 115 ps (``signoff sim signoff/cuyver.toml detector
+   --corner typical --samples 10 -j 2``). The input pair is unchanged, so detector_offset stays
+   open.
 
 Hold switches and a wider preamp
    Two ways to make the read follow the clock's edge were tried and taken back. Switches that
