@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "spice" / "cuyver_core.sp"
+NETLIST = ROOT / "layout" / "drawn" / "cuyver_core.sp"
 TOP = "cuyver_core"
 GDS = ROOT / "build" / "gds" / "cuyver_core.gds"
 
