@@ -1,20 +1,25 @@
 * ring bias currents: base plus a 6-bit fine and a 3-bit coarse binary dac for each ring
 .subckt cuyver_trim iref trim0 trim1 trim2 trim3 trim4 trim5 trim_fast0 trim_fast1 trim_fast2 islow ifast vdd vss
 
-* reference diode
-* iref arrives at 10 uA
-xnr iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* base branch, about 2.3 uA into a diode of five stacks
-* every current of the block is a number of copies of one pmos stack (lvt, w=2.4, two l=20 in
-* series) or of the fine unit, so that no current ratio crosses a model bin; with narrower
-* coarse units and a dac reference mirrored from iref, the coarse step and the unit drifted 15
-* to 27% against the ring current over the corners
-* every copy is its own device: the models shift a device's threshold over the corners by an
-* amount that follows its whole width, so multi-finger stacks do not keep their ratios there
+* every current is a count of copies of one pmos stack (lvt, w=2.4, two l=20 in series) or
+* of the fine unit, each copy its own device, so that every ratio holds over the corners
+* narrower coarse units and a dac reference mirrored from iref let the coarse step and the unit
+* drift 15 to 27% against the ring current, and the models shift a device's threshold over the
+* corners by an amount that follows its whole width, so multi-finger stacks lose their ratios
 * lvt pmos throughout: a regular pmos diode needed 1.56 V here and left the nmos in triode
 * at 1.71 V, so the ring currents followed vdd
-xnb vpb iref vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+
+* reference diode
+* iref arrives at 10 uA; four copies of the base branch's nmos
+xnr0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* base branch, about 2.8 uA into a diode of six stacks
+* a 0.46 um nmos under the base diode let the ring currents move 15% either way over the
+* corners, against 2% with copies of the reference device
+xnb vpb iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb0a vpb vpb pb0_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb0b pb0_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb1a vpb vpb pb1_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -25,6 +30,8 @@ xpb3a vpb vpb pb3_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696
 xpb3b pb3_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb4a vpb vpb pb4_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb4b pb4_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpb5a vpb vpb pb5_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpb5b pb5_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * dac branch, one base stack divided by four into a diode of ten fine units
 xpra nr vpb pr_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -56,7 +63,7 @@ xpu9a vpu vpu pu9_m vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1
 xpu9b pu9_m vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * slow ring, fine code trimmed, coarse code held at mid (4)
-* 20 base stacks, 4 coarse and 32 fine units give about 11.9 uA at mid code
+* 20 base stacks, 4 coarse and 32 fine units give about 11.4 uA at mid code
 xsb0a islow vpb sb0_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xsb0b sb0_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xsb1a islow vpb sb1_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38

@@ -8,43 +8,30 @@ sys.path.insert(0, str(ROOT))
 from cuyver import bench_carry  # noqa: E402
 
 
-def levels(text):
-    return [value for _, value in re.findall(r"(\S+n|0) \{vsup\*(\d)\}", text)]
+def test_window_follows_the_settling_cycles():
+    text = bench_carry.body(15, 1.8)
+    skip, window = bench_carry.SKIP, bench_carry.WINDOW
+    assert f"meas tran first when v(clk_slow)=0.9000 rise={skip}" in text
+    assert f"meas tran last when v(clk_slow)=0.9000 rise={skip + window}" in text
+    assert f"let tslow_ns = (last - first) / {window} * 1e9" in text
 
 
-def test_each_bit_follows_the_codes():
-    for bit in range(6):
-        expected = [str((code >> bit) & 1) for code in bench_carry.CODES]
-        seen = levels(bench_carry.code_pwl(bit))
-        assert seen[0] == expected[0]
-        # every change holds the old level to its edge and then takes the new one
-        assert seen[1::2] == expected[:-1]
-        assert seen[2::2] == expected[1:]
+def test_run_is_long_enough_for_the_slowest_ring():
+    text = bench_carry.body(15, 1.8)
+    stop = float(re.search(r"^tran 50p ([\d.]+)n", text, re.M).group(1))
+    last = bench_carry.START_NS + (bench_carry.SKIP + bench_carry.WINDOW) * 2.9
+    assert stop > last
 
 
-def test_codes_change_after_each_window():
-    text = bench_carry.code_pwl(0)
-    times = [float(value) for value in re.findall(r"([\d.]+)n", text)]
-    length = bench_carry.segment_ns()
-    changes = times[0::2]
-    assert changes == [round(bench_carry.START_NS + index * length, 3)
-                       for index in range(1, len(bench_carry.CODES))]
-    assert length > bench_carry.SETTLE_NS + bench_carry.WINDOW * bench_carry.LONGEST_PERIOD_NS
-
-
-def test_body_measures_each_window_after_its_settling():
-    text = bench_carry.body(1.8)
-    length = bench_carry.segment_ns()
-    for index, code in enumerate(bench_carry.CODES):
-        opens = bench_carry.START_NS + index * length + bench_carry.SETTLE_NS
-        assert (f"meas tran first_{code} when v(clk_slow)=0.9000 rise=1 td={opens:.3f}n"
-                in text)
-        assert f"rise={bench_carry.WINDOW + 1} td={opens:.3f}n" in text
-        assert f"print tslow_{code}_ns drift_{code}_ps" in text
-
-
-def test_body_keeps_the_fast_ring_stopped_and_its_code_fixed():
-    text = bench_carry.body(1.8)
+def test_code_on_the_slow_pins_and_the_fast_ring_stopped():
+    text = bench_carry.body(31, 1.8)
+    for bit, level in enumerate([1, 1, 1, 1, 1, 0]):
+        value = "{vsup}" if level else "0"
+        assert re.search(rf"^vtrim{bit} trim{bit}s 0 {re.escape(value)}$", text, re.M)
     assert "renf en_fast 0 1k" in text
-    assert re.search(r"^vtrim_fast2 trim_fast2s 0 \{vsup\}$", text, re.M)
-    assert len(re.findall(r"^vtrim\d ", text, re.M)) == 6
+
+
+def test_carries_are_adjacent_codes():
+    for low, high in bench_carry.CARRIES:
+        assert high == low + 1
+        assert low in bench_carry.CODES and high in bench_carry.CODES
