@@ -11,8 +11,8 @@ from cuyver import core, spice
 CODES = (15, 16, 31, 32)
 CARRIES = ((15, 16), (31, 32))
 START_NS = 5.0
-SKIP = 100
-WINDOW = 80
+SKIP = 70
+WINDOW = 60
 LONGEST_PERIOD_NS = 2.9
 
 
