@@ -25,7 +25,9 @@ STAGES = 3
 
 # (label, instance path below the core, number of such devices sharing the ring's current)
 DEVICES = [
-    ("DAC base pfet", "xtrim.xfb", 1),
+    # 20 stacks of two devices in series: each device carries the whole stack's current, and
+    # the stack's threshold is about the mean of its two
+    ("DAC base stacks", "xtrim.xfb0a", 40),
     ("ring bias diode", "xfast.xnd", 1),
     ("stage sources", "xfast.xs1.xns", STAGES),
 ]

@@ -5,6 +5,91 @@ Each entry is a failure met while designing, with its cause and the fix.
 Figures come from ngspice runs of the schematic at the corner named; "open" marks a failure
 that still stands and has its row in ``signoff/pending``.
 
+Budgets
+-------
+
+Every attempt on the ring, the DACs and the detector is compared with these three tables.
+
+Current
+   The plan allows 250 uA on average at typical, at 2 MS/s with 0.5 ns intervals, so the rings
+   run about 14% of the time. The consumers of the core, measured stopped and running
+   (``signoff sim signoff/cuyver.toml currents --corner typical --schematic``, the table in
+   Current of each consumer below), against that budget:
+
+   ====================================  =======  =======  =======  ========
+   Consumer                              stopped  running  average  budget
+   ====================================  =======  =======  =======  ========
+   rings with sinks, clocks, level-ups   189      232      195      120
+   taps, detectors and vloc_det's bleed  39       153      55       30
+   bias and trim                         58       43       56       45
+   whole core                            285      427      305      195
+   ====================================  =======  =======  =======  ========
+
+   Currents in uA. The receivers (10 uA) and the controller (30 uA) are outside the core.
+
+Matching
+   The untrimmed period difference of the two rings and the first-read skew, contributor by
+   contributor, from the kit's threshold mismatch (vth0_slope of the models: A_VT of 5.5 mV um
+   for nfet_01v8_lvt and 13.9 mV um for pfet_01v8_lvt) and the gm/Id of each device in the
+   running core at typical (``signoff sim benches/budgets.toml matching --corner typical``). A
+   current term moves one ring's period by S gm/Id sigma(Vt), with S = 0.87 at typical (ring
+   bench). The landed column is the circuit before the ring, the DACs and the detectors' supply
+   were rebuilt (the same bench on it, and the review's figures).
+
+   =====================================  ==============  ==========  ==========  ========
+   Contributor, one ring's period         rebuilt sizes   landed      rebuilt     budget
+   =====================================  ==============  ==========  ==========  ========
+   DAC base, 20 stacks                    2.4/20 twice    1.11%       0.15%       0.3%
+   ring bias diode                        8/8             0.42%       0.37%       0.3%
+   stage sources, three                   10/8            0.21%       0.17%       0.3%
+   source-node charge, three stages       0.8/0.18, 3/.15 1.4%        0.5%        0.3%
+   pull-up switching points, three        4.5/0.35        1.57%       1.28%       trimmed
+   one ring in all                                        2.4%        1.5%
+   difference of the two rings                            3.4%        2.1%        coarse
+   =====================================  ==============  ==========  ==========  ========
+
+   The source-node term is C_c sigma(VGS_steer - VGS_switch)/I a stage, with C_c about 10 fF
+   landed (8 fF of wire) and about 4.5 fF rebuilt (2 fF of wire and the junctions), sigma of the
+   VGS difference 18.2 and 16.5 mV, and about 11 uA. The switching-point term is
+   sigma(Vt)/(sqrt(3) dV) with a 0.5 V swing. The landed difference, 3.4% (70 ps at 2.07 ns),
+   agrees with the 55 to 82 ps sigma of the review's samples. The rebuilt difference, 2.1%
+   (48 ps at 2.27 ns), is covered by the coarse code, whose steps with the fine code reach about
+   -19% to +15% of the ring current, more than 4 sigma of T each way at S of 0.7 or more.
+
+   =====================================  ==========  ==========  ========
+   Contributor, first-read skew           landed      rebuilt     budget
+   =====================================  ==========  ==========  ========
+   receivers, each                        2 ps        2 ps        2 ps
+   each ring, launch to first tap/clock   33 ps       2.5 ps      4 ps
+   detector offset over the taps' slope   4.1 ps      4.6 ps      2 ps
+   in all                                 47 ps       6.5 ps      7 ps
+   measured skew sigma                    138.6 ps    15.1 ps     10 ps
+   =====================================  ==========  ==========  ========
+
+   The landed launch passed three starved falls at ring current, each off by at least 15 ps
+   (F1 of the review). The rebuilt launch passes about six unstarved gates, each near 1 ps of
+   sigma. The detector offset has a sigma of about 20 mV (ten samples, detector bench) on taps
+   of 4.4 mV/ps. The measured sigma (``signoff sim signoff/cuyver.toml skew --corner typical
+   --samples 20``) is more than twice the sum, so a contributor is missing from the table; it
+   is open with the skew_sigma row.
+
+Wire at slow_cold
+   The wire bench adds 2 fF to every stage node, then to every source node, of both rings at
+   mid code (``signoff sim benches/budgets.toml wire --corner slow_cold``, on top of the
+   netlist's own estimates of 2.5 fF a stage node and 2 fF a source node):
+
+   ============  ======================  ==================  ===================
+   Node          Tfast per fF, 3 nodes   allowed at 2.9 ns    allowed at 3 ns
+   ============  ======================  ==================  ===================
+   stage         125 ps                  2.1 fF              2.9 fF
+   source        -2.8 ps                 by matching, 2 fF   by matching, 2 fF
+   ============  ======================  ==================  ===================
+
+   Tfast is 2.949 ns at slow_cold with the estimates, so the stage nodes have no margin left
+   under the plan's 2.9 ns and 0.4 fF under the 3 ns row. The source nodes barely move the
+   period, and their wire is limited by the source-node charge term above instead. The twin
+   nets of the two rings moved Tslow - Tfast by 0.95 ps per fF on the stage nodes.
+
 Ring
 ----
 
