@@ -164,7 +164,7 @@ Trim DAC
 Non-monotonic weights
    Units of 0.5 to 16 um in one binary series fell in different model bins, so each unit
    carried an extra 40 to 70 nA and code 31 gave more current than code 32. Fix: every weight
-   is built from identical 2 um by 4 um units.
+   is built from identical units.
 
 LSB followed the supply
    The first DAC mirrored iref through regular pfets, whose threshold is near 1 V. The base
@@ -174,23 +174,124 @@ LSB followed the supply
    the units. The currents now move 3.5% over the supply range, most of it from the 1 Mohm
    beside iref, and the LSB 1.5%; over temperature it moves 7% (lsb bench, typical).
 
+DAC structure
+   Each ring's bias current is a base plus a 6-bit fine DAC and a 3-bit coarse DAC. Every
+   current is a count of copies of one of two pmos stacks, each copy its own device:
+
+   ===============  ===========================  ======================  ==================
+   Element          Stack (lvt pfet)             Copies                  Current, typical
+   ===============  ===========================  ======================  ==================
+   base diode       w=2.4, two l=20 in series    6                       2.75 uA
+   ring base        same                         20 a ring               9.18 uA
+   coarse weight    same                         1, 2, 4                 458 nA a copy
+   dac reference    same, into an nmos 4:1       1                       459 nA, 115 nA
+   fine diode       w=0.45, two l=20 in series   10                      115 nA
+   fine weight      same                         1 to 32                 11.6 nA a copy
+   ===============  ===========================  ======================  ==================
+
+   The slow ring takes trim[5:0] with its coarse code held at 4, and the fast ring takes
+   trim_fast with its fine code held at 41, so the fast ring carries nine fine units more and
+   the nominal LSB is their share of the period. At mid code each ring draws about 11.4 uA.
+   The coarse unit is one base stack, 39.5 fine units. Its step is therefore less than the 63
+   units that the fine code spans, so every difference between the coarse codes can be trimmed
+   with about 23 units to spare. The four steps below and three above the slow ring's coarse
+   code, with the fine code, reach -19% to +15% of the ring current, so at least 10% of T each
+   way wherever S is at least 0.67. The bias and trim branches draw 37.2 uA from vdd at
+   typical, iref and its 1 Mohm included, against 45 uA budgeted.
+
+   An own operating-point deck of cuyver_trim alone, each output into a copy of the ring's 8/8
+   bias diode, gave the unit as a share of the ring current and the coarse unit in fine units:
+
+   ==========  ==========  ============  ===============
+   Corner      unit        unit share    coarse unit
+   ==========  ==========  ============  ===============
+   typical     11.61 nA    0.1020%       39.5 units
+   slow_cold   11.20 nA    0.1013%       39.8 units
+   fast_hot    12.17 nA    0.1027%       39.2 units
+   ==========  ==========  ============  ===============
+
+Carries of weak-inversion units
+   The 2 um by 4 um unit ran at about 12 nA in weak inversion (gm/Id near 27/V), and 100 copies
+   in an own operating-point deck with the kit's mismatch at typical gave a current sigma of
+   6.9% a unit. The 31 to 32 carry, 32 units against 31 others, then has a sigma of about 0.55
+   unit. Fix: the unit is two w=0.45, l=20 lvt pfets in series, in strong inversion at 12 nA.
+   At w=0.42 the same deck gave 1.43% a unit (one l=20 device 3.2%, three in series 1.25%), so
+   the 31 to 32 carry has a sigma of about 0.11 unit, 0.25 ps at typical. The carry bench measures
+   the 15 to 16 and 31 to 32 steps in each mismatch sample
+   (``signoff sim signoff/cuyver.toml carry --corner typical --samples 10``).
+
+Matching of the DAC's current terms
+   The DAC base pfet of 14.3/4 um took 0.82% of one ring's period. The base is now 20 copies of
+   the base stack, 48 um of width at l=40 in all, in strong inversion. In an own
+   operating-point deck with the kit's mismatch at typical (100 copies of each device), a 24 um
+   stack of the same length gave a current sigma of 0.071% at 13.3 uA. Scaled to the base's
+   9.2 uA, and with the four coarse copies and the 32 fine units at mid code, the DAC's share
+   is about 0.09% of the ring current, so about 0.1% of T with S up to 1.15. The common
+   devices (the reference and base diodes, the nmos mirrors and the fine diode) move both rings
+   alike and act only on the LSB's gain. This estimate was not checked by a mismatch run of
+   the periods.
+
+Carry bench settling
+   A first carry bench stepped one run through codes 15, 16, 31 and 32 with 60 ns of settling
+   after each change. In a mismatch sample at typical the two halves of each 120-cycle window
+   differed by 1.4 to 59 ps, and the steps read 43 and 63 ps. With the code fixed at 15, the slow ring's period over ten
+   cycles moved by 8.7 ps in the first 200 cycles after the start, 1.6 ps of it after cycle 70
+   (own deck of the core at typical, slow ring alone). Fix: each code is its own run, and its
+   window of 60 cycles opens 70 cycles after the start, so the settling left in it is nearly
+   the same for every code and cancels in the step. The bench prints the difference between
+   the two halves of each window as drift_ps.
+
+Unit share drifted over the corners
+   The first strong-inversion DAC took its reference from iref through an nmos of l=42, and
+   its coarse units were wider than the base pfets. At slow_cold the unit fell to 0.079% of the
+   ring current against 0.102% at typical. With the reference taken from the base diode through
+   a narrower pmos, and with multi-finger stacks for the wide weights, it still ran from
+   0.092% at slow_cold to 0.110% at fast_hot, and fine weights of 2 to 32 fingers moved the 31
+   to 32 step to 1.38 units at slow_cold and 0.77 at fast_hot. The models shift a device's
+   threshold over the corners by an amount that follows its whole width, so a multi-finger
+   device does not act as its fingers in parallel there. Fix: every current is a count of
+   separate copies of one stack, and the fine reference is one base stack divided by an nmos
+   mirror of four identical devices to one.
+
+Ring currents followed the corners
+   With the base branch's nmos at 0.46 um against a 2 um reference diode, the ring current at
+   mid code was 10.1, 11.9 and 13.8 uA at slow_cold, typical and fast_hot (own operating-point
+   deck), and the trim bench at fast_hot gave a fast period of 1.65 ns against 2.00 ns on the
+   ring bench before. Fix: the reference diode is four copies of a 1 um by 2 um nmos and the
+   base branch one copy, so the ring current is 11.06, 11.38 and 11.85 uA.
+
+Coarse switches in triode at slow_cold
+   Regular nmos switches of 0.42 by 0.15 um, with their source on the ring's diode at 0.74 V,
+   dropped 0.67 V under the coarse weight of four at slow_cold, so the coarse stacks ran in
+   triode and the coarse step fell by 15%. Fix: lvt nmos switches, 1 um wide under the coarse
+   weights.
+
+No operating point at slow_cold
+   Two nfet_01v8 of w=0.42, l=20 in series as the fine reference gave no operating point at
+   slow_cold (the operating point and its gmin and source stepping failed). Fix: the
+   reference is mirrored from the base diode by l=8 devices.
+
 Trim step and range over the corners
-   With the starved ring the trim step follows S*T. The DAC unit is 0.11% of the mid-code ring
-   current (a 2 um unit against a 44 um diode), the base pfets are 14.3 um, and the fast DAC is
-   tied to code 41. The trim bench (schematic) gave:
+   The trim step follows S*T, and the unit is 0.102% of the ring current at every corner. S and
+   Tfast from the ring bench (``signoff sim signoff/cuyver.toml ring --corner CORNER``, before
+   this DAC) are 1.012 and 2.075 ns at typical, 0.670 and 2.419 ns at slow_cold and 1.387 and
+   2.004 ns at fast_hot, so S*T spreads 1.71 to 1 against the 1.58 at which a 6-bit DAC meets
+   both rows. The unit is sized for the middle of that window. The trim bench
+   (``signoff sim signoff/cuyver.toml trim --corner CORNER``, schematic) gave:
 
-   ==========  =============  ==============  ================
-   Corner      largest step   range           fast period
-   ==========  =============  ==============  ================
-   typical     5.31 ps        103.7 ps        2.38 ns
-   slow_cold   2.85 ps        62.9 ps         2.60 ns
-   fast_hot    7.77 ps        123.9 ps        2.46 ns
-   ==========  =============  ==============  ================
+   ==========  ==========================  =============  ==========  ============
+   Corner      netlist                     largest step   range       fast period
+   ==========  ==========================  =============  ==========  ============
+   typical     base nmos 0.46 um (6117fab) 2.55 ps        62.95 ps    2.05 ns
+   fast_hot    base nmos 0.46 um (6117fab) 2.36 ps        52.84 ps    1.65 ns
+   slow_cold   not run                     not run        not run     not run
+   ==========  ==========================  =============  ==========  ============
 
-   The steps also carry about 1 ps of measurement spread from the 20-cycle periods, and each
-   trim sweep costs about 9 CPU minutes. Open: with S*T spread 1.7 to 1 no single unit meets
-   both rows, so the unit is set by the range at slow_cold and the step row is missed at typical
-   and fast_hot.
+   At typical the 15 to 16 and 31 to 32 steps were 2.37 and 2.27 ps. Each trim sweep cost about
+   15 CPU minutes on a loaded machine. Open: the range at fast_hot came from a ring current 16%
+   above typical there, which the copies of the reference device removed, and no sweep has run
+   on the final netlist, at slow_cold none at all. With S*T spread 1.71 to 1 one of
+   the two rows is missed at slow_cold or fast_hot until the ring's S*T spread falls.
 
 LSB after trim
    The lsb bench (schematic) chose codes 34, 31 and 36 and gave 20.9, 19.2 and
