@@ -241,6 +241,28 @@ Carry bench settling
    the same for every code and cancels in the step. The bench prints the difference between
    the two halves of each window as drift_ps.
 
+Carry steps over mismatch
+   The carry bench (``signoff sim signoff/cuyver.toml carry --corner typical --samples 10``,
+   schematic) gave in the eight samples that had finished:
+
+   ======  ============  ============  ============
+   Sample  Tslow at 15   15 to 16      31 to 32
+   ======  ============  ============  ============
+   1       2.142 ns      2.55 ps       2.38 ps
+   2       2.095 ns      2.25 ps       1.71 ps
+   3       2.244 ns      2.54 ps       3.01 ps
+   4       2.314 ns      3.28 ps       3.00 ps
+   5       2.224 ns      2.47 ps       3.09 ps
+   6       2.614 ns      4.51 ps       3.47 ps
+   7       2.143 ns      2.28 ps       2.56 ps
+   8       2.298 ns      2.80 ps       2.97 ps
+   ======  ============  ============  ============
+
+   The halves of the windows differed by 0.33 to 0.89 ps. Open: four samples step by more than
+   3 ps. The largest steps come with the slowest rings, since the step follows S*T and the
+   ring's own mismatch moves Tslow by up to 22% here, so the row is missed through the ring's
+   period spread as much as through the carries.
+
 Unit share drifted over the corners
    The first strong-inversion DAC took its reference from iref through an nmos of l=42, and
    its coarse units were wider than the base pfets. At slow_cold the unit fell to 0.079% of the
