@@ -243,7 +243,7 @@ Carry bench settling
 
 Carry steps over mismatch
    The carry bench (``signoff sim signoff/cuyver.toml carry --corner typical --samples 10``,
-   schematic) gave in the eight samples that had finished:
+   schematic) gave:
 
    ======  ============  ============  ============
    Sample  Tslow at 15   15 to 16      31 to 32
@@ -256,9 +256,11 @@ Carry steps over mismatch
    6       2.614 ns      4.51 ps       3.47 ps
    7       2.143 ns      2.28 ps       2.56 ps
    8       2.298 ns      2.80 ps       2.97 ps
+   9       2.065 ns      1.82 ps       2.18 ps
+   10      2.229 ns      2.89 ps       2.96 ps
    ======  ============  ============  ============
 
-   The halves of the windows differed by 0.33 to 0.89 ps. Open: four samples step by more than
+   The halves of the windows differed by 0.33 to 0.89 ps. Open: four of ten samples step by more than
    3 ps. The largest steps come with the slowest rings, since the step follows S*T and the
    ring's own mismatch moves Tslow by up to 22% here, so the row is missed through the ring's
    period spread as much as through the carries.

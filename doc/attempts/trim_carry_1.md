@@ -9,7 +9,7 @@ w=0.42), every unit its own device.
 ## Command
 
 `signoff sim signoff/cuyver.toml carry --corner typical --samples 10 -j 2`, schematic, about
-5 CPU minutes a sample. Samples 9 and 10 had not finished when this was written.
+5 CPU minutes a sample.
 
 ## Figures (schematic)
 
@@ -23,8 +23,10 @@ w=0.42), every unit its own device.
 | 6 | 2.614 ns | 4.51 ps | 3.47 ps |
 | 7 | 2.143 ns | 2.28 ps | 2.56 ps |
 | 8 | 2.298 ns | 2.80 ps | 2.97 ps |
+| 9 | 2.065 ns | 1.82 ps | 2.18 ps |
+| 10 | 2.229 ns | 2.89 ps | 2.96 ps |
 
 ## Result
 
-Kept, row missed in four of eight samples. The steps grow with the sample's period, so the
+Kept, row missed in four of ten samples (largest 4.51 ps). The steps grow with the sample's period, so the
 ring's own mismatch of S*T adds to the carries' error.
