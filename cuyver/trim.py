@@ -19,11 +19,10 @@ COARSE_CODES = range(2 ** COARSE_BITS)
 MID_COARSE = 4
 COUNT_TOLERANCE = 1
 
-# one DAC step as a fraction of 1/T at mid code, from the typical periods at codes 0, 32 and 63
-# (the current step is 0.4%, but only about a fifth of the period follows the current)
-UNIT_FRACTION = 0.0008
+# one DAC step as a fraction of 1/T at mid code, from 1/T against code in the trim sweep at typical
+UNIT_FRACTION = 0.00105
 # one coarse step of the fast DAC is this many slow-DAC units
-COARSE_UNITS = 32
+COARSE_UNITS = 40
 
 
 class TrimError(ValueError):
