@@ -1,15 +1,16 @@
-"""Matching budget: the current terms and the source-node term of one ring's period.
+"""Matching budget: the current terms of one ring's period, and the VGS mismatch behind its
+source-node term.
 
 Both rings run at mid code. Every device named in DEVICES is found in the bench's netlist, its
 threshold sigma is the kit's A_VT over sqrt(W L), and its gm/Id is read from the running core. A
 current term moves the period by S * gm/Id * sigma(Vt), with S the ring's own d(ln T)/d(ln I)
-(SENSITIVITY, from the ring bench); a term of several identical devices that each carry part of
-the ring's current is divided by the square root of their number. The source-node term of a
-steering stage is C_c * sigma(VGS_steer - VGS_switch) / I a stage, three stages a period.
+from the ring bench; the figures here are for S = 1. A term of several identical devices that
+each carry part of the ring's current is divided by the square root of their number. The
+source-node term of a steering stage, C_c * sigma(VGS_steer - VGS_switch) / I a stage, needs the
+node's capacitance, so only the sigma of the VGS difference is printed.
 """
 
 import math
-import os
 import re
 import sys
 
@@ -31,9 +32,8 @@ DEVICES = [
     ("ring bias diode", "xfast.xnd", 1),
     ("stage sources", "xfast.xs1.xns", STAGES),
 ]
-# (steering device, switch device, source node) of one stage
-SOURCE_NODE = ("xfast.xs1.xnt", "xfast.xs1.xni", "xfast.xs1.c")
-SENSITIVITY_NAME = "SIGNOFF_RING_SENSITIVITY"
+# steering device and switch device of one stage
+SOURCE_NODE = ("xfast.xs1.xnt", "xfast.xs1.xni")
 
 
 class MatchingError(spice.SpiceError):
@@ -102,10 +102,9 @@ def body(vdd, probes):
 
 def main():
     env = spice.bench_env()
-    sensitivity = float(os.environ.get(SENSITIVITY_NAME, "1"))
     cells = subcircuits(env.netlist.read_text())
     found = {label: (path, share, *device(cells, path)) for label, path, share in DEVICES}
-    steer, switch, node = SOURCE_NODE
+    steer, switch = SOURCE_NODE
     steer_model, steer_w, steer_l = device(cells, steer)
     switch_model, switch_w, switch_l = device(cells, switch)
 
@@ -121,7 +120,7 @@ def main():
     for index, (label, (path, share, model, w, l)) in enumerate(found.items()):
         sigma_vt = A_VT[model] / math.sqrt(w * l)
         gm_id = abs(figures[f"gm_{index}"] / figures[f"id_{index}"])
-        share_pct = sensitivity * gm_id * sigma_vt / math.sqrt(share) * 100
+        share_pct = gm_id * sigma_vt / math.sqrt(share) * 100
         total += share_pct ** 2
         key = re.sub(r"\W+", "_", label).strip("_")
         spice.print_figure(f"{key}_sigma_vt_mv", sigma_vt * 1e3)
@@ -134,7 +133,6 @@ def main():
                            A_VT[switch_model] / math.sqrt(switch_w * switch_l))
     spice.print_figure("source_node_sigma_vgs_mv", sigma_vgs * 1e3)
     spice.print_figure("current_terms_period_pct", math.sqrt(total))
-    spice.print_figure("sensitivity_used", sensitivity)
     return 0
 
 

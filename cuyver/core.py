@@ -199,11 +199,9 @@ def trim_search(env, folder):
         try:
             figures = trim.trim(table)
             pair = (int(figures["trim_code"]), int(figures["trim_fast_code"]))
-        except trim.TrimError as error:
+        except trim.SlowerFastRing:
             # no pair reaches a positive lsb: the slowest slow ring against the fastest fast
             # ring is measured, so the bench reports how far out of range the die is
-            if "not above" not in str(error):
-                raise
             pair = (trim.CODES[0], trim.COARSE_CODES[-1])
         chosen = pair[0]
         if pair in measured:

@@ -35,6 +35,10 @@ class TrimError(ValueError):
         super().__init__(f"{where}: {message}" if where else message)
 
 
+class SlowerFastRing(TrimError):
+    """Tslow is not above Tfast at any pair of codes, so no code gives a positive LSB."""
+
+
 @dataclass
 class Row:
     kind: str
@@ -278,7 +282,7 @@ def choose_codes(slow_fit, fast_ns, target_ps=20.0):
         options.append(((clamped, miss if clamped else abs(code - MID_CODE),
                          abs(coarse - MID_COARSE), coarse), coarse, code, clamped))
     if not options:
-        raise TrimError("Tslow is not above Tfast at any trim code and coarse code")
+        raise SlowerFastRing("Tslow is not above Tfast at any trim code and coarse code")
     _, coarse, code, clamped = min(options)
     return coarse, code, clamped
 
@@ -306,7 +310,7 @@ def trim(path, target_ps=20.0):
     try:
         coarse, code, clamped = choose_codes(fit, fast, target_ps)
     except TrimError as error:
-        raise TrimError(str(error), path) from None
+        raise type(error)(str(error), path) from None
     if fit.from_slope:
         print(f"cuyver.trim: {path}: warning: one slow-ring code, so the nominal DAC slope is used",
               file=sys.stderr)

@@ -245,3 +245,8 @@ def test_cli_says_when_slope_is_fitted():
     assert result.returncode == 0, result.stderr
     assert parse(result.stdout)["slope"] == "fitted"
     assert result.stderr == ""
+
+
+def test_slower_fast_ring_has_its_own_error():
+    with pytest.raises(trim.SlowerFastRing):
+        trim.trim(CASES / "trim_slow_below_fast.csv")
