@@ -47,7 +47,7 @@ test: ctrl
 CROSSING_BENCHES := supply ring detector blk_levelup blk_receiver release
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_supply tt_high_passives tt_low_passives
 
-crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/gaps.log
 	@grep -H "^row \|^exit " $^
 
 build/crossings/%.log: ctrl
@@ -57,6 +57,20 @@ build/crossings/%.log: ctrl
 		echo "=== $* $$corner" >> $@; \
 		$(SIGNOFF) sim benches/crossings.toml $* --corner $$corner >> $@ 2>&1; \
 		echo "exit $$? at $$corner" >> $@; \
+	done
+
+# both rings at the lowest codes where their swing is least: fast and hot at low supply and with
+# high passives, and fast_hot at both ends of the vref range
+GAP_CROSSINGS := "--corner ff_hot_low_supply" "--corner ff_hot_high_passives" \
+	"--corner fast_hot --at vref=1.55,1.65"
+
+build/crossings/gaps.log: ctrl
+	@mkdir -p build/crossings
+	@rm -f $@
+	for case in $(GAP_CROSSINGS); do \
+		echo "=== gaps $$case" >> $@; \
+		$(SIGNOFF) sim benches/crossings.toml gaps $$case >> $@ 2>&1; \
+		echo "exit $$? at $$case" >> $@; \
 	done
 
 # the core drawn from its netlist, then the sign-off DRC and LVS of it

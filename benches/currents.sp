@@ -7,7 +7,6 @@ vmeter vdd vcore 0
 vref vrefs 0 1.605
 rref vrefs vref 1k
 iref vdd iref 10u
-riref vdd iref 1meg
 
 * mid trim code
 vtrim0 trim0 0 0
@@ -78,7 +77,7 @@ let levelup_fast = (@m.xcore.xfast.xlu.xp1.msky130_fd_pr__pfet_01v8[id] + @m.xco
 let levelup_det = (@m.xcore.xdet.xup.xp1.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xdet.xup.xp2.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xdet.xup.xp5.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let levelup_dummy = (@m.xcore.xdum.xup.xp1.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xdum.xup.xp2.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xdum.xup.xp5.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let core_vdd = i(vmeter) * 1e6
-let iref_branch = (10e-6 + (v(vdd) - v(iref)) / 1e6) * 1e6
+let iref_branch = 10
 
 * the rest of the core's vdd pin is the trim block and the static enable inverters
 let levelups = levelup_slow + levelup_fast + levelup_det + levelup_dummy

@@ -3,13 +3,12 @@ cuyver supply power at 2 MS/s with 0.5 ns intervals, one conversion on 1 ns puls
 .include build/ctrl/cuyver_ctrl.spice
 .option klu
 
-* supply behind 1 ohm; iref and its 1 Mohm hang from vdd, so their power counts
+* supply behind 1 ohm; iref hangs from vdd, so its power counts
 vsrc vsrc 0 {vdd}
 rsup vsrc vdd 1
 vref vrefs 0 1.605
 rref vrefs vref 1k
 iref vdd iref 10u
-riref vdd iref 1meg
 
 * mid trim code
 vtrim0 trim0 0 0

@@ -6,7 +6,6 @@ rsup vsrc vdd 1
 vref vrefs 0 1.605
 rref vrefs vref 1k
 iref vdd iref 10u
-riref vdd iref 1meg
 
 * mid trim code
 vtrim0 trim0 0 0

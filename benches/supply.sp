@@ -6,7 +6,6 @@ rsup vsrc vdd 1
 vref vrefs 0 1.605
 rref vrefs vref 1k
 iref vdd iref 10u
-riref vdd iref 1meg
 
 * mid trim code, then the fast ring's code 41 for the delay run
 .param bit0=0 bit3=0

@@ -1,8 +1,7 @@
 """Ring bench: how much of the fast ring's period its own bias current sets.
 
 IREF steps to 95% and 105% of its nominal value. The ring's current is read in its bias diode,
-which moves less than IREF because of the 1 Mohm beside the reference, and the sensitivity is
-S = d(ln T)/d(ln I) against that current. Each run also reports the period, the swing of every
+and the sensitivity is S = d(ln T)/d(ln I) against that current. Each run also reports the period, the swing of every
 ring node, the high fraction of the detector clock and the core's running current.
 """
 
@@ -35,7 +34,6 @@ def body(scale, vdd):
         f"vref vrefs 0 {core.VREF}",
         "rref vrefs vref 1k",
         f"iref vdd iref {core.IREF * scale:.4e}",
-        "riref vdd iref 1meg",
         core.trim_sources(MID_CODE),
         # the core's supply current is read through a zero-volt source
         "vcore vdd vddcore 0",

@@ -2,6 +2,7 @@
 
 import csv
 import os
+import re
 from pathlib import Path
 
 from cuyver import measure, spice, trim
@@ -36,7 +37,7 @@ def trim_bits(code):
 
 
 def bias_sources(vdd="vsup", ripple=None, vref=VREF):
-    """Supply behind 1 ohm, vref behind 1 kohm, iref from vdd with 1 Mohm beside it."""
+    """Supply behind 1 ohm, vref behind 1 kohm, iref from vdd at its stated current."""
     if ripple:
         amplitude, frequency, delay = ripple
         supply = f"vsrc vsrc 0 sin({{{vdd}}} {amplitude} {frequency} {delay})"
@@ -48,7 +49,6 @@ def bias_sources(vdd="vsup", ripple=None, vref=VREF):
         f"vref vrefs 0 {vref}",
         "rref vrefs vref 1k",
         f"iref vdd iref {IREF}",
-        "riref vdd iref 1meg",
     ])
 
 
@@ -68,10 +68,10 @@ def started_core(start_ns, supply="vdd"):
     ]
 
 
-def receivers_and_core(start_ns, stop_ns, clear_ns):
+def receivers_and_core(start_ns, stop_ns, clear_ns, loads=True):
     """Both receivers and the core, START and STOP pulses through 1 kohm, clr released at
-    clear_ns, and the controller's loads on the clocks and hit."""
-    return [
+    clear_ns, and, with loads, 10 fF on the clocks and hit for the controller."""
+    lines = [
         "xstart start clr en_slow vdd 0 cuyver_receiver",
         "xstop stop clr en_fast vdd 0 cuyver_receiver",
         "xcore en_slow en_fast clr vref iref trim0 trim1 trim2 trim3 trim4 trim5 "
@@ -83,10 +83,21 @@ def receivers_and_core(start_ns, stop_ns, clear_ns):
         "rstop stops stop 1k",
         f"vclr clrs 0 pwl(0 {{vsup}} {clear_ns:g}n {{vsup}} {clear_ns + 0.1:g}n 0)",
         "rclr clrs clr 1k",
-        "cload_slow clk_slow 0 10f",
-        "cload_fast clk_fast 0 10f",
-        "cload_hit hit 0 10f",
     ]
+    if loads:
+        lines += ["cload_slow clk_slow 0 10f", "cload_fast clk_fast 0 10f", "cload_hit hit 0 10f"]
+    return lines
+
+
+def top_level_wire():
+    """The top level's estimated wire loads (receivers to core, core to controller), as
+    spice/cuyver.sp holds them."""
+    found = [re.match(r"^(cw\w*)\s+(\S+)\s+vss\s+(\S+)\s*$", line)
+             for line in TOP.read_text().splitlines()]
+    lines = [f"{match[1]}_top {match[2]} 0 {match[3]}" for match in found if match]
+    if not lines:
+        raise spice.SpiceError(f"no wire loads in {TOP}")
+    return lines
 
 
 def coarse_bits(coarse):

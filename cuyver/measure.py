@@ -189,3 +189,27 @@ def code_error_lsb(code_02, code_05, code_09, lsb_ps):
     if not lsb_ps > 0:
         raise MeasureError(f"LSB must be positive, not {lsb_ps}")
     return max(abs(code_05 - code_02 - 300 / lsb_ps), abs(code_09 - code_02 - 700 / lsb_ps))
+
+
+def longest_gap_periods(edges, start, end, fallback_period):
+    """Return the longest stretch without a rising edge from the first edge in [start, end] to
+    end, the stretch after the last edge included, over the median interval between edges.
+
+    With fewer than three intervals there is no period to take, and fallback_period divides; a
+    window with no edge is one gap as long as the window.
+    """
+    if not start < end:
+        raise MeasureError(f"empty window {start:g} to {end:g}")
+    if not fallback_period > 0:
+        raise MeasureError(f"fallback period must be positive, not {fallback_period}")
+    inside = sorted(edge for edge in edges if start <= edge <= end)
+    if not inside:
+        return (end - start) / fallback_period
+    intervals = [later - earlier for earlier, later in zip(inside, inside[1:])]
+    gaps = intervals + [end - inside[-1]]
+    if len(intervals) < 3:
+        return max(gaps) / fallback_period
+    ordered = sorted(intervals)
+    middle = len(ordered) // 2
+    median = ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+    return max(gaps) / median

@@ -202,3 +202,38 @@ def test_average_refuses_empty_or_outside_windows():
         measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 0.5)
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+
+# longest gap between rising edges
+
+def test_gap_of_a_steady_clock_is_one_period():
+    edges = [10e-9 + 2e-9 * index for index in range(50)]
+    assert measure.longest_gap_periods(edges, 10e-9, 108e-9, 3.4e-9) == pytest.approx(1.0)
+
+
+def test_missing_edge_doubles_the_gap():
+    edges = [10e-9 + 2e-9 * index for index in range(50) if index != 20]
+    assert measure.longest_gap_periods(edges, 10e-9, 108e-9, 3.4e-9) == pytest.approx(2.0)
+
+
+def test_clock_that_stops_counts_to_the_window_end():
+    edges = [10e-9 + 2e-9 * index for index in range(10)]
+    assert measure.longest_gap_periods(edges, 10e-9, 110e-9, 3.4e-9) == pytest.approx(41.0)
+
+
+def test_gap_in_either_order_of_edges():
+    edges = [12e-9, 14e-9, 16e-9, 22e-9, 24e-9, 26e-9]
+    forward = measure.longest_gap_periods(edges, 10e-9, 27e-9, 3.4e-9)
+    backward = measure.longest_gap_periods(edges[::-1], 10e-9, 27e-9, 3.4e-9)
+    assert forward == backward == pytest.approx(3.0)
+
+
+def test_too_few_edges_take_the_fallback_period():
+    assert measure.longest_gap_periods([20e-9], 10e-9, 54e-9, 3.4e-9) == pytest.approx(10.0)
+    assert measure.longest_gap_periods([], 10e-9, 44e-9, 3.4e-9) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("start, end, fallback", [(10e-9, 10e-9, 3.4e-9), (10e-9, 20e-9, 0.0)])
+def test_gap_refuses_an_empty_window_or_no_period(start, end, fallback):
+    with pytest.raises(measure.MeasureError):
+        measure.longest_gap_periods([12e-9], start, end, fallback)

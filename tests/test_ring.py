@@ -31,4 +31,4 @@ def test_deck_reads_the_fast_ring_diode():
     text = bench_ring.body(0.95, 1.8)
     assert bench_ring.DIODE in text
     assert "iref vdd iref 9.5000e-06" in text
-    assert "riref vdd iref 1meg" in text
+    assert "riref" not in text
