@@ -141,6 +141,8 @@ def periods_body(code, vdd, temp=None, cycles=CYCLES, longest_ns=LONGEST_PERIOD_
         "vclr clr 0 0",
         "cload_slow clk_slow 0 10f",
         "cload_fast clk_fast 0 10f",
+        # klu takes a fifth off each run, and the periods agree with the default solver's to 1e-7
+        ".option klu",
         ".control",
         "set num_threads=1",
         f"save {saves}",

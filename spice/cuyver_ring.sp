@@ -4,7 +4,12 @@
 * bias diode
 * the stage sources mirror it 5:4, so that the ring meets its period with the wire of the
 * drawn stages; long devices, since their mismatch sets the period difference of the two rings
-xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wide, because at slow_cold the sources' drains sit near 0.12 V, under vdsat: at w=10 they gave
+* 22% less than the ratio there and the period followed their drains, not the current (Tfast
+* 3.13 ns, and S 0.65 with the reference mirror 14% higher to bring it under 3 ns); at w=20
+* the first cycles after a start settled slower and moved the tap-to-clock delay at the
+* deciding read by 3.2 ps
+xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=11.2 l=8 ad=3.25 as=3.25 pd=22.98 ps=22.98
 
 * steering bias
 * vst sits about 0.1 V under vloc, a fixed fraction of vloc from the divider and a part that
@@ -13,7 +18,7 @@ xnd ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=1
 * from the divider gave S of 0.48 at slow_cold
 xrs vloc vst vss sky130_fd_pr__res_high_po_0p35 l=20
 xrd vst vss vss sky130_fd_pr__res_high_po_0p35 l=475
-xnk vst ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=8 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xnk vst ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=8 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * start stage, nand of en and the last stage
 * en cuts the discharge branch, so a stopped ring still draws the stage current through the
@@ -23,7 +28,7 @@ xs0pb s0 s2 vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.31 as=1.31 p
 xs0ne s0 en m0 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs0ni m0 s2 c0 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs0nt vloc vst c0 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xs0ns c0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=1.45 as=2.9 pd=10.58 ps=20.58
+xs0ns c0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=2.03 as=4.06 pd=14.58 ps=28.58
 
 * launch
 * the first fall of s0 goes through this unstarved pair while en is high and enl, en delayed
@@ -39,13 +44,26 @@ xs0nm ml enl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xs1 s0 s1 ibias vst vloc vss cuyver_ring_stage
 xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 
+* sense reference
+* the stage nodes fall only to the level of the stages' source nodes, about 0.3 V at fast_hot
+* and 0.1 V at slow_cold, and at fast_hot with the lowest codes s1 swings only between 0.56 and
+* 1.0 V; a sense nfet with its source on vss could not turn off there, and both clocks stopped,
+* so its source sits on ks, a copy of a steering device at the stages' current density
+xkt vloc vst ks vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the sink carries the charge that the sense node drops into ks each cycle, some 3 uA at the
+* fastest codes, so it is about twice that; at 2.5 uA ks ran up and the rings stopped
+xks ks ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
+xck ks vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
 * taps and detector clock
 * both come from s1 through unstarved gates, and the first edge of s1 is the rise of an
 * unstarved pull-up just after the launch; s1 rests low, so a stopped ring leaves tap high and
 * dtap high, where the detector idles, and a stopped slow ring reads "leads"
 * the clock and the taps take the same number of gates from a, and the clock's lag behind the
 * tap crossing, tapb one gate after tap, with the detector's aperture makes the stop-path offset
-xbs s1 a vloc vss cuyver_ring_sense
+xbs s1 x ks vloc vss cuyver_ring_sense
+xbx1 x xb vloc vss cuyver_ring_buf
+xbx2 xb a vloc vss cuyver_ring_inv
 xbt1 a d vloc vss cuyver_ring_inv
 * the tap drivers draw on the detectors' supply: the detector reading this ring's taps is
 * clocked by the other ring, and its kickback, drawn from this ring's vloc, moved this ring's
@@ -78,7 +96,7 @@ xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.87 l=0.5 ad=0.25 as=0.25 pd
 * which raised ibias 3 to 7 mV at each start and took some 100 ns to settle, so the periods
 * drifted by 2% through a conversion; this device goes from saturation into triode as the ring
 * starts and takes that charge back; it scales with the sources' gate area
-xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=8 ad=1.8 as=1.8 pd=13.58 ps=13.58
 
 * estimated wire loads
 cw1 tap vss 2f
@@ -89,6 +107,9 @@ cw5 s0 vss 2.5f
 cw6 s1 vss 2.5f
 cw7 s2 vss 2.5f
 cw8 c0 vss 2f
+cw9 x vss 1f
+cw10 xb vss 1.5f
+cw11 ks vss 1f
 .ends cuyver_ring
 
 * the source drain is shared by two fingers, so it carries half the junction of its source side
@@ -96,7 +117,7 @@ cw8 c0 vss 2f
 xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xni out in c vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnt vloc vst c vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=1.45 as=2.9 pd=10.58 ps=20.58
+xns c vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=8 ad=2.03 as=4.06 pd=14.58 ps=28.58
 
 * estimated wire load
 cw c vss 2f
@@ -107,12 +128,12 @@ xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cuyver_ring_buf
 
-* strong pfet and weak nfet, so that the inverter on s1 trips near the ring's own pfet threshold:
-* at fast_hot the ring nodes swing only from about 0.45 V to vloc, and with a 0.84 um nfet the
-* detector clock was high for only 10% of the period there
-.subckt cuyver_ring_sense in out vloc vss
-xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* between ks and vloc it trips near the middle of the ring's swing at every corner; it drives
+* only one small inverter, since every femtofarad here is charge into ks
+* from 0.75 to 3 um of nfet and 1 to 2 um of pfet both rings ran at every corner and crossing
+.subckt cuyver_ring_sense in out ks vloc vss
+xp out in vloc vloc sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xn out in ks vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends cuyver_ring_sense
 
 .subckt cuyver_ring_inv in out vloc vss
