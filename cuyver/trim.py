@@ -20,9 +20,9 @@ MID_COARSE = 4
 COUNT_TOLERANCE = 1
 
 # one DAC step as a fraction of 1/T at mid code, from 1/T against code in the trim sweep at typical
-UNIT_FRACTION = 0.00105
+UNIT_FRACTION = 0.00093
 # one coarse step of the fast DAC is this many slow-DAC units
-COARSE_UNITS = 40
+COARSE_UNITS = 44
 
 
 class TrimError(ValueError):

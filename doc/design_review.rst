@@ -246,6 +246,25 @@ the plan's changes after it added the D findings.
    * - D6
      - IREF's 1 Mohm takes half of the supply row.
      - moderate
-     - The supply budget gives it 2.4% and holds the rest to 1.6%. The bench keeps the 1 Mohm.
-     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``), met (4.84% at most,
-       whole run, schematic).
+     - The supply budget gives it 2.4% and holds the rest to 1.6%. The benches feed iref at its
+       stated 10 uA into the diode, with no resistor beside it.
+     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``).
+
+Review of the rebuilt circuit
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - fast_hot, iref 10 uA into the diode, lowest codes: the s1 sense inverter never switched
+       and both clocks stopped.
+     - serious
+     - Sense nfet sourced on ks, a steering-device copy at the stages' source level.
+     - ``gaps`` bench (``clock_gap``) and ``make crossings``.

@@ -19,10 +19,10 @@ Current
    ====================================  =======  =======  =======  ========
    Consumer                              stopped  running  average  budget
    ====================================  =======  =======  =======  ========
-   rings with sinks, clocks, level-ups   189      232      195      120
-   taps, detectors and vloc_det's bleed  39       153      55       30
-   bias and trim                         58       43       56       45
-   whole core                            285      427      305      195
+   rings with sinks, clocks, level-ups   193      231      198      120
+   taps, detectors and vloc_det's bleed  39       144      54       30
+   bias and trim                         46       30       43       45
+   whole core                            278      405      295      195
    ====================================  =======  =======  =======  ========
 
    Currents in uA. The receivers (10 uA) and the controller (30 uA) are outside the core.
@@ -32,16 +32,16 @@ Matching
    contributor, from the kit's threshold mismatch (vth0_slope of the models: A_VT of 5.5 mV um
    for nfet_01v8_lvt and 13.9 mV um for pfet_01v8_lvt) and the gm/Id of each device in the
    running core at typical (``signoff sim benches/budgets.toml matching --corner typical``). A
-   current term moves one ring's period by S gm/Id sigma(Vt), with S = 0.87 at typical (ring
+   current term moves one ring's period by S gm/Id sigma(Vt), with S = 0.96 at typical (ring
    bench). The landed column is the circuit before the ring, the DACs and the detectors' supply
    were rebuilt (the same bench on it, and the review's figures).
 
    =====================================  ==============  ==========  ==========  ========
    Contributor, one ring's period         rebuilt sizes   landed      rebuilt     budget
    =====================================  ==============  ==========  ==========  ========
-   DAC base, 20 stacks                    2.4/20 twice    1.11%       0.15%       0.3%
-   ring bias diode                        8/8             0.42%       0.37%       0.3%
-   stage sources, three                   10/8            0.21%       0.17%       0.3%
+   DAC base, 20 stacks                    2.4/20 twice    1.11%       0.17%       0.3%
+   ring bias diode                        11.2/8          0.42%       0.43%       0.3%
+   stage sources, three                   14/8            0.21%       0.21%       0.3%
    source-node charge, three stages       0.8/0.18, 3/.15 1.4%        0.5%        0.3%
    pull-up switching points, three        4.5/0.35        1.57%       1.28%       trimmed
    one ring in all                                        2.4%        1.5%
@@ -282,8 +282,8 @@ Sensitivity above 1 at fast_hot
    gave S of 0.71 to 0.77 at typical and fast_hot but 0.48 at slow_cold. Fix: 20 kohm from vloc
    into a 475 kohm leg to ground, with 0.31 of the ring current mirrored through the 20 kohm.
    The steering device is w=0.8 l=0.18, the pull-ups w=4.5, and the stage sources w=10 l=8, 5:4
-   on the 8/8 diode, so that the period meets its budget with the wire below. The ring bench
-   gives:
+   on the 8/8 diode (since widened to 14/8 on 11.2/8, below), so that the period meets its
+   budget with the wire below. The ring bench gave:
 
    ==========  =====  ==========  ============  ==============
    Corner      S      Tfast (ns)  clock high    core current
@@ -307,6 +307,8 @@ Detector clock high for 10% of the period
    period at fast_hot, where s1 swings only from about 0.55 V to vloc. Fix: a 0.6 um nfet, which
    raises the trip point, gives 20% (ring bench, fast_hot). The sense inverter then conducts
    through much of the cycle at fast_hot, and the core current there rose from 412 to 533 uA.
+   That inverter stopped both rings at fast_hot with iref at 10 uA and gave way to the sense on
+   ks (see Clocks stopped at fast_hot with iref at its stated current).
 
 Wire on the stage and source nodes
    Each stage node carries 2.5 fF and each source node 2 fF of estimated wire, the plan's limits
@@ -314,12 +316,65 @@ Wire on the stage and source nodes
    (own decks of the ring alone with ideal supplies), so the sources were raised to 5:4 as above.
 
 Matching of the rebuilt ring
-   Estimated as in the table above. The bias diode stays 8/8 (0.42% of T) against 0.3%, because
-   diodes and sources at l=12 lowered S to 0.60 to 0.66 at slow_cold and fast_hot in own decks.
-   The sources at 10/8 give about 0.17%. The source-node term, with about 6 fF on each source
+   Estimated as in the table above. The bias diode was kept at 8/8 (0.42% of T) against 0.3%,
+   because diodes and sources at l=12 lowered S to 0.60 to 0.66 at slow_cold and fast_hot in own
+   decks, and the sources at 10/8 gave about 0.17%. Both are now 1.4 times as wide, for the
+   sources' headroom at slow_cold, and give 0.43% and 0.21%. The source-node term, with about 6 fF on each source
    node and the 0.8/0.18 steering and 3/0.15 switch devices (sigma of the VGS difference near
    16 mV), is about 6 ps a stage, 0.45% of T. Open: both are over the 0.3% budget, and no
    mismatch run of the periods was made on this ring.
+
+Clocks stopped at fast_hot with iref at its stated current
+   Every bench had fed iref as 10 uA with 1 Mohm beside it from vdd, 11.1 to 11.3 uA into the
+   diode, while the datasheet states 10 uA into the diode. The clock gaps bench (receivers and
+   core as in the top level, controller input cells on the clocks, trim 0 and trim_fast 0,
+   ``signoff sim signoff/cuyver.toml gaps --corner CORNER``) showed both clocks giving one
+   rising edge and then none for 110 ns at fast_hot with 10 uA (31.75 periods), and likewise at
+   ff 85 C 1.71 V, at ff 85 C 1.98 V with passives high and at fast_hot with vref at 1.65 V
+   (``make crossings``, build/crossings/gaps.log); vref at 1.55 V, typical and slow_cold ran.
+   At slow_cold the fast ring ran at 3.13 ns at trim 36 and trim_fast 4, over the 3 ns row.
+
+   Cause: the stage nodes fall only to the level of the stages' source nodes (about 0.31 V at
+   fast_hot, 0.20 V at typical, 0.11 V at slow_cold), and at fast_hot with the lowest codes s1
+   swung roughly as a sine from 0.61 to 1.07 V on a 1.11 V vloc. The inverter on s1, its nfet on
+   vss, was ratioed to trip near the ring pfet's threshold and still conducted at the bottom of
+   that swing; its output reached 0.65 V and the taps, the detector clock and the level-up never
+   switched. Fix: the sense nfet's source sits on ks, held at the stages' source level by a
+   copy of the steering device at the stages' current density, a sink from the ring's bias and
+   about 70 fF of MIM. Between ks and vloc a 1.5 um pfet and a 1.5 um nfet trip near the middle
+   of the swing at every corner (own operating-point sweeps with ks and vloc as they run: 0.84,
+   0.74 and 0.64 V at fast_hot, typical and slow_cold, against centres of 0.78, 0.67 and 0.58 V
+   of the slow ring's s1 at trim 0 in the gaps deck). The sense drives one
+   small inverter, and a second restores the drive for the taps, the detector clock and the
+   level-up, because the charge that the sense node drops into ks each cycle must stay under
+   the sink: with a sink of 2.5 uA ks ran up and the rings stopped at every corner. In own runs
+   of the gaps deck an nfet of 0.75 to 3 um and a pfet of 1 to 2 um ran at every corner and
+   crossing, while a 0.5 um nfet, and a 2.5 um pfet with a 2 um nfet, stopped a ring at fast_hot
+   or at ff 85 C with passives high.
+
+   With that sense and iref at 10 uA the ring bench gave Tfast of 3.13 ns and S of 0.76 at
+   slow_cold. A reference mirror 14% higher (2/7 in place of 1/4) gave 2.85 ns, but S fell to
+   0.65 at slow_cold and 0.67 at fast_hot. There the stage sources (w=10 l=8) sat under vdsat,
+   their drains near 0.13 V against a vdsat of 0.21 V, and gave 22% less than the mirror ratio,
+   so part of the period followed the source drains and not the current. Sources, diode and the
+   other devices on ibias twice as wide gave 2.82 ns and S of 0.81, but the first cycles after a
+   start settled slower, and the supply bench's delay change at the deciding read reached
+   3.2 ps at slow_cold, also with a charge-balance device three times as large. At 1.4 times
+   (sources 14/8 on an 11.2/8 diode, the trim block unchanged) the ring bench gives:
+
+   ==========  =====  ==========  ==============
+   Corner      S      Tfast (ns)  core current
+   ==========  =====  ==========  ==============
+   typical     0.955  2.39        396 uA
+   slow_cold   0.784  2.95        302 uA
+   fast_hot    0.803  1.84        546 uA
+   ==========  =====  ==========  ==============
+
+   and the supply bench a delay change of 1.4 ps at slow_cold. The clock gaps are 1.01, 1.00
+   and 1.09 periods at typical, slow_cold and fast_hot, 1.09 at ff 85 C 1.71 V, 1.07 at ff 85 C
+   1.98 V with passives high, and 1.02 and 1.12 at fast_hot with vref at 1.55 and 1.65 V
+   (``make crossings``). Open: the fast period at slow_cold is 2.95 ns, within the 3 ns row but
+   over the plan's 2.9 ns.
 
 Trim DAC
 --------
@@ -576,32 +631,31 @@ Current of each consumer
    current of each follower, of the rings' sinks, of the tap drivers' pfets and of the level-ups'
    pfets, averaged over 20 ns before and 60 ns after both rings start at mid trim code. The bleed
    is scaled from the stopped follower of vloc_det, which carries nothing else, and bias and trim
-   are what is left of the core's vdd pin, with IREF and its 1 Mohm added. Currents in uA at
-   typical, on the core with the bleed:
+   are what is left of the core's vdd pin, with IREF's 10 uA added. Currents in uA at typical,
+   on the core with the sense on ks and the 14/8 stage sources:
 
    ===================================  =======  =======
    Consumer                             stopped  running
    ===================================  =======  =======
-   vloc_slow follower                   94.4     92.8
-   of which the ring's sink             50.0     0.0
-   vloc_fast follower                   94.6     93.8
-   of which the ring's sink             50.0     0.0
-   vloc_det follower                    38.8     152.7
-   of which the bleed                   38.8     35.1
-   of which the slow taps' drivers      0.0      15.1
-   of which the fast taps' drivers      0.0      14.4
-   of which the detector and dummy      0.0      88.1
-   level-ups (two clocks, two hits)     0.0      45.4
-   bias and trim                        57.6     42.5
-   whole core                           285.4    427.2
+   vloc_slow follower                   96.4     95.0
+   of which the ring's sink             49.7     0.0
+   vloc_fast follower                   96.7     96.2
+   of which the ring's sink             49.7     0.0
+   vloc_det follower                    38.8     143.8
+   of which the bleed                   38.8     35.3
+   of which the slow taps' drivers      0.0      16.2
+   of which the fast taps' drivers      0.0      14.5
+   of which the detector and dummy      0.0      77.7
+   level-ups (two clocks, two hits)     0.0      39.8
+   bias and trim                        45.6     29.7
+   whole core                           277.5    404.6
    ===================================  =======  =======
 
    With the rings running 14% of the time, as at 2 MS/s with 0.5 ns intervals, the core draws
-   about 305 uA on average, against 195 uA for the rings, taps, detectors, bleed, bias and trim
-   in the plan. The rings with their sinks and level-ups draw about 210 uA against 120, and the
-   detectors' supply about 56 uA against 30. Bias and trim fall by 15 uA when the rings run,
+   about 295 uA on average, against 195 uA for the rings, taps, detectors, bleed, bias and trim
+   in the plan. The rings with their sinks and level-ups draw about 198 uA against 120, and the
+   detectors' supply about 54 uA against 30. Bias and trim fall by 16 uA when the rings run,
    which is not explained; since they are taken by difference, that figure is the least sure.
-   The power deck was not run on this core.
 
 Delay change at the deciding read
    The supply bench prints the change of the tap-to-clock delay at the deciding read

@@ -46,12 +46,12 @@ xs2 s1 s2 ibias vst vloc vss cuyver_ring_stage
 
 * sense reference
 * the stage nodes fall only to the level of the stages' source nodes, about 0.3 V at fast_hot
-* and 0.1 V at slow_cold, and at fast_hot with the lowest codes s1 swings only between 0.56 and
-* 1.0 V; a sense nfet with its source on vss could not turn off there, and both clocks stopped,
+* and 0.1 V at slow_cold, and at fast_hot with the lowest codes s1 swings only between 0.53 and
+* 1.03 V; a sense nfet with its source on vss could not turn off there, and both clocks stopped,
 * so its source sits on ks, a copy of a steering device at the stages' current density
 xkt vloc vst ks vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the sink carries the charge that the sense node drops into ks each cycle, some 3 uA at the
-* fastest codes, so it is about twice that; at 2.5 uA ks ran up and the rings stopped
+* fastest codes, so it takes about 8 uA; at 2.5 uA ks ran up and the rings stopped
 xks ks ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=8 ad=2.44 as=2.44 pd=17.38 ps=17.38
 xck ks vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
@@ -95,8 +95,9 @@ xdk dsk vloc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.87 l=0.5 ad=0.25 as=0.25 pd
 * the starving sources sit nearer saturation while the ring runs and give back gate charge,
 * which raised ibias 3 to 7 mV at each start and took some 100 ns to settle, so the periods
 * drifted by 2% through a conversion; this device goes from saturation into triode as the ring
-* starts and takes that charge back; it scales with the sources' gate area
-xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=8 ad=1.8 as=1.8 pd=13.58 ps=13.58
+* starts and takes that charge back; at 6.2 um, scaled with the 14/8 sources, Tslow - Tfast fell
+* by 7% over the first 150 ns at typical, and at 4.4 um it stays within 3%
+xcp enb ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=8 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * estimated wire loads
 cw1 tap vss 2f

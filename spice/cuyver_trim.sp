@@ -11,15 +11,17 @@
 
 * reference diode
 * iref arrives at 10 uA; four copies of the base branch's nmos
-xnr0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnr3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long, since they set every current of both rings: at w=1 l=2 the slow ring's period at a
+* fixed code spread by 5.1% over ten mismatch samples, and the trim step with it, against 3.3%
+xnr0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * base branch, about 2.8 uA into a diode of six stacks
 * a 0.46 um nmos under the base diode let the ring currents move 15% either way over the
 * corners, against 2% with copies of the reference device
-xnb vpb iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb vpb iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb0a vpb vpb pb0_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb0b pb0_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb1a vpb vpb pb1_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -33,7 +35,8 @@ xpb4b pb4_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696
 xpb5a vpb vpb pb5_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpb5b pb5_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* dac branch, one base stack divided by four into a diode of ten fine units
+* dac branch, one base stack divided by four into a diode of eleven fine units
+* with ten, the carries over mismatch reached 3.09 ps once the stage sources were widened
 xpra nr vpb pr_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xprb pr_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xnd0 nr nr vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -61,9 +64,11 @@ xpu8a vpu vpu pu8_m vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1
 xpu8b pu8_m vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 xpu9a vpu vpu pu9_m vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 xpu9b pu9_m vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xpu10a vpu vpu pu10_m vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xpu10b pu10_m vpu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * slow ring, fine code trimmed, coarse code held at mid (4)
-* 20 base stacks, 4 coarse and 32 fine units give about 11.4 uA at mid code
+* 20 base stacks, 4 coarse and 32 fine units give about 10.3 uA at mid code
 xsb0a islow vpb sb0_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xsb0b sb0_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xsb1a islow vpb sb1_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -161,7 +166,7 @@ xfdac vdd vss vss vdd vss vdd trim_fast0 trim_fast1 trim_fast2 vpb vpu ifast vdd
 * source on the ring's diode at 0.74 V, and left the coarse stacks in triode
 .subckt cuyver_trim_dac b0 b1 b2 b3 b4 b5 c0 c1 c2 vpb vpu out vdd vss
 
-* coarse weights, one base stack (about 40 fine units) a unit
+* coarse weights, one base stack (about 44 fine units) a unit
 xt0 e0 c0 out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xv0_0a e0 vpb v0_0_m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xv0_0b v0_0_m vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=20 ad=0.696 as=0.696 pd=5.38 ps=5.38

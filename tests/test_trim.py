@@ -33,10 +33,10 @@ def test_one_code_known_answer():
     assert figures["tfast_ns"] == pytest.approx(2.100, abs=1e-4)
     assert figures["tslow_ns"] == pytest.approx(2.130, abs=1e-4)
     assert figures["lsb_ps"] == pytest.approx(30.0, abs=0.1)
-    # 1/T rises by UNIT_FRACTION (0.105%) a code from 2.130 ns at code 32
-    assert figures["trim_code"] == 36
-    assert figures["lsb_at_code_ps"] == pytest.approx(21.11, abs=0.05)
-    assert figures["step_ps"] == pytest.approx(2.39, abs=0.02)
+    # 1/T rises by UNIT_FRACTION (0.093%) a code from 2.130 ns at code 32
+    assert figures["trim_code"] == 37
+    assert figures["lsb_at_code_ps"] == pytest.approx(20.15, abs=0.05)
+    assert figures["step_ps"] == pytest.approx(2.10, abs=0.02)
     assert figures["zero_code"] == 4
     assert figures["slope"] == "nominal"
 
@@ -51,7 +51,7 @@ def test_swapped_rings_give_another_code():
     # the fast ring is the slower one at coarse code 4, so the nominal coarse slope moves it on
     figures = trim.trim(CASES / "trim_swapped.csv")
     assert figures["trim_fast_code"] == 5
-    assert figures["trim_code"] == 49
+    assert figures["trim_code"] == 50
     assert figures["fast_slope"] == "nominal"
     assert figures["tfast_ns"] == pytest.approx(2.130, abs=1e-4)
     assert figures["lsb_ps"] < 0
@@ -111,7 +111,7 @@ def test_choose_codes_prefers_mid_code():
 
 def test_target_moves_the_code():
     low = trim.trim(CASES / "trim_one_code.csv", target_ps=18.0)
-    assert low["trim_code"] == 37
+    assert low["trim_code"] == 38
 
 
 # functions used by the benches
@@ -222,7 +222,7 @@ def test_cli_prints_figures():
     figures = parse(result.stdout)
     assert list(figures) == ["trim_fast_code", "trim_code", "tslow_ns", "tfast_ns", "lsb_ps",
                              "slope", "fast_slope", "lsb_at_code_ps", "step_ps", "zero_code"]
-    assert figures["trim_code"] == 36
+    assert figures["trim_code"] == 37
     assert figures["tfast_ns"] == pytest.approx(2.1, abs=1e-4)
 
 
