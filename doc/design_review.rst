@@ -248,7 +248,8 @@ the plan's changes after it added the D findings.
      - moderate
      - The supply budget gives it 2.4% and holds the rest to 1.6%. The benches feed iref at its
        stated 10 uA into the diode, with no resistor beside it.
-     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``).
+     - ``lsb`` bench supply_change_pct at every corner (``lsb_supply``), met (3.93% at most,
+       whole run of commit caf22d6, schematic).
 
 Review of the rebuilt circuit
 -----------------------------

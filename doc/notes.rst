@@ -85,9 +85,11 @@ Wire at slow_cold
    source        -2.8 ps                 by matching, 2 fF   by matching, 2 fF
    ============  ======================  ==================  ===================
 
-   Tfast is 2.949 ns at slow_cold with the estimates, so the stage nodes have no margin left
-   under the plan's 2.9 ns and 0.4 fF under the 3 ns row. The source nodes barely move the
-   period, and their wire is limited by the source-node charge term above instead. The twin
+   These figures are of the rings before the sense moved onto ks and the stage sources to 14/8,
+   and the bench was not rerun on them. Tfast was 2.949 ns at slow_cold with the estimates, so
+   the stage nodes had no margin left under the plan's 2.9 ns and 0.4 fF under the 3 ns row.
+   The source nodes barely move the period, and their wire is limited by the source-node charge
+   term above instead. The twin
    nets of the two rings moved Tslow - Tfast by 0.95 ps per fF on the stage nodes.
 
 Ring
@@ -373,8 +375,32 @@ Clocks stopped at fast_hot with iref at its stated current
    and the supply bench a delay change of 1.4 ps at slow_cold. The clock gaps are 1.01, 1.00
    and 1.09 periods at typical, slow_cold and fast_hot, 1.09 at ff 85 C 1.71 V, 1.07 at ff 85 C
    1.98 V with passives high, and 1.02 and 1.12 at fast_hot with vref at 1.55 and 1.65 V
-   (``make crossings``). Open: the fast period at slow_cold is 2.95 ns, within the 3 ns row but
-   over the plan's 2.9 ns.
+   (``make crossings``).
+
+   The first whole run of that netlist then missed two rows that the rings before it met. The
+   charge-balance device on each ring's bias had been scaled with the sources to 6.2 um, and
+   Tslow - Tfast fell by 7% over the first 150 ns of a conversion at typical, so the conversion
+   error there reached 1.81 LSB. Swept from 0.42 to 15 um, 4.4 um, its old width, held the
+   difference within 3%, and it stays there (doc/attempts/conversion_4.md). The trim carries
+   reached 3.085 ps in one of ten samples, because S*T at typical rose from about 1.9 to
+   2.25 ns; the DAC's fine unit was cut to 10/11 and its reference mirror lengthened (Trim DAC,
+   Carries after the stage sources were widened). The whole run of ``.ci/run`` on a clean clone
+   of commit caf22d6 gives, on the schematic:
+
+   ==========  =====  ==========  ===========  ==========  ===========  ==========
+   Corner      S      Tfast (ns)  clock gap    trim code   conversion   trim carry
+   ==========  =====  ==========  ===========  ==========  ===========  ==========
+   typical     0.949  2.375       1.003        32          1.28 LSB     3.11 ps
+   slow_cold   0.770  2.910       1.008        31          1.79 LSB
+   fast_hot    0.805  1.845       1.085        27          1.96 LSB
+   ==========  =====  ==========  ===========  ==========  ===========  ==========
+
+   (S and Tfast from the ring bench, the trim carry the largest of ten samples.) The trim bench
+   gives a fast period of 2.906 ns at slow_cold, the lsb bench a supply change of 1.8, 3.9 and
+   2.0% and trimmed LSBs of 19.6, 20.7 and 20.0 ps. Open: the conversion at slow_cold, which was
+   met before the repair and turns on one trim code there, the carry in one sample, and the
+   fast period, within the 3 ns row but over the plan's 2.9 ns. The skew sigma rose from 28.7
+   to 55.2 ps with the sense on ks, and why is not known.
 
 Trim DAC
 --------
@@ -427,6 +453,10 @@ DAC structure
    slow_cold   11.20 nA    0.1013%       39.8 units
    fast_hot    12.17 nA    0.1027%       39.2 units
    ==========  ==========  ============  ===============
+
+   The fine diode now has eleven units (see Carries after the stage sources were widened), so
+   the unit is 10/11 of the figures above, about 43.5 fine units make a coarse unit, and the
+   fine code spans about 19 units more than a coarse step.
 
 Carries of weak-inversion units
    The 2 um by 4 um unit ran at about 12 nA in weak inversion (gm/Id near 27/V), and 100 copies
@@ -535,6 +565,20 @@ Trim step and range over the corners
    on the final netlist, at slow_cold none at all. With S*T spread 1.71 to 1 one of
    the two rows is missed at slow_cold or fast_hot until the ring's S*T spread falls.
 
+Carries after the stage sources were widened
+   With the ring's stage sources at 14/8 (Ring, Clocks stopped at fast_hot with iref at its
+   stated current) S*T at typical rose from about 1.9 to 2.25 ns, and in the whole run of the
+   repaired rings the carry bench gave 3.085 ps in one sample of ten. The reference mirror's
+   nmos (w=1 l=2) set every current of both rings, and over ten samples the slow ring's period
+   at code 15 spread by 5.1% (sigma); at w=4 l=8 it spreads by 3.3%. The fine diode got an
+   eleventh unit, so the unit is 10/11 as large, and cuyver.trim's nominal slopes follow
+   (UNIT_FRACTION 0.00093, 44 fine units a coarse step). The trim bench on that netlist
+   (whole run of ``.ci/run`` on a clean clone of commit caf22d6, schematic) gives a largest step
+   of 2.52, 2.41 and 1.96 ps and a range of 65.4, 62.8 and 43.2 ps at typical, slow_cold and
+   fast_hot. Open: the carry bench still gives 3.11 ps in one sample of ten, and fine units
+   twice as wide left that sample at 3.14 ps (doc/attempts/trim_carry_2.md); twelve diode units
+   would cost the range at slow_cold.
+
 LSB after trim
    The lsb bench (schematic) chose codes 34, 31 and 36 and gave 20.9, 19.2 and
    18.1 ps at typical, slow_cold and fast_hot. From 1.71 to 1.98 V the LSB moved 5.95%, 4.2% and
@@ -632,7 +676,8 @@ Current of each consumer
    pfets, averaged over 20 ns before and 60 ns after both rings start at mid trim code. The bleed
    is scaled from the stopped follower of vloc_det, which carries nothing else, and bias and trim
    are what is left of the core's vdd pin, with IREF's 10 uA added. Currents in uA at typical,
-   on the core with the sense on ks and the 14/8 stage sources:
+   on the core with the sense on ks and the 14/8 stage sources, before the charge balance went
+   back to 4.4 um and the fine unit to 10/11:
 
    ===================================  =======  =======
    Consumer                             stopped  running
