@@ -213,3 +213,38 @@ def longest_gap_periods(edges, start, end, fallback_period):
     middle = len(ordered) // 2
     median = ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
     return max(gaps) / median
+
+
+def settling_time(t, v, since, tolerance, tail):
+    """Return the time after `since` at which v last stood outside tolerance (a fraction) of its
+    settled value, and that value, the average over the last `tail` seconds.
+
+    The settled value must hold: when the average over the `tail` before the last one differs
+    from it by more than a tenth of the tolerance, the run was too short to say, and this raises.
+    """
+    end = t[-1]
+    if not 0 < tolerance < 1:
+        raise MeasureError(f"tolerance must be a fraction, not {tolerance}")
+    if not since + 2 * tail <= end:
+        raise MeasureError(f"run ends at {end:g}, too short for two tails of {tail:g} after {since:g}")
+    settled = average(t, v, end - tail, end)
+    earlier = average(t, v, end - 2 * tail, end - tail)
+    if settled == 0:
+        raise MeasureError("settled value is zero")
+    if abs(earlier - settled) > tolerance / 10 * abs(settled):
+        raise MeasureError(f"not settled: {earlier:g} then {settled:g} over the last two tails")
+    band = tolerance * abs(settled)
+    last_outside = None
+    for index in range(len(t)):
+        if t[index] >= since and abs(v[index] - settled) > band:
+            last_outside = index
+    if last_outside is None:
+        return 0.0, settled
+    if last_outside + 1 >= len(t):
+        raise MeasureError("still outside the band at the end of the run")
+    # interpolate the crossing into the band between the last sample outside and the next
+    t0, t1 = t[last_outside], t[last_outside + 1]
+    d0 = abs(v[last_outside] - settled) - band
+    d1 = abs(v[last_outside + 1] - settled) - band
+    crossing = t0 if d0 == d1 else t0 + (t1 - t0) * d0 / (d0 - d1)
+    return max(crossing, since) - since, settled

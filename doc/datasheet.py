@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from cuyver.bench_startup import RAMP_NS as STARTUP_RAMP_NS  # noqa: E402
 from cuyver.jitter import SPOT_HZ  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "cuyver"
@@ -343,6 +344,37 @@ def read_supply(run, corner):
     if len(columns[0]) < 2:
         raise DatasheetError(f"{path}: no waveform")
     return {"waves": {"time": columns[0], **dict(zip(VLOC_NETS, columns[1:]))}, "last": ""}
+
+
+def read_startup(run, corner):
+    log = run / "spec" / "startup" / corner / "command.log"
+    figures = read_figures(log)
+    return {"wait_us": figures.get("wait_us"), "last": last_words(log)}
+
+
+def startup_lines(startups):
+    """The start-up wait as a row of the operating conditions, and the paragraph under them."""
+    measured = {corner: found["wait_us"] for corner, found in startups.items() if found["wait_us"] is not None}
+    condition = "Wait after vdd, vref and iref are up, before trimming or converting"
+    if len(measured) != len(startups):
+        row = (condition, "not measured", "", "", "us")
+    else:
+        row = (condition, f"{math.ceil(max(measured.values())):d}", "", "", "us")
+    found = ", ".join(f"{value:.1f} us at {corner}" for corner, value in measured.items())
+    text = (f"The wait is the longest of the start-up bench's at the corners below (cuyver/bench_startup.py, "
+            f"schematic): vdd, vref and iref ramped together from zero in {STARTUP_RAMP_NS:g} ns with no "
+            "initial condition, clr high and the rings stopped, until both ring bias currents stay within 1% "
+            "of their settled values. vpb, the gate node of every pfet stack in the trim DACs, rises with vdd "
+            "and is pulled down only by the base branch's 2.8 uA, so the rings draw almost no current for "
+            "the first microseconds. A ring started earlier runs slow or not at all, and a trim made "
+            "earlier is wrong.")
+    if found:
+        text += f" In the run the wait was {found}."
+    stopped = [f"{corner} ({escape(result['last'])})" for corner, result in startups.items()
+               if result["wait_us"] is None]
+    if stopped:
+        text += " The bench gave no wait at " + ", ".join(stopped) + ", where its log ends as quoted."
+    return row, text
 
 
 # the results table
@@ -695,6 +727,7 @@ def write(run, out, config_path, command):
     models = {corner: read_model(run, corner) for corner in corners}
     trims = {corner: read_trim(run, corner) for corner in corners}
     supplies = {corner: read_supply(run, corner) for corner in corners}
+    wait_row, wait_text = startup_lines({corner: read_startup(run, corner) for corner in corners})
 
     out.mkdir(parents=True, exist_ok=True)
     plt = pyplot()
@@ -721,7 +754,9 @@ def write(run, out, config_path, command):
                         [15, 10, 75])
 
     lines += heading("Operating conditions", "-")
-    lines += list_table(["Condition", "Min", "Typ", "Max", "Unit"], CONDITIONS, [40, 15, 15, 15, 15])
+    lines += list_table(["Condition", "Min", "Typ", "Max", "Unit"], [*CONDITIONS, wait_row],
+                        [40, 15, 15, 15, 15])
+    lines += paragraph(wait_text)
     lines += paragraph("Every row below is judged at these corners of process, supply, temperature and "
                        "passives, unless it names fewer. Rows with mismatch samples are judged at typical.")
     lines += list_table(["Corner", "Process", "vdd (V)", "Temperature (C)", "Resistors", "Capacitors"],

@@ -579,6 +579,15 @@ Carries after the stage sources were widened
    twice as wide left that sample at 3.14 ps (doc/attempts/trim_carry_2.md); twelve diode units
    would cost the range at slow_cold.
 
+Ring currents slow to start
+   vpb, the gate node of every pfet stack in both DACs, some 50 pF of gate, rises with vdd at
+   power-up and is pulled down only by the base branch's 2.8 uA, so for the first microseconds
+   the rings get almost no current: a START then gives no ring edge, and a trim then reads
+   periods that are still moving. Not changed; the specification sets no wake-up time. The
+   start-up bench (cuyver/bench_startup.py) measures the wait until both ring bias currents are
+   within 1% of their settled values at each corner, and the datasheet's operating conditions
+   give it.
+
 LSB after trim
    The lsb bench (schematic) chose codes 34, 31 and 36 and gave 20.9, 19.2 and
    18.1 ps at typical, slow_cold and fast_hot. From 1.71 to 1.98 V the LSB moved 5.95%, 4.2% and

@@ -120,7 +120,29 @@ def test_overflow_spans():
     assert datasheet.overflow_spans([(0.0, 63, 1), (100.0, 63, 1)]) == ["overflow at every interval"]
 
 
+def test_startup_wait_is_the_longest_rounded_up(run, tmp_path):
+    out = tmp_path / "doc"
+    assert generate(run, out) == 0
+    text = (out / "datasheet.rst").read_text()
+    conditions = table_rows(text, "Condition", "Min")
+    assert conditions["Wait after vdd, vref and iref are up, before trimming or converting"][1:] == [
+        "58", "", "", "us"]
+    assert "In the run the wait was 52.9 us at typical, 57.3 us at slow_cold." in " ".join(text.split())
+
+
 # what the run left out
+
+def test_startup_stopped_at_a_corner_is_not_measured(run, tmp_path):
+    (run / "spec" / "startup" / "slow_cold" / "command.log").write_text(
+        "start-up bench: still outside the band at the end of the run\n")
+    out = tmp_path / "doc"
+    assert generate(run, out) == 0
+    text = (out / "datasheet.rst").read_text()
+    conditions = table_rows(text, "Condition", "Min")
+    assert conditions["Wait after vdd, vref and iref are up, before trimming or converting"][1] == "not measured"
+    assert ("The bench gave no wait at slow_cold (start-up bench: still outside the band at the end of "
+            "the run)") in " ".join(text.split())
+
 
 def test_unmeasured_row_is_written_so(run, tmp_path):
     out = tmp_path / "doc"
@@ -233,7 +255,8 @@ def test_values_with_the_wrong_header_fail(run, tmp_path, capsys):
     assert "the header is not row,where,value,unit,netlist" in failure(run, tmp_path, capsys)
 
 
-@pytest.mark.parametrize("folder", ["model/typical", "trim/slow_cold", "supply/typical"])
+@pytest.mark.parametrize("folder", ["model/typical", "trim/slow_cold", "supply/typical",
+                                    "startup/slow_cold"])
 def test_missing_run_folder_fails(run, tmp_path, capsys, folder):
     shutil.rmtree(run / "spec" / folder)
     assert "missing run folder" in failure(run, tmp_path, capsys)

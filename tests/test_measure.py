@@ -237,3 +237,46 @@ def test_too_few_edges_take_the_fallback_period():
 def test_gap_refuses_an_empty_window_or_no_period(start, end, fallback):
     with pytest.raises(measure.MeasureError):
         measure.longest_gap_periods([12e-9], start, end, fallback)
+
+
+# settling time
+
+def exponential(tau, final=10.0, end=250e-6, step=0.1e-6, since=10e-9):
+    t = [index * step for index in range(int(end / step) + 1)]
+    return t, [final * (1 - math.exp(-max(time - since, 0) / tau)) for time in t]
+
+
+def test_settling_time_of_an_exponential():
+    # within 1% after ln(100) time constants
+    t, v = exponential(10e-6)
+    wait, settled = measure.settling_time(t, v, 10e-9, 0.01, 20e-6)
+    assert settled == pytest.approx(10.0, rel=1e-6)
+    assert wait == pytest.approx(10e-6 * math.log(100), rel=1e-3)
+
+
+def test_settling_time_of_an_overshoot_counts_its_last_exit():
+    t = [index * 1e-6 for index in range(201)]
+    v = [10.0 if time < 5e-6 else 10.5 if time < 30e-6 else 10.0 for time in t]
+    wait, _ = measure.settling_time(t, v, 0.0, 0.01, 20e-6)
+    assert wait == pytest.approx(30e-6, abs=1e-6)
+
+
+def test_settling_time_of_a_flat_wave_is_zero():
+    t = [index * 1e-6 for index in range(101)]
+    wait, settled = measure.settling_time(t, [5.0] * len(t), 0.0, 0.01, 20e-6)
+    assert (wait, settled) == (0.0, 5.0)
+
+
+def test_settling_time_of_a_run_too_short_fails():
+    # at three time constants the last two tails still differ by over a tenth of the tolerance
+    t, v = exponential(30e-6, end=90e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settling_time(t, v, 10e-9, 0.01, 20e-6)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.settling_time(t, v, 10e-9, 0.01, 50e-6)
+
+
+def test_settling_time_of_zero_fails():
+    t = [index * 1e-6 for index in range(101)]
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.settling_time(t, [0.0] * len(t), 0.0, 0.01, 20e-6)
