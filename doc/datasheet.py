@@ -346,35 +346,28 @@ def read_supply(run, corner):
     return {"waves": {"time": columns[0], **dict(zip(VLOC_NETS, columns[1:]))}, "last": ""}
 
 
-def read_startup(run, corner):
-    log = run / "spec" / "startup" / corner / "command.log"
-    figures = read_figures(log)
-    return {"wait_us": figures.get("wait_us"), "last": last_words(log)}
-
-
-def startup_lines(startups):
-    """The start-up wait as a row of the operating conditions, and the paragraph under them."""
-    measured = {corner: found["wait_us"] for corner, found in startups.items() if found["wait_us"] is not None}
+def startup_lines(config, values, report):
+    """The start-up wait as a row of the operating conditions, the row startup_wait's limit, and
+    the paragraph under them with the run's figures."""
+    rows = {row["name"]: row for row in config["rows"]}
+    row = rows.get("startup_wait")
+    if row is None or "max" not in row:
+        raise DatasheetError("the configuration has no row startup_wait with a max")
     condition = "Wait after vdd, vref and iref are up, before trimming or converting"
-    if len(measured) != len(startups):
-        row = (condition, "not measured", "", "", "us")
-    else:
-        row = (condition, f"{math.ceil(max(measured.values())):d}", "", "", "us")
-    found = ", ".join(f"{value:.1f} us at {corner}" for corner, value in measured.items())
-    text = (f"The wait is the longest of the start-up bench's at the corners below (cuyver/bench_startup.py, "
-            f"schematic): vdd, vref and iref ramped together from zero in {STARTUP_RAMP_NS:g} ns with no "
-            "initial condition, clr high and the rings stopped, until both ring bias currents stay within 1% "
-            "of their settled values. vpb, the gate node of every pfet stack in the trim DACs, rises with vdd "
-            "and is pulled down only by the base branch's 2.8 uA, so the rings draw almost no current for "
-            "the first microseconds. A ring started earlier runs slow or not at all, and a trim made "
-            "earlier is wrong.")
+    text = (f"The wait is the row ``startup_wait``'s limit (cuyver/bench_startup.py, schematic): vdd, vref "
+            f"and iref ramped together from zero in {STARTUP_RAMP_NS:g} ns with no initial condition, clr "
+            "high and the rings stopped, until both ring bias currents stay within 1% of their settled "
+            "values. vpb, the gate node of every pfet stack in the trim DACs, rises with vdd and is pulled "
+            "down only by the base branch's 2.8 uA, so the rings draw almost no current for the first "
+            "microseconds. A ring started earlier runs slow or not at all, and a trim made earlier is wrong.")
+    found = values.get("startup_wait", [])
     if found:
-        text += f" In the run the wait was {found}."
-    stopped = [f"{corner} ({escape(result['last'])})" for corner, result in startups.items()
-               if result["wait_us"] is None]
-    if stopped:
-        text += " The bench gave no wait at " + ", ".join(stopped) + ", where its log ends as quoted."
-    return row, text
+        text += " In the run the wait was " + ", ".join(
+            f"{value:.1f} us at {corner}" for corner, _, value, _ in found) + "."
+    item = report["items"].get("startup_wait")
+    if item is not None and item["status"] != "pass":
+        text += f" The row is not met in the run, which reports: {escape(item['text'])}."
+    return (condition, f"{row['max']:g}", "", "", row.get("unit", "")), text
 
 
 # the results table
@@ -727,7 +720,7 @@ def write(run, out, config_path, command):
     models = {corner: read_model(run, corner) for corner in corners}
     trims = {corner: read_trim(run, corner) for corner in corners}
     supplies = {corner: read_supply(run, corner) for corner in corners}
-    wait_row, wait_text = startup_lines({corner: read_startup(run, corner) for corner in corners})
+    wait_row, wait_text = startup_lines(config, values, report)
 
     out.mkdir(parents=True, exist_ok=True)
     plt = pyplot()

@@ -585,8 +585,8 @@ Ring currents slow to start
    the rings get almost no current: a START then gives no ring edge, and a trim then reads
    periods that are still moving. Not changed; the specification sets no wake-up time. The
    start-up bench (cuyver/bench_startup.py) measures the wait until both ring bias currents are
-   within 1% of their settled values at each corner, and the datasheet's operating conditions
-   give it.
+   within 1% of their settled values at each corner, and the project row startup_wait holds it
+   under the 60 us that the datasheet's operating conditions give.
 
 LSB after trim
    The lsb bench (schematic) chose codes 34, 31 and 36 and gave 20.9, 19.2 and

@@ -120,29 +120,31 @@ def test_overflow_spans():
     assert datasheet.overflow_spans([(0.0, 63, 1), (100.0, 63, 1)]) == ["overflow at every interval"]
 
 
-def test_startup_wait_is_the_longest_rounded_up(run, tmp_path):
+def test_startup_wait_is_the_rows_limit_with_the_runs_figures(run, tmp_path):
     out = tmp_path / "doc"
     assert generate(run, out) == 0
     text = (out / "datasheet.rst").read_text()
     conditions = table_rows(text, "Condition", "Min")
     assert conditions["Wait after vdd, vref and iref are up, before trimming or converting"][1:] == [
-        "58", "", "", "us"]
-    assert "In the run the wait was 52.9 us at typical, 57.3 us at slow_cold." in " ".join(text.split())
+        "60", "", "", "us"]
+    flat = " ".join(text.split())
+    assert "In the run the wait was 52.9 us at typical, 57.3 us at slow_cold." in flat
+    assert "not met in the run" not in flat
+
+
+def test_startup_wait_missed_is_written_so(run, tmp_path):
+    report = json.loads((run / "report.json").read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "startup_wait":
+            item.update(status="fail", text="61 us (at most 60) at slow_cold")
+    (run / "report.json").write_text(json.dumps(report))
+    out = tmp_path / "doc"
+    assert generate(run, out) == 0
+    flat = " ".join((out / "datasheet.rst").read_text().split())
+    assert "The row is not met in the run, which reports: 61 us (at most 60) at slow_cold." in flat
 
 
 # what the run left out
-
-def test_startup_stopped_at_a_corner_is_not_measured(run, tmp_path):
-    (run / "spec" / "startup" / "slow_cold" / "command.log").write_text(
-        "start-up bench: still outside the band at the end of the run\n")
-    out = tmp_path / "doc"
-    assert generate(run, out) == 0
-    text = (out / "datasheet.rst").read_text()
-    conditions = table_rows(text, "Condition", "Min")
-    assert conditions["Wait after vdd, vref and iref are up, before trimming or converting"][1] == "not measured"
-    assert ("The bench gave no wait at slow_cold (start-up bench: still outside the band at the end of "
-            "the run)") in " ".join(text.split())
-
 
 def test_unmeasured_row_is_written_so(run, tmp_path):
     out = tmp_path / "doc"
@@ -255,8 +257,7 @@ def test_values_with_the_wrong_header_fail(run, tmp_path, capsys):
     assert "the header is not row,where,value,unit,netlist" in failure(run, tmp_path, capsys)
 
 
-@pytest.mark.parametrize("folder", ["model/typical", "trim/slow_cold", "supply/typical",
-                                    "startup/slow_cold"])
+@pytest.mark.parametrize("folder", ["model/typical", "trim/slow_cold", "supply/typical"])
 def test_missing_run_folder_fails(run, tmp_path, capsys, folder):
     shutil.rmtree(run / "spec" / folder)
     assert "missing run folder" in failure(run, tmp_path, capsys)

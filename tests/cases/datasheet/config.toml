@@ -110,3 +110,10 @@ figure = "blk_levelup.delay_rise_ns"
 max = 0.4
 unit = "ns"
 about = "level-up delay, rising"
+
+[[spec]]
+name = "startup_wait"
+figure = "startup.wait_us"
+max = 60
+unit = "us"
+about = "time from the end of a 10 ns power-up ramp until both ring bias currents stay within 1% of their settled values"
