@@ -57,8 +57,8 @@ PORTS = [
     ("test_mode", "in", "test mode: the controller counts one ring over a refclk period"),
     ("ring_sel", "in", "ring counted in test mode (0 fast, 1 slow)"),
     ("trim[5:0]", "in", "slow-ring trim code, held by the readout chip's configuration register"),
-    ("trim_fast[2:0]", "in", "fast-ring coarse code, held by the same register; it brings the "
-     "untrimmed period difference into the slow code's range"),
+    ("trim_fast[2:0]", "in", "fast-ring coarse code, set by the tester together with trim[5:0] and held "
+     "by the same register; it brings the untrimmed period difference into the slow code's range"),
     ("code[16:0]", "out", "conversion code (0 to 63) or test-mode count"),
     ("valid", "out", "high for one refclk cycle when code is new"),
     ("overflow", "out", "no stop condition by code 63, a STOP with no START, a START with no STOP, "
@@ -82,7 +82,8 @@ the 1.8 V logic supply of a gaseous-detector readout chip, over -20 to 85 C. A S
 launches the slow ring and a STOP edge the fast ring. The two rings are one current-steering
 subcircuit placed twice, in which the bias current and not the thresholds sets the period, and
 each is biased through its own copy of a current DAC with a 6-bit fine and a 3-bit coarse
-code. The slow DAC takes the trim code on its fine bits and the fast DAC the coarse code, so the
+code. The slow DAC takes the trim code trim[5:0] on its fine bits, with its coarse code held at
+4, and the fast DAC takes the coarse code trim_fast[2:0], with its fine code held at 41, so the
 LSB (Tslow - Tfast) is the difference of two periods set by the two codes. A sense-amplifier flip-flop with a pfet preamp, clocked by the fast ring, reads the
 slow ring's phase at every fast edge, and the controller's ripple counter counts fast cycles
 until the fast edge overtakes the slow one. Each ring and the detectors run from a local
@@ -90,6 +91,8 @@ nfet_01v8_lvt source follower near 1.0 V, three in all and fed from one referenc
 ring's edges and a detector's decisions out of the other ring's period. The controller is built
 from sky130_fd_sc_hd cells and, in test mode, counts one ring over a refclk period, which is how
 the LSB is trimmed in production."""
+
+TEST_WINDOW_NS = 100_000.0
 
 TESTER = """\
 The LSB is trimmed once in production through test mode. The tester asserts test_mode, holds
@@ -104,12 +107,6 @@ whose slow code lies nearest mid code. It prints the coarse code (trim_fast_code
 the slow code (trim_code), and ``slope = fitted``. Given a single slow-ring code it uses the
 nominal DAC slope and prints ``slope = nominal`` instead. The two codes go to trim_fast[2:0]
 and trim[5:0] through the readout chip's configuration register.
-
-At ring periods of 2.1 to 2.4 ns one window holds 47,619 to 41,667 counts. An error of one
-count moves the measured period by T^2/window, which is 0.044 ps at 2.1 ns and 0.058 ps at
-2.4 ns (21 to 24 ppm). Because the LSB is the difference of two counts, it is resolved to within
-0.09 to 0.12 ps even with both counts off by one in opposite directions. That is 0.4 to 0.6% of
-20 ps and far below one trim step.
 
 The tester also records the code with START and STOP tied together. This zero-interval code is
 the converter's offset, and a code less the offset is the interval in LSB. ``make tester`` runs
@@ -368,6 +365,30 @@ def startup_lines(config, values, report):
     if item is not None and item["status"] != "pass":
         text += f" The row is not met in the run, which reports: {escape(item['text'])}."
     return (condition, f"{row['max']:g}", "", "", row.get("unit", "")), text
+
+
+def counts_paragraph(trims):
+    """What one count of the test-mode window is worth at the periods of the run's trim bench."""
+    periods = [period for trim in trims.values() for period in
+               ([trim["fast_ns"]] if trim["fast_ns"] is not None else []) + [value for _, value in trim["tslow"]]]
+    if not periods:
+        return ("The trim bench gave no period in this run, so what one count is worth is not "
+                "worked out here.")
+    low, high = min(periods), max(periods)
+
+    def error_ps(period):
+        return period ** 2 / TEST_WINDOW_NS * 1e3
+
+    return (
+        f"In the trim bench of the run the rings' periods lie between {low:.2f} and {high:.2f} ns over "
+        f"the corners (the fast ring at mid coarse code, the slow ring over every trim code), so one "
+        f"{TEST_WINDOW_NS / 1e3:g} us window holds {TEST_WINDOW_NS / high:,.0f} to "
+        f"{TEST_WINDOW_NS / low:,.0f} counts. An error of one count moves the measured period by "
+        f"T^2/window, {error_ps(low):.3f} ps at {low:.2f} ns and {error_ps(high):.3f} ps at {high:.2f} ns. "
+        f"The LSB is the difference of two periods, so even with both counts off by one in opposite "
+        f"directions it is resolved to within {2 * error_ps(low):.2f} to {2 * error_ps(high):.2f} ps, "
+        f"{2 * error_ps(low) / 0.2:.1f} to {2 * error_ps(high) / 0.2:.1f}% of 20 ps and far below one "
+        "trim step.")
 
 
 # the results table
@@ -827,8 +848,10 @@ def write(run, out, config_path, command):
                        f"(spec/model/CORNER/stage_noise.log).{omitted(models, 'jitter')}")
 
     lines += heading("Trim and test", "-")
-    for text in TESTER.split("\n\n"):
-        lines += paragraph(text)
+    first, last = TESTER.split("\n\n")
+    lines += paragraph(first)
+    lines += paragraph(counts_paragraph(trims))
+    lines += paragraph(last)
     zero = rows.get("range_zero_code")
     if zero:
         if zero["row"]["name"] in values:

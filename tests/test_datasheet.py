@@ -144,6 +144,15 @@ def test_startup_wait_missed_is_written_so(run, tmp_path):
     assert "The row is not met in the run, which reports: 61 us (at most 60) at slow_cold." in flat
 
 
+def test_count_error_follows_the_periods_of_the_run():
+    text = datasheet.counts_paragraph({"typical": {"fast_ns": 2.1, "tslow": [(0, 2.4), (63, 2.2)]}})
+    assert "between 2.10 and 2.40 ns" in text
+    assert "holds 41,667 to 47,619 counts" in text
+    assert "0.044 ps at 2.10 ns and 0.058 ps at 2.40 ns" in text
+    assert "within 0.09 to 0.12 ps, 0.4 to 0.6% of 20 ps" in text
+    assert "not worked out" in datasheet.counts_paragraph({"typical": {"fast_ns": None, "tslow": []}})
+
+
 # what the run left out
 
 def test_unmeasured_row_is_written_so(run, tmp_path):
