@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cuyver.bench_startup import RAMP_NS as STARTUP_RAMP_NS  # noqa: E402
+from cuyver.core import TARGET_PS  # noqa: E402
 from cuyver.jitter import SPOT_HZ  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "cuyver"
@@ -387,8 +388,8 @@ def counts_paragraph(trims):
         f"T^2/window, {error_ps(low):.3f} ps at {low:.2f} ns and {error_ps(high):.3f} ps at {high:.2f} ns. "
         f"The LSB is the difference of two periods, so even with both counts off by one in opposite "
         f"directions it is resolved to within {2 * error_ps(low):.2f} to {2 * error_ps(high):.2f} ps, "
-        f"{2 * error_ps(low) / 0.2:.1f} to {2 * error_ps(high) / 0.2:.1f}% of 20 ps and far below one "
-        "trim step.")
+        f"{200 * error_ps(low) / TARGET_PS:.1f} to {200 * error_ps(high) / TARGET_PS:.1f}% of "
+        f"{TARGET_PS:g} ps and far below one trim step.")
 
 
 # the results table

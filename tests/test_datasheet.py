@@ -47,6 +47,15 @@ def table_rows(text, *header):
     return found[0]
 
 
+def set_item(run, name, **fields):
+    """Rewrite the spec item `name` of the run's report.json with fields."""
+    report = json.loads((run / "report.json").read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            item.update(fields)
+    (run / "report.json").write_text(json.dumps(report))
+
+
 def picture_size(path):
     header = path.read_bytes()[:24]
     assert header[:8] == b"\x89PNG\r\n\x1a\n"
@@ -133,11 +142,7 @@ def test_startup_wait_is_the_rows_limit_with_the_runs_figures(run, tmp_path):
 
 
 def test_startup_wait_missed_is_written_so(run, tmp_path):
-    report = json.loads((run / "report.json").read_text())
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == "startup_wait":
-            item.update(status="fail", text="61 us (at most 60) at slow_cold")
-    (run / "report.json").write_text(json.dumps(report))
+    set_item(run, "startup_wait", status="fail", text="61 us (at most 60) at slow_cold")
     out = tmp_path / "doc"
     assert generate(run, out) == 0
     flat = " ".join((out / "datasheet.rst").read_text().split())
@@ -183,11 +188,7 @@ def test_row_left_out_of_values_is_not_measured(run, tmp_path):
     path = run / "spec" / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
                             if not line.startswith("vloc_step,")))
-    report = json.loads((run / "report.json").read_text())
-    for item in report["checks"]["spec"]["items"]:
-        if item["name"] == "vloc_step":
-            item.update(status="error", text="2 of 2 runs gave no value: the deck failed")
-    (run / "report.json").write_text(json.dumps(report))
+    set_item(run, "vloc_step", status="error", text="2 of 2 runs gave no value: the deck failed")
     out = tmp_path / "doc"
     assert generate(run, out) == 0
     rows = table_rows((out / "datasheet.rst").read_text(), "Row", "Limit")
