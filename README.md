@@ -8,9 +8,10 @@ a sense-amplifier flip-flop clocked by the fast ring reads the slow ring's phase
 controller counts fast cycles until the fast edge overtakes the slow one. The two rings are one
 subcircuit used twice, biased through identical current DACs with a 6-bit fine and a 3-bit
 coarse code. The slow DAC takes the trim code and the fast DAC a coarse code set by the tester,
-which brings the untrimmed period difference of the two rings into the slow code's range. Each ring, and the two detectors with
-the rings' tap drivers, draw on their own lvt source follower from one reference, so that no
-ring's edges and no detector decision reach the other ring's period.
+which brings the untrimmed period difference of the two rings into the slow code's range. Each
+ring, and the two detectors with the rings' tap drivers, draw on their own lvt source follower
+from one reference, so that no ring's edges and no detector decision reach the other ring's
+period.
 Each ring stage is current-steering: its starving source feeds a source-coupled pair, so the
 bias current, not the thresholds, sets the period.
 
@@ -45,48 +46,52 @@ STOP  -> receiver --en_fast--> | slow ring <-- trim DAC (trim[5:0])  <-- IREF   
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its figure at each
-corner, the model's transfer and linearity, the jitter estimate, the trim procedure and the plots.
-It is written by `make datasheet` from the whole sign-off run of commit 0d0a824 (`signoff run
-signoff/cuyver.toml` in `.ci/run` on a clean clone, 2026-12-23, SIGNOFF OPEN), and the table below
-comes from the same run. Every circuit figure is on the schematic: the core is drawn and checked
-by `signoff run signoff/core.toml` (DRC clean, 41,225 um2, LVS matched against the netlists
-without their estimated wire loads), but `signoff/cuyver.toml` does not yet simulate the extracted
-core. The whole-converter benches run the controller's synthesised netlist in Icarus through
-ngspice's d_cosim, with the interface cells as transistors, and the power deck simulates the
-controller as sky130_fd_sc_hd transistors. The CI log of each landing prints the figures of that
-commit's own run.
+corner, the model's transfer and linearity, the jitter estimate, the trim procedure, the wait after
+power-up and the plots. It is written by `make datasheet` from the whole sign-off run of commit
+fc6f46c (`signoff run signoff/cuyver.toml` in `.ci/run` on a clean clone, 2026-12-24, SIGNOFF
+OPEN), and the table below comes from the same run. Every circuit figure is on the schematic: the
+core is drawn and checked by `signoff run signoff/core.toml` (DRC clean, 41,225 um2, LVS matched
+against the netlists without their estimated wire loads), but `signoff/cuyver.toml` does not yet
+simulate the extracted core. The whole-converter benches run the controller's synthesised netlist
+in Icarus through ngspice's d_cosim, with the interface cells as transistors, and the power deck
+simulates the controller as sky130_fd_sc_hd transistors. The CI log of each landing prints the
+figures of that commit's own run.
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| LSB after trim, ps | 18 to 22 | 19.87 | 19.40 | 18.97 | yes, schematic |
-| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 8 of 10 samples trim | | | no |
-| LSB change 1.71 to 1.98 V, % | 5 | 4.84 | 3.67 | 3.99 | yes, schematic |
-| LSB change -20 to 85 C, % (stretch row) | 10 | 7.69 | 9.13 | 33.2 | no (stretch) |
-| trim step, ps | 3 | 3.11 | 1.88 | 5.52 | no |
-| trim range, ps | 60 | 73.4 | 48.4 | 111 | no |
-| fast-ring period, ns | 3 | 2.06 | 2.39 | 2.03 | yes, schematic |
-| period sensitivity to the ring's bias current (project row) | at least 0.7 | 1.01 | 0.66 | 1.40 | no |
-| test-mode count error, counts | 1 | 0.07 | 0.42 | 0.32 | yes, schematic |
-| ripple code change, LSB | 1 | 0 | 1 | 1 | yes, schematic |
-| skew sigma, 20 samples, ps | 10 | 5 samples never flip | | | no |
-| supply power at 2 MS/s, mW | 0.5 | 0.758 | | | no |
-| vloc step at ring start, mV (project row) | 5 | 0.51 | -0.89 | 2.84 | yes, schematic |
-| conversion error, LSB | 1.5 | 1.10 | 0.46 | 2.09 | typical and slow_cold, schematic |
-| zero-interval code (project row) | 2 to 4 | 1 | overflow | 7 | no |
-| detector offset, 10 samples, mV | 15 | -24.6 to 45.7 | | | no |
-| INL, LSB | 1 | 0 | not measured | 0.048 | model; no at slow_cold |
-| DNL, LSB | 0.5 | 0 | not measured | 0.049 | model; no at slow_cold |
-| model against transistors at 0.5 ns, LSB | 1 | 1 (codes 26 and 27) | | | yes, model and schematic |
-| code at a code edge against the model, LSB (project row) | 1 | | 0 | | yes, model and schematic |
+| LSB after trim, ps | 18 to 22 | 19.60 | 20.71 | 19.98 | yes, schematic |
+| LSB after trim, 10 mismatch samples, ps | 18 to 22 | 18.81 to 21.05 | | | yes, schematic |
+| LSB change 1.71 to 1.98 V, % | 5 | 1.85 | 3.93 | 2.00 | yes, schematic |
+| LSB change -20 to 85 C, % (stretch row) | 10 | 32.7 | 16.7 | 117 | no (stretch) |
+| trim step, ps | 3 | 2.52 | 2.41 | 1.96 | yes, schematic |
+| trim range, ps | 60 | 65.4 | 62.8 | 43.2 | no |
+| slow DAC carry step, 10 mismatch samples, ps (project row) | 3 | 2.27 to 3.11 | | | no |
+| fast-ring period, ns | 3 | 2.37 | 2.91 | 1.84 | yes, schematic |
+| period sensitivity to the ring's bias current (project row) | 0.7 to 1.15 | 0.95 | 0.77 | 0.81 | yes, schematic |
+| test-mode count error, counts | 1 | 0.86 | 0.39 | 0.50 | yes, schematic |
+| ripple code change, LSB | 1 | 1 | 1 | 1 | yes, schematic |
+| skew sigma, 20 samples, ps | 10 | 55.2 | | | no |
+| supply power at 2 MS/s, mW | 0.5 | 0.600 | | | no |
+| vloc step at ring start, mV (project row) | 5 | 0.75 | -0.40 | -6.75 | no |
+| wait after power-up, us (project row) | 60 | 52.9 | 57.9 | 48.6 | yes, schematic |
+| conversion error, LSB | 1.5 | 1.28 | 1.79 | 1.96 | typical only, schematic |
+| zero-interval code (project row) | 2 to 4 | 3 | 7 | 1 | no |
+| detector aperture, ps (project row) | 90 to 120 | 91.5 | 189.5 | 54.7 | no |
+| detector offset, 10 samples, mV | 15 | -23.2 to 53.3 | | | no |
+| INL, LSB | 1 | 0 | 0 | 0 | yes, model |
+| DNL, LSB | 0.5 | 0 | 0 | 0 | yes, model |
+| model against transistors at 0.5 ns, LSB | 1 | 0 (code 29 in both) | | | yes, model and schematic |
+| code at a code edge against the model, LSB (project row) | 1 | | 1 | | yes, model and schematic |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | yes, RTL in Icarus |
 | controller setup and hold slack, ns; router violations | 0, 0; 0 | 0.058, 0.051; 0 | | | yes, routed controller |
 
 The conversion figure is code_error_lsb: the codes at 0.5 and 0.9 ns less the code at 0.2 ns,
-against the interval over the LSB measured at the trimmed code in the same bench. INL and DNL are
-not measured at slow_cold because the model there, as the whole converter, reads overflow below
-0.12 ns (the zero-interval code). Open rows and their reasons are listed in `signoff/pending`;
-design failures are in `doc/notes.rst`, recorded attempts at rows still missed in `doc/attempts/`,
-and the reviews in `doc/design_review.rst`.
+against the interval over the LSB measured at the trimmed code in the same bench. The test-mode
+count error is the larger of the two rings' (ring_sel 0 and 1). The detector's precharge and
+decision rows (1.018 at fast_hot and 1.020 at slow_cold, against 1) are missed too; the datasheet
+lists every row. Open rows and their reasons are listed in `signoff/pending`; design failures are
+in `doc/notes.rst`, recorded attempts at rows still missed in `doc/attempts/`, and the reviews in
+`doc/design_review.rst`.
 
 ## Model
 
@@ -129,8 +134,9 @@ Both stop with the name of a missing tool or kit. `make test` installs pytest wi
 missing. `make corners` runs the whole sign-off, `make flow` the controller's OpenROAD flow (with
 OpenROAD-flow-scripts under `$FLOW_HOME`). `make tester` counts the fast ring at coarse codes 3
 and 5 and the slow ring at codes 16 and 48 at typical, writes `build/counts.csv` and runs
-`python -m cuyver.trim` on it, which prints the coarse code and then the slow code. One count is about 1% of the period over the bench's 200 ns window (the fast ring gave 97
-counts in `make tester`), so that code checks the procedure and does not trim the simulated core.
+`python -m cuyver.trim` on it, which prints the coarse code and then the slow code. One count is
+about 1% of the period over the bench's 200 ns window, so that code checks the procedure and does
+not trim the simulated core.
 `make layout` draws the core (build/gds/cuyver_core.gds) with `layout/core.py`, and `make lvs`
 checks it through `signoff/core.toml`. `make crossings` runs the blocks' shortest benches at the
 corners beyond the sign-off three. `make datasheet` writes `doc/datasheet.rst` and its plots
