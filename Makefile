@@ -45,9 +45,11 @@ test: ctrl
 # each block's shortest bench at the crossings of the specification's ranges, outside ci;
 # the corners of one bench run in turn, because they share its run folder, so use make -j
 CROSSING_BENCHES := supply ring detector blk_levelup blk_receiver release
-CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_supply tt_high_passives tt_low_passives
+CROSSING_CORNERS := ss_hot ss_cold_low_passives ff_cold ff_hot_low_supply tt_high_passives \
+	tt_low_passives
 
-crossings: $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/gaps.log
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/gaps.log \
+	build/crossings/trim.log
 	@grep -H "^row \|^exit " $^
 
 build/crossings/%.log: ctrl
@@ -58,6 +60,15 @@ build/crossings/%.log: ctrl
 		$(SIGNOFF) sim benches/crossings.toml $* --corner $$corner >> $@ 2>&1; \
 		echo "exit $$? at $$corner" >> $@; \
 	done
+
+# the trim bench, longest of all, only where the fast ring is slowest: slow transistors at low
+# supply and -20 C with both passives low
+build/crossings/trim.log: ctrl
+	@mkdir -p build/crossings
+	@rm -f $@
+	echo "=== trim ss_cold_low_passives" >> $@
+	$(SIGNOFF) sim benches/crossings.toml trim --corner ss_cold_low_passives >> $@ 2>&1; \
+		echo "exit $$? at ss_cold_low_passives" >> $@
 
 # both rings at the lowest codes where their swing is least: fast and hot at low supply and with
 # high passives, and fast_hot at both ends of the vref range

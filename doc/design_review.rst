@@ -269,3 +269,8 @@ Review of the rebuilt circuit
      - serious
      - Sense nfet sourced on ks, a steering-device copy at the stages' source level.
      - ``gaps`` bench (``clock_gap``) and ``make crossings``.
+   * - G2
+     - ss, -20 C, 1.71 V, low passives: fast ring 3.06 ns, over 3 ns.
+     - moderate
+     - None kept: a longer steering resistor meets it but drops S under 0.7 at fast_hot.
+     - ``make crossings`` (trim bench); ``signoff/pending``.

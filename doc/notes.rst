@@ -1291,10 +1291,11 @@ Circuit slips that leave the model's linearity alone
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench at five corners beyond the sign-off
-three (benches/crossings.toml): ss at 85 C and 1.71 V, ff at -20 C and 1.98 V, ff at 85 C and
-1.71 V, and typical transistors with high and with low passives. Only the blocks that the
-rework left alone were run, by ``make -j3 build/crossings/blk_levelup.log
+``make crossings`` runs each block's shortest bench at six corners beyond the sign-off
+three (benches/crossings.toml): ss at 85 C and 1.71 V, ss at -20 C and 1.71 V with low
+passives, ff at -20 C and 1.98 V, ff at 85 C and 1.71 V, and typical transistors with high and
+with low passives, and the trim bench at the second of them. Of the five first crossings, only
+the blocks that the rework left alone were run, by ``make -j3 build/crossings/blk_levelup.log
 build/crossings/blk_receiver.log build/crossings/release.log`` (schematic, 38 CPU seconds).
 Every row was met at every crossing:
 
@@ -1345,6 +1346,24 @@ A ring's running current grows about as much from cold to hot as from ss to ff, 
 gated by vloc follows process more than temperature. The ring and detector benches were not run
 at the crossings on the reworked ring and detector. Both stand open in ``signoff/pending``
 (crossings).
+
+Fast ring over 3 ns at slow transistors with low passives
+   At ss, -20 C and 1.71 V with resistors and capacitors low (ss_cold_low_passives) the trim
+   bench gives a fast-ring period of 3.064 ns at mid coarse code, against 3 ns (``make
+   build/crossings/trim.log``, schematic, 19 minutes); trim step 2.51 ps and range 66.6 ps are
+   met there. The ring bench gives 3.069 ns there (S 0.78), 3.071 ns with only the resistors
+   low and 2.908 ns with only the capacitors low, against 2.910 ns at slow_cold (ring bench,
+   ``signoff sim``, schematic, about 4 minutes a corner). Cause: vst, the steering devices'
+   gate, sits under vloc by a divider's share plus the drop of xnk's current, a copy of the ring
+   current, across the poly resistors. Low resistors shrink that drop, raise vst, and the
+   steering devices take more of each stage's current. The drop from the ring current is also
+   what holds S up at the slow corners, so it cannot simply be moved onto the divider. Two
+   changes were tried at the ring bench (doc/attempts/fast_period_1.md and _2.md): more of the
+   drop from the divider made every corner slower (3.079 ns here, 3.011 ns at slow_cold) with S
+   under 0.7 at three corners, and a longer xrs met 3 ns here (2.907 ns) but left S at 0.68 at
+   fast_hot, where the row holds now, and cut S*T there by a fifth, which would take the trim
+   range at fast_hot, already missed, further down. Neither was kept; the case stands open in
+   ``signoff/pending`` (crossings).
 
 Layout
 ------
