@@ -47,6 +47,9 @@ test: ctrl
 CROSSING_BENCHES := supply ring detector blk_levelup blk_receiver release
 CROSSING_CORNERS := ss_hot ss_cold_low_passives ff_cold ff_hot_low_supply tt_high_passives \
 	tt_low_passives
+# the trim bench, longest of all, only where the fast ring is slowest: slow transistors at low
+# supply and -20 C with both passives low
+CROSSING_CORNERS_trim := ss_cold_low_passives
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/gaps.log \
 	build/crossings/trim.log
@@ -55,20 +58,11 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/gaps.log 
 build/crossings/%.log: ctrl
 	@mkdir -p build/crossings
 	@rm -f $@
-	for corner in $(CROSSING_CORNERS); do \
+	for corner in $(or $(CROSSING_CORNERS_$*),$(CROSSING_CORNERS)); do \
 		echo "=== $* $$corner" >> $@; \
 		$(SIGNOFF) sim benches/crossings.toml $* --corner $$corner >> $@ 2>&1; \
 		echo "exit $$? at $$corner" >> $@; \
 	done
-
-# the trim bench, longest of all, only where the fast ring is slowest: slow transistors at low
-# supply and -20 C with both passives low
-build/crossings/trim.log: ctrl
-	@mkdir -p build/crossings
-	@rm -f $@
-	echo "=== trim ss_cold_low_passives" >> $@
-	$(SIGNOFF) sim benches/crossings.toml trim --corner ss_cold_low_passives >> $@ 2>&1; \
-		echo "exit $$? at ss_cold_low_passives" >> $@
 
 # both rings at the lowest codes where their swing is least: fast and hot at low supply and with
 # high passives, and fast_hot at both ends of the vref range

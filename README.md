@@ -140,9 +140,9 @@ not trim the simulated core.
 `make layout` draws the core (build/gds/cuyver_core.gds) with `layout/core.py`, and `make lvs`
 checks it through `signoff/core.toml`. `make crossings` runs the blocks' shortest benches at the
 corners beyond the sign-off three, and the trim bench at ss, -20 C and 1.71 V with low passives,
-where the fast ring runs 3.06 ns (listed in `signoff/pending`). `make datasheet` writes `doc/datasheet.rst` and its plots
-from the last whole run with `doc/datasheet.py`, so `make corners` must have finished first, and
-installs matplotlib with pip when it is missing.
+where the fast ring runs 3.06 ns (listed in `signoff/pending`). `make datasheet` writes
+`doc/datasheet.rst` and its plots from the last whole run with `doc/datasheet.py`, so `make
+corners` must have finished first, and installs matplotlib with pip when it is missing.
 
 ![cuyver_core as drawn](doc/cuyver_core_layout.png)
 
